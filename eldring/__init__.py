@@ -1,0 +1,1 @@
+"""eldring measurement, simulation and model code."""
