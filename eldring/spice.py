@@ -137,9 +137,17 @@ def run(deck, folder, name="run"):
 
 
 def read_table(path):
-    """Columns of a wrdata file: time first, then each vector (its own time column dropped)."""
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     import numpy as np
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 2:
-        raise SimulationError(f"{path} holds no waveform")
-    return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        names = stream.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path} holds no usable waveform")
+    time = data[:, 0]
+    # ngspice can repeat a time point at a breakpoint; keep the later sample
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: data[keep, column] for column, name in enumerate(names)}

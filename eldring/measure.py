@@ -1,0 +1,256 @@
+"""Edge, phase, spacing and duty measurements on simulated waveforms.
+
+Times are in seconds. Input that cannot be measured raises ValueError, and a
+bench given a broken waveform must fail on it rather than report a figure.
+"""
+
+import math
+import numbers
+
+import numpy as np
+
+DIRECTIONS = ("rising", "falling")
+
+
+def _array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a numeric array") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _number(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a real number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def _count(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"{name} must be a positive integer")
+    return int(value)
+
+
+def _waveform(time, value):
+    time = _array(time, "time")
+    value = _array(value, "value")
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples and value has {value.size}")
+    if time.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    return time, value
+
+
+def _edges(edges, name, minimum=1):
+    edges = _array(edges, name)
+    if edges.size < minimum:
+        raise ValueError(f"{name} holds {edges.size} edges, {minimum} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return edges
+
+
+def _tail(sequence, last, name):
+    sequence = _array(sequence, name)
+    last = _count(last, "last")
+    if sequence.size < last:
+        raise ValueError(f"{name} holds {sequence.size} cycles, {last} needed")
+    return sequence[-last:]
+
+
+def _both_crossings(time, value, level):
+    sign = np.sign(value - level)
+    moving = np.flatnonzero(sign)
+    states = sign[moving]
+    change = np.flatnonzero(states[1:] != states[:-1])
+    before = moving[change]
+    after = moving[change + 1]
+
+    # interpolate between the samples either side of the level
+    below = value[before] - level
+    above = value[after] - level
+    instants = time[before] + (time[after] - time[before]) * below / (below - above)
+
+    # samples lying exactly on the level count as one crossing at the middle of their run
+    resting = after > before + 1
+    instants[resting] = 0.5 * (time[before[resting] + 1] + time[after[resting] - 1])
+
+    rising = states[change + 1] > 0
+    return instants[rising], instants[~rising]
+
+
+def crossings(time, value, level, direction="rising"):
+    """Interpolated times at which value crosses level in the given direction."""
+    time, value = _waveform(time, value)
+    level = _number(level, "level")
+    if direction not in DIRECTIONS:
+        raise ValueError(f"direction must be one of {DIRECTIONS}")
+    rising, falling = _both_crossings(time, value, level)
+    found = rising if direction == "rising" else falling
+    if found.size == 0:
+        raise ValueError(f"no {direction} crossing of {level:g}")
+    return found
+
+
+def frequency(time, value, level, skip=0.0):
+    """Mean frequency and the periods between rising edges at or after time skip."""
+    skip = _number(skip, "skip")
+    edges = crossings(time, value, level, "rising")
+    edges = edges[edges >= skip]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising edges after {skip:g} s, two needed")
+    periods = np.diff(edges)
+    return (edges.size - 1) / (edges[-1] - edges[0]), periods
+
+
+def phase_errors(reference_edges, divider_edges):
+    """Divider rising edge minus its reference rising edge, one entry per paired reference edge.
+
+    A divider edge pairs with the reference edge whose window holds it. The
+    window reaches halfway to the neighbouring reference edges, and the end
+    windows reuse the one interval they have. Positive means the divider is late.
+    """
+    reference = _edges(reference_edges, "reference edges", minimum=2)
+    divider = _edges(divider_edges, "divider edges")
+
+    intervals = np.diff(reference)
+    bounds = np.concatenate(([reference[0] - intervals[0] / 2],
+                             (reference[:-1] + reference[1:]) / 2,
+                             [reference[-1] + intervals[-1] / 2]))
+    if np.any(np.isin(divider, bounds)):
+        raise ValueError("a divider edge lies exactly halfway between reference edges")
+
+    owner = np.searchsorted(bounds, divider) - 1
+    inside = (owner >= 0) & (owner < reference.size)
+    owner, divider = owner[inside], divider[inside]
+    if owner.size == 0:
+        raise ValueError("no divider edge lies within half a period of a reference edge")
+    if np.any(np.diff(owner) == 0):
+        crowded = reference[owner[1:][np.diff(owner) == 0][0]]
+        raise ValueError(f"two divider edges pair with the reference edge at {crowded:.6g} s")
+    return divider - reference[owner]
+
+
+def peak_error(errors, last):
+    """Largest magnitude over the last cycles of a phase-error sequence."""
+    return float(np.max(np.abs(_tail(errors, last, "errors"))))
+
+
+def static_error(errors, last):
+    """Mean over the last cycles of a phase-error sequence."""
+    return float(np.mean(_tail(errors, last, "errors")))
+
+
+def response_difference(measured, expected, cycles, step):
+    """Largest difference over the first cycles of two responses, in percent of step."""
+    cycles = _count(cycles, "cycles")
+    step = _number(step, "step")
+    if step == 0:
+        raise ValueError("step must not be zero")
+    measured = _array(measured, "measured")
+    expected = _array(expected, "expected")
+    if min(measured.size, expected.size) < cycles:
+        raise ValueError(f"both responses need {cycles} cycles, they hold "
+                         f"{measured.size} and {expected.size}")
+    difference = measured[:cycles] - expected[:cycles]
+    return float(100 * np.max(np.abs(difference)) / abs(step))
+
+
+def _edge_near(edges, targets, reach, name):
+    low = np.searchsorted(edges, targets - reach, side="left")
+    high = np.searchsorted(edges, targets + reach, side="right")
+    if np.any(high - low > 1):
+        raise ValueError(f"two {name} edges lie within half a period of one expected edge")
+
+    found = np.where(high > low, edges[np.minimum(low, edges.size - 1)], np.nan)
+    if np.any(np.abs(found - targets) == reach):
+        raise ValueError(f"a {name} edge lies exactly half a period from where it is expected")
+    return found
+
+
+def spacing_errors(edges_by_phase, period=None):
+    """Spacing errors between adjacent phases over every complete cycle, and the worst magnitude.
+
+    Phase k must lead phase k+1 by period/n. Column k of the result is the
+    spacing from phase k to phase k+1 minus period/n, and the last column closes
+    on the next edge of phase 0. Each edge is looked up within half a period of
+    where its order puts it, and a phase out of order shows as a large error.
+    Without a period, the mean period of phase 0 is used.
+    """
+    try:
+        groups = list(edges_by_phase)
+    except TypeError as error:
+        raise ValueError("edges_by_phase must be a sequence of edge arrays") from error
+    if len(groups) < 2:
+        raise ValueError("at least two phases are needed")
+    phases = [_edges(group, f"phase {k}") for k, group in enumerate(groups)]
+    first = phases[0]
+    if first.size < 2:
+        raise ValueError("phase 0 needs at least two edges")
+    if period is None:
+        period = (first[-1] - first[0]) / (first.size - 1)
+    period = _number(period, "period")
+    if period <= 0:
+        raise ValueError("period must be positive")
+
+    count = len(phases)
+    step = period / count
+    starts = first[:-1]
+    found = [starts]
+    for k in range(1, count):
+        found.append(_edge_near(phases[k], starts + k * step, period / 2, f"phase {k}"))
+    found.append(_edge_near(first, starts + period, period / 2, "phase 0"))
+    table = np.column_stack(found)
+
+    complete = np.all(np.isfinite(table), axis=1)
+    if not np.any(complete):
+        raise ValueError("no complete cycle holds an edge of every phase")
+    errors = np.diff(table[complete], axis=1) - step
+    return errors, float(np.max(np.abs(errors)))
+
+
+def duty_cycles(time, value, level):
+    """Duty cycle in percent of each complete cycle, from rising edge to rising edge."""
+    time, value = _waveform(time, value)
+    level = _number(level, "level")
+    rising, falling = _both_crossings(time, value, level)
+    if rising.size < 2:
+        raise ValueError(f"{rising.size} rising edges, two needed for a complete cycle")
+
+    # crossings alternate, which puts exactly one falling edge inside each cycle
+    index = np.searchsorted(falling, rising[:-1])
+    high = falling[index] - rising[:-1]
+    return 100 * high / np.diff(rising)
+
+
+def worst_duty_error(duty_by_phase):
+    """Largest distance from 50 percent over every cycle of every phase, in percent."""
+    try:
+        groups = list(duty_by_phase)
+    except TypeError as error:
+        raise ValueError("duty_by_phase must be a sequence of duty-cycle arrays") from error
+    if not groups:
+        raise ValueError("no phase given")
+    return max(float(np.max(np.abs(_array(group, f"phase {k}") - 50)))
+               for k, group in enumerate(groups))
+
+
+def balance(decisions, last):
+    """Late decisions (1) minus early decisions (0) over the last decisions."""
+    decisions = _array(decisions, "decisions")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 (early) or 1 (late)")
+    recent = _tail(decisions, last, "decisions")
+    return int(2 * np.count_nonzero(recent) - recent.size)
