@@ -7,6 +7,7 @@ from eldring import spice
 
 CORE = spice.ROOT / "netlists" / "eldring_core.sp"
 PROBES = ["ref_clk", "div16", "late", "phase0"]
+PRESET_NODES = ["vmid", "vctl", "xcharge_pump.dump", "xcharge_pump.vsense"]
 CELLS = ["ref_buffer", "pfd", "charge_pump", "loop_filter", "vtoi", "bbpd", "dac", "ring", "phase_buffer", "divider", "bias"]
 
 
@@ -16,7 +17,7 @@ class Setup:
     code: float = 128
     pump: int = 4
     stop: float = 10e-9
-    max_step: float = 4e-12
+    max_step: float = 3e-12
     pd_release: float = 0.2e-9
     cp_on_at: float | None = None
     reference: list | None = None
@@ -104,6 +105,9 @@ def deck(setup, title="eldring core run"):
     lines.append("xcore " + " ".join(ports) + " eldring_core")
     lines.append("")
 
+    # preset voltages: vmid's 1 pF would otherwise take about 50 ns to charge from 0 V
+    lines.append(".ic " + " ".join(f"v(xcore.{node})={{vdd/2}}" for node in PRESET_NODES))
+
     lines += [".option method=trap klu", f".tran 1p {setup.stop:.6g} 0 {setup.max_step:.6g} uic"]
     lines += setup.measures
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -139,18 +143,33 @@ def simulate(setup, folder, name="core"):
 OSCILLATOR = spice.ROOT / "netlists" / "oscillator.sp"
 
 
-def oscillator_deck(band, code, stop, max_step=4e-12, pd_release=0.2e-9):
-    """Ring with its buffers, divider and tail feeds at a static band and code, ring ground read alone."""
+def _code_sources(codes, changes):
+    """Inverted code inputs that step through codes, moving on at each time in changes."""
+    lines = []
+    for bit in range(8):
+        levels = ["0" if code >> bit & 1 else "{vdd}" for code in codes]
+        points = [("0", "0"), (f"{RAMP:g}", levels[0])]
+        for at, before, after in zip(changes, levels, levels[1:]):
+            points += [(f"{at:.6g}", before), (f"{at + 5e-12:.6g}", after)]
+        lines.append(f"vcode{bit} code_n{bit} 0 pwl(" + " ".join(f"{time} {value}" for time, value in points) + ")")
+    return lines
+
+
+def oscillator_deck(band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9):
+    """Ring with its buffers, divider and tail feeds at a static band, ring ground read alone.
+
+    The code steps through codes at the times in changes.
+    """
     lines = ["eldring oscillator run", spice.header(), spice.netlist(CELLS), f".include {OSCILLATOR}", ""]
     lines += ["vsupply vdd 0 " + HIGH, "vground vss 0 0", "vring_ground ring_vss 0 0", ""]
     for bit in range(4):
         lines.append(f"vband{bit} band_n{bit} 0 {_level(band >> bit & 1)}")
-    for bit in range(8):
-        lines.append(f"vcode{bit} code_n{bit} 0 {_level(code >> bit & 1)}")
+    lines += _code_sources(list(codes), list(changes))
     lines.append(_step_source("pd", "pd_n", pd_release, "low", "high"))
     ports = [f"band_n{b}" for b in range(4)] + ["pd_n"] + [f"code_n{b}" for b in range(8)] + \
         ["div8", "div16"] + [f"phase{k}" for k in range(8)] + ["vdd", "vss", "ring_vss"]
     lines += ["xoscillator " + " ".join(ports) + " oscillator", ""]
+    lines += [".ic v(xoscillator.vmid)={vdd/2} v(xoscillator.vctl)={vdd/2}", ""]
     lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {max_step:.6g} uic"]
     probes = " ".join(f"v(phase{k})" for k in range(8))
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -159,6 +178,6 @@ def oscillator_deck(band, code, stop, max_step=4e-12, pd_release=0.2e-9):
     return "\n".join(lines) + "\n"
 
 
-def run_oscillator(folder, band, code, stop, max_step=4e-12):
-    _with_retry(lambda step: oscillator_deck(band, code, stop, step), folder, "oscillator", max_step)
+def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12):
+    _with_retry(lambda step: oscillator_deck(band, codes, stop, changes, step), folder, "oscillator", max_step)
     return spice.read_table(spice.Path(folder) / "waves.txt")

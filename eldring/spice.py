@@ -119,8 +119,12 @@ def spiceinit(folder):
         f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in folder; return (figures, log text). Any error raises."""
+def run(deck, folder, name="run", may_fail=None):
+    """Run one deck in folder; return (figures, log text).
+
+    Any error raises, except a line that matches the may_fail pattern (a measure that a sweep
+    expects to fail where the block stops working).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -129,7 +133,8 @@ def run(deck, folder, name="run"):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    bad = [line for line in log.splitlines() if FAILURE.search(line) and "warning" not in line.lower()
+           and not (may_fail and re.search(may_fail, line))]
     if result.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}): " + "; ".join(bad[:5]))
     figures = {key: float(value) for key, value in FIGURE.findall(log)}

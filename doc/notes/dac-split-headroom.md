@@ -1,3 +1,5 @@
-# dac: split cell current and the carry step
+# dac: split cell headroom and the carry step
 
-The nominal transfer at tt with the tail at 0.45 V is monotonic, but every carry from a code ending in 15 steps by 4.7 LSB and each slice steps by about 0.8 LSB. The split node sits about 0.19 V above the slice gate bias (0.41 V), so the split cell's source has only 0.1 V across it while a fully switched cell has about 0.25 V. With the strong drain-induced barrier lowering of these devices, the split cell delivers about 9.4 uA against 12.1 uA for a full cell. Monotonicity is not affected, because the split cell only ever gives less than a full cell, but DNL at the carries is +3.7 LSB and INL is about 3.5 LSB. Lowering the slice bias would give the split cell more headroom, but then the slices into the tail leave saturation at high tail voltage, so the bias must be chosen against the tail range the ring needs.
+The split cell's current passes through 16 common-gate slices, so its drain sits at the split node plus two switch drops, while a fully switched cell sees the tail plus one or two switch drops. In the first version the split node was 0.19 V above a 0.41 V slice bias, the split cell had 0.1 V across its source, and every carry from a code ending in 15 stepped by 4.7 LSB. The slice bias is now an lvt diode of 4 fins at 5 uA (0.27 V), which puts the split node at 0.545 V and the split cell drain at 0.58 V at tt with the tail at 0.45 V, against 0.47 to 0.49 V for a cell that is fully on. The carry steps at tt are now 1.7 to 3.1 LSB, and the largest ones are at codes 64, 128 and 192, where the finished cell moves to a path with one switch instead of two.
+
+The step stays positive at every tail level, because the split cell can only give less than a full cell, so monotonicity holds. The rest of the error comes from drain-induced barrier lowering in the source, about 0.7% per 10 mV with 0.15 to 0.25 V across it, which longer devices (40 nm and 80 nm) do not reduce in this PDK. At ss (0.665 V) the same carries step by 2.6 to 5.8 LSB, because the sources there run with less than 0.15 V across them. Full scale falls by 14% at tt when the tail rises from 0.45 V to 0.58 V (274.7 uA to 236 uA at code 255), so the sources are not saturated at the top of the tail range.
