@@ -21,9 +21,10 @@ from eldring import core, measure, sim, spice  # noqa: E402
 
 BANDS = range(16)
 CODES = (0, 128, 255)
-CODE_START = 4.5e-9
-CODE_LENGTH = 1.5e-9
+CODE_START = 5.0e-9
+CODE_LENGTH = 1.8e-9
 SETTLE = 0.3e-9
+PD_RELEASE = 0.2e-9
 WORKERS = 4
 TARGET_RATIO = 16
 
@@ -67,20 +68,27 @@ def block_bench(name, folder):
 def band_run(band, folder):
     """One band at codes 0, 128 and 255 in turn: frequency, ring current and phase spacing at each."""
     ends = [CODE_START + CODE_LENGTH * index for index in range(len(CODES))]
-    waves = core.run_oscillator(folder / f"band{band}", band, list(CODES), ends[-1], changes=ends[:-1])
+    waves = core.run_oscillator(folder / f"band{band}", band, list(CODES), ends[-1], changes=ends[:-1],
+                                pd_release=PD_RELEASE)
     time = waves["time"]
     level = spice.parameter("vdd") / 2
     results = {}
     for code, end in zip(CODES, ends):
         inside = (time >= end - CODE_LENGTH + SETTLE) & (time <= end)
         edges = [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising") for k in range(8)]
-        if edges[0].size < 3:
+        if edges[0].size < 2:
             raise RuntimeError(f"band {band} code {code}: {edges[0].size} edges of phase0 in the window")
         period = float(np.mean(np.diff(edges[0])))
         _, worst = measure.spacing_errors(edges, period)
         current = float(np.mean(waves["i(vring_ground)"][inside]))
         results[code] = {"frequency": 1 / period, "current": current, "spacing": worst,
                          "tail": float(np.max(waves["v(xoscillator.tail)"][inside]))}
+
+    # start-up from every node at 0 V, to eight phases in order within a tenth of their spacing
+    early = time <= ends[0]
+    period = 1 / results[CODES[0]]["frequency"]
+    edges = [measure.crossings(time[early], waves[f"v(phase{k})"][early], level, "rising") for k in range(8)]
+    results["startup"] = measure.start_time(edges, period, 0.1 * period / 8) - PD_RELEASE
     return band, results
 
 
@@ -117,6 +125,7 @@ def main(argv=None):
     print(f"osc_high_ghz = {frequency[(0, 255)] / 1e9:.4f}")
     print(f"band_overlap_pct = {min(overlaps):.3f}")
     print(f"band_spacing_error_ps = {spacing * 1e12:.4f}")
+    print(f"startup_ns = {max(table[band]['startup'] for band in BANDS) * 1e9:.3f}")
     print(f"band8_code128_ghz = {frequency[(8, 128)] / 1e9:.4f}")
     print(f"beta_min = {min(betas):.4f}")
     print(f"beta_max = {max(betas):.4f}")

@@ -38,10 +38,10 @@ Ncp_n ib_cp ogate vss vss nmos_lvt l=40n nfin=4
 * twice the diode gives 20 uA
 
 * gate filters
-Cpgate pgate vdd {50e-15*cscale}
-Cogate ogate vss {50e-15*cscale}
-Cngate ngate vss {50e-15*cscale}
-Cfold vfold vss {20e-15*cscale}
+Cpgate pgate vdd {10e-15*cscale}
+Cogate ogate vss {10e-15*cscale}
+Cngate ngate vss {10e-15*cscale}
+Cfold vfold vss {5e-15*cscale}
 
 * start-up
 Nup_a up_a pd vdd vdd pmos_rvt l=40n nfin=1

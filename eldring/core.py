@@ -178,6 +178,7 @@ def oscillator_deck(band, codes, stop, changes=(), max_step=3e-12, pd_release=0.
     return "\n".join(lines) + "\n"
 
 
-def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12):
-    _with_retry(lambda step: oscillator_deck(band, codes, stop, changes, step), folder, "oscillator", max_step)
+def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9):
+    _with_retry(lambda step: oscillator_deck(band, codes, stop, changes, step, pd_release), folder, "oscillator",
+                max_step)
     return spice.read_table(spice.Path(folder) / "waves.txt")

@@ -254,3 +254,39 @@ def balance(decisions, last):
         raise ValueError("decisions must be 0 (early) or 1 (late)")
     recent = _tail(decisions, last, "decisions")
     return int(2 * np.count_nonzero(recent) - recent.size)
+
+
+def start_time(edges_by_phase, period, tolerance, cycles=3):
+    """First phase-0 edge from which every phase keeps its order and spacing for some cycles.
+
+    Each of the next cycles must hold an edge of every phase, each adjacent spacing within
+    tolerance of period/n, and a phase-0 period within tolerance of period. Returns that
+    edge's time, or raises when the phases never settle.
+    """
+    tolerance = _number(tolerance, "tolerance")
+    period = _number(period, "period")
+    cycles = _count(cycles, "cycles")
+    if period <= 0 or tolerance <= 0:
+        raise ValueError("period and tolerance must be positive")
+    try:
+        groups = [_edges(group, f"phase {k}") for k, group in enumerate(edges_by_phase)]
+    except TypeError as error:
+        raise ValueError("edges_by_phase must be a sequence of edge arrays") from error
+    if len(groups) < 2:
+        raise ValueError("at least two phases are needed")
+
+    first = groups[0]
+    for index in range(first.size - cycles):
+        start = first[index]
+        window = [group[(group >= start - period / (2 * len(groups))) & (group <= start + cycles * period + period / 2)]
+                  for group in groups]
+        window[0] = first[index:index + cycles + 1]
+        if np.any(np.abs(np.diff(window[0]) - period) > tolerance):
+            continue
+        try:
+            errors, worst = spacing_errors(window, period)
+        except ValueError:
+            continue
+        if errors.shape[0] >= cycles and worst <= tolerance:
+            return float(start)
+    raise ValueError("the phases never settle into order within the tolerance")

@@ -315,3 +315,35 @@ def test_garbled_waveform_rejected(function, time, value, level):
 def test_unknown_direction_rejected():
     with pytest.raises(ValueError):
         measure.crossings(GOOD_TIME, GOOD_VALUE, 0.35, "up")
+
+
+def _phases(period, count, start, cycles, swap=None):
+    order = list(range(count))
+    if swap:
+        order[swap[0]], order[swap[1]] = order[swap[1]], order[swap[0]]
+    return [start + order[k] * period / count + period * np.arange(cycles) for k in range(count)]
+
+
+def test_start_time_finds_the_first_ordered_cycle():
+    period = 250e-12
+    settled = _phases(period, 8, 2e-9, 20)
+
+    # before 2 ns the phases run in the wrong order, at another period
+    early = _phases(300e-12, 8, 0.2e-9, 5, swap=(1, 2))
+    edges = [np.concatenate([a, b]) for a, b in zip(early, settled)]
+    assert measure.start_time(edges, period, 5e-12) == pytest.approx(2e-9)
+
+
+def test_start_time_rejects_a_swapped_pair_and_a_wrong_period():
+    period = 250e-12
+    with pytest.raises(ValueError):
+        measure.start_time(_phases(period, 8, 1e-9, 20, swap=(3, 4)), period, 5e-12)
+    with pytest.raises(ValueError):
+        measure.start_time(_phases(period, 8, 1e-9, 20), 2 * period, 5e-12)
+
+
+def test_start_time_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.start_time([[], []], 250e-12, 5e-12)
+    with pytest.raises(ValueError):
+        measure.start_time([[1e-9, float("nan")], [1.1e-9, 1.3e-9]], 250e-12, 5e-12)
