@@ -31,6 +31,7 @@ CHARACTERISE_STOP = 5.5e-9
 MEASURE_FROM = 3.5e-9
 ALIGN_AFTER = 5e-9
 WORKERS = 3
+REFINE = 1
 
 
 def oscillator_frequency(folder, band, code):
@@ -65,12 +66,21 @@ def choose_preset(run_folder, target):
         frequencies = sweep(run_folder, [(band, code) for code in codes])
         tried[band] = frequencies
         if frequencies[0] <= target <= frequencies[-1]:
-            code = float(np.interp(target, frequencies, codes))
-            return band, code, frequencies
+            break
         band += 1 if target < frequencies[0] else -1
         if band < 0 or band > 15 or band in tried:
-            break
-    raise RuntimeError(f"no band reaches {target / 1e9:.3f} GHz: {tried}")
+            raise RuntimeError(f"no band reaches {target / 1e9:.3f} GHz: {tried}")
+    else:
+        raise RuntimeError(f"no band reaches {target / 1e9:.3f} GHz: {tried}")
+
+    # the tuning curve bends, so the first estimate is refined between two codes close to it
+    estimate = float(np.interp(target, frequencies, codes))
+    near = [int(min(max(round(estimate) + shift, 0), 255)) for shift in (-REFINE, REFINE)]
+    close = sweep(run_folder, [(band, code) for code in near])
+    if not close[0] < close[1]:
+        raise RuntimeError(f"band {band}: codes {near} give {close}, no rise with code")
+    code = near[0] + (target - close[0]) * (near[1] - near[0]) / (close[1] - close[0])
+    return band, code, (close[1] - close[0]) / (near[1] - near[0])
 
 
 def edges(waves, name, direction="rising"):
@@ -101,8 +111,7 @@ def main(argv=None):
     target = TARGET_RATIO * fref
 
     # characterisation
-    band, balanced_code, frequencies = choose_preset(run_folder / "characterise", target)
-    hertz_per_lsb = (frequencies[2] - frequencies[0]) / 255
+    band, balanced_code, hertz_per_lsb = choose_preset(run_folder / "characterise", target)
     preset = balanced_code + PRESET_OFFSET
     print(f"band = {band}")
     print(f"balanced_code = {balanced_code:.3f}")
