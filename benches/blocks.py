@@ -6,7 +6,6 @@ Prints the range rows' figures and the block figures that the loop model takes.
 
 import argparse
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -98,11 +97,8 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--plots")
     args = parser.parse_args(argv)
-    if args.corner and not os.environ.get("SIGNOFF_CORNER"):
-        os.environ["ELDRING_CORNER"] = args.corner
+    folder = spice.bench_folder("blocks", args.corner, args.folder)
     corner = spice.corner_name()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         bands = [pool.submit(band_run, band, folder / "oscillator") for band in BANDS]

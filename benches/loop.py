@@ -5,7 +5,6 @@ Runs at the corner that signoff (or --corner) names and prints the loop's figure
 """
 
 import argparse
-import os
 import resource
 import sys
 import time
@@ -99,11 +98,8 @@ def main(argv=None):
     parser.add_argument("--plot")
     parser.add_argument("--after", type=int, default=CYCLES_AFTER_STEP, help="cycles after the step")
     args = parser.parse_args(argv)
-    if args.corner and not os.environ.get("SIGNOFF_CORNER"):
-        os.environ["ELDRING_CORNER"] = args.corner
+    run_folder = spice.bench_folder("loop", args.corner, args.folder)
     corner = spice.corner_name()
-    run_folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner).resolve()
-    run_folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
     fref = spice.parameter("fref")

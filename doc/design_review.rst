@@ -5,8 +5,8 @@ The plan was reviewed against the specification before any circuit existed, and
 again later by reading the plan alone. Each fault below came with a worked case
 that broke the plan as it then stood. The fix went into the plan, and the table
 gives the test or run that covers it and its state in this repository. A status
-of *open* means the covering test does not exist yet, so the fault is still on
-the pending list (signoff/pending).
+of *open* means the covering test does not exist yet or still fails, so the fault
+is on the pending list (signoff/pending).
 
 First review
 ------------

@@ -44,6 +44,18 @@ def parameter(name):
     return float(corner["params"][name])
 
 
+def bench_folder(bench, corner=None, folder=None):
+    """Run folder of a command bench: signoff's own folder, or one under build/ while designing.
+
+    A corner named on the command line counts only outside signoff, which sets its own.
+    """
+    if corner and not os.environ.get("SIGNOFF_CORNER"):
+        os.environ["ELDRING_CORNER"] = corner
+    chosen = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / bench / corner_name()).resolve()
+    chosen.mkdir(parents=True, exist_ok=True)
+    return chosen
+
+
 def header():
     """Model, temperature and parameter lines of the corner in force.
 
