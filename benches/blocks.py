@@ -20,7 +20,7 @@ from eldring import core, measure, sim, spice  # noqa: E402
 
 BANDS = range(16)
 CODES = (0, 128, 255)
-CODE_START = 5.0e-9
+CODE_START = 5.5e-9
 CODE_LENGTH = 1.8e-9
 SETTLE = 0.3e-9
 PD_RELEASE = 0.2e-9
@@ -87,7 +87,7 @@ def band_run(band, folder):
     early = time <= ends[0]
     period = 1 / results[CODES[0]]["frequency"]
     edges = [measure.crossings(time[early], waves[f"v(phase{k})"][early], level, "rising") for k in range(8)]
-    results["startup"] = measure.start_time(edges, period, 0.1 * period / 8) - PD_RELEASE
+    results["startup"] = measure.start_time(edges, period, 0.1 * period / 8, cycles=2) - PD_RELEASE
     return band, results
 
 

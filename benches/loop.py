@@ -24,6 +24,8 @@ CYCLES_BEFORE_STEP = 12
 CYCLES_AFTER_STEP = 46
 WINDOW = 20
 GEAR = 1
+ACQUIRE_GEAR = 0
+ACQUIRE_DECISIONS = 8
 PRESET_OFFSET = -1.0
 BALANCE_LIMIT = 4
 CHARACTERISE_STOP = 5.5e-9
@@ -117,7 +119,10 @@ def main(argv=None):
     # alignment run, proportional path off and no reference
     accumulator_folder = run_folder / "accumulator"
     # a bridge delay of 5 ps keeps the solver clear of the reference edge at a 5 ps time step
-    lines = cosim.accumulator(accumulator_folder, preset, GEAR, adc_delay=5e-12)
+    # the characterised balance can be a few LSB from the closed loop's own, so the first decisions
+    # take the 2^-1 gear before the run settles into the 2^-4 gear
+    lines = cosim.accumulator(accumulator_folder, preset, GEAR, adc_delay=5e-12,
+                              first_gear=ACQUIRE_GEAR, first_decisions=ACQUIRE_DECISIONS)
     code_probes = [f"xcore.code{bit}" for bit in range(8)]
     probes = ["ref_clk", "div16", "late", "xcore.vctl"] + code_probes
     align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + 1.5 * period,

@@ -26,6 +26,8 @@ def main(argv=None):
     parser.add_argument("--icp", type=float, default=18.5e-6)
     parser.add_argument("--offset", type=float, default=-1.0)
     parser.add_argument("--gear", type=int, default=1)
+    parser.add_argument("--first-gear", type=int, default=0)
+    parser.add_argument("--first-decisions", type=int, default=8)
     parser.add_argument("--step-cycle", type=int, default=12)
     parser.add_argument("--cycles", type=int, default=60)
     parser.add_argument("--folder", default=str(ROOT / "build" / "loop_behavioural"))
@@ -34,7 +36,8 @@ def main(argv=None):
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     center = 128
-    lines = cosim.accumulator(folder, center + args.offset, args.gear, adc_delay=5e-12)
+    lines = cosim.accumulator(folder, center + args.offset, args.gear, adc_delay=5e-12,
+                              first_gear=args.first_gear, first_decisions=args.first_decisions)
     (folder / "accumulator.cir").write_text("\n".join(lines) + "\n")
 
     deck = (ROOT / "benches" / "loop_behavioural.sp").read_text()

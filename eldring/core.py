@@ -17,7 +17,7 @@ class Setup:
     code: float = 128
     pump: int = 4
     stop: float = 10e-9
-    max_step: float = 3e-12
+    max_step: float = 2e-12
     pd_release: float = 0.2e-9
     cp_on_at: float | None = None
     reference: list | None = None

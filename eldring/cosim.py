@@ -14,7 +14,9 @@ WRAPPER = """`timescale 1ps/1ps
 module {module} #(
     parameter logic [19:0] PRESET_VALUE = 20'd{value},
     parameter logic [11:0] PRESET_RESIDUE = 12'd{residue},
-    parameter logic [1:0] GEAR = 2'd{gear}
+    parameter logic [1:0] GEAR = 2'd{gear},
+    parameter logic [1:0] FIRST_GEAR = 2'd{first_gear},
+    parameter int FIRST_DECISIONS = {first_decisions}
 ) (
     input  logic       ref_clk,
     input  logic       late,
@@ -27,12 +29,18 @@ module {module} #(
     logic reset_n = 1'b1;
     logic ready = 1'b0;
     logic [7:0] code;
+    logic [7:0] decisions = 8'd0;
+
+    // acquisition gear for the first decisions, then the run's own gear
+    always_ff @(negedge ref_clk)
+        if (decisions != 8'hff)
+            decisions <= decisions + 8'd1;
 
     accumulator #(.RESET_VALUE(PRESET_VALUE), .RESET_RESIDUE(PRESET_RESIDUE)) core (
         .ref_clk(ref_clk),
         .reset_n(reset_n),
         .hold(1'b0),
-        .gear(GEAR),
+        .gear(decisions < FIRST_DECISIONS ? FIRST_GEAR : GEAR),
         .late(late),
         .load(1'b0),
         .load_value(20'd0),
@@ -64,15 +72,22 @@ def to_counts(code, residue=0.0):
     return value, residue
 
 
-def compile_wrapper(folder, code, gear, residue=0.0):
-    """Write the wrapper with its presets and compile it with rtl/accumulator.sv; return the image."""
-    if gear not in (0, 1, 2, 3):
-        raise ValueError(f"gear {gear} is not 0 to 3")
+def compile_wrapper(folder, code, gear, residue=0.0, first_gear=None, first_decisions=0):
+    """Write the wrapper with its presets and compile it with rtl/accumulator.sv; return the image.
+
+    With first_gear, the first first_decisions decisions use that gear.
+    """
+    first_gear = gear if first_gear is None else first_gear
+    if gear not in (0, 1, 2, 3) or first_gear not in (0, 1, 2, 3):
+        raise ValueError(f"gears {first_gear} and {gear} must be 0 to 3")
+    if not 0 <= first_decisions < 255:
+        raise ValueError(f"{first_decisions} first decisions is outside 0 to 254")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     value, counts = to_counts(code, residue)
     wrapper = folder / f"{MODULE}.sv"
-    wrapper.write_text(WRAPPER.format(module=MODULE, value=value, residue=counts, gear=gear))
+    wrapper.write_text(WRAPPER.format(module=MODULE, value=value, residue=counts, gear=gear,
+                                      first_gear=first_gear, first_decisions=first_decisions))
     image = folder / f"{MODULE}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", MODULE, "-o", str(image), str(wrapper), str(SOURCE)],
                             capture_output=True, text=True)
@@ -82,13 +97,13 @@ def compile_wrapper(folder, code, gear, residue=0.0):
 
 
 def accumulator(folder, code, gear, residue=0.0, adc_delay=2e-12, logic_delay=2e-12, dac_edge=3e-12,
-                ref_clk="ref_clk", late="late", code_n="code_n", prefix="acc"):
+                ref_clk="ref_clk", late="late", code_n="code_n", prefix="acc", first_gear=None, first_decisions=0):
     """SPICE lines of the accumulator between analog ref_clk, late and the inverted code nodes.
 
     The code leaves on code_n0 to code_n7 (0 or vdd, code_n<k> = NOT code[k]), and a kit inverter
     on every bit gives the dac its true code.
     """
-    image = compile_wrapper(folder, code, gear, residue)
+    image = compile_wrapper(folder, code, gear, residue, first_gear, first_decisions)
     value, counts = to_counts(code, residue)
     preset_code = min((value + counts) >> FRACTION_BITS, 255)
     digital_in = [f"{prefix}_ref_d", f"{prefix}_late_d"]
