@@ -75,7 +75,7 @@ First review
        lock, steps the reference by 40 ps after 10 cycles and runs 45 more.
        Figures count only if the BBPD balances within ±4 over the last 20 cycles.
      - lock_typical, static_phase_error and model_agreement rows
-     - see results
+     - lock_typical met at tt (loop bench); the two-run scheme for runs over 30 minutes is open
    * - 8
      - A reference outage freezes the logic clocked by it, so lock cannot fall.
      - serious
@@ -88,7 +88,7 @@ First review
      - serious
      - Saturating accumulator, truncation clamped to 0 and 255.
      - accumulator unit test (saturation at both ends), later the logic bench
-     - see results
+     - covered by the accumulator's Icarus test
    * - 10
      - Headroom was budgeted at ss and 100 °C only, while FinFETs at 0.665 V can
        be slowest cold.
@@ -110,7 +110,7 @@ First review
      - Impulse sensitivity on one node, faults aimed at the blocks bench, budget
        of 250 CPU minutes measured by CI.
      - CI time recorded in the README
-     - see results
+     - open: the bench times are recorded, a whole CI run is not yet
 
 Second review
 -------------
@@ -141,16 +141,17 @@ Second review
      - serious
      - The DAC spans about 27% of frequency.
      - range rows, a model case that ramps temperature after lock
-     - see results
+     - open: the DAC spans 20 to 25% of frequency, short of 27%
    * - 15
      - In tracking the code moves by 0.04 LSB in a 45-cycle run, so the loop run
        passes with the BBPD inputs swapped.
      - serious
-     - The transistor loop runs in the 2^-4 LSB gear from a code about 1 LSB
-       away from balance, and the code must reach balance before the figures
-       are taken.
-     - loop bench
-     - see results
+     - The transistor loop starts one LSB below its characterised balance,
+       takes eight decisions in the 2^-1 gear and then runs in the 2^-4 gear.
+       The mean code over the last 20 cycles must have risen by at least
+       0.5 LSB, which a swapped detector cannot do.
+     - integral_correction row (loop bench)
+     - fixed
    * - 16
      - The ring can latch in its even-loop DC state when power-down is released
        with all nodes low.
@@ -158,4 +159,4 @@ Second review
      - Cross-coupled pairs sized to remove the latched state, and the oscillator
        bench releases power-down from all nodes low and from the latched state.
      - ring bench, blocks bench start-up check
-     - see results
+     - fixed for nominal devices: ring_startup row; open with mismatch

@@ -49,7 +49,9 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Simulation cost
 
-COST_TEXT
+One period of the oscillator costs about 2 s of CPU in the whole-core transient at a 3 ps maximum step. This was measured on the first locked loop run at tt, which simulated 239 ns (about 960 periods) in about 1980 s. The loop bench now runs at a 2 ps maximum step, about 1.5 times slower, because the solver stopped with a collapsing time step at 3 ps in some runs. A run that still collapses is repeated once at half the step (doc/notes/loop-timestep-collapse.md).
+
+The loop bench therefore takes 45 to 60 CPU minutes a corner, which is over the 30 minutes at which the specification allows its two-run scheme. The behavioural loop of that scheme exists (benches/loop_behavioural.sp, with the accumulator's RTL through d_cosim), but it is not yet fitted to each corner's benches, so the transistor run still takes its preset from its own characterisation. This is listed in signoff/pending. The blocks bench takes about 25 CPU minutes a corner. signoff runs the six bench and corner pairs side by side, so a CI run is expected to take about 70 minutes on 8 cores, against the 250 CPU minutes (about 31 minutes) of the budget. No whole CI run has been timed yet; .ci/run prints its own time at the end.
 
 ## Tools
 
