@@ -19,7 +19,36 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every figure below is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. The run that made each figure is named beside it. The model rows are not built yet and stand in signoff/pending.
 
-RESULTS_TABLE
+The oscillator and block figures come from the blocks bench (benches/blocks.py) run once at each corner on the final netlists. The loop figures come from the loop bench (benches/loop.py) run once at each corner.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.93 | 1.32 | 2.93 | blocks, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.38 | 5.44 | 9.52 | blocks, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 11.7 | 7.3 | 13.6 | blocks, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.52 | 0.73 | 0.36 | blocks, schematic |
+| start-up from power-down, every node at 0 V, worst band (ns) | ≤ 100 | 2.17 | 2.86 | 1.43 | blocks, schematic |
+LOOP_ROWS
+
+Block figures that the loop model will take, from the same blocks bench runs:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| beta = d ln f / d ln I_tail, over the bands | 0.49 to 0.59 | 0.49 to 0.57 | 0.47 to 0.58 |
+| DAC step near the target band (MHz per LSB) | 3.95 | 3.20 | 3.95 |
+| DAC span near the target band (% of frequency) | 24.4 | 20.5 | 24.7 |
+| smallest DAC step, nominal devices (LSB) | 0.82 | 0.59 | 0.84 |
+| DAC full scale (µA) | 275 | 265 | 280 |
+| pump current, codes 0 and 7 (µA) | 13.1, 28.7 | 12.6, 24.9 | 13.8, 31.4 |
+| worst pump up/down mismatch over vmid ± 150 mV (%) | 4.4 | 6.4 | 4.7 |
+| PFD reset pulse (ps) | 36.3 | 48.6 | 29.2 |
+| BBPD decision point after ref_clk (ps) | −0.56 | 1.45 | −1.57 |
+| divider, lowest and highest input tested that divides by 16 (GHz) | 1.5, 18 | 1.5, 18 | 1.5, 18 |
+| bias output current (µA) | 20.2 | 16.9 | 25.7 |
+| frequency at band 8, code 128 (GHz) | 3.28 | 2.27 | 4.78 |
+| highest v(tail) (V) | 0.52 | 0.52 | 0.52 |
+
+The divider sweep tests 1.5, 2, 4, 8, 11, 14 and 18 GHz. The pump mismatch at ss and the PFD reset pulse at ff miss the block targets of the plan (5% and 30 to 50 ps), which no row of the specification holds.
 
 ## Use
 
