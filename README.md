@@ -2,7 +2,7 @@
 
 eldring is an eight-phase 4.0 GHz receive clock for a four-lane serial receiver on ASAP7 FinFETs. It is a hybrid PLL that multiplies a 250 MHz reference by 16. A linear proportional path (PFD, charge pump, resistor) and a bang-bang integral path (sense-amplifier detector, accumulator, 8-bit current DAC) both steer the tail current of a four-stage pseudo-differential ring, so the loop needs no large filter capacitor. The eight ring nodes are restored to full swing by phase buffers and handed to the lane samplers 45° apart.
 
-This is a pre-layout design on predictive models. The analog blocks are hand-written SPICE subcircuits, the integral path's accumulator is SystemVerilog, and the benches, measurements and model are Python.
+This is a pre-layout design on predictive models. The analog blocks are hand-written SPICE subcircuits, the integral path's accumulator is SystemVerilog, and the benches and measurements are Python. The loop model and the rest of the logic are not built yet.
 
 ## Block diagram
 
@@ -28,7 +28,15 @@ The oscillator and block figures come from the blocks bench (benches/blocks.py) 
 | worst overlap of adjacent bands (%) | ≥ 3 | 11.7 | 7.3 | 13.6 | blocks, schematic |
 | worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.52 | 0.73 | 0.36 | blocks, schematic |
 | start-up from power-down, every node at 0 V, worst band (ns) | ≤ 100 | 2.17 | 2.86 | 1.43 | blocks, schematic |
-LOOP_ROWS
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 14.1 | 5.3 | 13.0 | loop, schematic |
+| static phase error, mean over the last 20 cycles (ps) | ≤ 15 | 2.7 | 0.3 | 0.4 | loop, schematic |
+| supply power in lock, every analog block (mW) | ≤ 20 (tt) | 0.97 | 0.76 | 1.31 | loop, schematic |
+| integral correction from a preset one LSB low (LSB) | ≥ 0.5 | 1.06 | 2.94 | 0.98 | loop, schematic |
+| BBPD balance over the last 20 cycles | within ±4 | +2 | −14 | +4 | loop, schematic |
+
+The loop run at ss ended with its bang-bang decisions 14 out of balance, so by the bench's own rule that run has not settled and its figures do not count, although they meet their limits. The integral path is still swinging slowly in the 2^-4 gear there. The model agreement, lock time, bandwidth, jitter and peaking rows wait for the loop model, and the mismatch rows for the mismatch bench.
+
+The lock transient at tt is in doc/plots/lock_transient.png and the tuning curves at tt in doc/plots/tuning_tt.png, both from the runs above.
 
 Block figures that the loop model will take, from the same blocks bench runs:
 
