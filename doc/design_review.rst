@@ -75,7 +75,7 @@ First review
        lock, steps the reference by 40 ps after 10 cycles and runs 45 more.
        Figures count only if the BBPD balances within ±4 over the last 20 cycles.
      - lock_typical, static_phase_error and model_agreement rows
-     - lock_typical met at tt (loop bench); the two-run scheme for runs over 30 minutes is open
+     - lock rows met at tt, ss and ff (loop bench), the ss run not settled by the ±4 rule; the two-run scheme is open
    * - 8
      - A reference outage freezes the logic clocked by it, so lock cannot fall.
      - serious
