@@ -105,13 +105,13 @@ INSTANCE = re.compile(r"^x\S*\s+(.*)$", re.I | re.M)
 def used_cells(text):
     """Names of the project's cells that instances in text refer to, with the cells below them."""
     known = {path.stem for path in (ROOT / "cells").glob("*.sp")}
-    found, todo = [], [text]
-    while todo:
-        for match in INSTANCE.finditer(todo.pop()):
+    found, unread = [], [text]
+    while unread:
+        for match in INSTANCE.finditer(unread.pop()):
             words = [one for one in match.group(1).split() if "=" not in one]
             if words and words[-1] in known and words[-1] not in found:
                 found.append(words[-1])
-                todo.append((ROOT / "cells" / f"{words[-1]}.sp").read_text())
+                unread.append((ROOT / "cells" / f"{words[-1]}.sp").read_text())
     return found
 
 
