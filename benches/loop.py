@@ -32,6 +32,8 @@ CHARACTERISE_STOP = 5.5e-9
 MEASURE_FROM = 3.5e-9
 ALIGN_AFTER = 5e-9
 WORKERS = 3
+# reference source to ref_clk, assumed for the first edge; the loop removes what is left
+BUFFER_DELAY = 15e-12
 REFINE = 1
 
 
@@ -133,7 +135,7 @@ def main(argv=None):
 
     # locked run with the reference step
     count = CYCLES_BEFORE_STEP + args.after
-    reference = core.clock_edges(first - buffer_delay_guess(), period, count, CYCLES_BEFORE_STEP, STEP)
+    reference = core.clock_edges(first - BUFFER_DELAY, period, count, CYCLES_BEFORE_STEP, STEP)
     stop = reference[-1] + 0.75 * period
     loop = core.Setup(band=band, code=preset, accumulator=lines, stop=stop, reference=reference,
                       cp_on_at=first + period / 2, probes=probes)
@@ -184,11 +186,6 @@ def main(argv=None):
     if args.plot:
         plot(args.plot, errors, codes, corner)
     return 0
-
-
-def buffer_delay_guess():
-    """Reference source to ref_clk delay assumed for the first edge; the loop removes what is left."""
-    return 15e-12
 
 
 def plot(path, errors, codes, corner):
