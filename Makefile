@@ -1,24 +1,33 @@
 PYTHON ?= python3
 CORNER ?= tt
-CORNERS := tt ss ff
+SETUP := build/setup.done
 
-.PHONY: loop blocks test unit signoff rtl-test crossings clean
+.PHONY: setup loop blocks logic test unit signoff clean
 
-loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
+setup: $(SETUP)
 
-blocks:
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+loop: $(SETUP)
+	$(PYTHON) benches/loop.py --whole --corner tt --plot doc/plots/lock_transient.png
+
+blocks: $(SETUP)
 	$(PYTHON) benches/blocks.py --corner $(CORNER) --plots doc/plots
+
+logic: $(SETUP)
+	$(PYTHON) benches/logic.py
 
 test: unit signoff
 
-unit:
+unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	signoff run signoff/eldring.toml
 
-bench-%:
+bench-%: $(SETUP)
 	$(PYTHON) -m eldring.sim benches/cells/$*.sp --corner $(CORNER)
 
 clean:

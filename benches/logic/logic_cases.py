@@ -1,0 +1,518 @@
+"""Self-checking cases of the logic around the loop model, run by benches/logic.py in one simulator."""
+
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from eldring import model
+from eldring.logic_sim import JOB_VARIABLE, Loop
+
+LOCK_LIMIT = 5e-6
+SETTLED = 25e-12
+SETTLED_CYCLES = 64
+HOLD_CYCLES = 256
+SEARCH, TRIM, SETTLE, ACQUIRE, TRACK, FAILED = 2, 3, 4, 5, 6, 8
+CONTROL, BAND, PUMP, CODE, COUNT_LOW, COUNT_HIGH, STATUS, UNUSED = range(8)
+RUN, HOLD, POWER_DOWN = 0, 1, 2
+FORCE_BAND, FORCE_PUMP = 4, 8
+
+CASES = {}
+
+
+def case(name):
+    def register(function):
+        CASES[name] = function
+        return function
+    return register
+
+
+class Check:
+    """Failures and figures of one case."""
+
+    def __init__(self):
+        self.failures = []
+        self.figures = {}
+
+    def __call__(self, condition, message):
+        if not condition:
+            self.failures.append(message)
+        return bool(condition)
+
+
+def state(dut):
+    return int(dut.state.value)
+
+
+def integral(dut):
+    return int(dut.integral.value)
+
+
+def parameters_for(job, corner):
+    return model.Parameters.from_json(job["parameters"][corner])
+
+
+def nearest_band(parameters, fref):
+    """Band whose count over 32 reference cycles at mid code is nearest 64, and the next nearest."""
+    counts = [model.window_count(parameters.table[band, model.SEARCH_CODE] * parameters.drift(parameters.temperature),
+                                 fref, model.SEARCH_CYCLES) for band in range(model.BANDS)]
+    order = sorted(range(model.BANDS), key=lambda band: abs(counts[band] - 64))
+    return order[0], order[1]
+
+
+async def acquire(loop, check, limit=LOCK_LIMIT, label="lock"):
+    """Run from the last release until lock rises; check the time and that the error had settled."""
+    cycles = await loop.until_lock(round(limit * loop.fref) + 1)
+    if not check(cycles is not None, f"{label}: no lock within {limit * 1e6:g} us of release"):
+        return None
+    seconds = loop.since_release()
+    check.figures[f"{label}_us"] = round(seconds * 1e6, 3)
+    before = [error for _, error in loop.history[-SETTLED_CYCLES - 1:-1] if error is not None]
+    worst = max(abs(error) for error in before) if before else None
+    check(worst is not None and worst <= SETTLED,
+          f"{label}: lock rose with a phase error of {worst} s in the {SETTLED_CYCLES} periods before it")
+    return seconds
+
+
+async def stays_locked(loop, check, cycles=HOLD_CYCLES, label="lock"):
+    dropped = 0
+    worst = 0.0
+    for _ in range(cycles):
+        outputs = await loop.cycle()
+        dropped += not outputs.lock
+        if loop.step.error is not None:
+            worst = max(worst, abs(loop.step.error))
+    check(dropped == 0, f"{label}: lock fell in {dropped} of {cycles} periods")
+    check(worst <= SETTLED, f"{label}: phase error reached {worst * 1e12:.1f} ps while locked")
+
+
+def check_trim(dut, check, centre):
+    """The pump and start code that the RTL chose, against the integer rules of the model."""
+    low = int(dut.trim.count_low.value)
+    high = int(dut.trim.count_high.value)
+    difference = high - low
+    check.figures.update(count_low=low, count_high=high)
+    if not check(difference > 0, f"trim counts {low} and {high} do not rise with code"):
+        return
+    pump = int(dut.trim_pump.value)
+    start = int(dut.trim_start_code.value)
+    check(pump == model.pump_code_for(difference, centre),
+          f"trim chose pump {pump}, the rule gives {model.pump_code_for(difference, centre)} for {difference}")
+    check(start == model.start_code(low, difference),
+          f"trim chose start code {start}, the rule gives {model.start_code(low, difference)}")
+
+
+async def locked_loop(dut, check, job, corner="tt", fref=250e6, phase=0.0, seed=1, parameters=None):
+    parameters = parameters or parameters_for(job, corner)
+    loop = Loop(dut, parameters, fref, seed=seed, start_phase=phase)
+    await loop.start()
+    seconds = await acquire(loop, check)
+    return loop, seconds
+
+
+# lock over corners and the reference range
+
+def lock_case(corner, fref):
+    async def run(dut, check, job):
+        parameters = parameters_for(job, corner)
+        loop, seconds = await locked_loop(dut, check, job, corner, fref, parameters=parameters)
+        if seconds is None:
+            return
+        check(not int(dut.cal_fail.value), "cal_fail is set in lock")
+        check_trim(dut, check, job["centre"])
+        band = int(dut.band.value)
+        check.figures["band"] = band
+        for name, code in (("count_low", model.TRIM_LOW_CODE), ("count_high", model.TRIM_HIGH_CODE)):
+            frequency = parameters.table[band, code] * parameters.drift(parameters.temperature)
+            expected = model.window_count(frequency, fref, model.TRIM_CYCLES)
+            check(abs(check.figures[name] - expected) <= 1,
+                  f"{name} is {check.figures[name]}, the model's window holds {expected} div8 edges")
+        check(band in nearest_band(parameters, fref),
+              f"search chose band {band}, the nearest counts are in bands {nearest_band(parameters, fref)}")
+        await stays_locked(loop, check)
+    return run
+
+
+for _corner in ("tt", "ss", "ff"):
+    for _fref in (225e6, 250e6, 275e6):
+        case(f"lock_{_corner}_{round(_fref / 1e6)}")(lock_case(_corner, _fref))
+
+
+def band_edge(parameters):
+    """Two references either side of the point where the search turns from one band to the next.
+
+    The point is first put where the mid-code counts of two neighbouring bands are equally far from
+    64, then widened in steps of 0.1% until the model's counts choose a different band on each side.
+    """
+    middle = parameters.table[:, model.SEARCH_CODE] * parameters.drift(parameters.temperature)
+    for band in range(model.BANDS - 1):
+        edge = (middle[band] + middle[band + 1]) / (2 * parameters.ratio)
+        if 240e6 <= edge <= 260e6:
+            break
+    else:
+        raise ValueError("no band edge near 250 MHz")
+    for step in range(1, 40):
+        above, below = edge * (1 + 0.001 * step), edge * (1 - 0.001 * step)
+        if nearest_band(parameters, above)[0] != nearest_band(parameters, below)[0]:
+            return band, {+1: above, -1: below}
+    raise ValueError(f"the search never turns between bands {band} and {band + 1}")
+
+
+def edge_case(sign):
+    async def run(dut, check, job):
+        parameters = parameters_for(job, "tt")
+        band, references = band_edge(parameters)
+        fref = references[sign]
+        check.figures["fref_mhz"] = round(fref / 1e6, 3)
+        loop, seconds = await locked_loop(dut, check, job, fref=fref, parameters=parameters)
+        if seconds is None:
+            return
+        chosen = int(dut.band.value)
+        check.figures["band"] = chosen
+        check(chosen in (band, band + 1), f"search chose band {chosen} at the edge of bands {band} and {band + 1}")
+        await stays_locked(loop, check)
+    return run
+
+
+case("band_edge_above")(edge_case(+1))
+case("band_edge_below")(edge_case(-1))
+
+
+@case("start_far_from_mid")
+async def start_far_from_mid(dut, check, job):
+    """Bands 15.8% apart around the target, so the nearest leaves the lock code 7.6% from mid code."""
+    parameters = parameters_for(job, "tt")
+    fref = 250e6
+    target = fref * parameters.ratio
+    shape = parameters.table[8] / parameters.table[8, model.SEARCH_CODE]
+    middle = np.array([target * 1.076 * 1.158 ** (4 - band) if band <= 4 else target / 1.076 / 1.158 ** (band - 5)
+                       for band in range(model.BANDS)])
+    parameters.table = np.outer(middle, shape)
+    loop, seconds = await locked_loop(dut, check, job, fref=fref, parameters=parameters)
+    if seconds is None:
+        return
+    code = integral(dut) / 4096
+    check.figures["code"] = round(code, 2)
+    check(abs(code - model.SEARCH_CODE) >= 70, f"locked at code {code:.1f}, not 7.6% from mid code")
+    await stays_locked(loop, check)
+
+
+# calibration failure and a loop that cannot pull in
+
+async def never_locks(loop, check, cycles, label):
+    rose = 0
+    for _ in range(cycles):
+        outputs = await loop.cycle()
+        rose += outputs.lock
+    check(rose == 0, f"{label}: lock was high in {rose} of {cycles} periods")
+
+
+@case("calibration_failure")
+async def calibration_failure(dut, check, job):
+    """Every band too slow for the target."""
+    parameters = parameters_for(job, "tt")
+    parameters.table = parameters.table * 0.45
+    loop = Loop(dut, parameters, 250e6)
+    await loop.start()
+    await never_locks(loop, check, 2500, "no band reaches the target")
+    check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
+    check(state(dut) == FAILED, f"sequencer in state {state(dut)}, not failed")
+    status = await loop.read_register(STATUS)
+    check(status & 0x80, f"status reads {status:#04x} without cal_fail")
+
+
+@case("trim_out_of_range")
+async def trim_out_of_range(dut, check, job):
+    """Twice the DAC span, beyond the pump's reach."""
+    parameters = parameters_for(job, "tt")
+    middle = parameters.table[:, model.SEARCH_CODE:model.SEARCH_CODE + 1]
+    parameters.table = middle + 2 * (parameters.table - middle)
+    loop = Loop(dut, parameters, 250e6)
+    await loop.start()
+    await never_locks(loop, check, 1500, "trim out of range")
+    check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
+    check.figures["count_difference"] = int(dut.trim.count_high.value) - int(dut.trim.count_low.value)
+
+
+@case("slipping_loop")
+async def slipping_loop(dut, check, job):
+    """The reference moves by 1.35 times the proportional hold-in range once the trim is done."""
+    parameters = parameters_for(job, "tt")
+    loop = Loop(dut, parameters, 250e6)
+    await loop.start()
+    while state(dut) != SETTLE and loop.cycles < 1000:
+        await loop.cycle()
+    if not check(state(dut) == SETTLE, "the trim did not finish"):
+        return
+    gain = model.alpha(parameters, int(dut.band.value), int(dut.trim_start_code.value), int(dut.pump.value))
+    loop.set_reference(250e6 * (1 + 1.35 * gain))
+    check.figures["step_pct"] = round(135 * gain, 2)
+    slips = 0
+    states = set()
+    for _ in range(2500):
+        outputs = await loop.cycle()
+        check(not outputs.lock, "lock rose in a slipping loop")
+        slips += bool(int(dut.lock_detect.slip.value))
+        states.add(state(dut))
+        if outputs.lock:
+            break
+    check.figures["slips"] = slips
+    check(slips > 0, "the loop never slipped, so the case does not test the detector")
+    check(states <= {ACQUIRE, TRACK, SETTLE}, f"the sequencer left acquisition (states {sorted(states)})")
+
+
+# loss of reference, power-down and hold
+
+@case("reference_stop")
+async def reference_stop(dut, check, job):
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    loop.reference = False
+    high = []
+    for index in range(round(1e-6 * loop.fref)):
+        outputs = await loop.cycle()
+        if outputs.lock:
+            high.append(index)
+    check(not high or max(high) < 8, f"lock still high {max(high, default=0)} periods into the outage")
+    check.figures["lock_high_periods"] = len(high)
+    loop.reference = True
+    loop.released = loop.now
+    seconds = await acquire(loop, check, label="relock")
+    if seconds is not None:
+        await stays_locked(loop, check, label="relock")
+
+
+@case("divider_stop")
+async def divider_stop(dut, check, job):
+    """The ring and divider stop with the reference running."""
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    loop.oscillator = False
+    high = 0
+    for index in range(100):
+        outputs = await loop.cycle()
+        if outputs.lock and index >= 8:
+            high += 1
+    check(high == 0, f"lock stayed high {high} periods after the divider stopped")
+    loop.oscillator = True
+    loop.released = loop.now
+    seconds = await acquire(loop, check, label="relock")
+    if seconds is not None:
+        await stays_locked(loop, check, label="relock")
+
+
+@case("power_down")
+async def power_down(dut, check, job):
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    await loop.write(CONTROL, POWER_DOWN)
+    await loop.cycle()
+    outputs = loop.read()
+    check(outputs.pd == 1 and outputs.lock == 0 and outputs.cp_on == 0,
+          f"power-down gives pd {outputs.pd}, lock {outputs.lock}, cp_on {outputs.cp_on}")
+    for _ in range(100):
+        outputs = await loop.cycle()
+        check(outputs.lock == 0 and outputs.pd == 1, "lock rose or pd fell in power-down")
+        if outputs.lock or not outputs.pd:
+            break
+    await loop.write(CONTROL, RUN)
+    loop.released = loop.now - loop.period_ps
+    check(loop.read().pd == 0, "pd still set after the return to run")
+    seconds = await acquire(loop, check, label="relock")
+    if seconds is not None:
+        await stays_locked(loop, check, label="relock")
+
+
+@case("hold")
+async def hold(dut, check, job):
+    """Hold keeps the integral code through a 5 K step, and run lets it follow again."""
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    await loop.write(CONTROL, HOLD)
+    frozen = integral(dut)
+    code = await loop.read_register(CODE)
+    loop.temperature = loop.plant.temperature - 5
+    moved = 0
+    for _ in range(600):
+        await loop.cycle()
+        moved = max(moved, abs(integral(dut) - frozen))
+    check(moved == 0, f"integral code moved by {moved} counts in hold")
+    check(await loop.read_register(CODE) == code, "code register changed in hold")
+    await loop.write(CONTROL, RUN)
+    await loop.run(1500)
+    check.figures["moved_after_hold_lsb"] = round((integral(dut) - frozen) / 4096, 3)
+    check(integral(dut) - frozen >= 1024, "the integral code did not follow the step after hold")
+
+
+# band hop, reset, forcing and the register port
+
+def band_hop_case(top):
+    """Forced to a band where the lock code is near one end; released, then moved past its reach.
+
+    Cooling lowers the frequency, so the code runs to the top and the band hops one faster, and
+    warming runs it to the bottom and the band hops one slower.
+    """
+    async def run(dut, check, job):
+        parameters = parameters_for(job, "tt")
+        band, _ = nearest_band(parameters, 250e6)
+        forced, code, hop = (band + 1, 244, band) if top else (band - 1, 12, band)
+        fref = parameters.table[forced, code] / parameters.ratio
+        check.figures["fref_mhz"] = round(fref / 1e6, 3)
+        loop = Loop(dut, parameters, fref)
+        await loop.start()
+        await loop.run(2)
+        await loop.write(BAND, forced)
+        await loop.write(CONTROL, FORCE_BAND)
+        seconds = await acquire(loop, check, label="forced lock")
+        if seconds is None:
+            return
+        await loop.write(CONTROL, RUN)
+        loop.temperature = loop.plant.temperature + (-40 if top else 40)
+        fell = hopped = None
+        previous = integral(dut)
+        jump = 0
+        for index in range(16000):
+            value = integral(dut)
+            outputs = await loop.cycle()
+            if fell is None and not outputs.lock:
+                fell = index
+                check.figures["end_code"] = previous >> 12
+            if fell is None:
+                jump = max(jump, abs(value - previous))
+                previous = value
+            if fell is not None and outputs.band == hop:
+                hopped = index
+                break
+        check(jump <= 2048, f"the integral code jumped by {jump / 4096:.2f} LSB in one cycle in lock")
+        if not check(fell is not None, "lock never fell as the code ran to its end"):
+            return
+        check(check.figures["end_code"] == (255 if top else 0), f"lock fell at code {check.figures['end_code']}")
+        if not check(hopped is not None, f"band stayed at {loop.read().band} after lock fell"):
+            return
+        check(not int(dut.cal_fail.value), "cal_fail set by the band hop")
+        loop.released = loop.now
+        seconds = await acquire(loop, check, label="lock after hop")
+        if seconds is not None:
+            check(int(dut.band.value) == hop, f"relocked on band {int(dut.band.value)}, not {hop}")
+            await stays_locked(loop, check, label="lock after hop")
+    return run
+
+
+case("band_hop_top")(band_hop_case(True))
+case("band_hop_bottom")(band_hop_case(False))
+
+
+@case("reset_during_search")
+async def reset_during_search(dut, check, job):
+    loop = Loop(dut, parameters_for(job, "tt"), 250e6)
+    await loop.start()
+    while state(dut) != SEARCH and loop.cycles < 200:
+        await loop.cycle()
+    await loop.run(60)
+    check(state(dut) == SEARCH, "not in the search when reset is asserted")
+    loop.inputs["reset_n"] = 0
+    await loop.run(3)
+    outputs = loop.read()
+    check(outputs == (8, 128, 4, 0, 0, 0), f"outputs in reset are {outputs}")
+    check(state(dut) == 0, f"sequencer in state {state(dut)} in reset")
+    loop.inputs["reset_n"] = 1
+    await loop.cycle()
+    seconds = await acquire(loop, check)
+    if seconds is not None:
+        await stays_locked(loop, check)
+
+
+@case("forced_band_and_pump")
+async def forced_band_and_pump(dut, check, job):
+    parameters = parameters_for(job, "tt")
+    loop = Loop(dut, parameters, 250e6)
+    band, _ = nearest_band(parameters, 250e6)
+    await loop.start()
+    await loop.run(2)
+    await loop.write(BAND, band)
+    await loop.write(PUMP, 2)
+    await loop.write(CONTROL, FORCE_BAND | FORCE_PUMP)
+    wrong = 0
+    for _ in range(1400):
+        outputs = await loop.cycle()
+        wrong += outputs.band != band or outputs.pump != 2
+        if outputs.lock:
+            break
+    check(wrong == 0, f"band or pump left the forced values in {wrong} periods")
+    check(loop.read().lock == 1, "no lock with the forced band and pump")
+    check(await loop.read_register(BAND) == band, "band read-back differs from the forced band")
+    check(await loop.read_register(PUMP) == 2, "pump read-back differs from the forced pump")
+
+    # out-of-range values are clamped
+    await loop.write(BAND, 26)
+    await loop.write(PUMP, 12)
+    check(loop.read().band == 15 and await loop.read_register(BAND) == 15, "band 26 is not clamped to 15")
+    check(loop.read().pump == 7 and await loop.read_register(PUMP) == 7, "pump 12 is not clamped to 7")
+    await loop.write(CONTROL, 3)
+    check(loop.read().pd == 1 and await loop.read_register(CONTROL) == POWER_DOWN, "mode 3 is not taken as power-down")
+    await loop.write(CONTROL, RUN)
+
+
+@case("unused_address")
+async def unused_address(dut, check, job):
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    before = [await loop.read_register(address) for address in (CONTROL, BAND, PUMP)]
+    outputs = loop.read()
+    for address in (UNUSED, CODE, COUNT_LOW, COUNT_HIGH, STATUS):
+        await loop.write(address, 0xA5)
+        check(loop.read().lock == 1, f"lock fell after a write to address {address}")
+    after = [await loop.read_register(address) for address in (CONTROL, BAND, PUMP)]
+    check(before == after, f"registers read {before} before and {after} after the writes")
+    check(loop.read()[:3:2] == outputs[:3:2], "band or pump changed after the writes")
+    check(await loop.read_register(UNUSED) == 0, "the unused address does not read zero")
+    await stays_locked(loop, check)
+
+
+@case("temperature_ramp")
+async def temperature_ramp(dut, check, job):
+    """5 K up and back over 5000 periods, within the tracking gear's slew."""
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    start = loop.plant.temperature
+    code = integral(dut)
+    dropped = 0
+    worst = 0.0
+    extreme = 0
+    for index in range(5000):
+        loop.temperature = start + 5 * (1 - abs(index - 2500) / 2500)
+        outputs = await loop.cycle()
+        dropped += not outputs.lock
+        worst = max(worst, abs(loop.step.error or 0.0))
+        extreme = max(extreme, abs(integral(dut) - code))
+    check(dropped == 0, f"lock fell in {dropped} periods of the ramp")
+    check(worst <= SETTLED, f"phase error reached {worst * 1e12:.1f} ps in the ramp")
+    check.figures["code_swing_lsb"] = round(extreme / 4096, 2)
+    check(extreme >= 2048, "the integral code did not follow the ramp")
+
+
+# runner
+
+@cocotb.test()
+async def bench_cases(dut):
+    job = json.loads(Path(os.environ[JOB_VARIABLE]).read_text())
+    records = []
+    for name in job["cases"]:
+        check = Check()
+        try:
+            await CASES[name](dut, check, job)
+        except Exception:
+            check.failures.append("crashed: " + traceback.format_exc(limit=3).strip().splitlines()[-1])
+        records.append({"name": name, "failures": check.failures, "figures": check.figures})
+        Path(job["results"]).write_text(json.dumps(records, indent=1) + "\n")
+    failed = [record["name"] for record in records if record["failures"]]
+    assert not failed, f"failed cases: {', '.join(failed)}"

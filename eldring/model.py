@@ -1,0 +1,867 @@
+"""Sampled z-domain model of the eldring loop, one step per reference cycle."""
+
+import json
+import math
+from dataclasses import MISSING, dataclass, fields, replace
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from eldring import cosim
+
+BANDS = 16
+CODES = 256
+PUMP_CODES = 8
+RATIO = 16
+FRACTION_BITS = cosim.FRACTION_BITS
+FULL_SCALE = cosim.FULL_SCALE
+GEAR_STEPS = (2048, 256, 32, 4)
+TRACKING_GEAR = 3
+TRIM_CENTRE = 56
+TRIM_LOW_CODE = 16
+TRIM_HIGH_CODE = 240
+TRIM_CYCLES = 128
+SEARCH_CYCLES = 32
+SEARCH_CODE = 128
+REFERENCES = (225e6, 250e6, 275e6)
+SLOPE_SPAN = 4
+BANG_BANG_GAIN = math.sqrt(2 / math.pi)
+
+# oscillator-referred terms of the architecture's jitter budget at tt, ps rms over 10 kHz to 100 MHz
+# (ring devices; tail source, dac and vtoi current noise; loop resistor)
+JITTER_BUDGET = (1.5e-12, 1.5e-12, 1.2e-12)
+
+
+@dataclass
+class Parameters:
+    corner: str
+    table: np.ndarray
+    dac_current: np.ndarray
+    vtoi_gm: float
+    pump_current: np.ndarray
+    resistor: float
+    bbpd_offset: float
+    noise: float
+    drift_per_kelvin: float
+    temperature: float
+    fref: float = 250e6
+    ratio: int = RATIO
+    generated_by: str = ""
+
+    def __post_init__(self):
+        self.table = np.array(self.table, dtype=float)
+        self.dac_current = np.array(self.dac_current, dtype=float)
+        self.pump_current = np.array(self.pump_current, dtype=float)
+        for name in ("vtoi_gm", "resistor", "bbpd_offset", "noise", "drift_per_kelvin", "temperature", "fref"):
+            setattr(self, name, float(getattr(self, name)))
+        self.validate()
+
+    def validate(self):
+        if self.table.shape != (BANDS, CODES):
+            raise ValueError(f"oscillator table has shape {self.table.shape}, not ({BANDS}, {CODES})")
+        if self.dac_current.shape != (CODES,):
+            raise ValueError(f"dac current has shape {self.dac_current.shape}, not ({CODES},)")
+        if self.pump_current.shape != (PUMP_CODES,):
+            raise ValueError(f"pump current has shape {self.pump_current.shape}, not ({PUMP_CODES},)")
+        for name in ("dac_current", "pump_current"):
+            if not np.all(np.isfinite(getattr(self, name))):
+                raise ValueError(f"{name} holds a value that is not finite")
+
+        # a band that a bench did not measure is a row of NaN, and using it raises
+        measured = np.all(np.isfinite(self.table), axis=1)
+        if not np.all(measured | np.all(np.isnan(self.table), axis=1)):
+            raise ValueError("oscillator table holds a band that is only partly finite")
+        if not np.any(measured):
+            raise ValueError("oscillator table holds no measured band")
+        self.bands = [int(band) for band in np.nonzero(measured)[0]]
+        rows = self.table[self.bands]
+        if np.any(rows <= 0):
+            raise ValueError("oscillator table holds a frequency that is not positive")
+        if np.any(np.diff(rows, axis=1) < 0):
+            raise ValueError("oscillator table falls with code in some band")
+        if np.any(self.dac_current < 0) or np.any(np.diff(self.dac_current) <= 0):
+            raise ValueError("dac current is negative or does not rise with code")
+        if np.any(self.pump_current <= 0):
+            raise ValueError("pump current is not positive")
+        for name in ("vtoi_gm", "resistor", "fref"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} is {value}, not a positive number")
+        for name in ("bbpd_offset", "drift_per_kelvin", "temperature"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} is not finite")
+        if not (math.isfinite(self.noise) and self.noise >= 0):
+            raise ValueError(f"noise is {self.noise}, not a non-negative number")
+        if int(self.ratio) != self.ratio or self.ratio <= 0 or self.ratio % 8:
+            raise ValueError(f"divide ratio {self.ratio} is not a positive multiple of 8")
+        self.ratio = int(self.ratio)
+
+    def check_band(self, band):
+        if band not in self.bands:
+            raise ValueError(f"band {band} was not measured or does not exist")
+        return int(band)
+
+    def to_json(self, path):
+        record = {
+            "generated_by": self.generated_by,
+            "corner": self.corner,
+            "table": [[None if math.isnan(value) else value for value in row] for row in self.table.tolist()],
+            "dac_current": self.dac_current.tolist(),
+            "vtoi_gm": self.vtoi_gm,
+            "pump_current": self.pump_current.tolist(),
+            "resistor": self.resistor,
+            "bbpd_offset": self.bbpd_offset,
+            "noise": self.noise,
+            "drift_per_kelvin": self.drift_per_kelvin,
+            "temperature": self.temperature,
+            "fref": self.fref,
+            "ratio": self.ratio,
+        }
+        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            record = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path} is not JSON: {error}") from error
+        if not isinstance(record, dict):
+            raise ValueError(f"{path} does not hold one parameter set")
+        unknown = set(record) - {item.name for item in fields(cls)}
+        if unknown:
+            raise ValueError(f"{path} has unknown fields {sorted(unknown)}")
+        missing = {item.name for item in fields(cls) if item.default is MISSING} - set(record)
+        if missing:
+            raise ValueError(f"{path} lacks fields {sorted(missing)}")
+        return cls(**record)
+
+    def drift(self, temperature):
+        return 1.0 + self.drift_per_kelvin * (temperature - self.temperature)
+
+
+def budget_noise(alpha_value):
+    """Per-cycle oscillator jitter that gives the budget's oscillator-referred rms phase error.
+
+    A budget figure, not an estimate: the proportional loop holds a random walk of rms w per cycle
+    at w / sqrt(2 alpha - alpha^2).
+    """
+    total = math.sqrt(sum(term ** 2 for term in JITTER_BUDGET))
+    return total * math.sqrt(2 * alpha_value - alpha_value ** 2)
+
+
+# local gains
+
+def _slopes(values, span=SLOPE_SPAN):
+    """Difference over +-span codes, shrunk at the ends, per code along the last axis."""
+    codes = np.arange(CODES)
+    upper = np.minimum(codes + span, CODES - 1)
+    lower = np.maximum(codes - span, 0)
+    return values[..., upper] - values[..., lower]
+
+
+def tuning_gain(parameters):
+    """(16, 256) dF/dI_tail in Hz/A, the table's local slope over the dac's, each over a few codes.
+
+    Both slopes are taken over the same codes so that a unary carry, present in both, mostly cancels.
+    """
+    return _slopes(parameters.table) / _slopes(parameters.dac_current)
+
+
+def hz_per_lsb(parameters, band, code):
+    """Table slope over a few codes around code, Hz per LSB."""
+    band = parameters.check_band(band)
+    slope = _slopes(parameters.table[band]) / (_slopes(np.arange(CODES, dtype=float)))
+    return float(np.interp(code, np.arange(CODES), slope))
+
+
+def frequency_at(parameters, band, code):
+    band = parameters.check_band(band)
+    return float(np.interp(code, np.arange(CODES), parameters.table[band]))
+
+
+def alpha(parameters, band, code, pump):
+    """Proportional gain per reference cycle: the fraction of a phase error removed in one cycle."""
+    band = parameters.check_band(band)
+    if not 0 <= pump < PUMP_CODES:
+        raise ValueError(f"pump code {pump} is out of range")
+    gain = float(np.interp(code, np.arange(CODES), tuning_gain(parameters)[band]))
+    current = float(parameters.pump_current[pump])
+    return gain * parameters.vtoi_gm * current * parameters.resistor / frequency_at(parameters, band, code)
+
+
+def lock_code(parameters, band, target, temperature=None):
+    """Fractional code at which band runs at target, or None when target is outside its reach."""
+    band = parameters.check_band(band)
+    scale = 1.0 if temperature is None else parameters.drift(temperature)
+    frequencies = parameters.table[band] * scale
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    return float(np.interp(target, frequencies, np.arange(CODES)))
+
+
+# gain trim and start code
+
+def round_ratio(numerator, denominator):
+    """numerator / denominator rounded half up, in integers."""
+    if denominator <= 0:
+        raise ValueError("denominator must be positive")
+    return (2 * numerator + denominator) // (2 * denominator)
+
+
+def scaled_centre(centre, power):
+    """round(centre * 1.12^power), half up, in integers."""
+    if power >= 0:
+        return round_ratio(centre * 112 ** power, 100 ** power)
+    return round_ratio(centre * 100 ** -power, 112 ** -power)
+
+
+def _check_counts(*values):
+    for value in values:
+        if int(value) != value:
+            raise ValueError(f"count {value} is not an integer")
+
+
+def pump_code_for(count_difference, centre=TRIM_CENTRE):
+    _check_counts(count_difference, centre)
+    if centre <= 0:
+        raise ValueError(f"trim centre {centre} is not positive")
+    return sum(1 for j in range(1, 8) if count_difference <= scaled_centre(centre, 4 - j))
+
+
+def trim_in_range(count_difference, centre=TRIM_CENTRE):
+    _check_counts(count_difference, centre)
+    return scaled_centre(centre, -4) <= count_difference <= scaled_centre(centre, 4)
+
+
+def unclamped_start_code(count_low, count_difference):
+    _check_counts(count_low, count_difference)
+    if count_difference <= 0:
+        raise ValueError(f"count difference {count_difference} is not positive")
+    target = TRIM_CYCLES * RATIO // 8
+    return TRIM_LOW_CODE + round_ratio((target - count_low) * (TRIM_HIGH_CODE - TRIM_LOW_CODE), count_difference)
+
+
+def start_code(count_low, count_difference):
+    return min(max(unclamped_start_code(count_low, count_difference), 0), CODES - 1)
+
+
+def calibration_fails(count_low, count_high, centre=TRIM_CENTRE):
+    """cal_fail of the gain trim: difference outside the trim's range, or a start code beyond the dac."""
+    difference = count_high - count_low
+    if not trim_in_range(difference, centre):
+        return True
+    return not 0 <= unclamped_start_code(count_low, difference) <= CODES - 1
+
+
+def window_count(frequency, fref, cycles, divide=8):
+    """div8 edges in a window of reference cycles, truncated as a counter truncates."""
+    return math.floor(frequency * cycles / (divide * fref))
+
+
+# accumulator
+
+class Accumulator:
+    """Bit-true copy of rtl/accumulator.sv, one update per falling edge of ref_clk."""
+
+    def __init__(self, code=128.0, residue=0.0):
+        self.load(code, residue)
+
+    def load(self, code, residue=0.0):
+        self.value, self.residue = cosim.to_counts(code, residue)
+        self.code = self._truncate(self.value)
+        return self.code
+
+    def load_counts(self, value, residue):
+        if not (0 <= value <= FULL_SCALE and 0 <= residue < 1 << FRACTION_BITS):
+            raise ValueError(f"accumulator state {value}, {residue} is out of range")
+        self.value, self.residue = int(value), int(residue)
+        self.code = self._truncate(self.value)
+        return self.code
+
+    def _truncate(self, value):
+        total = value + self.residue
+        self.residue = total & ((1 << FRACTION_BITS) - 1)
+        return min(total >> FRACTION_BITS, CODES - 1)
+
+    def update(self, late, gear, hold=False):
+        if gear not in (0, 1, 2, 3):
+            raise ValueError(f"gear {gear} is not 0 to 3")
+        if not hold:
+            step = GEAR_STEPS[gear]
+            self.value = min(self.value + step, FULL_SCALE) if late else max(self.value - step, 0)
+        self.code = self._truncate(self.value)
+        return self.code
+
+    @property
+    def fractional_code(self):
+        return self.value / (1 << FRACTION_BITS)
+
+
+# plant
+
+class Cycle(NamedTuple):
+    error: float | None
+    late: bool | None
+    div8_edges: list
+    div16_edges: list
+    frequency: float
+
+
+class Plant:
+    """Oscillator, divider, proportional path and BBPD, advanced one reference period per step.
+
+    The phase is kept in oscillator cycles counted by the divider, so div8 rises at every multiple of
+    8 and div16 at every multiple of 16. start_phase is the divider's count at the first reference edge.
+    The code passed to a step holds for the whole period from its reference edge unless after gives
+    the code from the falling edge of ref_clk on, where the RTL changes it.
+    """
+
+    def __init__(self, parameters, fref=None, seed=0, start_phase=0.0, temperature=None):
+        self.parameters = parameters
+        self.fref = parameters.fref if fref is None else float(fref)
+        self.period = 1.0 / self.fref
+        self.ratio = parameters.ratio
+        self.temperature = parameters.temperature if temperature is None else float(temperature)
+        self.random = np.random.default_rng(seed)
+        self.table = parameters.table
+        self.bands = set(parameters.bands)
+        self.kick_gain = tuning_gain(parameters) * parameters.vtoi_gm * parameters.resistor
+        self.pump_current = parameters.pump_current.tolist()
+        self.phase = float(start_phase)
+        self.pair = None
+        self._start_counters()
+        self.previous_frequency = None
+        self.running = True
+
+    def _start_counters(self):
+        # an edge exactly at the first reference edge is reported at time zero
+        self.last8 = math.ceil(self.phase / 8) - 1
+
+    def _frequency(self, band, code):
+        return float(self.table[band, code]) * self.parameters.drift(self.temperature)
+
+    def _rebase(self):
+        shift = self.ratio * math.floor(self.phase / self.ratio)
+        if shift:
+            self.phase -= shift
+            self.last8 -= shift // 8
+            if self.pair is not None:
+                self.pair -= shift
+
+    def _pair_error(self, frequency, period):
+        """Time from the reference edge to its paired divider edge, as a tristate PFD pairs them."""
+        if self.pair is None:
+            self.pair = self.ratio * round(self.phase / self.ratio)
+        lag = self.pair - self.phase
+
+        # divider edges that came a period or more ahead are absorbed while the pfd holds dn
+        while lag < 0 and -self._lag_time(lag, frequency) >= period:
+            self.pair += self.ratio
+            lag += self.ratio
+        return self._lag_time(lag, frequency)
+
+    def _lag_time(self, lag, frequency):
+        # an early edge came in the last period, at the last period's frequency
+        if lag >= 0 or self.previous_frequency is None:
+            return lag / frequency
+        return lag / self.previous_frequency
+
+    def step(self, band, code, pump, cp_on=True, reference=True, running=True, temperature=None,
+             period=None, after=None):
+        """One reference period from this reference edge to the next.
+
+        period overrides the time to the next reference edge (a reference step). after, when given,
+        is called with this edge's decision and returns the code from the falling edge of ref_clk on.
+        """
+        if temperature is not None:
+            self.temperature = float(temperature)
+        band, code, pump = int(band), int(code), int(pump)
+        if not (band in self.bands and 0 <= code < CODES and 0 <= pump < PUMP_CODES):
+            raise ValueError(f"band {band} is not measured, or code {code} or pump {pump} is out of range")
+        period = self.period if period is None else float(period)
+
+        # power-down stops the ring and the divider
+        if not running:
+            self.running = False
+            self.pair = None
+            self.previous_frequency = None
+            return Cycle(None, True if reference else None, [], [], 0.0)
+        if not self.running:
+            self.running = True
+            self.phase = float(self.random.uniform(0, self.ratio))
+            self._start_counters()
+
+        # pfd pulse and bbpd decision at this reference edge
+        frequency = self._frequency(band, code)
+        kick = 0.0
+        kick_at = 0.0
+        error = None
+        late = None
+        if reference:
+            error = self._pair_error(frequency, period)
+            nearest = self._lag_time(self.ratio * round(self.phase / self.ratio) - self.phase, frequency)
+            late = bool(nearest - self.parameters.bbpd_offset > 0)
+            if cp_on:
+                pumped = min(max(error, -period), period)
+                kick = float(self.kick_gain[band, code]) * self.parameters.drift(self.temperature) \
+                    * self.pump_current[pump] * pumped
+                kick_at = min(max(error, 0.0), period)
+            if error < period:
+                self.pair += self.ratio
+        else:
+            self.pair = None
+        second = frequency
+        if after is not None:
+            code_after = int(after(late))
+            if not 0 <= code_after < CODES:
+                raise ValueError(f"code {code_after} is out of range")
+            second = self._frequency(band, code_after)
+
+        # phase along the period, the kick as a step at the end of the pump pulse
+        div8, div16 = [], []
+        start = self.phase
+        phase = start
+        time = 0.0
+        now = frequency
+        for moment, kind in sorted([(kick_at, 0), (period / 2, 1)]):
+            moment = min(moment, period)
+            if moment > time:
+                self._edges(phase, phase + now * (moment - time), time, now, div8, div16)
+                phase += now * (moment - time)
+                time = moment
+            if kind == 0:
+                if kick > 0:
+                    self._edges(phase, phase + kick, time, math.inf, div8, div16)
+                phase += kick
+            else:
+                now = second
+        self._edges(phase, phase + now * (period - time), time, now, div8, div16, closed=False)
+        phase += now * (period - time)
+
+        # oscillator's own jitter accumulates in its phase
+        if self.parameters.noise:
+            phase += float(self.random.normal(0.0, self.parameters.noise)) * now
+        self.phase = phase
+        self.previous_frequency = now
+        self._rebase()
+        return Cycle(error, late, div8, div16, (phase - start) / period)
+
+    def _edges(self, begin, finish, time, frequency, div8, div16, closed=True):
+        """Rising edges where the phase first passes a multiple of 8 or 16 between begin and finish.
+
+        An edge exactly at the next reference edge belongs to the next period, so the last segment
+        is open at its end.
+        """
+        while (self.last8 + 1) * 8 < finish or closed and (self.last8 + 1) * 8 == finish:
+            self.last8 += 1
+            crossing = self.last8 * 8
+            div8.append(time + max(crossing - begin, 0.0) / frequency)
+            if crossing % self.ratio == 0:
+                div16.append(div8[-1])
+
+
+# linearised sampled loop
+
+class Loop(NamedTuple):
+    bandwidth: float
+    peaking: float
+    sigma: float
+
+
+@dataclass
+class Operating:
+    """Linearised loop at one band, code, pump and reference."""
+    fref: float
+    frequency: float
+    alpha: float
+    seconds_per_lsb: float
+    step_lsb: float
+    carry_hz: float
+    fraction: int
+    noise: float
+    sigma: float = math.nan
+    integral: float = math.nan
+
+    @property
+    def period(self):
+        return 1.0 / self.fref
+
+
+def characteristic(alpha_value, integral):
+    """Denominator of every closed-loop transfer, (z-1)^2 + alpha (z-1) + integral (z+1)/2.
+
+    The code moves at the falling edge of ref_clk, half a cycle after the decision, so the integral
+    path acts on the next edge as a trapezoid.
+    """
+    return np.array([1.0, alpha_value + integral / 2 - 2.0, 1.0 - alpha_value + integral / 2])
+
+
+def jitter_transfer(alpha_value, integral, period):
+    """Reference to divider-edge transfer H(z) of the sampled loop (python-control, dt = period)."""
+    import control
+
+    numerator = [alpha_value + integral / 2, integral / 2 - alpha_value]
+    return control.tf(numerator, characteristic(alpha_value, integral), period)
+
+
+def stable(denominator):
+    return bool(np.all(np.abs(np.roots(denominator)) < 1.0))
+
+
+def h2_squared(numerator, denominator):
+    """Sum of the squared impulse response of a stable numerator / denominator in z (monic, order 2)."""
+    from scipy import linalg
+
+    numerator = np.concatenate([np.zeros(3 - len(numerator)), np.asarray(numerator, dtype=float)])
+    direct = numerator[0]
+    rest = numerator[1:] - direct * denominator[1:]
+    state = np.array([[-denominator[1], -denominator[2]], [1.0, 0.0]])
+    gramian = linalg.solve_discrete_lyapunov(state, np.array([[1.0, 0.0], [0.0, 0.0]]))
+    return float(rest @ gramian @ rest + direct ** 2)
+
+
+def bandwidth(system):
+    """Lowest frequency at which |H| falls to -3 dB, Hz."""
+    from scipy import optimize
+
+    period = system.dt
+    nyquist = math.pi / period
+    omega = np.logspace(math.log10(nyquist) - 6, math.log10(nyquist), 3000)
+    magnitude = np.abs(system(np.exp(1j * omega * period)))
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the loop has no -3 dB point between dc and half the reference")
+    index = below[0]
+    crossing = optimize.brentq(lambda w: abs(system(np.exp(1j * w * period))) - 1 / math.sqrt(2),
+                               omega[index - 1], omega[index], xtol=1e-9 * omega[index])
+    return crossing / (2 * math.pi)
+
+
+def peaking(system):
+    """Largest gain of |H| above dc, dB."""
+    from scipy import optimize
+
+    period = system.dt
+    nyquist = math.pi / period
+    omega = np.logspace(math.log10(nyquist) - 6, math.log10(nyquist), 3000)
+    magnitude = np.abs(system(np.exp(1j * omega * period)))
+    index = int(np.argmax(magnitude))
+    low, high = omega[max(index - 1, 0)], omega[min(index + 1, omega.size - 1)]
+    best = optimize.minimize_scalar(lambda w: -abs(system(np.exp(1j * w * period))), bounds=(low, high),
+                                    method="bounded", options={"xatol": 1e-9 * high})
+    peak = max(magnitude[index], -best.fun)
+    return max(20 * math.log10(peak), 0.0)
+
+
+def truncation_tone(fraction):
+    """One period of the first-order truncation's code error at a 12-bit fraction, LSB."""
+    if not 0 <= fraction < 1 << FRACTION_BITS:
+        raise ValueError(f"fraction {fraction} is not a 12-bit count")
+    size = 1 << FRACTION_BITS
+    length = size // math.gcd(fraction, size)
+    count = np.arange(length, dtype=np.int64)
+    carries = ((count + 1) * fraction >> FRACTION_BITS) - (count * fraction >> FRACTION_BITS)
+    return carries - fraction / size
+
+
+def truncation_lines(operating, denominator, tone=None):
+    """Frequencies (Hz, up to fref) and powers (s^2) of the phase error's lines from the truncation tone."""
+    tone = truncation_tone(operating.fraction) if tone is None else tone
+    length = tone.size
+    spectrum = np.fft.fft(tone)[1:] / length
+    harmonics = np.arange(1, length)
+    z = np.exp(2j * np.pi * harmonics / length)
+
+    # each code holds from one falling edge of ref_clk to the next, so a period sees half of each of two
+    seconds = operating.period * operating.carry_hz / operating.frequency
+    response = (z - 1) * (1 + 1 / z) / 2 / np.polyval(denominator, z)
+    return harmonics * operating.fref / length, np.abs(spectrum * response) ** 2 * seconds ** 2
+
+
+def truncation_variance(operating, denominator, tone=None):
+    """Phase error variance from the truncation tone at the carry's own step, s^2."""
+    tone = truncation_tone(operating.fraction) if tone is None else tone
+    if not np.any(tone):
+        return 0.0
+    return float(np.sum(truncation_lines(operating, denominator, tone)[1]))
+
+
+def rms_error(operating, tolerance=1e-6, iterations=400):
+    """rms phase error of the locked loop and the integral gain it sets, by fixed-point iteration.
+
+    The bang-bang gain sqrt(2/pi)/sigma depends on sigma, which takes in the oscillator noise, the
+    truncation tone and the decisions' own residual (variance 1 - 2/pi) through the integral path.
+    """
+    kick = operating.seconds_per_lsb * operating.step_lsb
+    tone = truncation_tone(operating.fraction)
+    sigma = max(operating.noise, kick, 1e-15)
+    for _ in range(iterations):
+        integral = kick * BANG_BANG_GAIN / sigma
+        denominator = characteristic(operating.alpha, integral)
+        if not stable(denominator):
+            sigma *= 2
+            continue
+        variance = operating.noise ** 2 * h2_squared([1.0, -1.0], denominator)
+        variance += truncation_variance(operating, denominator, tone)
+        variance += (1 - 2 / math.pi) * kick ** 2 * h2_squared([0.5, 0.5], denominator)
+        updated = math.sqrt(variance)
+        if abs(updated - sigma) <= tolerance * sigma:
+            return updated, kick * BANG_BANG_GAIN / updated
+        sigma = math.sqrt(sigma * updated)
+    raise RuntimeError(f"rms phase error did not converge in {iterations} iterations")
+
+
+def operating_point(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noise=None, fraction=None):
+    fref = parameters.fref if fref is None else float(fref)
+    if not 0 <= code <= CODES - 1:
+        raise ValueError(f"code {code} is out of range")
+    if gear not in (0, 1, 2, 3):
+        raise ValueError(f"gear {gear} is not 0 to 3")
+    frequency = frequency_at(parameters, band, code)
+    carry = min(int(code), CODES - 2)
+    if fraction is None:
+        fraction = round((code - int(code)) * (1 << FRACTION_BITS)) % (1 << FRACTION_BITS)
+    return Operating(
+        fref=fref,
+        frequency=frequency,
+        alpha=alpha(parameters, band, code, pump),
+        seconds_per_lsb=hz_per_lsb(parameters, band, code) / (fref * frequency),
+        step_lsb=GEAR_STEPS[gear] / (1 << FRACTION_BITS),
+        carry_hz=float(parameters.table[band, carry + 1] - parameters.table[band, carry]),
+        fraction=int(fraction),
+        noise=parameters.noise if noise is None else float(noise),
+    )
+
+
+def analyse(operating):
+    """Fill in sigma and the integral gain, and return the loop's bandwidth, peaking and sigma."""
+    if not operating.noise > 0:
+        raise ValueError("the bang-bang gain is set by the oscillator noise, and the noise given is 0")
+    operating.sigma, operating.integral = rms_error(operating)
+    system = jitter_transfer(operating.alpha, operating.integral, operating.period)
+    return Loop(bandwidth(system), peaking(system), operating.sigma)
+
+
+def closed_loop(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noise=None, fraction=None):
+    """Bandwidth (Hz), peaking (dB) and rms phase error (s) of the locked loop at a fractional code."""
+    return analyse(operating_point(parameters, band, code, pump, fref, gear, noise, fraction))
+
+
+# worst-case bandwidth over the reference range
+
+def search_candidates(parameters, fref, temperature=None):
+    """Bands the search can pick: the count at mid code nearest the target, and any within one count of it."""
+    distance = _search_distance(parameters, fref, temperature)
+    return [int(band) for band in np.nonzero(distance <= distance.min() + 1)[0]]
+
+
+def search_band(parameters, fref, temperature=None):
+    """Band whose count at mid code lies nearest the target."""
+    return int(np.argmin(_search_distance(parameters, fref, temperature)))
+
+
+def _search_distance(parameters, fref, temperature):
+    if len(parameters.bands) < BANDS:
+        raise ValueError("the band search needs every band measured")
+    scale = 1.0 if temperature is None else parameters.drift(temperature)
+    target = SEARCH_CYCLES * parameters.ratio / 8
+    counts = parameters.table[:, SEARCH_CODE] * scale * SEARCH_CYCLES / (8 * fref)
+    return np.abs(counts - target)
+
+
+def trim_counts(parameters, band, fref, temperature=None):
+    band = parameters.check_band(band)
+    scale = 1.0 if temperature is None else parameters.drift(temperature)
+    low = window_count(parameters.table[band, TRIM_LOW_CODE] * scale, fref, TRIM_CYCLES)
+    high = window_count(parameters.table[band, TRIM_HIGH_CODE] * scale, fref, TRIM_CYCLES)
+    return low, high
+
+
+@dataclass
+class Case:
+    fref: float
+    band: int
+    code: float | None
+    count_low: int
+    count_high: int
+    count_error: int
+    pump: int
+    calibrates: bool
+    alpha: float = math.nan
+    bandwidth: float = math.nan
+    peaking: float = math.nan
+    sigma: float = math.nan
+
+
+class WorstCase(NamedTuple):
+    low: float
+    high: float
+    low_case: Case
+    high_case: Case
+    cases: list
+
+
+def worst_case_bandwidth(parameters, trim_centre=TRIM_CENTRE, references=REFERENCES, gear=TRACKING_GEAR):
+    """Lowest and highest closed-loop bandwidth over references, search picks, pump rounding and count error.
+
+    A case whose target lies outside its band's reach has no lock code and no bandwidth. It is kept in
+    cases, and a case that the trim fails is kept with calibrates False, both for the caller to report.
+    """
+    cases = []
+    for fref in references:
+        target = fref * parameters.ratio
+        for band in search_candidates(parameters, fref):
+            low, high = trim_counts(parameters, band, fref)
+            code = lock_code(parameters, band, target)
+            for count_error in (-1, 0, 1):
+                difference = high - low + count_error
+                case = Case(fref, band, code, low, high, count_error, pump_code_for(difference, trim_centre),
+                            not calibration_fails(low, high + count_error, trim_centre))
+                if code is not None:
+                    point = operating_point(parameters, band, code, case.pump, fref, gear)
+                    loop = analyse(point)
+                    case.alpha, case.bandwidth, case.peaking, case.sigma = point.alpha, *loop
+                cases.append(case)
+    valid = [case for case in cases if case.code is not None]
+    if not valid:
+        raise ValueError("no reference in the range has a band that reaches it")
+    low_case = min(valid, key=lambda case: case.bandwidth)
+    high_case = max(valid, key=lambda case: case.bandwidth)
+    return WorstCase(low_case.bandwidth, high_case.bandwidth, low_case, high_case, cases)
+
+
+# loop runs on the plant
+
+class StepResponse(NamedTuple):
+    errors: np.ndarray
+    codes: np.ndarray
+    late: np.ndarray
+
+
+def step_response(parameters, band, code_value, residue, pump, fref, cycles, step_cycle, step, gear, codes=None,
+                  start_error=0.0):
+    """Per-cycle phase errors (s) with the reference delayed by step from edge step_cycle on, noise off.
+
+    The accumulator starts at code_value with the truncation residue given (both in LSB) and runs in
+    the gear given, its code moving at the falling edge of ref_clk. With codes, codes[n] is the DAC
+    code at reference edge n instead, and it moves to codes[n + 1] at the falling edge.
+    """
+    quiet = replace(parameters, noise=0.0)
+    fref = float(fref)
+    if codes is not None:
+        codes = [int(code) for code in codes]
+        if len(codes) < cycles:
+            raise ValueError(f"{len(codes)} codes given for {cycles} cycles")
+    frequency = quiet.table[quiet.check_band(band), int(code_value)]
+    plant = Plant(quiet, fref=fref, start_phase=-start_error * frequency)
+    accumulator = Accumulator(code_value, residue)
+    errors, used, decisions = [], [], []
+    for index in range(cycles):
+        period = 1.0 / fref + (step if index + 1 == step_cycle else 0.0)
+        if codes is None:
+            code = accumulator.code
+            after = lambda late: accumulator.update(late, gear)
+        else:
+            code = codes[index]
+            following = codes[min(index + 1, len(codes) - 1)]
+            after = lambda late, following=following: following
+        cycle = plant.step(band, code, pump, period=period, after=after)
+        errors.append(cycle.error)
+        used.append(code)
+        decisions.append(cycle.late)
+    return StepResponse(np.array(errors), np.array(used), np.array(decisions))
+
+
+class Ramp(NamedTuple):
+    held: bool
+    worst_error: float
+    lowest_code: int
+    highest_code: int
+    band: int
+    pump: int
+    start_code: float
+
+
+def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0, end=100.0, seed=1,
+                     limit=None, trim_centre=TRIM_CENTRE):
+    """Lock at start, ramp the temperature to end and back over cycles each way, tracking gear.
+
+    Lock is held when the code never reaches 0 or 255 and the phase error stays within limit (a
+    quarter of the reference period unless given). band defaults to the search's pick at start.
+    """
+    fref = parameters.fref if fref is None else float(fref)
+    limit = 0.25 / fref if limit is None else float(limit)
+    target = fref * parameters.ratio
+    if band is None:
+        band = search_band(parameters, fref, start)
+    low, high = trim_counts(parameters, band, fref, start)
+    pump = pump_code_for(high - low, trim_centre)
+    code = lock_code(parameters, band, target, start)
+    if code is None:
+        return Ramp(False, math.inf, 0, 0, band, pump, math.nan)
+
+    plant = Plant(parameters, fref=fref, seed=seed, start_phase=-parameters.bbpd_offset * target,
+                  temperature=start)
+    accumulator = Accumulator(code)
+    temperatures = np.concatenate([np.linspace(start, end, cycles), np.linspace(end, start, cycles)])
+    worst, lowest, highest = 0.0, accumulator.code, accumulator.code
+    for temperature in temperatures:
+        cycle = plant.step(band, accumulator.code, pump, temperature=temperature,
+                           after=lambda late: accumulator.update(late, TRACKING_GEAR))
+        worst = max(worst, abs(cycle.error))
+        lowest = min(lowest, accumulator.code)
+        highest = max(highest, accumulator.code)
+        if lowest == 0 or highest == CODES - 1 or worst > limit:
+            break
+    held = lowest > 0 and highest < CODES - 1 and worst <= limit
+    return Ramp(held, worst, lowest, highest, band, pump, code)
+
+
+# jitter
+
+class Jitter(NamedTuple):
+    rms: float
+    fraction: int
+    sigma: float
+
+
+def worst_fraction(operating, denominator):
+    """12-bit fraction whose truncation tone gives the largest phase error at this loop."""
+    variances = [truncation_variance(replace(operating, fraction=fraction), denominator)
+                 for fraction in range(1, 1 << FRACTION_BITS)]
+    return int(np.argmax(variances)) + 1
+
+
+def integrated_jitter(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, fraction=None, low=10e3,
+                      high=100e6, points=4000):
+    """rms jitter of the divider edge, hence of the clock, from low to high (Hz), an estimate.
+
+    Sources are the oscillator noise of parameters (white per reference cycle, so whatever that figure
+    is, a budget or an estimate, this result is the same kind), the truncation tone at the carry of code
+    and the decisions' residual. Without fraction the worst 12-bit fraction at that carry is taken.
+    """
+    from scipy import integrate
+
+    point = operating_point(parameters, band, code, pump, fref, gear, None, fraction)
+    if fraction is None:
+        analyse(point)
+        point.fraction = worst_fraction(point, characteristic(point.alpha, point.integral))
+    analyse(point)
+    denominator = characteristic(point.alpha, point.integral)
+    if not 0 < low < high <= point.fref / 2:
+        raise ValueError(f"band {low:g} to {high:g} Hz is not within dc to half the reference")
+
+    # white sources, one-sided density 2 T var |H|^2
+    frequency = np.geomspace(low, high, points)
+    z = np.exp(2j * np.pi * frequency * point.period)
+    kick = point.seconds_per_lsb * point.step_lsb
+    density = point.noise ** 2 * np.abs((z - 1) / np.polyval(denominator, z)) ** 2
+    density += (1 - 2 / math.pi) * kick ** 2 * np.abs((z + 1) / 2 / np.polyval(denominator, z)) ** 2
+    variance = float(integrate.trapezoid(2 * point.period * density, frequency))
+
+    # truncation lines folded into dc to fref / 2
+    lines, powers = truncation_lines(point, denominator)
+    folded = np.minimum(lines, point.fref - lines)
+    variance += float(np.sum(powers[(folded >= low) & (folded <= high)]))
+    return Jitter(math.sqrt(variance), point.fraction, point.sigma)

@@ -1,0 +1,190 @@
+`timescale 1ps/1ps
+
+module gain_trim #(
+    parameter int TRIM_CENTRE = 56
+) (
+    input  logic       ref_clk,
+    input  logic       reset_n,
+    input  logic       start,
+    input  logic       cancel,
+    input  logic       measure_done,
+    input  logic [9:0] measure_count,
+    output logic       measure_start,
+    output logic [7:0] code,
+    output logic [2:0] pump,
+    output logic [7:0] start_code,
+    output logic       out_of_range,
+    output logic       done
+);
+
+    localparam logic [9:0] TARGET = 10'd256;
+    localparam logic [7:0] CODE_LOW = 8'd16;
+    localparam logic [7:0] CODE_HIGH = 8'd240;
+    localparam int CODE_SPAN = 224;
+
+    // round(centre * 1.12^power), half up, in integers
+    function automatic int scaled(input int centre, input int power);
+        longint numerator;
+        longint denominator;
+        numerator = centre;
+        denominator = 1;
+        for (int i = 0; i < power; i++) begin
+            numerator = numerator * 112;
+            denominator = denominator * 100;
+        end
+        for (int i = 0; i < -power; i++) begin
+            numerator = numerator * 100;
+            denominator = denominator * 112;
+        end
+        return int'((2 * numerator + denominator) / (2 * denominator));
+    endfunction
+
+    localparam int LIMIT_HIGH = scaled(TRIM_CENTRE, 4);
+    localparam int LIMIT_LOW = scaled(TRIM_CENTRE, -4);
+    localparam int BOUND_1 = scaled(TRIM_CENTRE, 3);
+    localparam int BOUND_2 = scaled(TRIM_CENTRE, 2);
+    localparam int BOUND_3 = scaled(TRIM_CENTRE, 1);
+    localparam int BOUND_4 = scaled(TRIM_CENTRE, 0);
+    localparam int BOUND_5 = scaled(TRIM_CENTRE, -1);
+    localparam int BOUND_6 = scaled(TRIM_CENTRE, -2);
+    localparam int BOUND_7 = scaled(TRIM_CENTRE, -3);
+
+    typedef enum logic [2:0] {IDLE, LOW, LOW_WAIT, HIGH, HIGH_WAIT, DIVIDE, FINISH} state_t;
+
+    state_t state;
+    logic [9:0]  count_low;
+    logic [9:0]  count_high;
+    logic [10:0] difference;
+    logic        below_target;
+    logic [19:0] numerator;
+    logic [11:0] denominator;
+    logic [19:0] quotient;
+    logic [11:0] remainder;
+    logic [4:0]  bit_index;
+    logic [12:0] shifted;
+    logic [2:0]  pump_choice;
+
+    assign difference = {1'b0, count_high} - {1'b0, count_low};
+
+    // pump code: how many bounds the difference does not exceed
+    always_comb begin
+        pump_choice = 3'd0;
+        if (int'(difference) <= BOUND_1) pump_choice = pump_choice + 3'd1;
+        if (int'(difference) <= BOUND_2) pump_choice = pump_choice + 3'd1;
+        if (int'(difference) <= BOUND_3) pump_choice = pump_choice + 3'd1;
+        if (int'(difference) <= BOUND_4) pump_choice = pump_choice + 3'd1;
+        if (int'(difference) <= BOUND_5) pump_choice = pump_choice + 3'd1;
+        if (int'(difference) <= BOUND_6) pump_choice = pump_choice + 3'd1;
+        if (int'(difference) <= BOUND_7) pump_choice = pump_choice + 3'd1;
+    end
+
+    // start code 16 + round((256 - count_low) * 224 / difference) by restoring division of
+    // magnitudes, with the half-up rounding of either sign added to the numerator
+    assign shifted = {remainder, numerator[bit_index]};
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            state <= IDLE;
+            count_low <= '0;
+            count_high <= '0;
+            below_target <= 1'b0;
+            numerator <= '0;
+            denominator <= '0;
+            quotient <= '0;
+            remainder <= '0;
+            bit_index <= '0;
+            code <= CODE_LOW;
+            pump <= 3'd4;
+            start_code <= 8'd128;
+            out_of_range <= 1'b0;
+            measure_start <= 1'b0;
+            done <= 1'b0;
+        end else begin
+            measure_start <= 1'b0;
+            done <= 1'b0;
+            if (cancel)
+                state <= IDLE;
+            else case (state)
+                IDLE:
+                    if (start) begin
+                        code <= CODE_LOW;
+                        out_of_range <= 1'b0;
+                        state <= LOW;
+                    end
+
+                LOW: begin
+                    measure_start <= 1'b1;
+                    state <= LOW_WAIT;
+                end
+
+                LOW_WAIT:
+                    if (measure_done) begin
+                        count_low <= measure_count;
+                        code <= CODE_HIGH;
+                        state <= HIGH;
+                    end
+
+                HIGH: begin
+                    measure_start <= 1'b1;
+                    state <= HIGH_WAIT;
+                end
+
+                HIGH_WAIT:
+                    if (measure_done) begin
+                        count_high <= measure_count;
+                        state <= DIVIDE;
+                        bit_index <= 5'd19;
+                        quotient <= '0;
+                        remainder <= '0;
+                        below_target <= count_low < TARGET;
+                        if (count_low <= TARGET)
+                            numerator <= 20'((TARGET - count_low) * 2 * CODE_SPAN);
+                        else
+                            numerator <= 20'((count_low - TARGET) * 2 * CODE_SPAN);
+                        denominator <= 12'(({1'b0, measure_count} - {1'b0, count_low}) * 2);
+                    end
+
+                DIVIDE: begin
+                    if (bit_index == 5'd19) begin
+                        numerator <= below_target ? numerator + 20'(denominator >> 1)
+                                                  : numerator + 20'(denominator >> 1) - 20'd1;
+                        bit_index <= bit_index - 5'd1;
+                        remainder <= '0;
+                    end
+                    if (bit_index != 5'd19) begin
+                        if (shifted >= {1'b0, denominator}) begin
+                            remainder <= 12'(shifted - {1'b0, denominator});
+                            quotient <= {quotient[18:0], 1'b1};
+                        end else begin
+                            remainder <= shifted[11:0];
+                            quotient <= {quotient[18:0], 1'b0};
+                        end
+                        if (bit_index == 5'd0)
+                            state <= FINISH;
+                        else
+                            bit_index <= bit_index - 5'd1;
+                    end
+                end
+
+                FINISH: begin
+                    pump <= pump_choice;
+                    if (difference[10] || int'(difference) > LIMIT_HIGH || int'(difference) < LIMIT_LOW)
+                        out_of_range <= 1'b1;
+                    else if (below_target)
+                        out_of_range <= quotient > 20'd239;
+                    else
+                        out_of_range <= quotient > 20'd16;
+                    if (below_target)
+                        start_code <= quotient > 20'd239 ? 8'd255 : 8'(quotient + 20'd16);
+                    else
+                        start_code <= quotient > 20'd16 ? 8'd0 : 8'(20'd16 - quotient);
+                    done <= 1'b1;
+                    state <= IDLE;
+                end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+
+endmodule

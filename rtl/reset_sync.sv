@@ -1,0 +1,20 @@
+`timescale 1ps/1ps
+
+module reset_sync (
+    input  logic clk,
+    input  logic reset_n,
+    output logic reset_sync_n
+);
+
+    logic stage;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            stage <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            stage <= 1'b1;
+            reset_sync_n <= stage;
+        end
+
+endmodule

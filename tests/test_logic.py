@@ -1,0 +1,123 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from eldring import logic_sim, model
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+
+
+def simulate(folder, top, sources):
+    image = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)], check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    output = simulate(tmp_path, "reset_tb", [*sorted(RTL.glob("*.sv")), BENCHES / "reset_tb.sv"])
+    found = re.search(r"^reset_unknown_outputs = (\d+)$", output, re.MULTILINE)
+    assert found is not None, output
+    assert found.group(1) == "0", output
+
+
+def test_reset_test_sees_a_missing_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for source in RTL.glob("*.sv"):
+        (rtl / source.name).write_text(source.read_text())
+    registers = rtl / "registers.sv"
+    text = registers.read_text()
+    assert "            reg_rdata <= '0;\n" in text
+    registers.write_text(text.replace("            reg_rdata <= '0;\n", "            reg_rdata <= reg_rdata;\n", 1))
+    output = simulate(tmp_path, "reset_tb", [*sorted(rtl.glob("*.sv")), BENCHES / "reset_tb.sv"])
+    assert "reset_unknown_outputs = 8" in output, output
+
+
+def test_accumulator(tmp_path):
+    output = simulate(tmp_path, "accumulator_tb", [RTL / "accumulator.sv", BENCHES / "accumulator_tb.sv"])
+    summary = re.search(r"accumulator_tb: (\d+) errors", output)
+    assert summary is not None, output
+    assert summary.group(1) == "0", output
+
+
+def expected_band(counts):
+    """Slowest band still at or above 64, or band 0, against the next slower band: the nearer to 64."""
+    reaching = [band for band, count in enumerate(counts) if count >= 64]
+    result = max(reaching) if reaching else 0
+    if result == len(counts) - 1:
+        return result
+    return result + 1 if abs(counts[result + 1] - 64) < abs(counts[result] - 64) else result
+
+
+@pytest.fixture(scope="module")
+def calibration(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("calibration")
+    output = simulate(folder, "calibration_tb", [RTL / "band_search.sv", RTL / "gain_trim.sv",
+                                                 BENCHES / "calibration_tb.sv"])
+    assert "calibration_tb done" in output, output
+    return output
+
+
+def test_band_search_keeps_the_nearest_count(calibration):
+    lines = re.findall(r"^search ([\d ]+) band (\d+)$", calibration, re.MULTILINE)
+    assert len(lines) == 40
+    for counts, band in lines:
+        counts = [int(value) for value in counts.split()]
+        assert len(counts) == 16
+        assert int(band) == expected_band(counts), counts
+
+
+def test_gain_trim_follows_the_integer_rules(calibration):
+    lines = re.findall(r"^trim (\d+) (\d+) pump (\d+) start (\d+) out (\d)$", calibration, re.MULTILINE)
+    assert len(lines) == 69
+    out_of_range = 0
+    for low, high, pump, start, out in lines:
+        low, high, pump, start, out = map(int, (low, high, pump, start, out))
+        difference = high - low
+        if difference <= 0:
+            assert out == 1
+            out_of_range += 1
+            continue
+        unclamped = 16 + model.round_ratio((256 - low) * 224, difference)
+        reach = 0 <= unclamped <= 255
+        assert out == (not (model.trim_in_range(difference, 56) and reach)), (low, high)
+        assert pump == model.pump_code_for(difference, 56), (low, high)
+        assert start == model.start_code(low, difference), (low, high)
+        out_of_range += out
+    assert 0 < out_of_range < len(lines)
+
+
+def test_band_rule_orders():
+    assert expected_band([70, 67, 62] + [10] * 13) == 2
+    assert expected_band([70, 66, 62] + [10] * 13) == 1
+    assert expected_band([70, 68, 58] + [10] * 13) == 1
+    assert expected_band([60, 50] + [10] * 14) == 0
+    assert expected_band([200] * 16) == 15
+
+
+def test_lock_time_at_typical(tmp_path):
+    parameters = model.Parameters.from_json(ROOT / "tests" / "cases" / "model_tt.json")
+    times = logic_sim.lock_times(parameters, [250e6], [0.0, 8.0], tmp_path)
+    assert [(fref, phase) for fref, phase, _ in times] == [(250e6, 0.0), (250e6, 8.0)]
+    for _, _, seconds in times:
+        assert seconds is not None and 1e-6 < seconds < 5e-6
+
+
+def test_lock_time_none_without_lock(tmp_path):
+    parameters = model.Parameters.from_json(ROOT / "tests" / "cases" / "model_tt.json")
+    parameters.table = parameters.table * 0.45
+    times = logic_sim.lock_times(parameters, [250e6], [0.0], tmp_path)
+    assert times == [(250e6, 0.0, None)]
+
+
+def test_build_fails_on_garbled_logic(tmp_path):
+    broken = tmp_path / "eldring_logic.sv"
+    broken.write_text("module eldring_logic (input logic ref_clk;\nendmodule\n")
+    with pytest.raises(logic_sim.SimulationError):
+        logic_sim.build(tmp_path, rtl=[broken])

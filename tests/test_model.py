@@ -1,0 +1,515 @@
+import json
+import math
+from dataclasses import replace
+
+import control
+import numpy as np
+import pytest
+from scipy import signal
+
+from eldring import cosim, model
+
+PS = 1e-12
+BETA = 0.55
+FIXED_TAIL = 505e-6
+DAC_FULL_SCALE = 275e-6
+
+
+def example(**changes):
+    """Hand-made parameter set: a power-law ring (beta 0.55) on a fixed tail plus a linear dac."""
+    codes = np.arange(256)
+    dac = DAC_FULL_SCALE * codes / 255
+    centres = 4e9 * 1.08 ** (8 - np.arange(16))
+    table = centres[:, None] * ((FIXED_TAIL + dac) / (FIXED_TAIL + dac[128])) ** BETA
+    values = dict(corner="tt", table=table, dac_current=dac, vtoi_gm=1.9e-3,
+                  pump_current=20e-6 * 1.12 ** (np.arange(8) - 4), resistor=4000.0, bbpd_offset=0.0,
+                  noise=1e-12, drift_per_kelvin=0.0, temperature=27.0,
+                  generated_by="hand-made example in tests/test_model.py, not a measurement")
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def tail(code):
+    return FIXED_TAIL + DAC_FULL_SCALE * code / 255
+
+
+# parameters
+
+def test_json_round_trip_keeps_every_field(tmp_path):
+    parameters = example(bbpd_offset=1.5 * PS, drift_per_kelvin=-2e-4)
+    path = tmp_path / "parameters.json"
+    parameters.to_json(path)
+    again = model.Parameters.from_json(path)
+    assert again.generated_by == parameters.generated_by
+    assert again.corner == "tt" and again.ratio == 16 and again.fref == 250e6
+    np.testing.assert_array_equal(again.table, parameters.table)
+    np.testing.assert_array_equal(again.dac_current, parameters.dac_current)
+    np.testing.assert_array_equal(again.pump_current, parameters.pump_current)
+    for name in ("vtoi_gm", "resistor", "bbpd_offset", "noise", "drift_per_kelvin", "temperature"):
+        assert getattr(again, name) == getattr(parameters, name)
+
+
+@pytest.mark.parametrize("change", [
+    dict(table=np.ones((15, 256)) * 4e9),
+    dict(table=np.ones(256) * 4e9),
+    dict(dac_current=np.linspace(0, 1e-4, 255)),
+    dict(pump_current=np.ones(7) * 2e-5),
+])
+def test_wrong_shapes_raise(change):
+    with pytest.raises(ValueError):
+        example(**change)
+
+
+def test_garbled_values_raise():
+    table = example().table.copy()
+    table[3, 40] = np.nan
+    with pytest.raises(ValueError):
+        example(table=table)
+    dac = example().dac_current.copy()
+    dac[0] = -1e-6
+    with pytest.raises(ValueError):
+        example(dac_current=dac)
+    pump = example().pump_current.copy()
+    pump[2] = -pump[2]
+    with pytest.raises(ValueError):
+        example(pump_current=pump)
+    falling = example().table.copy()
+    falling[5, 100] = falling[5, 99] * 0.9
+    with pytest.raises(ValueError):
+        example(table=falling)
+    for change in (dict(vtoi_gm=0.0), dict(resistor=-4e3), dict(noise=-1e-12), dict(noise=math.nan),
+                   dict(bbpd_offset=math.inf), dict(ratio=12)):
+        with pytest.raises(ValueError):
+            example(**change)
+
+
+def test_garbled_json_raises(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text("{\"corner\": \"tt\", \"table\": ")
+    with pytest.raises(ValueError):
+        model.Parameters.from_json(path)
+    example().to_json(path)
+    record = json.loads(path.read_text())
+    del record["resistor"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        model.Parameters.from_json(path)
+    record["resistor"] = 4e3
+    record["extra"] = 1
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        model.Parameters.from_json(path)
+
+
+def test_unmeasured_bands(tmp_path):
+    table = np.full((16, 256), np.nan)
+    table[8] = example().table[8]
+    parameters = example(table=table)
+    assert parameters.bands == [8]
+    assert model.alpha(parameters, 8, 128, 4) == model.alpha(example(), 8, 128, 4)
+    for call in (lambda: model.alpha(parameters, 3, 128, 4), lambda: model.frequency_at(parameters, 7, 10),
+                 lambda: model.lock_code(parameters, 9, 4e9), lambda: model.search_candidates(parameters, 250e6),
+                 lambda: model.Plant(parameters).step(3, 128, 4)):
+        with pytest.raises(ValueError):
+            call()
+    response = model.step_response(parameters, 8, 128.0, 0.0, 4, table[8, 128] / 16, 20, 5, 40 * PS, 3)
+    assert response.errors[5] == pytest.approx(-40 * PS, abs=1 * PS)
+
+    path = tmp_path / "one_band.json"
+    parameters.to_json(path)
+    assert "NaN" not in path.read_text()
+    again = model.Parameters.from_json(path)
+    assert again.bands == [8] and np.isnan(again.table[0, 0])
+    with pytest.raises(ValueError):
+        example(table=np.full((16, 256), np.nan))
+
+
+def test_missing_json_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.Parameters.from_json(tmp_path / "absent.json")
+
+
+# proportional path
+
+def test_alpha_of_power_law_ring():
+    # dF/dI_tail = beta F / I_tail, so alpha = beta gm I_cp R / I_tail
+    parameters = example()
+    for code, pump in ((128, 4), (40, 0), (200, 7)):
+        expected = BETA * 1.9e-3 * parameters.pump_current[pump] * 4000.0 / tail(code)
+        assert model.alpha(parameters, 8, code, pump) == pytest.approx(expected, rel=2e-3, abs=0)
+
+    # one lsb moves the next edge by T dF/F = T beta dI / I_tail
+    point = model.operating_point(parameters, 8, 100.0, 4, fref=250e6)
+    expected = BETA * DAC_FULL_SCALE / 255 / tail(100) / 250e6
+    assert point.seconds_per_lsb == pytest.approx(expected, rel=2e-3, abs=0)
+
+
+def proportional_plant(error, code=128, band=8, pump=4, **changes):
+    parameters = example(noise=0.0, **changes)
+    frequency = parameters.table[band, code]
+    plant = model.Plant(parameters, fref=frequency / 16, start_phase=-error * frequency)
+    return parameters, plant
+
+
+@pytest.mark.parametrize("start", [30 * PS, -30 * PS])
+def test_proportional_loop_decays_geometrically(start):
+    parameters, plant = proportional_plant(start)
+    gain = model.alpha(parameters, 8, 128, 4)
+    cycles = [plant.step(8, 128, 4) for _ in range(30)]
+    errors = [cycle.error for cycle in cycles]
+    expected = start * (1 - gain) ** np.arange(30)
+    np.testing.assert_allclose(errors, expected, rtol=1e-6, atol=1e-18)
+
+    # a late divider edge comes at the error itself, since the kick follows the pump pulse
+    if start > 0:
+        np.testing.assert_allclose([cycle.div16_edges[0] for cycle in cycles], errors, rtol=1e-6)
+
+
+def test_bbpd_sign_and_offset():
+    _, plant = proportional_plant(5 * PS)
+    assert plant.step(8, 128, 4, cp_on=False).late is True
+    _, plant = proportional_plant(-5 * PS)
+    assert plant.step(8, 128, 4, cp_on=False).late is False
+    _, plant = proportional_plant(5 * PS, bbpd_offset=6 * PS)
+    assert plant.step(8, 128, 4, cp_on=False).late is False
+    _, plant = proportional_plant(5 * PS, bbpd_offset=4 * PS)
+    assert plant.step(8, 128, 4, cp_on=False).late is True
+
+
+def test_constant_frequency_error_is_held_by_alpha():
+    # e[n+1] = (1 - alpha) e[n] - dF T / F settles at -dF T / (F alpha)
+    parameters, plant = proportional_plant(0.0, code=128)
+    gain = model.alpha(parameters, 8, 130, 4)
+    frequency = parameters.table[8, 128]
+    offset = parameters.table[8, 130] - frequency
+    errors = [plant.step(8, 130, 4).error for _ in range(400)]
+    expected = -offset * 16 / parameters.table[8, 130] / frequency / gain
+    assert errors[-1] == pytest.approx(expected, rel=1e-3, abs=0)
+    assert errors[-1] < 0
+
+
+def test_dividers_count_edges():
+    parameters = example(noise=0.0)
+    frequency = parameters.table[8, 128]
+    plant = model.Plant(parameters, fref=frequency / 16 * 1.25, start_phase=0.0)
+    div8 = div16 = 0
+    for _ in range(128):
+        cycle = plant.step(8, 128, 4, cp_on=False)
+        div8 += len(cycle.div8_edges)
+        div16 += len(cycle.div16_edges)
+        assert all(0 <= time < 1 / plant.fref for time in cycle.div8_edges)
+    assert div8 == math.floor(128 * 2 / 1.25) + 1
+    assert div16 == math.floor(128 / 1.25) + 1
+    assert model.window_count(frequency, frequency / 16 * 1.25, 128) == math.floor(128 * 2 / 1.25)
+
+
+def test_no_reference_and_power_down():
+    parameters = example(noise=0.0)
+    plant = model.Plant(parameters, seed=5)
+    cycle = plant.step(8, 128, 4, reference=False)
+    assert cycle.late is None and cycle.error is None and len(cycle.div16_edges) == 1
+    cycle = plant.step(8, 128, 4, running=False)
+    assert cycle.div8_edges == [] and cycle.div16_edges == [] and cycle.error is None
+    phases = []
+    for seed in (5, 5, 6):
+        plant = model.Plant(parameters, seed=seed)
+        plant.step(8, 128, 4, running=False)
+        phases.append(plant.step(8, 128, 4).error)
+    assert phases[0] == phases[1] != phases[2]
+
+
+# closed loop
+
+@pytest.mark.parametrize("gain", [0.05, 0.13, 0.2])
+def test_proportional_bandwidth_closed_form(gain):
+    fref = 250e6
+    bandwidth = model.bandwidth(model.jitter_transfer(gain, 0.0, 1 / fref))
+    assert bandwidth == pytest.approx(gain / math.sqrt(1 - gain) * fref / (2 * math.pi), rel=0.02, abs=0)
+    exact = math.acos(1 - gain ** 2 / (2 * (1 - gain))) * fref / (2 * math.pi)
+    assert bandwidth == pytest.approx(exact, rel=1e-6, abs=0)
+    assert model.peaking(model.jitter_transfer(gain, 0.0, 1 / fref)) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain, integral", [(0.02, 4e-4), (0.014, 1e-4), (0.03, 1e-3)])
+def test_integral_path_damping(gain, integral):
+    # continuous-time loop (Kp s + Ki) / s^2 with Kp = alpha / T and Ki = integral / T^2
+    period = 4e-9
+    natural, damping, _ = control.damp(model.jitter_transfer(gain, integral, period), doprint=False)
+    expected = gain / (2 * math.sqrt(integral))
+    assert damping[0] == pytest.approx(expected, rel=0.03, abs=0)
+    assert natural[0] == pytest.approx(math.sqrt(integral) / period, rel=0.03, abs=0)
+
+
+def test_jitter_transfer_passes_dc():
+    system = model.jitter_transfer(0.13, 1e-3, 4e-9)
+    assert abs(system(1.0)) == pytest.approx(1.0, rel=1e-12, abs=0)
+
+
+def test_h2_matches_impulse_response():
+    denominator = model.characteristic(0.13, 2e-3)
+    for numerator in ([1.0, -1.0], [0.5, 0.5], [0.3, 0.2, -0.1]):
+        padded = np.concatenate([np.zeros(3 - len(numerator)), numerator])
+        impulse = np.zeros(40000)
+        impulse[0] = 1
+        response = signal.lfilter(padded, denominator, impulse)
+        assert model.h2_squared(numerator, denominator) == pytest.approx(np.sum(response ** 2), rel=1e-6, abs=0)
+
+
+def test_truncation_tone_and_its_variance():
+    np.testing.assert_allclose(model.truncation_tone(2048), [-0.5, 0.5])
+    np.testing.assert_allclose(model.truncation_tone(1024), [-0.25, -0.25, -0.25, 0.75])
+    assert not np.any(model.truncation_tone(0))
+
+    # a quarter: compare with the code sequence filtered in time
+    parameters = example()
+    point = model.operating_point(parameters, 8, 128.25, 4)
+    denominator = model.characteristic(point.alpha, 1e-3)
+    tone = np.tile(model.truncation_tone(1024), 4000)
+    seconds = point.period * point.carry_hz / point.frequency
+    numerator = np.array([0.0, 1.0, 0.0, -1.0]) / 2
+    errors = signal.lfilter(numerator, np.concatenate([denominator, [0.0]]), tone * seconds)
+    assert model.truncation_variance(point, denominator) == pytest.approx(np.mean(errors[8000:] ** 2), rel=1e-3, abs=0)
+
+
+def test_sigma_of_noise_alone():
+    # the proportional loop holds a random walk w at w / sqrt(2 alpha - alpha^2), and the tracking
+    # gear's integral path barely moves it
+    parameters = example(noise=3 * PS)
+    point = model.operating_point(parameters, 8, 128.0, 4)
+    loop = model.analyse(point)
+    expected = 3 * PS / math.sqrt(2 * point.alpha - point.alpha ** 2)
+    assert loop.sigma == pytest.approx(expected, rel=0.02, abs=0)
+    integral = point.seconds_per_lsb * 4 / 4096 * math.sqrt(2 / math.pi) / loop.sigma
+    assert point.integral == pytest.approx(integral, abs=0)
+
+
+@pytest.mark.parametrize("noise, code, gear, tolerance", [
+    (1.0, 128.3, 3, 0.1),       # oscillator noise
+    (0.3, 128.25, 3, 0.15),     # truncation tone
+    (0.2, 128.5, 1, 0.15),      # decisions' own residual
+])
+def test_sigma_agrees_with_plant_run(noise, code, gear, tolerance):
+    parameters = example(noise=noise * PS)
+    fref = model.frequency_at(parameters, 8, code) / 16
+    loop = model.closed_loop(parameters, 8, code, 4, fref, gear=gear)
+    plant = model.Plant(parameters, fref=fref, seed=3)
+    accumulator = model.Accumulator(code)
+    errors = [plant.step(8, accumulator.code, 4, after=lambda late: accumulator.update(late, gear)).error
+              for _ in range(40000)]
+    assert np.std(errors[5000:]) == pytest.approx(loop.sigma, rel=tolerance, abs=0)
+
+
+def test_closed_loop_needs_noise():
+    with pytest.raises(ValueError):
+        model.closed_loop(example(noise=0.0), 8, 128.3, 4)
+
+
+def test_closed_loop_bandwidth_near_proportional():
+    parameters = example(noise=1.2 * PS)
+    loop = model.closed_loop(parameters, 8, 128.3, 4, fref=model.frequency_at(parameters, 8, 128.3) / 16)
+    gain = model.alpha(parameters, 8, 128.3, 4)
+    proportional = gain / math.sqrt(1 - gain) * parameters.table[8, 128] / 16 / (2 * math.pi)
+    assert proportional < loop.bandwidth < 1.2 * proportional
+    assert 0 < loop.peaking < 1.5
+
+
+# accumulator
+
+@pytest.mark.parametrize("gear", [0, 1, 2, 3])
+def test_accumulator_matches_cosim_reference(gear):
+    generator = np.random.default_rng(11 + gear)
+    decisions = [bool(late) for late in generator.integers(0, 2, 600)]
+    start, residue = 127.37, 0.61
+    accumulator = model.Accumulator(start, residue)
+    codes = [accumulator.code] + [accumulator.update(late, gear) for late in decisions]
+    assert codes == cosim.reference(start, gear, decisions, residue)
+
+
+def test_accumulator_saturates_and_holds():
+    accumulator = model.Accumulator(255.9)
+    assert [accumulator.update(True, 0) for _ in range(4)] == [255] * 4
+    assert accumulator.value == cosim.FULL_SCALE
+    accumulator = model.Accumulator(0.2)
+    assert [accumulator.update(False, 0) for _ in range(4)] == [0] * 4
+    assert accumulator.value == 0
+
+    # hold freezes the value while the truncation keeps running
+    accumulator = model.Accumulator(100.5)
+    assert accumulator.code == 100
+    assert [accumulator.update(True, 0, hold=True) for _ in range(4)] == [101, 100, 101, 100]
+    assert accumulator.value == 100 * 4096 + 2048
+    with pytest.raises(ValueError):
+        accumulator.update(True, 4)
+
+
+def test_accumulator_raises_on_late():
+    accumulator = model.Accumulator(128.0)
+    accumulator.update(True, 0)
+    assert accumulator.fractional_code == 128.5
+    accumulator.update(False, 1)
+    assert accumulator.fractional_code == 128.4375
+
+
+# trim and start code
+
+def test_pump_code_for_hand_worked_centre_56():
+    # thresholds round(56 * 1.12^(4 - j)) = 79, 70, 63, 56, 50, 45, 40
+    expected = {40: 7, 41: 6, 45: 6, 46: 5, 50: 5, 51: 4, 56: 4, 57: 3, 63: 3, 64: 2, 70: 2, 71: 1, 79: 1, 80: 0}
+    for difference, pump in expected.items():
+        assert model.pump_code_for(difference, 56) == pump, difference
+    assert [model.scaled_centre(56, power) for power in (4, 3, -3, -4)] == [88, 79, 40, 36]
+    assert model.trim_in_range(36, 56) and model.trim_in_range(88, 56)
+    assert not model.trim_in_range(35, 56) and not model.trim_in_range(89, 56)
+
+
+def test_pump_code_rounds_half_up():
+    # 14 / 1.12 = 12.5 exactly, which must round to 13
+    assert model.scaled_centre(14, -1) == 13
+    assert model.pump_code_for(13, 14) == 5
+    assert model.pump_code_for(14, 14) == 4
+    with pytest.raises(ValueError):
+        model.pump_code_for(50.5, 56)
+
+
+def test_start_code_hand_worked():
+    assert model.start_code(230, 52) == 128
+    assert model.start_code(255, 64) == 20
+    assert model.start_code(257, 64) == 13
+    assert model.start_code(100, 20) == 255
+    assert model.start_code(300, 20) == 0
+    with pytest.raises(ValueError):
+        model.start_code(230, 0)
+
+
+def test_calibration_failure_hand_worked():
+    assert not model.calibration_fails(230, 282, 56)
+    assert model.calibration_fails(230, 230 + 89, 56)
+    assert model.calibration_fails(230, 230 + 35, 56)
+    assert not model.calibration_fails(255, 295, 56)
+
+    # in the trim's range, but a start code of 16 - 246 lies off the dac
+    assert model.unclamped_start_code(300, 40) == -230
+    assert model.calibration_fails(300, 340, 56)
+
+
+def test_trim_counts_truncate():
+    parameters = example()
+    low, high = model.trim_counts(parameters, 8, 250e6)
+    assert low == math.floor(parameters.table[8, 16] * 16 / 250e6)
+    assert high == math.floor(parameters.table[8, 240] * 16 / 250e6)
+    assert model.window_count(3.99999e9, 250e6, 128) == 255
+
+
+# worst case and runs
+
+def test_search_candidates():
+    # counts at mid code 74.6, 65.1, 63.4, 60.2, 54.9 for bands 6 to 10
+    table = example().table.copy()
+    for band, count in ((7, 65.1), (8, 63.4), (9, 60.2)):
+        table[band] = table[band] / table[band, 128] * count * 250e6 / 4
+    parameters = example(table=table)
+    assert model.search_candidates(parameters, 250e6) == [7, 8]
+    table[7] *= 1.01
+    assert model.search_candidates(example(table=table), 250e6) == [8]
+
+
+def test_worst_case_bandwidth_picks_the_extremes():
+    parameters = example(noise=1.2 * PS)
+    result = model.worst_case_bandwidth(parameters, 56)
+    bandwidths = [case.bandwidth for case in result.cases if case.code is not None]
+    assert result.low == min(bandwidths) and result.high == max(bandwidths)
+    assert result.low_case.bandwidth == result.low and result.high_case.bandwidth == result.high
+    assert result.low < result.high
+    assert {case.fref for case in result.cases} == set(model.REFERENCES)
+    for fref in model.REFERENCES:
+        for band in model.search_candidates(parameters, fref):
+            errors = sorted(case.count_error for case in result.cases if case.fref == fref and case.band == band)
+            assert errors == [-1, 0, 1]
+
+    # a higher trim centre raises the pump code and so the bandwidth
+    higher = model.worst_case_bandwidth(parameters, 70)
+    assert higher.low > result.low
+
+
+@pytest.mark.parametrize("steep", [7, 8])
+def test_worst_case_follows_the_band_in_either_order(steep):
+    # bands 7 and 8 are both within reach of the search at 250 MHz; the steep one trims to pump 0
+    # and keeps a high alpha, the other trims to mid code
+    table = example().table.copy()
+    codes = np.arange(256)
+    for band, count in ((7, 65.1), (8, 63.4)):
+        span = 0.6 if band == steep else 0.25
+        table[band] = count * 250e6 / 4 * (1 + span * (codes - 128) / 256)
+    parameters = example(table=table)
+    result = model.worst_case_bandwidth(parameters, 56, references=(250e6,))
+    other = 15 - steep
+    assert result.high_case.band == steep and result.high_case.pump == 0
+    assert result.low_case.band == other and result.low_case.pump in (3, 4, 5)
+    assert result.high > 1.5 * result.low
+
+
+def test_step_response_of_proportional_loop():
+    parameters = example()
+    frequency = parameters.table[8, 128]
+    gain = model.alpha(parameters, 8, 128, 4)
+    response = model.step_response(parameters, 8, 128.0, 0.0, 4, frequency / 16, 40, 10, 40 * PS, 3,
+                                   codes=[128] * 40)
+    np.testing.assert_allclose(response.errors[:10], 0.0, atol=1e-18)
+    np.testing.assert_allclose(response.errors[10:], -40 * PS * (1 - gain) ** np.arange(30), rtol=1e-6)
+
+
+def test_step_response_integral_path_recovers():
+    # a step that delays the reference makes the divider early, so the code must fall
+    parameters = example()
+    frequency = model.frequency_at(parameters, 8, 128.4)
+    response = model.step_response(parameters, 8, 128.4, 0.0, 4, frequency / 16, 200, 10, 40 * PS, 1)
+    assert response.errors[10] == pytest.approx(-40 * PS, abs=3 * PS)
+    assert response.codes[11:30].min() < 128
+    assert abs(np.mean(response.errors[-50:])) < 5 * PS
+
+
+def test_temperature_ramp_both_ways():
+    parameters = example(drift_per_kelvin=5e-4)
+    rising = model.temperature_ramp(parameters, cycles=100000, start=0.0, end=100.0)
+    falling = model.temperature_ramp(parameters, cycles=100000, start=100.0, end=0.0)
+    assert rising.held and falling.held
+    assert rising.lowest_code < rising.start_code - 40
+    assert falling.highest_code > falling.start_code + 40
+
+    # too fast a ramp outruns the tracking step and runs the code off
+    fast = model.temperature_ramp(parameters, cycles=5000, start=0.0, end=100.0)
+    assert not fast.held
+
+
+# jitter
+
+def test_integrated_jitter_over_every_frequency_is_sigma():
+    parameters = example(noise=1.2 * PS)
+    fref = model.frequency_at(parameters, 8, 128.0) / 16
+    jitter = model.integrated_jitter(parameters, 8, 128.0, 4, fref, fraction=0, low=1.0, high=fref / 2)
+    assert jitter.rms == pytest.approx(jitter.sigma, rel=0.01, abs=0)
+    narrow = model.integrated_jitter(parameters, 8, 128.0, 4, fref, fraction=0, low=10e6, high=fref / 2)
+    assert narrow.rms < 0.9 * jitter.rms
+
+
+def test_integrated_jitter_counts_tone_lines_in_band():
+    # a fraction of 1365 / 4096 puts the main truncation line near fref / 3, 83 MHz
+    parameters = example(noise=0.05 * PS)
+    fref = model.frequency_at(parameters, 8, 128.5) / 16
+    inside = model.integrated_jitter(parameters, 8, 128.5, 4, fref, fraction=1365, high=100e6)
+    outside = model.integrated_jitter(parameters, 8, 128.5, 4, fref, fraction=1365, high=70e6)
+    assert inside.rms > 3 * outside.rms
+    assert inside.rms == pytest.approx(inside.sigma, rel=0.01, abs=0)
+    with pytest.raises(ValueError):
+        model.integrated_jitter(parameters, 8, 128.5, 4, fref, fraction=0, high=fref)
+
+
+def test_worst_fraction_is_worst():
+    parameters = example()
+    point = model.operating_point(parameters, 8, 128.0, 4)
+    model.analyse(point)
+    denominator = model.characteristic(point.alpha, point.integral)
+    worst = model.worst_fraction(point, denominator)
+    peak = model.truncation_variance(replace(point, fraction=worst), denominator)
+    for fraction in (1, 100, 1365, 2048, 4000, 4095):
+        assert model.truncation_variance(replace(point, fraction=fraction), denominator) <= peak
