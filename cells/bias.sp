@@ -26,16 +26,18 @@ Nctat_p vfold_b vfold_b vdd vdd pmos_lvt l=40n nfin=2
 * lvt double length, mirror diode
 
 * sum and outputs
-Nsum_a ogate pgate vdd vdd pmos_lvt l=40n nfin=2
-Nsum_b ogate vfold_b vdd vdd pmos_lvt l=40n nfin=2
-* both lvt 2 fins, unity copies
-Nout_n ogate ogate vss vss nmos_lvt l=40n nfin=2
-* lvt double length, 2 fins
+Nsum_a ogate pgate vdd vdd pmos_lvt l=40n nfin=11
+Nsum_b ogate vfold_b vdd vdd pmos_lvt l=40n nfin=3
+* ptat weighted 11:3 against ctat so that a fixed band and code holds its frequency over 0 to 100 C
+Nout_n ogate ogate vss vss nmos_lvt l=40n nfin=6
+* lvt double length, 6 fins so that the 4-fin outputs give 20 uA at 25 C
 Ntail_n ib_tail ogate vss vss nmos_lvt l=40n nfin=4
 Ndac_n ib_dac ogate vss vss nmos_lvt l=40n nfin=4
-Nvtoi_n ib_vtoi ogate vss vss nmos_lvt l=40n nfin=4
 Ncp_n ib_cp ogate vss vss nmos_lvt l=40n nfin=4
-* twice the diode gives 20 uA
+* two thirds of the diode's 30 uA
+Nvtoi_n ib_vtoi ngate vss vss nmos_lvt l=20n nfin=11
+* ptat alone, 5.5 times the core diode. The transconductor's device gm is then a resistance
+* in ratio with rptat, so its gain tracks the degeneration resistor over process and temperature.
 
 * gate filters
 Cpgate pgate vdd {10e-15*cscale}

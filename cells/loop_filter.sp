@@ -2,7 +2,8 @@
 
 * proportional resistor and shunt capacitor
 Rprop vctl vmid {4e3*rscale}
-Cshunt vctl vss {37e-15*cscale}
+Cshunt vctl vss {35e-15*cscale}
+* with the transconductor's 2.4 fF input this keeps R*Cs near 150 ps
 
 * vmid divider
 * 20 kohm legs keep the divider near 17 uA, and the decoupling holds vmid

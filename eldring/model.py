@@ -80,8 +80,9 @@ class Parameters:
             raise ValueError("oscillator table holds a frequency that is not positive")
         if np.any(np.diff(rows, axis=1) < 0):
             raise ValueError("oscillator table falls with code in some band")
-        if np.any(self.dac_current < 0) or np.any(np.diff(self.dac_current) <= 0):
-            raise ValueError("dac current is negative or does not rise with code")
+        # the dac's own level shift is drawn from the tail, so code 0 can be below zero
+        if np.any(np.diff(self.dac_current) <= 0):
+            raise ValueError("dac current does not rise with code")
         if np.any(self.pump_current <= 0):
             raise ValueError("pump current is not positive")
         for name in ("vtoi_gm", "resistor", "fref"):

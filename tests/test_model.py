@@ -66,7 +66,7 @@ def test_garbled_values_raise():
     with pytest.raises(ValueError):
         example(table=table)
     dac = example().dac_current.copy()
-    dac[0] = -1e-6
+    dac[40] = dac[39]
     with pytest.raises(ValueError):
         example(dac_current=dac)
     pump = example().pump_current.copy()

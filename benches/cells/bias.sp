@@ -32,13 +32,14 @@ echo "pd_leak_ua = $&pd_ua"
 echo "release_ns = $&release_ns"
 
 * temperature at each process
+* ib_vtoi is the ptat core current alone, so it stays out of the spread of the summed outputs
 foreach t 0 25 100
   option temp=$t
   op
   let itail = i(vmtail)*1e6
   let imin = i(vmtail)
   let imax = i(vmtail)
-  foreach port vmdac vmvtoi vmcp
+  foreach port vmdac vmcp
     if i($port) < imin
       let imin = i($port)
     end
@@ -50,6 +51,8 @@ foreach t 0 25 100
   let isup = -i(vsup)*1e6
   let power = (isup + 4*itail)*v(vdd)
   echo "iout_ua_t$t = $&itail"
+  let iptat = i(vmvtoi)*1e6
+  echo "ivtoi_ua_t$t = $&iptat"
   echo "iout_spread_pct_t$t = $&match"
   echo "isupply_ua_t$t = $&isup"
   echo "power_uw_t$t = $&power"

@@ -4,7 +4,14 @@ charge pump currents, code steps and up/down match
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibias ib_cp vss 20u
+
+* bias block, its other outputs on their consumers' diodes
+vpd pd 0 0
+Xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd vss bias
+Ntail_load ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=16
+Ndac_load ib_dac ib_dac vdd vdd pmos_slvt l=40n nfin=16
+Nvtoi_load ib_vtoi ib_vtoi vdd vdd pmos_lvt l=40n nfin=4
+
 vcontrol vctl 0 {vdd/2+shift}
 vcpon cp_on 0 {enable*vdd}
 vpump0 pump0 0 {bit0*vdd}
