@@ -2,7 +2,7 @@
 
 * fixed tail source
 Ndiode ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=16 $ lvt, 16 fins near weak inversion so the copy stays saturated at 120 mV, l=40n for flicker noise
-Nsource tail ib_tail vdd vdd pmos_lvt l=40n nfin=288 $ 18 times ndiode for 360 uA, same flavour and length
+Nsource tail ib_tail vdd vdd pmos_lvt l=40n nfin=336 $ 21 times ndiode for 410 uA, same flavour and length
 
 * power-down
 Npd_n pdb pd vss vss nmos_rvt l=20n nfin=1 $ rvt, 1 fin, static logic only

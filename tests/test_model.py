@@ -470,14 +470,14 @@ def test_step_response_integral_path_recovers():
 
 def test_temperature_ramp_both_ways():
     parameters = example(drift_per_kelvin=5e-4)
-    rising = model.temperature_ramp(parameters, cycles=100000, start=0.0, end=100.0)
-    falling = model.temperature_ramp(parameters, cycles=100000, start=100.0, end=0.0)
+    rising = model.temperature_ramp(parameters, cycles=100000, start=0.0, end=100.0, trim_centre=56)
+    falling = model.temperature_ramp(parameters, cycles=100000, start=100.0, end=0.0, trim_centre=56)
     assert rising.held and falling.held
     assert rising.lowest_code < rising.start_code - 40
     assert falling.highest_code > falling.start_code + 40
 
     # too fast a ramp outruns the tracking step and runs the code off
-    fast = model.temperature_ramp(parameters, cycles=5000, start=0.0, end=100.0)
+    fast = model.temperature_ramp(parameters, cycles=5000, start=0.0, end=100.0, trim_centre=56)
     assert not fast.held
 
 

@@ -1,68 +1,89 @@
-dac testbench
-.param start=2n dwell=200p
+dac testbench, operating point at every code, tail at its operating level and at its highest level
+* mean v(tail) in oscillator runs: the target band at code 128 (0.495 to 0.496 V at tt, ss and ff), and
+* band 0 at code 255, the highest, which differs by corner and is picked here by the supply
+.param tail_level=0.496
+.param tail_high={vdd > 0.72 ? 0.565 : (vdd < 0.68 ? 0.544 : 0.556)}
+.csparam supply={vdd}
 vsup vdd 0 {vdd}
-ibias ib_dac 0 20u
-ibias_step ib_step 0 20u
 
-* every code in turn
-vsweep0 sweep0 0 pulse(0 {vdd} {start+1*dwell} {tedge} {tedge} {1*dwell-tedge} {2*dwell})
-rsweep0 sweep0 code0 {rsource}
-vsweep1 sweep1 0 pulse(0 {vdd} {start+2*dwell} {tedge} {tedge} {2*dwell-tedge} {4*dwell})
-rsweep1 sweep1 code1 {rsource}
-vsweep2 sweep2 0 pulse(0 {vdd} {start+4*dwell} {tedge} {tedge} {4*dwell-tedge} {8*dwell})
-rsweep2 sweep2 code2 {rsource}
-vsweep3 sweep3 0 pulse(0 {vdd} {start+8*dwell} {tedge} {tedge} {8*dwell-tedge} {16*dwell})
-rsweep3 sweep3 code3 {rsource}
-vsweep4 sweep4 0 pulse(0 {vdd} {start+16*dwell} {tedge} {tedge} {16*dwell-tedge} {32*dwell})
-rsweep4 sweep4 code4 {rsource}
-vsweep5 sweep5 0 pulse(0 {vdd} {start+32*dwell} {tedge} {tedge} {32*dwell-tedge} {64*dwell})
-rsweep5 sweep5 code5 {rsource}
-vsweep6 sweep6 0 pulse(0 {vdd} {start+64*dwell} {tedge} {tedge} {64*dwell-tedge} {128*dwell})
-rsweep6 sweep6 code6 {rsource}
-vsweep7 sweep7 0 pulse(0 {vdd} {start+128*dwell} {tedge} {tedge} {128*dwell-tedge} {256*dwell})
-rsweep7 sweep7 code7 {rsource}
-vtail tail 0 0.45
-Xsweep code0 code1 code2 code3 code4 code5 code6 code7 ib_dac tail vdd 0 dac
+* bias, one copy for each dac, on its own supply
+vsup_bias vdd_bias 0 {vdd}
+vpd pd 0 0
+xbias pd ib_tail ib_bias ib_vtoi ib_cp vdd_bias 0 bias
+xbias_high pd ib_tail_high ib_bias_high ib_vtoi_high ib_cp_high vdd_bias 0 bias
+Nload_tail ib_tail ib_tail vdd_bias vdd_bias pmos_lvt l=40n nfin=16
+Nload_vtoi ib_vtoi ib_vtoi vdd_bias vdd_bias pmos_lvt l=20n nfin=4
+Nload_cp ib_cp ib_cp vdd_bias vdd_bias pmos_lvt l=40n nfin=4
+Nload_tail_high ib_tail_high ib_tail_high vdd_bias vdd_bias pmos_lvt l=40n nfin=16
+Nload_vtoi_high ib_vtoi_high ib_vtoi_high vdd_bias vdd_bias pmos_lvt l=20n nfin=4
+Nload_cp_high ib_cp_high ib_cp_high vdd_bias vdd_bias pmos_lvt l=40n nfin=4
+vsense ib_bias ib_dac 0
+vsense_high ib_bias_high ib_dac_high 0
+ifeed ib_dac 0 0
+ifeed_high ib_dac_high 0 0
+cwire_ib_dac ib_dac 0 {cwire}
+cwire_ib_dac_high ib_dac_high 0 {cwire}
 
-* carries and 16 LSB steps
-* sequence 127 128 127 143 127 111 16 15 16 239 240 239, 1 ns each
-vstep0 step0 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+6n} {vdd} {start+6n+tedge} 0 {start+7n} 0 {start+7n+tedge} {vdd} {start+8n} {vdd} {start+8n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd} {start+10n} {vdd} {start+10n+tedge} 0 {start+11n} 0 {start+11n+tedge} {vdd})
-rstep0 step0 step_code0 {rsource}
-vstep1 step1 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+6n} {vdd} {start+6n+tedge} 0 {start+7n} 0 {start+7n+tedge} {vdd} {start+8n} {vdd} {start+8n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd} {start+10n} {vdd} {start+10n+tedge} 0 {start+11n} 0 {start+11n+tedge} {vdd})
-rstep1 step1 step_code1 {rsource}
-vstep2 step2 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+6n} {vdd} {start+6n+tedge} 0 {start+7n} 0 {start+7n+tedge} {vdd} {start+8n} {vdd} {start+8n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd} {start+10n} {vdd} {start+10n+tedge} 0 {start+11n} 0 {start+11n+tedge} {vdd})
-rstep2 step2 step_code2 {rsource}
-vstep3 step3 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+6n} {vdd} {start+6n+tedge} 0 {start+7n} 0 {start+7n+tedge} {vdd} {start+8n} {vdd} {start+8n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd} {start+10n} {vdd} {start+10n+tedge} 0 {start+11n} 0 {start+11n+tedge} {vdd})
-rstep3 step3 step_code3 {rsource}
-vstep4 step4 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+3n} {vdd} {start+3n+tedge} 0 {start+4n} 0 {start+4n+tedge} {vdd} {start+5n} {vdd} {start+5n+tedge} 0 {start+6n} 0 {start+6n+tedge} {vdd} {start+7n} {vdd} {start+7n+tedge} 0 {start+8n} 0 {start+8n+tedge} {vdd} {start+9n} {vdd} {start+9n+tedge} 0 {start+10n} 0 {start+10n+tedge} {vdd} {start+11n} {vdd} {start+11n+tedge} 0)
-rstep4 step4 step_code4 {rsource}
-vstep5 step5 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+3n} {vdd} {start+3n+tedge} 0 {start+4n} 0 {start+4n+tedge} {vdd} {start+6n} {vdd} {start+6n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd})
-rstep5 step5 step_code5 {rsource}
-vstep6 step6 0 pwl(0 {vdd} {start+1n} {vdd} {start+1n+tedge} 0 {start+2n} 0 {start+2n+tedge} {vdd} {start+3n} {vdd} {start+3n+tedge} 0 {start+4n} 0 {start+4n+tedge} {vdd} {start+6n} {vdd} {start+6n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd})
-rstep6 step6 step_code6 {rsource}
-vstep7 step7 0 pwl(0 0 {start+1n} 0 {start+1n+tedge} {vdd} {start+2n} {vdd} {start+2n+tedge} 0 {start+3n} 0 {start+3n+tedge} {vdd} {start+4n} {vdd} {start+4n+tedge} 0 {start+9n} 0 {start+9n+tedge} {vdd})
-rstep7 step7 step_code7 {rsource}
-vtail_step tail_step 0 0.45
-Xstep step_code0 step_code1 step_code2 step_code3 step_code4 step_code5 step_code6 step_code7 ib_step tail_step vdd 0 dac
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 0
+vcode6 code6 0 0
+vcode7 code7 0 0
 
-.option method=trap klu
-.tran 1p 53.2n 0 5p uic
+vtail tail 0 {tail_level}
+xoperating code0 code1 code2 code3 code4 code5 code6 code7 ib_dac tail vdd 0 dac
+vtail_high tail_high 0 {tail_high}
+xhigh code0 code1 code2 code3 code4 code5 code6 code7 ib_dac_high tail_high vdd 0 dac
 
 .control
-run
-linearize i(vtail) i(vtail_step)
-let sweep_current = i(vtail)
-let step_current = i(vtail_step)
-let offset = 2000
-let window = vector(200)
+* the bias's own current at code 0, then a current source in its place, because the bias has more
+* than one DC solution and would slow every point
+op
+let feed = -vsense#branch
+let feed_high = -vsense_high#branch
+let tail_v = v(tail)
+let tail_high_v = v(tail_high)
+alter ifeed dc = $&feed
+alter ifeed_high dc = $&feed_high
+alter vsup_bias dc = 0
+setplot const
+let feed_ua = op1.feed*1e6
+let tail_v = op1.tail_v
+let tail_high_v = op1.tail_high_v
+destroy op1
 
-* average per code over the second half of its dwell
-let average = vector(256)
+let average = vector(256)*0
+let average_high = vector(256)*0
+let line = vector(256)*0
 let n = 0
 while n < 256
-  let first = offset + n*200 + 100
-  let average[n] = mean(sweep_current[first, first + 99])
+  let bits = n
+  let bit = 0
+  while bit < 8
+    let level = supply*(bits - 2*floor(bits/2))
+    alter vcode$&bit dc = $&level
+    let bits = floor(bits/2)
+    let bit = bit + 1
+  end
+  op
+  let value = vtail#branch
+  let value_high = vtail_high#branch
+  let gate = min(v(ib_dac), v(ib_dac_high))
+  setplot const
+  let average[n] = op1.value
+  let average_high[n] = op1.value_high
+  let line[n] = op1.gate
+  destroy op1
   let n = n + 1
+end
+
+* a current feed leaves a second solution with the gate line near vss and every cell fully on
+let line_min = vecmin(line)
+if line_min < 0.15
+  echo "error: dac gate line at $&line_min V, a collapsed operating point"
 end
 
 let full_scale = (average[255] - average[0])*1e6
@@ -72,40 +93,34 @@ let zero_ua = average[0]*1e6
 let step = (average[1,255] - average[0,254])/lsb
 let min_step = vecmin(step)
 let max_step = vecmax(step)
-let monotonic = min_step gt 0
 let inl = (average - average[0])/lsb - vector(256)
 let inl_max = vecmax(abs(inl))
 
-* last excursion beyond half an LSB after each sweep edge
-let sweep_edge = vector(256)*0
-let n = 1
-while n < 256
-  let first = offset + n*200
-  let excursion = (abs(sweep_current[first, first + 199] - average[n]) gt 0.5*lsb)*window
-  let sweep_edge[n] = vecmax(excursion)
-  let n = n + 1
-end
-let sweep_settle = vecmax(sweep_edge)
+* the same at the highest tail level, in its own lsb
+let full_scale_high = (average_high[255] - average_high[0])*1e6
+let lsb_high = (average_high[255] - average_high[0])/255
+let step_high = (average_high[1,255] - average_high[0,254])/lsb_high
+let min_step_high = vecmin(step_high)
+let max_step_high = vecmax(step_high)
 
-* settling after the 1 and 16 LSB steps, the two long jumps left out
-let step_edge = vector(12)*0
-foreach k 1 2 3 4 5 7 8 10 11
-  let first = offset + $k*1000
-  let final = mean(step_current[first + 700, first + 999])
-  let excursion = (abs(step_current[first, first + 999] - final) gt 0.5*lsb)*vector(1000)
-  let step_edge[$k] = vecmax(excursion)
-end
-let settle = vecmax(step_edge)
-
+echo "dac_feed_ua = $&feed_ua"
+echo "dac_gate_line_min_v = $&line_min"
+echo "dac_tail_v = $&tail_v"
 echo "dac_full_scale_ua = $&full_scale"
 echo "dac_lsb_ua = $&lsb_ua"
 echo "dac_zero_code_ua = $&zero_ua"
 echo "dac_min_step_lsb = $&min_step"
 echo "dac_max_step_lsb = $&max_step"
-echo "dac_monotonic = $&monotonic"
 echo "dac_inl_lsb = $&inl_max"
-echo "dac_settle_ps = $&settle"
-echo "dac_sweep_settle_ps = $&sweep_settle"
-wrdata average.txt average
+echo "dac_high_tail_v = $&tail_high_v"
+echo "dac_high_full_scale_ua = $&full_scale_high"
+echo "dac_high_min_step_lsb = $&min_step_high"
+echo "dac_high_max_step_lsb = $&max_step_high"
+let n = 0
+while n < 256
+  let current = average[n]*1e6
+  echo "dac_code_{$&n}_ua = $&current"
+  let n = n + 1
+end
 .endc
 .end

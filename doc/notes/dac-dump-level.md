@@ -1,5 +1,7 @@
-# dac: dump and spill levels
+# dac: dump level
 
-Current that does not go to the tail is taken by two nodes held near the tail level, so that a switching cell drain moves little. Unselected slices go to dump, an rvt NMOS diode of 3 fins with a standing 20 uA copy of the reference (0.43 V at tt, code 127). Off cells go to spill, a 16-fin rvt NMOS diode with a standing 10 uA (0.46 V at tt, code 127). The two nodes are kept apart because spill carries from 10 uA to about 270 uA over the codes and moves with it, which would change the share taken by the dumped slices.
+Slices that are not steered to the tail go to the dump, which must sit at the tail level because the slices run near triode at ss and share the split current by drain voltage. A diode cannot follow the tail, which moves by about 80 mV from code 0 to code 255 in the ring.
 
-The first version sent the slices into a diode held by a small PMOS with gate and drain at vss. The dump sat low, the slices into the dump carried about 1.6 times the current of the slices into the tail, and the first codes stepped by 0.57 uA instead of 0.78 uA. The dump is still about 20 mV below a 0.45 V tail, so a slice into the dump carries a few percent more than a slice into the tail. This lowers the steps inside each group of 16 codes and adds to the step at each carry. A 2-fin dump diode, which sits higher, was tried at ss and gave a smaller minimum step (0.34 LSB against 0.48 LSB), probably because the dump then moves more with the dumped current.
+The dump is now the source of a PMOS follower (Nfollow) whose gate is slice_bias, one slvt source-gate drop below the tail (Nshift). The follower runs at the current density of Nshift when the dump carries half a cell, so the dump sits at the tail level, and a standing current (Nstand, about 80 fins) keeps the dumped slices a small part of its current. At ss the dump stays within 15 mV of the tail from 0.454 to 0.529 V and moves by about 6 mV between 1 and 16 dumped slices.
+
+With a 20 uA standing current the dump moved by 24 mV over a group of codes. Following the tail through a level shift of 5 uA was slow, since its gate node carries the follower and every cascode, so the level shift now runs at about two ib_dac, which is drawn from the tail. The DAC's current at code 0 is therefore -38 uA at ss and -37 uA at tt, and the loop model uses only the differences between codes.
