@@ -1,8 +1,9 @@
 .subckt loop_filter vctl vmid vdd vss
 
 * proportional resistor and shunt capacitor
-Rprop vctl vmid {4e3*rscale}
-Cshunt vctl vss {35e-15*cscale}
+Rprop vctl vmid {6e3*rscale}
+* 6 kohm because the wider dac raised the tail current, and alpha goes as I_cp*R over it
+Cshunt vctl vss {23e-15*cscale}
 * with the transconductor's 2.4 fF input this keeps R*Cs near 150 ps
 
 * vmid divider
