@@ -1,94 +1,279 @@
 #!/usr/bin/env python3
-"""Every eldring block at one corner: the oscillator over its bands and codes, and each block's own bench.
-
-Prints the range rows' figures and the block figures that the loop model takes.
-"""
+"""Every eldring block at one corner, and the loop model fitted to them and run."""
 
 import argparse
+import dataclasses
+import json
 import math
 import re
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
+from scipy.interpolate import PchipInterpolator  # noqa: E402
 
-from eldring import core, measure, sim, spice  # noqa: E402
+from eldring import characterise, core, measure, sim, spice  # noqa: E402
 
-BANDS = range(16)
-CODES = (0, 128, 255)
-CODE_START = 5.5e-9
-CODE_LENGTH = 1.8e-9
-SETTLE = 0.3e-9
-PD_RELEASE = 0.2e-9
-WORKERS = 4
+GROUPS = ((15,), (14, 13, 12), (11, 10, 9, 8), (7, 6, 5, 4), (3, 2, 1, 0))
+CODES = (255, 128, 0)
 TARGET_RATIO = 16
+RANGE = (3.6e9, 4.4e9)
+REFERENCES = ("fref_low", "fref", "fref_high")
+START_PHASES = (0.0, 4.0, 8.0, 12.0)
+PUMP_MID = 4
+TRACKING_CORNER = "tt"
+DRIFT_TEMPERATURES = (0.0, 100.0)
 
-# block benches and the figures taken from each; a pattern's group is the value
-BLOCK_BENCHES = {
-    "pfd_reset": {"pfd_reset_ps": r"^pfd_reset_ps\s*=\s*(\S+)"},
-    "charge_pump": {**{f"pump_current_ua_{code}": rf"^iup_code{code} = (\S+)" for code in range(8)},
-                    **{f"pump_ratio_{code}": rf"^step_ratio_{code} = (\S+)" for code in range(1, 8)},
-                    "pump_span_ratio": r"^span_ratio = (\S+)",
-                    "pump_mismatch_pct": r"^mismatch_worst_pct = (\S+)"},
-    "bbpd": {"bbpd_offset_ps": r"^bbpd_decision_point_ps = (\S+)"},
-    "bias": {"bias_current_ua": r"^iout_ua_tTEMP = (\S+)"},
-    "divider_range": {"divider_low_ghz": r"^divider_low_ghz = (\S+)",
-                      "divider_high_ghz": r"^divider_high_ghz = (\S+)"},
-    "dac": {"dac_min_step_lsb": r"^dac_min_step_lsb = (\S+)", "dac_lsb_ua": r"^dac_lsb_ua = (\S+)",
-            "dac_full_scale_ua": r"^dac_full_scale_ua = (\S+)"},
-}
-SCALE = {"pump_current_ua": 1e6}
-MAY_FAIL = {"divider_range": r"meas tran (first|second) .*failed|measure +(first|second) "}
+# oscillator runs, sized in periods of the frequency expected
+STEPS_PER_CYCLE = 50
+# coarser steps collapse at the parasitic nodes of the kit inverters that drive the band bits
+STEP_LIMIT = 3e-12
+PD_RELEASE = 0.2e-9
+FIRST_STARTUP = 3.5e-9
+STARTUP_MARGIN = 1.25
+MEASURE_PERIODS = 2
+SETTLE = 0.5e-9
+SEGMENT_PERIODS = 3.1
+FIRST_GUESS = (1.2e9, 4.0e9)
+SINGLE_BAND_REACH = 1.6
+
+BLOCK_BENCHES = {"pfd_reset": {"pfd_reset_ps": r"^pfd_reset_ps\s*=\s*(\S+)"}}
+
+
+class Budget:
+    """Simulated oscillator periods and CPU time of this bench."""
+
+    def __init__(self):
+        self.periods = 0.0
+        self.start = self.cpu()
+
+    @staticmethod
+    def cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def used(self):
+        return self.cpu() - self.start
+
+
+def progress(message, budget):
+    print(f"[blocks {budget.used():6.0f} cpu s, {budget.periods:5.0f} periods] {message}", file=sys.stderr, flush=True)
 
 
 def block_bench(name, folder):
-    """Run one block's own bench deck at this corner and pick out its figures."""
+    """One block's own bench deck at this corner, and the figures picked from its log."""
     deck = (ROOT / "benches" / "cells" / f"{name}.sp").read_text()
-    _, log = spice.run(sim.compose(deck), folder / name, name, may_fail=MAY_FAIL.get(name))
+    _, log = spice.run(sim.compose(deck), folder / name, name)
     figures = {}
-    temperature = str(int(round(spice.parameter("temp"))))
     for figure, pattern in BLOCK_BENCHES[name].items():
-        pattern = pattern.replace("TEMP", temperature)
         match = re.search(pattern, log, re.M)
         if not match:
-            raise RuntimeError(f"the {name} bench printed no {figure} (pattern {pattern!r})")
-        value = float(match.group(1))
-        for prefix, factor in SCALE.items():
-            if figure.startswith(prefix):
-                value *= factor
-        figures[figure] = value
+            raise RuntimeError(f"the {name} bench printed no {figure}")
+        figures[figure] = float(match.group(1))
     return figures
 
 
-def band_run(band, folder):
-    """One band at codes 0, 128 and 255 in turn: frequency, ring current and phase spacing at each."""
-    ends = [CODE_START + CODE_LENGTH * index for index in range(len(CODES))]
-    waves = core.run_oscillator(folder / f"band{band}", band, list(CODES), ends[-1], changes=ends[:-1],
-                                pd_release=PD_RELEASE)
+def window_mean(time, value, first, last):
+    """Mean of value from edge first to edge last, trapezoidal over the solver's points."""
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (last - first))
+
+
+class ShortWindow(RuntimeError):
+    pass
+
+
+def oscillator_run(folder, segments, estimates, startup, temperature=None):
+    """One run from power-down through segments of (band, code), and the figures of each segment.
+
+    estimates holds the (low, high) frequency expected in each segment: the low one sizes the
+    segment, the high one the time step. Returns the results by segment, the start-up time in the
+    first segment and the periods simulated.
+    """
+    lengths = [SETTLE + SEGMENT_PERIODS / low for low, _ in estimates]
+    lengths[0] += PD_RELEASE + startup - SETTLE
+    ends = list(np.cumsum(lengths))
+    step = min(STEP_LIMIT, 1 / (STEPS_PER_CYCLE * max(high for _, high in estimates)))
+    bands = [band for band, _ in segments]
+    waves, lost = core.run_oscillator(folder, bands, [code for _, code in segments], ends[-1], changes=ends[:-1],
+                                      max_step=step, pd_release=PD_RELEASE, temperature=temperature)
     time = waves["time"]
     level = spice.parameter("vdd") / 2
-    results = {}
-    for code, end in zip(CODES, ends):
-        inside = (time >= end - CODE_LENGTH + SETTLE) & (time <= end)
+    results = []
+    for index, ((band, code), end) in enumerate(zip(segments, ends)):
+        begin = ends[index - 1] if index else 0.0
+        inside = (time >= begin) & (time <= end)
         edges = [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising") for k in range(8)]
-        if edges[0].size < 2:
-            raise RuntimeError(f"band {band} code {code}: {edges[0].size} edges of phase0 in the window")
-        period = float(np.mean(np.diff(edges[0])))
-        _, worst = measure.spacing_errors(edges, period)
-        current = float(np.mean(waves["i(vring_ground)"][inside]))
-        results[code] = {"frequency": 1 / period, "current": current, "spacing": worst,
-                         "tail": float(np.max(waves["v(xoscillator.tail)"][inside]))}
+        if edges[0].size < MEASURE_PERIODS + 1:
+            raise ShortWindow(f"band {band} code {code}: {edges[0].size} edges of phase0")
 
-    # start-up from every node at 0 V, to eight phases in order within a tenth of their spacing
-    early = time <= ends[0]
-    period = 1 / results[CODES[0]]["frequency"]
-    edges = [measure.crossings(time[early], waves[f"v(phase{k})"][early], level, "rising") for k in range(8)]
-    results["startup"] = measure.start_time(edges, period, 0.1 * period / 8, cycles=2) - PD_RELEASE
-    return band, results
+        # the last periods of the segment, clear of the change by the settling time
+        window = edges[0][-(MEASURE_PERIODS + 1):]
+        period = float(np.mean(np.diff(window)))
+        if index and window[0] < begin + SETTLE:
+            raise ShortWindow(f"band {band} code {code}: no settled period in the segment")
+        tail = [group[group >= window[0] - period / 2] for group in edges]
+        _, spacing = measure.spacing_errors(tail, period)
+        results.append({"frequency": 1 / period, "spacing": spacing,
+                        "current": window_mean(time, waves["i(vring_ground)"], window[0], window[-1]),
+                        "tail": window_mean(time, waves["v(xoscillator.tail)"], window[0], window[-1]),
+                        "tail_max": float(np.max(waves["v(xoscillator.tail)"][inside]))})
+
+    # start-up from every node at 0 V: eight phases in order within a tenth of their spacing
+    first = time <= ends[0]
+    period = 1 / results[0]["frequency"]
+    edges = [measure.crossings(time[first], waves[f"v(phase{k})"][first], level, "rising") for k in range(8)]
+    try:
+        started = measure.start_time(edges, period, 0.1 * period / 8, cycles=MEASURE_PERIODS)
+    except ValueError as error:
+        raise ShortWindow(f"band {segments[0][0]}: {error}") from error
+    if started > edges[0][-(MEASURE_PERIODS + 1)]:
+        raise ShortWindow(f"band {segments[0][0]}: the phases settle after the measured periods")
+    periods = sum((end - (ends[index - 1] if index else 0.0)) * result["frequency"]
+                  for index, (result, end) in enumerate(zip(results, ends)))
+    periods += lost * results[0]["frequency"]
+    return results, started - PD_RELEASE, periods
+
+
+def estimate(measured, band, code):
+    """Expected (low, high) frequency of band at code from the bands already run.
+
+    Band 15 has every bank capacitor on, so no band runs slower. The period is taken as linear in
+    the bank capacitance, so two measured bands extrapolate it.
+    """
+    known = sorted(other for other in measured if code in measured[other])
+    if not known:
+        return FIRST_GUESS
+    nearest = min(known, key=lambda other: abs(other - band))
+    frequency = measured[nearest][code]["frequency"]
+    if len(known) == 1:
+        return frequency, frequency * SINGLE_BAND_REACH
+    second = min((other for other in known if other != nearest), key=lambda other: abs(other - band))
+    slope = (1 / measured[second][code]["frequency"] - 1 / frequency) / (second - nearest)
+    predicted = 1 / max(1 / frequency + slope * (band - nearest), 0.5 / frequency)
+    return predicted * 0.9, predicted * 1.15
+
+
+def band_runs(folder, budget):
+    measured, startups = {}, {}
+    allowance = FIRST_STARTUP
+    for group in GROUPS:
+        segments = [(band, code) for index, band in enumerate(group) for code in CODES[::1 - 2 * (index % 2)]]
+        estimates = [estimate(measured, band, code) for band, code in segments]
+        for attempt in range(3):
+            try:
+                results, startup, periods = oscillator_run(folder / f"bands{group[0]}", segments, estimates, allowance)
+                budget.periods += periods
+                break
+            except ShortWindow as error:
+                # an upper bound, since the run that was too short is counted at its highest frequency
+                budget.periods += sum((SETTLE + SEGMENT_PERIODS / low) * high for low, high in estimates) + \
+                    (PD_RELEASE + allowance) * estimates[0][1]
+                if attempt == 2:
+                    raise
+                progress(f"bands {group[0]} to {group[-1]}: {error}; run again with twice the windows", budget)
+                estimates = [(low / 2, high) for low, high in estimates]
+                allowance *= 2
+        for (band, code), result in zip(segments, results):
+            measured.setdefault(band, {})[code] = result
+        startups[group[0]] = startup
+        allowance = STARTUP_MARGIN * max(startups.values()) + 2 / results[0]["frequency"]
+        for band in group:
+            progress(f"band {band}: " + ", ".join(f"code {code} {measured[band][code]['frequency'] / 1e9:.4f} GHz"
+                                                  for code in CODES)
+                     + (f", start-up {startup * 1e9:.2f} ns" if band == group[0] else ""), budget)
+    return measured, startups, allowance
+
+
+def band_table(measured, dac):
+    """(16, 256) frequency table: each band's three measured codes joined along the DAC's own current.
+
+    Frequency is interpolated monotonically in the DAC's share of its full scale, so the DAC's step
+    pattern carries into the table.
+    """
+    share = (dac - dac[0]) / (dac[-1] - dac[0])
+    table = np.zeros((16, 256))
+    points = sorted(CODES)
+    for band in range(16):
+        curve = PchipInterpolator(share[points], [math.log(measured[band][code]["frequency"]) for code in points])
+        table[band] = np.exp(curve(share))
+    return table
+
+
+def check_ends(dac, rest, point):
+    """The held reference line must give the DAC's currents at codes 0 and 255 that the bias itself gives."""
+    for index, code in ((0, 0), (-1, 255)):
+        error = dac[index] + rest - point[f"tail_current_{code}"]
+        if abs(error) > 0.5 * (dac[-1] - dac[0]) / 255:
+            raise RuntimeError(f"the DAC table's code {code} is {error * 1e6:.3f} uA off the bias's own operating point")
+
+
+def tracking_ratio(gm, pump, resistor, dac):
+    unit = (dac[-1] - dac[0]) / 255
+    return gm * pump * resistor / unit
+
+
+def drift_runs(folder, budget, band, code, frequency, allowance):
+    frequencies = {}
+    for temperature in DRIFT_TEMPERATURES:
+        estimates = [(frequency * 0.85, frequency * 1.2)]
+        results, _, periods = oscillator_run(folder / f"drift_{temperature:g}C", [(band, code)], estimates,
+                                             STARTUP_MARGIN * allowance, temperature=temperature)
+        budget.periods += periods
+        frequencies[temperature] = results[0]["frequency"]
+        progress(f"drift run at {temperature:g} C: band {band} code {code} {frequencies[temperature] / 1e9:.4f} GHz",
+                 budget)
+    cold, hot = (frequencies[temperature] for temperature in DRIFT_TEMPERATURES)
+    span = DRIFT_TEMPERATURES[1] - DRIFT_TEMPERATURES[0]
+    return 100 * abs(hot - cold) / min(hot, cold), (hot - cold) / (0.5 * (hot + cold)) / span
+
+
+def model_rows(parameters, folder, budget):
+    """Lock time, worst-case bandwidth, peaking, sigma and the temperature ramps from the fitted model.
+
+    Returns the figures and, when lock never rose in some case, a message saying where.
+    """
+    try:
+        from eldring import logic_sim, model
+    except ImportError as error:
+        raise RuntimeError(f"the loop model cannot run: {error}") from error
+
+    figures = {}
+    references = [spice.parameter(name) for name in REFERENCES]
+    worst = model.worst_case_bandwidth(parameters, references=references)
+    figures["model_bandwidth_min_mhz"] = worst.low / 1e6
+    figures["model_bandwidth_max_mhz"] = worst.high / 1e6
+    valid = [case for case in worst.cases if case.code is not None]
+    figures["model_peaking_db"] = max(case.peaking for case in valid)
+    figures["model_sigma_ps"] = worst.low_case.sigma * 1e12
+    figures["model_cases"] = len(worst.cases)
+    figures["model_cases_out_of_reach"] = len(worst.cases) - len(valid)
+    figures["model_cases_cal_fail"] = sum(1 for case in worst.cases if not case.calibrates)
+    progress(f"model bandwidth {worst.low / 1e6:.2f} to {worst.high / 1e6:.2f} MHz over {len(worst.cases)} cases",
+             budget)
+
+    held = 1
+    for start, end in (DRIFT_TEMPERATURES, DRIFT_TEMPERATURES[::-1]):
+        ramp = model.temperature_ramp(parameters, start=start, end=end)
+        held &= int(ramp.held)
+        progress(f"model ramp {start:g} to {end:g} C: held {ramp.held}, codes {ramp.lowest_code} to "
+                 f"{ramp.highest_code}", budget)
+    figures["model_drift_lock_held"] = held
+
+    times = logic_sim.lock_times(parameters, references, START_PHASES, folder / "lock_times", seed=1)
+    missing = [(fref, phase) for fref, phase, seconds in times if seconds is None]
+    if missing:
+        return figures, ("lock never rose in the model at " +
+                         ", ".join(f"{fref / 1e6:g} MHz phase {phase:g}" for fref, phase in missing))
+    figures["model_lock_time_us"] = max(seconds for _, _, seconds in times) * 1e6
+    progress(f"model lock time {figures['model_lock_time_us']:.3f} us over {len(times)} cases", budget)
+    return figures, None
 
 
 def main(argv=None):
@@ -96,61 +281,164 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--folder")
     parser.add_argument("--plots")
+    parser.add_argument("--parameters-out")
     args = parser.parse_args(argv)
     folder = spice.bench_folder("blocks", args.corner, args.folder)
     corner = spice.corner_name()
+    budget = Budget()
+    figures = {}
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        bands = [pool.submit(band_run, band, folder / "oscillator") for band in BANDS]
-        blocks = [pool.submit(block_bench, name, folder / "cells") for name in BLOCK_BENCHES]
-        table = dict(job.result() for job in bands)
-        figures = {}
-        for job in blocks:
-            figures.update(job.result())
+    # oscillator over its bands
+    measured, startups, allowance = band_runs(folder / "oscillator", budget)
+    fref = spice.parameter("fref")
+    target = TARGET_RATIO * fref
+    mid = {band: measured[band][128]["frequency"] for band in range(16)}
+    nearest = min(range(16), key=lambda band: abs(mid[band] - target))
+    tail_voltage = measured[nearest][128]["tail"]
 
-    frequency = {(band, code): table[band][code]["frequency"] for band in BANDS for code in CODES}
-    overlaps = [(frequency[(band + 1, 255)] - frequency[(band, 0)]) / frequency[(band, 0)] * 100
-                for band in range(15)]
-    spacing = max(table[band][code]["spacing"] for band in BANDS for code in CODES)
-    target = TARGET_RATIO * spice.parameter("fref")
-    nearest = min(BANDS, key=lambda band: abs(frequency[(band, 128)] - target))
+    # tail feeds and detectors
+    blocks = folder / "blocks"
+    point = characterise.bias_point(blocks, tail_voltage)
+    dac = characterise.dac_table(blocks, tail_voltage, point["line_dac"])
+    progress("dac table", budget)
+    gm, rest = characterise.vtoi_gain(blocks, tail_voltage)
+
+    check_ends(dac, rest, point)
+    up, down = characterise.pump_currents(blocks, point["bias_current_cp"])
+    resistor = characterise.resistor(blocks)
+    offset = characterise.bbpd_offset(blocks)
+    progress("bias, transconductor, pump, resistor and bbpd", budget)
+    for name in BLOCK_BENCHES:
+        figures.update(block_bench(name, blocks))
+    progress("pfd bench", budget)
+
+    # model parameters from this run alone
+    table = band_table(measured, dac)
+    pump = 0.5 * (up[1] + down[1])
+    reach, reach_target, reach_band = measure.dac_reach(table, *RANGE)
+    lock = measure.lock_code(table[nearest], target)
+    drift_pct, drift_per_kelvin = drift_runs(folder / "drift", budget, nearest, int(round(lock)),
+                                             float(np.interp(round(lock), np.arange(256), table[nearest])), allowance)
+
+    # tracking against the typical corner's own decks, which take this corner's tail voltage because no
+    # oscillator runs at tt here
+    ratio = tracking_ratio(gm, pump[PUMP_MID], resistor, dac)
+    if corner == TRACKING_CORNER:
+        ratio_tt = ratio
+    else:
+        header = characterise.corner_header(TRACKING_CORNER)
+        typical = folder / "typical"
+        point_tt = characterise.bias_point(typical, tail_voltage, header=header)
+        dac_tt = characterise.dac_table(typical, tail_voltage, point_tt["line_dac"], header=header, codes=(0, 255))
+        gm_tt, rest_tt = characterise.vtoi_gain(typical, tail_voltage, header=header)
+        check_ends(dac_tt, rest_tt, point_tt)
+        up_tt, down_tt = characterise.pump_currents(typical, point_tt["bias_current_cp"], header=header,
+                                                     offsets=(0.0,))
+        resistor_tt = characterise.resistor(typical, header=header)
+        ratio_tt = tracking_ratio(gm_tt, 0.5 * (up_tt[0][PUMP_MID] + down_tt[0][PUMP_MID]), resistor_tt, dac_tt)
+        progress("typical-corner decks for tracking", budget)
+
+    frequency = {(band, code): measured[band][code]["frequency"] for band in range(16) for code in CODES}
+    overlaps = [(frequency[(band + 1, 255)] - frequency[(band, 0)]) / frequency[(band, 0)] * 100 for band in range(15)]
     betas = [math.log(frequency[(band, 255)] / frequency[(band, 0)]) /
-             math.log(table[band][255]["current"] / table[band][0]["current"]) for band in BANDS]
+             math.log(measured[band][255]["current"] / measured[band][0]["current"]) for band in range(16)]
+    steps = np.diff(dac) / ((dac[-1] - dac[0]) / 255)
+    span = table[nearest, 255] - table[nearest, 0]
+    spread = np.abs(up - down) / (0.5 * (up + down)) * 100
 
-    print(f"osc_low_ghz = {frequency[(15, 0)] / 1e9:.4f}")
-    print(f"osc_high_ghz = {frequency[(0, 255)] / 1e9:.4f}")
-    print(f"band_overlap_pct = {min(overlaps):.3f}")
-    print(f"band_spacing_error_ps = {spacing * 1e12:.4f}")
-    print(f"startup_ns = {max(table[band]['startup'] for band in BANDS) * 1e9:.3f}")
-    print(f"band8_code128_ghz = {frequency[(8, 128)] / 1e9:.4f}")
-    print(f"beta_min = {min(betas):.4f}")
-    print(f"beta_max = {max(betas):.4f}")
-    print(f"beta_target_band = {betas[nearest]:.4f}")
-    print(f"target_band = {nearest}")
-    span = frequency[(nearest, 255)] - frequency[(nearest, 0)]
-    print(f"dac_mhz_per_lsb = {span / 255 / 1e6:.4f}")
-    print(f"dac_span_pct = {span / frequency[(nearest, 128)] * 100:.3f}")
-    print(f"tail_max_v = {max(table[band][code]['tail'] for band in BANDS for code in CODES):.4f}")
+    figures.update({
+        "osc_low_ghz": frequency[(15, 0)] / 1e9,
+        "osc_high_ghz": frequency[(0, 255)] / 1e9,
+        "band_overlap_pct": min(overlaps),
+        "band_spacing_error_ps": max(measured[band][code]["spacing"] for band in range(16) for code in CODES) * 1e12,
+        "startup_ns": max(startups.values()) * 1e9,
+        "band8_code128_ghz": frequency[(8, 128)] / 1e9,
+        "beta_min": min(betas),
+        "beta_max": max(betas),
+        "beta_target_band": betas[nearest],
+        "target_band": nearest,
+        "lock_code": lock,
+        "dac_mhz_per_lsb": span / 255 / 1e6,
+        "dac_span_pct": span / table[nearest, 128] * 100,
+        "tail_v": tail_voltage,
+        "tail_max_v": max(measured[band][code]["tail_max"] for band in range(16) for code in CODES),
+        "drift_pct": drift_pct,
+        "dac_reach_pct": reach,
+        "dac_reach_target_ghz": reach_target / 1e9,
+        "dac_reach_band": reach_band,
+        "reach_margin_pct": reach - max(drift_pct, 3.0),
+        "dac_max_step_lsb": float(np.max(steps)),
+        "dac_min_step_lsb": float(np.min(steps)),
+        "dac_lsb_ua": (dac[-1] - dac[0]) / 255 * 1e6,
+        "dac_full_scale_ua": (dac[-1] - dac[0]) * 1e6,
+        "dac_zero_code_ua": dac[0] * 1e6,
+        "vtoi_gm_us": gm * 1e6,
+        "vtoi_rest_ua": rest * 1e6,
+        "resistor_kohm": resistor / 1e3,
+        "bias_current_ua": point["bias_current_dac"] * 1e6,
+        "bbpd_offset_ps": offset * 1e12,
+        "pump_mismatch_pct": float(np.max(spread)),
+        "tracking_ratio": ratio,
+        "tracking_ratio_tt": ratio_tt,
+    })
+    for code in range(8):
+        figures[f"pump_current_ua_{code}"] = pump[code] * 1e6
+    for code in range(1, 8):
+        figures[f"pump_ratio_{code}"] = pump[code] / pump[code - 1]
+    figures["pump_span_ratio"] = pump[7] / pump[0]
+    figures["tracking_vs_tt_pct"] = 100 * (ratio / ratio_tt - 1)
+
+    record = {"generated_by": "benches/blocks.py, a record of its own run that nothing reads back",
+              "corner": corner, "bands": {band: {code: measured[band][code] for code in CODES} for band in range(16)},
+              "startups": startups, "dac": dac.tolist(), "table": table.tolist(), "pump_up": up.tolist(),
+              "pump_down": down.tolist(), "drift_per_kelvin": drift_per_kelvin, "figures": figures}
+    (folder / "characterisation.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    try:
+        from eldring import model
+    except ImportError as error:
+        raise RuntimeError(f"the loop model cannot run: {error}") from error
+    command = " ".join(["python3", "benches/blocks.py"] + list(sys.argv[1:] if argv is None else argv))
+    parameters = model.Parameters(
+        corner=corner, table=table, dac_current=dac, vtoi_gm=gm, pump_current=pump, resistor=resistor,
+        bbpd_offset=offset, noise=0.0, drift_per_kelvin=drift_per_kelvin, temperature=spice.parameter("temp"),
+        fref=fref, ratio=TARGET_RATIO,
+        generated_by=f"{command} at corner {corner}, schematic; noise is the jitter budget's oscillator share")
+    alpha_mid = model.alpha(parameters, nearest, lock, PUMP_MID)
+    parameters = dataclasses.replace(parameters, noise=model.budget_noise(alpha_mid))
+    figures["alpha_mid"] = alpha_mid
+    figures["model_noise_budget_ps"] = parameters.noise * 1e12
+    low, high = model.trim_counts(parameters, nearest, fref)
+    figures["trim_count_difference"] = high - low
+    if args.parameters_out:
+        parameters.to_json(args.parameters_out)
+    rows, failure = model_rows(parameters, folder / "model", budget)
+    figures.update(rows)
+
+    figures["oscillator_periods"] = budget.periods
+    figures["cpu_s"] = budget.used()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for band in BANDS:
+    for band in range(16):
         print("band {:2d}: ".format(band) + "  ".join(
-            f"code {code} {frequency[(band, code)] / 1e9:.4f} GHz {table[band][code]['current'] * 1e6:.1f} uA"
-            for code in CODES))
-
+            f"code {code} {frequency[(band, code)] / 1e9:.4f} GHz {measured[band][code]['current'] * 1e6:.1f} uA"
+            for code in sorted(CODES)))
     if args.plots:
-        plot_tuning(Path(args.plots) / f"tuning_{corner}.png", frequency, corner)
+        plot_tuning(Path(args.plots) / f"tuning_{corner}.png", table, corner)
+    if failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 
-def plot_tuning(path, frequency, corner):
+def plot_tuning(path, table, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 4))
-    for band in BANDS:
-        axes.plot(CODES, [frequency[(band, code)] / 1e9 for code in CODES], marker=".", label=f"{band}")
-    axes.axhspan(3.6, 4.4, color="grey", alpha=0.15)
+    for band in range(16):
+        axes.plot(np.arange(256), table[band] / 1e9, label=f"{band}")
+    axes.axhspan(RANGE[0] / 1e9, RANGE[1] / 1e9, color="grey", alpha=0.15)
     axes.set_xlabel("dac code")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"tuning curves at {corner}, band 0 on top (schematic)")

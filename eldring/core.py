@@ -1,6 +1,10 @@
 """Decks around the transistor core (netlists/eldring_core.sp) for the blocks and loop benches."""
 
+import re
+import re
+import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field, replace
 
 from eldring import spice
@@ -24,6 +28,14 @@ class Setup:
     accumulator: list = field(default_factory=list)
     probes: list = field(default_factory=lambda: list(PROBES))
     measures: list = field(default_factory=list)
+    code_steps: list = field(default_factory=list)
+    vctl: float | None = None
+    netlist: object = None
+    subckt: str = "eldring_core"
+    extra: list = field(default_factory=list)
+    currents: list = field(default_factory=list)
+    initial: dict = field(default_factory=dict)
+    marks: list = field(default_factory=list)
 
 
 RAMP = 50e-12
@@ -66,8 +78,10 @@ def reference_pwl(edges, period, vdd, tedge):
 
 
 def deck(setup, title="eldring core run"):
+    """Whole-core deck. A setup can hold vctl with a source, step the code at given times, or put a
+    derived core netlist (setup.netlist, setup.subckt) in place of netlists/eldring_core.sp."""
     vdd = spice.parameter("vdd")
-    lines = [title, spice.header(), spice.netlist(CELLS), f".include {CORE}", ""]
+    lines = [title, spice.header(), spice.netlist(CELLS), f".include {setup.netlist or CORE}", ""]
     lines += ["vsupply vdd 0 " + HIGH, "vground vss 0 0", ""]
 
     # core inputs
@@ -83,6 +97,9 @@ def deck(setup, title="eldring core run"):
         lines.append("vpd pd_n 0 " + HIGH)
     if setup.accumulator:
         lines += setup.accumulator
+    elif setup.code_steps:
+        changes = [at for at, _ in setup.code_steps]
+        lines += _code_sources([int(round(setup.code))] + [int(code) for _, code in setup.code_steps], changes)
     else:
         code = int(round(setup.code))
         for bit in range(8):
@@ -102,40 +119,100 @@ def deck(setup, title="eldring core run"):
     ports = ["ref"] + [f"band_n{b}" for b in range(4)] + [f"pump_n{b}" for b in range(3)] + ["cp_on_n", "pd_n"] + \
             [f"code_n{b}" for b in range(8)] + ["ref_clk", "late", "div8", "div16"] + \
             [f"phase{k}" for k in range(8)] + ["vdd", "vss"]
-    lines.append("xcore " + " ".join(ports) + " eldring_core")
+    lines.append("xcore " + " ".join(ports) + " " + setup.subckt)
     lines.append("")
 
+    # vctl held for an open-loop run, with the pump off
+    if setup.vctl is not None:
+        lines += [f"vhold xcore.vctl 0 {setup.vctl:.6g}", ""]
+    lines += setup.extra
+
     # preset voltages: vmid's 1 pF would otherwise take about 50 ns to charge from 0 V
-    lines.append(".ic " + " ".join(f"v(xcore.{node})={{vdd/2}}" for node in PRESET_NODES))
+    initial = {f"xcore.{node}": "{vdd/2}" for node in PRESET_NODES}
+    if setup.vctl is not None:
+        initial["xcore.vctl"] = f"{setup.vctl:.6g}"
+    initial.update(setup.initial)
+    lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
 
     lines += [".option method=trap klu", f".tran 1p {setup.stop:.6g} 0 {setup.max_step:.6g} uic"]
     lines += setup.measures
-    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt " + " ".join(f"v({probe})" for probe in setup.probes) + " i(vsupply)",
-              "rusage totcputime", ".endc", ".end"]
+    vectors = [f"v({probe})" for probe in setup.probes] + ["i(vsupply)"] + list(setup.currents)
+    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(vectors), "rusage totcputime",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def _with_retry(make, folder, name, max_step):
-    """Run a deck; on a time-step collapse run it once more at half the maximum step.
+REACHED = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def _run_followed(deck_text, folder, name, marks):
+    """spice.run, with each mark's text sent to stderr as the transient passes the mark's time.
+
+    ngspice reports the time reached on its output while it runs, which spice.run only reads at the end.
+    The same failure rules are applied to the whole log afterwards.
+    """
+    folder = spice.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE)
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
+    reader.start()
+    pending = sorted(marks)
+    output, partial = [], ""
+    while chunk := process.stdout.read1(65536):
+        output.append(chunk)
+        *complete, partial = re.split(r"[\r\n]", partial + chunk.decode(errors="replace"))
+        for reached in (float(value) for piece in complete for value in REACHED.findall(piece)):
+            while pending and reached >= pending[0][0]:
+                print(f"[{name}] {pending.pop(0)[1]}", file=sys.stderr, flush=True)
+    process.wait()
+    reader.join()
+    log = b"".join(output).decode(errors="replace") + b"".join(errors).decode(errors="replace")
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if spice.FAILURE.search(line) and "warning" not in line.lower()]
+    if process.returncode != 0 or bad:
+        raise spice.SimulationError(f"ngspice failed on {path} (exit {process.returncode}): " + "; ".join(bad[:5]))
+    figures = {key: float(value) for key, value in spice.FIGURE.findall(log)}
+    return figures, log
+
+
+RETRY_STEPS = (5 / 6, 2 / 3)
+
+
+def _with_retry(make, folder, name, max_step, run=spice.run):
+    """Run a deck; on a time-step collapse run it again at 5/6 and then 2/3 of the maximum step.
 
     The collapse comes from the solver, not the circuit, so the finer run stands in its place and the
-    log keeps both.
+    folder keeps every log. The steps stay close to the first, because a loop run costs about 1.5 times
+    as much at 2 ps as at 3 ps, and a collapse at one step says little about a nearby one.
     """
     try:
-        return spice.run(make(max_step), folder, name)
+        return run(make(max_step), folder, name)
     except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"note: {name} at {max_step * 1e12:g} ps steps stopped on a time-step collapse, "
-              f"run again at {max_step * 0.5e12:g} ps", file=sys.stderr)
-        return spice.run(make(max_step / 2), folder, name + "_fine")
+        failure = error
+    for index, factor in enumerate(RETRY_STEPS):
+        if "Timestep too small" not in str(failure):
+            raise failure
+        finer = max_step * factor
+        print(f"note: {name} stopped on a time-step collapse, run again at {finer * 1e12:g} ps", file=sys.stderr)
+        try:
+            return run(make(finer), folder, f"{name}_retry{index + 1}")
+        except spice.SimulationError as error:
+            failure = error
+    raise failure
 
 
 def simulate(setup, folder, name="core"):
     def make(step):
         return deck(replace(setup, max_step=step))
-    figures, log = _with_retry(make, folder, name, setup.max_step)
+
+    def followed(text, where, title):
+        return _run_followed(text, where, title, setup.marks)
+    figures, log = _with_retry(make, folder, name, setup.max_step, followed if setup.marks else spice.run)
     waves = spice.read_table(spice.Path(folder) / "waves.txt")
     return waves, figures, log
 
@@ -143,27 +220,39 @@ def simulate(setup, folder, name="core"):
 OSCILLATOR = spice.ROOT / "netlists" / "oscillator.sp"
 
 
-def _code_sources(codes, changes):
-    """Inverted code inputs that step through codes, moving on at each time in changes."""
+def _bus_sources(prefix, width, values, changes):
+    """Inverted bus inputs that step through values, moving on at each time in changes."""
     lines = []
-    for bit in range(8):
-        levels = ["0" if code >> bit & 1 else "{vdd}" for code in codes]
+    for bit in range(width):
+        levels = ["0" if value >> bit & 1 else "{vdd}" for value in values]
         points = [("0", "0"), (f"{RAMP:g}", levels[0])]
         for at, before, after in zip(changes, levels, levels[1:]):
             points += [(f"{at:.6g}", before), (f"{at + 5e-12:.6g}", after)]
-        lines.append(f"vcode{bit} code_n{bit} 0 pwl(" + " ".join(f"{time} {value}" for time, value in points) + ")")
+        lines.append(f"v{prefix}{bit} {prefix}_n{bit} 0 pwl(" + " ".join(f"{time} {value}" for time, value in points) + ")")
     return lines
 
 
-def oscillator_deck(band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9):
-    """Ring with its buffers, divider and tail feeds at a static band, ring ground read alone.
+def _code_sources(codes, changes):
+    """Inverted code inputs that step through codes, moving on at each time in changes."""
+    return _bus_sources("code", 8, codes, changes)
 
-    The code steps through codes at the times in changes.
+
+def oscillator_deck(band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9, temperature=None):
+    """Ring with its buffers, divider and tail feeds, ring ground read alone.
+
+    The code steps through codes at the times in changes, and so does the band when band is a list of
+    the same length. A temperature replaces the corner's own.
     """
-    lines = ["eldring oscillator run", spice.header(), spice.netlist(CELLS), f".include {OSCILLATOR}", ""]
+    header = spice.header()
+    if temperature is not None:
+        from eldring.characterise import with_temperature
+        header = with_temperature(header, temperature)
+    lines = ["eldring oscillator run", header, spice.netlist(CELLS), f".include {OSCILLATOR}", ""]
     lines += ["vsupply vdd 0 " + HIGH, "vground vss 0 0", "vring_ground ring_vss 0 0", ""]
-    for bit in range(4):
-        lines.append(f"vband{bit} band_n{bit} 0 {_level(band >> bit & 1)}")
+    bands = list(band) if isinstance(band, (list, tuple)) else [band] * len(codes)
+    if len(bands) != len(codes):
+        raise ValueError(f"{len(bands)} bands for {len(codes)} codes")
+    lines += _bus_sources("band", 4, bands, list(changes))
     lines += _code_sources(list(codes), list(changes))
     lines.append(_step_source("pd", "pd_n", pd_release, "low", "high"))
     ports = [f"band_n{b}" for b in range(4)] + ["pd_n"] + [f"code_n{b}" for b in range(8)] + \
@@ -173,12 +262,28 @@ def oscillator_deck(band, codes, stop, changes=(), max_step=3e-12, pd_release=0.
     lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {max_step:.6g} uic"]
     probes = " ".join(f"v(phase{k})" for k in range(8))
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata waves.txt {probes} v(div16) i(vsupply) i(vring_ground) v(xoscillator.tail)",
+              f"wrdata waves.txt {probes} i(vring_ground) v(xoscillator.tail)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9):
-    _with_retry(lambda step: oscillator_deck(band, codes, stop, changes, step, pd_release), folder, "oscillator",
-                max_step)
-    return spice.read_table(spice.Path(folder) / "waves.txt")
+def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9, temperature=None):
+    """Waveforms of one oscillator run, and the simulated time lost in runs that collapsed.
+
+    A run that stops on a time-step collapse is repeated at three quarters of the step, at most twice.
+    The collapse comes from the solver at the kit inverters' parasitic nodes, not from the circuit.
+    """
+    lost, step = 0.0, max_step
+    for attempt in range(3):
+        name = "oscillator" if attempt == 0 else f"oscillator_{attempt}"
+        try:
+            spice.run(oscillator_deck(band, codes, stop, changes, step, pd_release, temperature), folder, name)
+            return spice.read_table(spice.Path(folder) / "waves.txt"), lost
+        except spice.SimulationError as error:
+            reached = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(error))
+            if not reached or attempt == 2:
+                raise
+            lost += float(reached.group(1))
+            print(f"note: band {band} at {step * 1e12:.3g} ps steps stopped on a time-step collapse at "
+                  f"{float(reached.group(1)) * 1e9:.3g} ns, run again at {step * 0.75e12:.3g} ps", file=sys.stderr)
+            step *= 0.75

@@ -290,3 +290,79 @@ def start_time(edges_by_phase, period, tolerance, cycles=3):
         if errors.shape[0] >= cycles and worst <= tolerance:
             return float(start)
     raise ValueError("the phases never settle into order within the tolerance")
+
+
+def _band_table(table):
+    try:
+        table = np.asarray(table, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("the band table is not numeric") from error
+    if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] < 2:
+        raise ValueError("the band table must hold one row of codes for each band")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("the band table holds a frequency that is not finite and positive")
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise ValueError("frequency must rise with code in every band")
+    return table
+
+
+def lock_code(frequencies, target):
+    """Fractional code at which one band's code-to-frequency row reaches target."""
+    row = _band_table([frequencies])[0]
+    target = _number(target, "target")
+    if not row[0] <= target <= row[-1]:
+        raise ValueError(f"{target:g} Hz lies outside the band, {row[0]:g} to {row[-1]:g} Hz")
+    return float(np.interp(target, row, np.arange(row.size)))
+
+
+def search_bands(table, target, count_error=1 / 64, mid_code=128):
+    """Bands that the search can end on for target: the nearest at mid code, and any within count_error of it.
+
+    count_error is one count as a fraction of the target, since the search counts 64 at the target.
+    """
+    table = _band_table(table)
+    target = _number(target, "target")
+    count_error = _number(count_error, "count_error")
+    if target <= 0 or count_error < 0:
+        raise ValueError("target must be positive and count_error not negative")
+    distance = np.abs(table[:, mid_code] - target)
+
+    # a target exactly one count from the farther band keeps it, whatever the rounding
+    limit = distance.min() + count_error * target * (1 + 1e-9)
+    return [int(band) for band in np.flatnonzero(distance <= limit)]
+
+
+def reach(frequencies, target):
+    """Smaller distance from target to either end of a band's DAC range, percent of target; negative outside."""
+    row = _band_table([frequencies])[0]
+    target = _number(target, "target")
+    return float(100 * min(target - row[0], row[-1] - target) / target)
+
+
+def reach_targets(table, low, high, points=81, count_error=1 / 64, mid_code=128):
+    """Targets from low to high, with each midpoint between adjacent mid-code frequencies and the two
+    targets on either side of it at which one count still sends the search to the farther band."""
+    table = _band_table(table)
+    low, high = _number(low, "low"), _number(high, "high")
+    if not 0 < low < high:
+        raise ValueError("low and high must be positive and in order")
+    mids = np.sort(table[:, mid_code])
+    pairs = mids[:-1] + mids[1:]
+    special = np.concatenate([pairs / 2, pairs / (2 - count_error), pairs / (2 + count_error)])
+    targets = np.concatenate([np.linspace(low, high, _count(points, "points")),
+                              special[(special >= low) & (special <= high)]])
+    return np.unique(targets)
+
+
+def dac_reach(table, low, high, points=81, count_error=1 / 64, mid_code=128):
+    """Worst reach over targets from low to high and every band the search can end on.
+
+    Returns the reach in percent of target, with the target and band that give it.
+    """
+    worst = None
+    for target in reach_targets(table, low, high, points, count_error, mid_code):
+        for band in search_bands(table, target, count_error, mid_code):
+            value = reach(np.asarray(table)[band], target)
+            if worst is None or value < worst[0]:
+                worst = (value, float(target), band)
+    return worst
