@@ -7,7 +7,7 @@ SETUP := build/setup.done
 setup: $(SETUP)
 
 $(SETUP): requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
 loop: $(SETUP)

@@ -236,11 +236,18 @@ def trim_in_range(count_difference, centre=TRIM_CENTRE):
 
 
 def unclamped_start_code(count_low, count_difference):
+    """Code where the count reaches the target, interpolated in the square of the count.
+
+    The ring's frequency goes roughly as the square root of its tail current, so the square of the
+    count lies nearer a straight line in code than the count itself does.
+    """
     _check_counts(count_low, count_difference)
     if count_difference <= 0:
         raise ValueError(f"count difference {count_difference} is not positive")
     target = TRIM_CYCLES * RATIO // 8
-    return TRIM_LOW_CODE + round_ratio((target - count_low) * (TRIM_HIGH_CODE - TRIM_LOW_CODE), count_difference)
+    count_high = count_low + count_difference
+    return TRIM_LOW_CODE + round_ratio((target ** 2 - count_low ** 2) * (TRIM_HIGH_CODE - TRIM_LOW_CODE),
+                                       count_high ** 2 - count_low ** 2)
 
 
 def start_code(count_low, count_difference):

@@ -18,6 +18,7 @@ module gain_trim #(
 );
 
     localparam logic [9:0] TARGET = 10'd256;
+    localparam int TARGET_SQUARE = int'(TARGET) * int'(TARGET);
     localparam logic [7:0] CODE_LOW = 8'd16;
     localparam logic [7:0] CODE_HIGH = 8'd240;
     localparam int CODE_SPAN = 224;
@@ -55,16 +56,19 @@ module gain_trim #(
     logic [9:0]  count_low;
     logic [9:0]  count_high;
     logic [10:0] difference;
+    logic [19:0] measure_square;
+    logic [19:0] low_square;
     logic        below_target;
-    logic [19:0] numerator;
-    logic [11:0] denominator;
-    logic [19:0] quotient;
-    logic [11:0] remainder;
+    logic [29:0] numerator;
+    logic [20:0] denominator;
+    logic [29:0] quotient;
+    logic [20:0] remainder;
     logic [4:0]  bit_index;
-    logic [12:0] shifted;
+    logic [21:0] shifted;
     logic [2:0]  pump_choice;
 
     assign difference = {1'b0, count_high} - {1'b0, count_low};
+    assign measure_square = measure_count * measure_count;
 
     // pump code: how many bounds the difference does not exceed
     always_comb begin
@@ -78,8 +82,8 @@ module gain_trim #(
         if (int'(difference) <= BOUND_7) pump_choice = pump_choice + 3'd1;
     end
 
-    // start code 16 + round((256 - count_low) * 224 / difference) by restoring division of
-    // magnitudes, with the half-up rounding of either sign added to the numerator
+    // start code 16 + round(224 * (256^2 - count_low^2) / (count_high^2 - count_low^2)) by
+    // restoring division of magnitudes, with the half-up rounding of either sign added to the numerator
     assign shifted = {remainder, numerator[bit_index]};
 
     always_ff @(posedge ref_clk or negedge reset_n)
@@ -87,6 +91,7 @@ module gain_trim #(
             state <= IDLE;
             count_low <= '0;
             count_high <= '0;
+            low_square <= '0;
             below_target <= 1'b0;
             numerator <= '0;
             denominator <= '0;
@@ -120,6 +125,7 @@ module gain_trim #(
                 LOW_WAIT:
                     if (measure_done) begin
                         count_low <= measure_count;
+                        low_square <= measure_square;
                         code <= CODE_HIGH;
                         state <= HIGH;
                     end
@@ -133,31 +139,31 @@ module gain_trim #(
                     if (measure_done) begin
                         count_high <= measure_count;
                         state <= DIVIDE;
-                        bit_index <= 5'd19;
+                        bit_index <= 5'd29;
                         quotient <= '0;
                         remainder <= '0;
                         below_target <= count_low < TARGET;
                         if (count_low <= TARGET)
-                            numerator <= 20'((TARGET - count_low) * 2 * CODE_SPAN);
+                            numerator <= 30'((TARGET_SQUARE - low_square) * 2 * CODE_SPAN);
                         else
-                            numerator <= 20'((count_low - TARGET) * 2 * CODE_SPAN);
-                        denominator <= 12'(({1'b0, measure_count} - {1'b0, count_low}) * 2);
+                            numerator <= 30'((low_square - TARGET_SQUARE) * 2 * CODE_SPAN);
+                        denominator <= {measure_square - low_square, 1'b0};
                     end
 
                 DIVIDE: begin
-                    if (bit_index == 5'd19) begin
-                        numerator <= below_target ? numerator + 20'(denominator >> 1)
-                                                  : numerator + 20'(denominator >> 1) - 20'd1;
+                    if (bit_index == 5'd29) begin
+                        numerator <= below_target ? numerator + 30'(denominator >> 1)
+                                                  : numerator + 30'(denominator >> 1) - 30'd1;
                         bit_index <= bit_index - 5'd1;
                         remainder <= '0;
                     end
-                    if (bit_index != 5'd19) begin
+                    if (bit_index != 5'd29) begin
                         if (shifted >= {1'b0, denominator}) begin
-                            remainder <= 12'(shifted - {1'b0, denominator});
-                            quotient <= {quotient[18:0], 1'b1};
+                            remainder <= 21'(shifted - {1'b0, denominator});
+                            quotient <= {quotient[28:0], 1'b1};
                         end else begin
-                            remainder <= shifted[11:0];
-                            quotient <= {quotient[18:0], 1'b0};
+                            remainder <= shifted[20:0];
+                            quotient <= {quotient[28:0], 1'b0};
                         end
                         if (bit_index == 5'd0)
                             state <= FINISH;
@@ -171,13 +177,13 @@ module gain_trim #(
                     if (difference[10] || int'(difference) > LIMIT_HIGH || int'(difference) < LIMIT_LOW)
                         out_of_range <= 1'b1;
                     else if (below_target)
-                        out_of_range <= quotient > 20'd239;
+                        out_of_range <= quotient > 30'd239;
                     else
-                        out_of_range <= quotient > 20'd16;
+                        out_of_range <= quotient > 30'd16;
                     if (below_target)
-                        start_code <= quotient > 20'd239 ? 8'd255 : 8'(quotient + 20'd16);
+                        start_code <= quotient > 30'd239 ? 8'd255 : 8'(quotient + 30'd16);
                     else
-                        start_code <= quotient > 20'd16 ? 8'd0 : 8'(20'd16 - quotient);
+                        start_code <= quotient > 30'd16 ? 8'd0 : 8'(30'd16 - quotient);
                     done <= 1'b1;
                     state <= IDLE;
                 end

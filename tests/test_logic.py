@@ -75,7 +75,7 @@ def test_band_search_keeps_the_nearest_count(calibration):
 
 def test_gain_trim_follows_the_integer_rules(calibration):
     lines = re.findall(r"^trim (\d+) (\d+) pump (\d+) start (\d+) out (\d)$", calibration, re.MULTILINE)
-    assert len(lines) == 69
+    assert len(lines) == 477
     out_of_range = 0
     for low, high, pump, start, out in lines:
         low, high, pump, start, out = map(int, (low, high, pump, start, out))
@@ -84,7 +84,7 @@ def test_gain_trim_follows_the_integer_rules(calibration):
             assert out == 1
             out_of_range += 1
             continue
-        unclamped = 16 + model.round_ratio((256 - low) * 224, difference)
+        unclamped = 16 + model.round_ratio((256 ** 2 - low ** 2) * 224, high ** 2 - low ** 2)
         reach = 0 <= unclamped <= 255
         assert out == (not (model.trim_in_range(difference, 56) and reach)), (low, high)
         assert pump == model.pump_code_for(difference, 56), (low, high)

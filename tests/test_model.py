@@ -372,13 +372,26 @@ def test_pump_code_rounds_half_up():
 
 
 def test_start_code_hand_worked():
-    assert model.start_code(230, 52) == 128
-    assert model.start_code(255, 64) == 20
+    # 224 * (65536 - 52900) / (282^2 - 230^2) = 2830464 / 26624 = 106.31
+    assert model.start_code(230, 52) == 122
+    assert model.start_code(255, 64) == 19
     assert model.start_code(257, 64) == 13
     assert model.start_code(100, 20) == 255
     assert model.start_code(300, 20) == 0
     with pytest.raises(ValueError):
         model.start_code(230, 0)
+
+
+def test_start_code_rounds_half_up():
+    # 1777664 / 16384 = 108.5 and -696192 / 37632 = -18.5
+    assert model.start_code(240, 32) == 125
+    assert model.unclamped_start_code(262, 64) == -2
+
+
+def test_start_code_follows_the_square_of_the_count():
+    # counts whose square is linear in code: 200^2 at code 16 and 300^2 at code 240
+    # put 256^2 at 16 + 224 * 25536 / 50000 = 130.4, where a line through the counts gives 141
+    assert model.start_code(200, 100) == 130
 
 
 def test_calibration_failure_hand_worked():
@@ -387,9 +400,16 @@ def test_calibration_failure_hand_worked():
     assert model.calibration_fails(230, 230 + 35, 56)
     assert not model.calibration_fails(255, 295, 56)
 
-    # in the trim's range, but a start code of 16 - 246 lies off the dac
-    assert model.unclamped_start_code(300, 40) == -230
+    # in the trim's range, but a start code of 16 - 214 lies off the dac
+    assert model.unclamped_start_code(300, 40) == -198
     assert model.calibration_fails(300, 340, 56)
+
+    # the dac's ends: -346080 / 19944 = -17.35, -346080 / 21128 = -16.38,
+    # 7422464 / 31104 = 238.63, 8728608 / 36432 = 239.58
+    assert model.calibration_fails(259, 295, 56)
+    assert not model.calibration_fails(259, 297, 56)
+    assert not model.calibration_fails(180, 252, 56)
+    assert model.calibration_fails(163, 251, 56)
 
 
 def test_trim_counts_truncate():

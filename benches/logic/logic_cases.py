@@ -1,6 +1,7 @@
 """Self-checking cases of the logic around the loop model, run by benches/logic.py in one simulator."""
 
 import json
+import math
 import os
 import traceback
 from pathlib import Path
@@ -196,7 +197,15 @@ async def start_far_from_mid(dut, check, job):
         return
     code = integral(dut) / 4096
     check.figures["code"] = round(code, 2)
-    check(abs(code - model.SEARCH_CODE) >= 70, f"locked at code {code:.1f}, not 7.6% from mid code")
+
+    # the 7.6% offset in codes depends on the curve, so it is read from the band the search chose
+    band = int(dut.band.value)
+    expected = model.lock_code(parameters, band, target)
+    check(band in (4, 5), f"search chose band {band}, not one of the two 7.6% from the target")
+    if check(expected is not None, f"band {band} cannot reach the target"):
+        check.figures["expected_code"] = round(expected, 2)
+        check(abs(code - expected) <= 2,
+              f"locked at code {code:.1f}, while 7.6% from mid code is code {expected:.1f} in band {band}")
     await stays_locked(loop, check)
 
 
@@ -331,14 +340,14 @@ async def power_down(dut, check, job):
 
 @case("hold")
 async def hold(dut, check, job):
-    """Hold keeps the integral code through a 5 K step, and run lets it follow again."""
+    """Hold keeps the integral code through a 5 K step that slows the ring, and run lets it follow again."""
     loop, seconds = await locked_loop(dut, check, job)
     if seconds is None:
         return
     await loop.write(CONTROL, HOLD)
     frozen = integral(dut)
     code = await loop.read_register(CODE)
-    loop.temperature = loop.plant.temperature - 5
+    loop.temperature = loop.plant.temperature - 5 * np.sign(loop.parameters.drift_per_kelvin)
     moved = 0
     for _ in range(600):
         await loop.cycle()
@@ -356,8 +365,8 @@ async def hold(dut, check, job):
 def band_hop_case(top):
     """Forced to a band where the lock code is near one end; released, then moved past its reach.
 
-    Cooling lowers the frequency, so the code runs to the top and the band hops one faster, and
-    warming runs it to the bottom and the band hops one slower.
+    A temperature step that slows the ring runs the code to the top and the band hops one faster,
+    and one that speeds it up runs the code to the bottom and the band hops one slower.
     """
     async def run(dut, check, job):
         parameters = parameters_for(job, "tt")
@@ -374,7 +383,14 @@ def band_hop_case(top):
         if seconds is None:
             return
         await loop.write(CONTROL, RUN)
-        loop.temperature = loop.plant.temperature + (-40 if top else 40)
+
+        # the step moves the frequency half as far again as the end code, and 40 K at least
+        end = 255 if top else 0
+        reach = abs(math.log(parameters.table[forced, end] / parameters.table[forced, code]))
+        kelvin = max(40.0, 1.5 * reach / abs(parameters.drift_per_kelvin))
+        slower = -np.sign(parameters.drift_per_kelvin)
+        check.figures["step_k"] = round(kelvin * (slower if top else -slower), 1)
+        loop.temperature = loop.plant.temperature + check.figures["step_k"]
         fell = hopped = None
         previous = integral(dut)
         jump = 0

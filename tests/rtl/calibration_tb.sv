@@ -109,6 +109,25 @@ module calibration_tb;
             difference = 25 + $unsigned($random(seed)) % 70;
             run_trim(low, low + difference);
         end
+
+        // wide spread of count pairs, well past both ends of the dac and of the pump range
+        for (int trial = 0; trial < 400; trial++) begin
+            int low;
+            int difference;
+            low = 100 + $unsigned($random(seed)) % 320;
+            difference = 1 + $unsigned($random(seed)) % 160;
+            run_trim(low, low + difference);
+        end
+
+        // start codes at the ends of the dac and on exact halves
+        run_trim(259, 295);
+        run_trim(259, 297);
+        run_trim(180, 252);
+        run_trim(163, 251);
+        run_trim(240, 272);
+        run_trim(262, 326);
+        run_trim(1023, 1023);
+        run_trim(0, 1023);
         run_trim(256, 312);
         run_trim(200, 256);
         run_trim(256 - 17, 256 + 40);
