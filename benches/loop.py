@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
-"""Whole eldring loop on transistors, started in lock, with a 40 ps reference step.
+"""eldring loop at one corner: the settling run and the transistor run, preset from this corner's own runs.
 
-Runs at the corner that signoff (or --corner) names and prints the loop's figures.
+    python3 benches/loop.py [--corner ss] [--folder DIR]        two-run scheme, as signoff runs it
+    python3 benches/loop.py --whole [--plot PNG]                 whole transistor loop of 55 cycles
 """
 
 import argparse
+import math
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,188 +17,472 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from eldring import core, cosim, measure, spice  # noqa: E402
+from eldring import behavioural, characterise, core, cosim, loop_fit, measure, model, spice  # noqa: E402
 
 TARGET_RATIO = 16
 STEP = 40e-12
-CYCLES_BEFORE_STEP = 12
-CYCLES_AFTER_STEP = 46
 WINDOW = 20
-GEAR = 1
-ACQUIRE_GEAR = 0
-ACQUIRE_DECISIONS = 8
+PUMP = 4
+TRACKING_GEAR = 1
 PRESET_OFFSET = -1.0
 BALANCE_LIMIT = 4
-CHARACTERISE_STOP = 5.5e-9
+DRIFT_LIMIT = 2e-12
+MAX_STEP = 3e-12
+
+# oscillator runs
+SEARCH_BANDS = (0, 8)
+SEARCH_CODE = 128
+SEARCH_STOP = 5e-9
+FIT_CODES = (16, 72, 128, 184, 240)
+FIT_START = 2.4e-9
+FIT_LENGTH = 1.8e-9
+FIT_SETTLE = 0.6e-9
+BALANCE_STOP = 6e-9
 MEASURE_FROM = 3.5e-9
-ALIGN_AFTER = 5e-9
-WORKERS = 3
-# reference source to ref_clk, assumed for the first edge; the loop removes what is left
+DAC_REACH = 12
+
+# settling run
+SETTLING_FIRST_EDGE = 3e-9
+SETTLING_FREE = 2.5e-9
+SETTLING_BEFORE = 20
+SETTLING_AFTER = 30
+SETTLING_DECISIONS = 18
+FINE_GEAR = 2
+
+# transistor run
+ALIGN_AFTER = 3e-9
+BEFORE = 8
+AFTER = 16
+PRESTEP_FROM = 2
+WHOLE_BEFORE = 20
+WHOLE_AFTER = 35
+WHOLE_PRESTEP_FROM = 14
+TRANSISTOR_GEAR = 1
+
+# reference source to ref_clk before the settling run has measured it
 BUFFER_DELAY = 15e-12
-REFINE = 1
 
 
-def oscillator_frequency(folder, band, code):
-    """Free-running frequency at a band and a static code, proportional path off, no reference."""
-    setup = core.Setup(band=band, code=code, stop=CHARACTERISE_STOP, probes=["phase0"])
-    waves, _, _ = core.simulate(setup, folder, "oscillator")
-    level = spice.parameter("vdd") / 2
-    frequency, _ = measure.frequency(waves["time"], waves["v(phase0)"], level, skip=MEASURE_FROM)
-    return frequency
+def progress(message):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"[loop {spice.corner_name()} cpu {used.ru_utime + used.ru_stime:.0f} s] {message}", file=sys.stderr,
+          flush=True)
 
 
-def sweep(run_folder, points):
-    """Frequencies at (band, code) points, a few runs side by side."""
-    def one(point):
-        band, code = point
-        return oscillator_frequency(run_folder / f"band{band}_code{code}", band, code)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, points))
-
-
-def choose_preset(run_folder, target):
-    """Band and fractional code that put the free-running ring on target."""
-    low, high = sweep(run_folder, [(0, 128), (15, 128)])
-
-    # frequency goes as 1/(fixed + bank) capacitance, so 1/f is linear in the band code
-    slope = (1 / high - 1 / low) / 15
-    band = int(min(max(round((1 / target - 1 / low) / slope), 0), 15))
-
-    tried = {}
-    for _ in range(4):
-        codes = (0, 128, 255)
-        frequencies = sweep(run_folder, [(band, code) for code in codes])
-        tried[band] = frequencies
-        if frequencies[0] <= target <= frequencies[-1]:
-            break
-        band += 1 if target < frequencies[0] else -1
-        if band < 0 or band > 15 or band in tried:
-            raise RuntimeError(f"no band reaches {target / 1e9:.3f} GHz: {tried}")
-    else:
-        raise RuntimeError(f"no band reaches {target / 1e9:.3f} GHz: {tried}")
-
-    # the tuning curve bends, so the first estimate is refined between two codes close to it
-    estimate = float(np.interp(target, frequencies, codes))
-    near = [int(min(max(round(estimate) + shift, 0), 255)) for shift in (-REFINE, REFINE)]
-    close = sweep(run_folder, [(band, code) for code in near])
-    if not close[0] < close[1]:
-        raise RuntimeError(f"band {band}: codes {near} give {close}, no rise with code")
-    code = near[0] + (target - close[0]) * (near[1] - near[0]) / (close[1] - close[0])
-    return band, code, (close[1] - close[0]) / (near[1] - near[0])
+def level():
+    return spice.parameter("vdd") / 2
 
 
 def edges(waves, name, direction="rising"):
-    return measure.crossings(waves["time"], waves[f"v({name})"], spice.parameter("vdd") / 2, direction)
+    return measure.crossings(waves["time"], waves[f"v({name})"], level(), direction)
 
 
 def sampled_bits(waves, names, at):
-    level = spice.parameter("vdd") / 2
-    return [(np.interp(at, waves["time"], waves[f"v({name})"]) > level).astype(int) for name in names]
+    return [(np.interp(at, waves["time"], waves[f"v({name})"]) > level()).astype(int) for name in names]
+
+
+# oscillator runs
+
+def search_frequency(folder, band):
+    setup = core.Setup(band=band, code=SEARCH_CODE, stop=SEARCH_STOP, max_step=MAX_STEP, probes=["phase0"])
+    waves, _, _ = core.simulate(setup, folder, "search")
+    return behavioural.window_frequency(waves["time"], waves["v(phase0)"], MEASURE_FROM, SEARCH_STOP)
+
+
+def tuning_run(folder, band, target):
+    """Ring at one band, stepped through FIT_CODES with the tail current read, fitted for the settling run."""
+    netlist, subckt = behavioural.sensed_core(folder)
+    ends = [FIT_START + FIT_LENGTH * (index + 1) for index in range(len(FIT_CODES))]
+    setup = core.Setup(band=band, code=FIT_CODES[0], stop=ends[-1], max_step=MAX_STEP, netlist=netlist,
+                       subckt=subckt, code_steps=list(zip(ends[:-1], FIT_CODES[1:])), extra=[behavioural.SENSE],
+                       currents=[behavioural.SENSE_CURRENT], probes=["phase0", "xcore.tail"])
+    waves, _, _ = core.simulate(setup, folder, "tuning")
+    time_axis = waves["time"]
+    points = []
+    for end in ends:
+        start = end - FIT_LENGTH + FIT_SETTLE
+        points.append((behavioural.window_mean(time_axis, waves["v(xcore.tail)"], start, end),
+                       behavioural.window_mean(time_axis, waves[behavioural.SENSE_CURRENT.lower()], start, end),
+                       behavioural.window_frequency(time_axis, waves["v(phase0)"], start, end)))
+    tail, current, frequency = (np.array(values) for values in zip(*points))
+    return behavioural.OscillatorFit(band, np.array(FIT_CODES), tail, current, frequency, fstart=target,
+                                     free=SETTLING_FREE)
+
+
+def choose_band(folder, target):
+    """Band whose fitted tuning range holds target, from 1/f linear in the band code."""
+    low, high = (search_frequency(folder / f"search_band{band}", band) for band in SEARCH_BANDS)
+    slope = (1 / high - 1 / low) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
+    band = int(min(max(round(SEARCH_BANDS[0] + (1 / target - 1 / low) / slope), 0), 15))
+    progress(f"search: band {SEARCH_BANDS[0]} {low / 1e9:.3f} GHz, band {SEARCH_BANDS[1]} {high / 1e9:.3f} GHz, "
+             f"trying band {band}")
+    tried = {}
+    while band not in tried:
+        fit = tuning_run(folder / f"tuning_band{band}", band, target)
+        tried[band] = fit
+        progress(f"band {band}: {fit.frequency[0] / 1e9:.4f} to {fit.frequency[-1] / 1e9:.4f} GHz")
+        if fit.frequency[0] <= target <= fit.frequency[-1]:
+            return band, fit
+        band += 1 if target < fit.frequency[0] else -1
+        if not 0 <= band <= 15:
+            break
+    raise RuntimeError(f"no band reaches {target / 1e9:.3f} GHz between codes {FIT_CODES[0]} and {FIT_CODES[-1]}")
+
+
+def spread(codes, values):
+    """Values at every code from those at some codes: linear between them and along the end slopes beyond."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    every = np.arange(256, dtype=float)
+    result = np.interp(every, codes, values)
+    low, high = every < codes[0], every > codes[-1]
+    result[low] = values[0] + (every[low] - codes[0]) * (values[1] - values[0]) / (codes[1] - codes[0])
+    result[high] = values[-1] + (every[high] - codes[-1]) * (values[-1] - values[-2]) / (codes[-1] - codes[-2])
+    return result
+
+
+def near_codes(fit, target):
+    """Codes within DAC_REACH of the lock code estimated linearly between the fit's codes."""
+    estimate = float(np.interp(fit.current_for(target), fit.current, fit.codes))
+    return list(range(max(int(estimate) - DAC_REACH, 0), min(int(estimate) + DAC_REACH, 255) + 1))
+
+
+def settling_balance(folder, fit, target, feeds):
+    """Balance code of the settling run, from the currents that its ring sees at the codes near the estimate."""
+    codes = near_codes(fit, target)
+    currents = behavioural.ring_currents(folder, fit, codes, feeds)
+    if np.any(np.diff(currents) <= 0):
+        raise RuntimeError("the ring current does not rise with code in the preset run")
+    wanted = fit.current_for(target)
+    if not currents[0] <= wanted <= currents[-1]:
+        raise RuntimeError(f"the target's {wanted * 1e6:.1f} uA lies outside codes {codes[0]} to {codes[-1]}")
+    return float(np.interp(wanted, currents, codes)), np.array(codes), currents
+
+
+def model_table(fit, codes, currents):
+    """Band row of the model's table: the fitted ring at the preset run's currents near the lock code, and the
+    measured frequencies at the fit's codes farther out."""
+    known = {int(code): float(value) for code, value in zip(fit.codes, fit.frequency)
+             if not codes[0] <= code <= codes[-1]}
+    known.update({int(code): float(fit.frequency_extended(current)) for code, current in zip(codes, currents)})
+    keys = sorted(known)
+    return spread(keys, [known[key] for key in keys])
+
+
+def dac_currents(folder, tail, line, codes, fit):
+    """DAC output current at every code, measured at the codes near the lock code and the fit's codes."""
+    measured = sorted(set(int(code) for code in codes) | set(int(code) for code in fit.codes))
+    values = characterise.dac_table(folder, tail, line, codes=measured)
+    if np.any(np.diff(values) <= 0):
+        raise RuntimeError("the DAC current does not rise with code")
+    return spread(measured, values)
+
+
+def balance_code(folder, band, vctl, guess, target):
+    """Fractional code on target with vctl held at its settled value, from runs at neighbouring codes."""
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            setup = core.Setup(band=band, code=code, stop=BALANCE_STOP, max_step=MAX_STEP, vctl=vctl,
+                               probes=["phase0"])
+            waves, _, _ = core.simulate(setup, folder / f"code{code}", "balance")
+            measured[code] = behavioural.window_frequency(waves["time"], waves["v(phase0)"], MEASURE_FROM,
+                                                          BALANCE_STOP)
+            progress(f"balance run, code {code}: {measured[code] / 1e9:.5f} GHz")
+        return measured[code]
+
+    low = int(min(max(math.floor(guess), 0), 254))
+    for _ in range(3):
+        below, above = frequency(low), frequency(low + 1)
+        if above <= below:
+            raise RuntimeError(f"codes {low} and {low + 1} give {below:g} and {above:g} Hz, no rise with code")
+        code = low + (target - below) / (above - below)
+        if low - 0.5 <= code <= low + 1.5 or not 0 < low < 254:
+            return code, above - below, len(measured)
+        low += 1 if code > low + 1 else -1
+    raise RuntimeError(f"the balance code moved past code {low} with vctl at {vctl:.4f} V")
+
+
+# closed-loop runs
+
+def cycle_marks(reference, every=4):
+    return [(at, f"cycle {index} of {len(reference)} reached") for index, at in enumerate(reference)
+            if index and index % every == 0]
+
+
+def reference_delay(waves, reference):
+    """Mean delay from the reference source's edges to ref_clk."""
+    found = edges(waves, "ref_clk")
+    pairs = [found[(found > at) & (found < at + 0.25 / spice.parameter("fref"))] for at in reference]
+    if any(one.size != 1 for one in pairs):
+        raise RuntimeError("a reference edge has no single ref_clk edge after it")
+    return float(np.mean([one[0] - at for one, at in zip(pairs, reference)]))
+
+
+def loop_figures(waves, reference, step_cycle):
+    """Per-cycle errors, decisions and codes of a closed-loop run."""
+    reference_edges = edges(waves, "ref_clk")
+    errors = measure.phase_errors(reference_edges, edges(waves, "div16"))
+    if errors.size != len(reference):
+        raise RuntimeError(f"{errors.size} cycles paired of {len(reference)}")
+    falling = edges(waves, "ref_clk", "falling")
+    falling = falling[falling > reference_edges[0]][:errors.size]
+    decisions = sampled_bits(waves, ["late"], falling - 20e-12)[0]
+    code_probes = [f"xcore.code{bit}" for bit in range(8)]
+    bits = sampled_bits(waves, code_probes, falling + 0.25 / spice.parameter("fref"))
+    codes = sum(bit << index for index, bit in enumerate(bits))
+    return {"reference": reference_edges, "errors": errors, "decisions": decisions, "codes": codes,
+            "step_cycle": step_cycle}
+
+
+def settling_run(folder, fit, band, preset, target):
+    """Behavioural ring and divider, every other block in transistors, accumulator through d_cosim."""
+    period = 1 / spice.parameter("fref")
+    netlist, subckt = behavioural.behavioural_core(folder, fit)
+    # the 2^-4 gear makes the integral correction from one LSB low, and the 2^-7 gear then settles, because
+    # at this alpha the 2^-4 gear rings for longer than the run
+    lines = cosim.accumulator(folder / "accumulator", preset, FINE_GEAR, adc_delay=5e-12, first_gear=TRACKING_GEAR,
+                              first_decisions=SETTLING_DECISIONS)
+    count = SETTLING_BEFORE + SETTLING_AFTER
+    reference = core.clock_edges(SETTLING_FIRST_EDGE, period, count, SETTLING_BEFORE, STEP)
+
+    # divider phase so that its first edge meets ref_clk
+    meet = SETTLING_FIRST_EDGE + BUFFER_DELAY
+    phase = -math.fmod(target * meet, TARGET_RATIO)
+    probes = ["ref_clk", "div16", "late", "xcore.vctl", "xcore.tail"] + [f"xcore.code{bit}" for bit in range(8)]
+    setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
+                       reference=reference, cp_on_at=reference[0] + period / 2, probes=probes,
+                       max_step=MAX_STEP, netlist=netlist, subckt=subckt, marks=cycle_marks(reference),
+                       initial={"xcore.xoscillator.excess": f"{phase:.9g}"})
+    waves, _, _ = core.simulate(setup, folder, "settling")
+    run = loop_figures(waves, reference, SETTLING_BEFORE)
+    last = run["reference"][-WINDOW - 1:]
+    run["vctl"] = behavioural.window_mean(waves["time"], waves["v(xcore.vctl)"], last[0], last[-1])
+    run["tail"] = behavioural.window_mean(waves["time"], waves["v(xcore.tail)"], last[0], last[-1])
+    run["delay"] = reference_delay(waves, reference)
+    return run
+
+
+def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=None, first_decisions=0):
+    """Whole transistor core with the accumulator, its first reference edge on the divider's."""
+    period = 1 / spice.parameter("fref")
+    lines = cosim.accumulator(folder / "accumulator", preset, gear, adc_delay=5e-12, first_gear=first_gear,
+                              first_decisions=first_decisions)
+
+    # alignment run, the same deck without the reference, as far as the divider edge that it meets
+    align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + 1.1 * period,
+                       max_step=MAX_STEP, probes=["div16"])
+    waves, _, _ = core.simulate(align, folder / "align", "align")
+    divider_edges = edges(waves, "div16")
+    first = float(divider_edges[divider_edges > ALIGN_AFTER][0])
+    progress(f"alignment run: divider edge at {first * 1e9:.4f} ns")
+
+    count = before + after
+    reference = core.clock_edges(first - shift, period, count, before, STEP)
+    probes = ["ref_clk", "div16", "late", "phase0", "xcore.vctl"] + [f"xcore.code{bit}" for bit in range(8)]
+    setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
+                       reference=reference, cp_on_at=reference[0] + period / 2, probes=probes, max_step=MAX_STEP,
+                       marks=cycle_marks(reference))
+    waves, _, _ = core.simulate(setup, folder / "loop", "loop")
+    run = loop_figures(waves, reference, before)
+
+    # ring periods in each divided cycle
+    rings = edges(waves, "phase0")
+    divided = edges(waves, "div16")
+    divided = divided[divided >= run["reference"][0] - 0.5 * period]
+    run["counts"] = np.array([np.count_nonzero((rings >= start) & (rings < stop))
+                              for start, stop in zip(divided[:-1], divided[1:])])
+
+    # supply power from the first locked cycle to the end
+    start, stop = run["reference"][PRESTEP_FROM], run["reference"][-1]
+    run["power"] = -behavioural.window_mean(waves["time"], waves["i(vsupply)"], start, stop) * spice.parameter("vdd")
+    run["waves"] = waves
+    return run
+
+
+def prestep(run, start):
+    """Imbalance and phase drift per cycle over the cycles from start to the step."""
+    step_cycle = run["step_cycle"]
+    errors = run["errors"][start:step_cycle]
+    decisions = run["decisions"][start:step_cycle]
+    if errors.size < 4:
+        raise RuntimeError(f"{errors.size} cycles before the step, four needed")
+    drift = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return abs(measure.balance(decisions, decisions.size)), abs(drift), errors
+
+
+# model
+
+def model_parameters(row, band, dac, gm, pump_current, resistor, offset):
+    table = np.full((model.BANDS, model.CODES), np.nan)
+    table[band] = row
+    return model.Parameters(corner=spice.corner_name(), table=table, dac_current=dac, vtoi_gm=gm,
+                            pump_current=pump_current, resistor=resistor, bbpd_offset=offset, noise=0.0,
+                            drift_per_kelvin=0.0, temperature=spice.parameter("temp"),
+                            fref=spice.parameter("fref"),
+                            generated_by="benches/loop.py, one band measured, drift not measured")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--folder")
+    parser.add_argument("--whole", action="store_true", help="whole transistor loop of 55 cycles")
     parser.add_argument("--plot")
-    parser.add_argument("--after", type=int, default=CYCLES_AFTER_STEP, help="cycles after the step")
     args = parser.parse_args(argv)
     run_folder = spice.bench_folder("loop", args.corner, args.folder)
     corner = spice.corner_name()
     started = time.time()
-
     fref = spice.parameter("fref")
-    period = 1 / fref
     target = TARGET_RATIO * fref
 
-    # characterisation
-    band, balanced_code, hertz_per_lsb = choose_preset(run_folder / "characterise", target)
-    preset = balanced_code + PRESET_OFFSET
+    # band and behavioural ring from the transistor ring at this corner
+    band, fit = choose_band(run_folder / "oscillator", target)
     print(f"band = {band}")
-    print(f"balanced_code = {balanced_code:.3f}")
-    print(f"preset_code = {preset:.3f}")
+    print(f"fit_residual_mhz = {fit.residual() / 1e6:.4f}")
+
+    # block figures at the tail's operating voltage
+    blocks = run_folder / "characterise"
+    tail = float(np.polyval(np.polyfit(fit.frequency, fit.tail, 2), target))
+    bias = characterise.bias_point(blocks, tail)
+    estimate, near, currents = settling_balance(blocks, fit, target,
+                                                (bias["bias_current_dac"], bias["bias_current_vtoi"]))
+    dac = dac_currents(blocks, tail, bias["line_dac"], near, fit)
+    gm, _ = characterise.vtoi_gain(blocks, tail)
+    up, down = characterise.pump_currents(blocks, bias["bias_current_cp"], offsets=(0.0,))
+    pump_current = (up[0] + down[0]) / 2
+    resistor = characterise.resistor(blocks)
+    offset = characterise.bbpd_offset(blocks)
+    progress(f"blocks: tail {tail:.4f} V, gm {gm * 1e6:.1f} uA/V, pump {pump_current[PUMP] * 1e6:.2f} uA, "
+             f"R {resistor:.0f} ohm, bbpd offset {offset * 1e12:.2f} ps")
+
+    # settling run from one LSB low
+    preset = estimate + PRESET_OFFSET
+    settling = settling_run(run_folder / "settling", fit, band, preset, target)
+    errors = settling["errors"]
+    settled_code = float(np.mean(settling["codes"][-WINDOW:]))
+    progress(f"settling run: {errors.size} cycles, vctl {settling['vctl']:.4f} V, code {settled_code:.3f}, "
+             f"imbalance {measure.balance(settling['decisions'], WINDOW)}")
+
+    # transistor balance code with vctl at its settled value
+    code, hertz_per_lsb, balance_runs = balance_code(run_folder / "balance", band, settling["vctl"], settled_code,
+                                                     target)
+    # the reference meets the divider where the settled loop holds it, once the settling run has settled
+    settled = abs(measure.balance(settling["decisions"], WINDOW)) <= BALANCE_LIMIT
+    shift = settling["delay"] + (measure.static_error(errors, WINDOW) if settled else 0.0)
+
+    if args.whole:
+        gear = FINE_GEAR
+        run = transistor_run(run_folder / "whole", band, code + PRESET_OFFSET, WHOLE_BEFORE, WHOLE_AFTER, shift,
+                             gear, TRACKING_GEAR, SETTLING_DECISIONS)
+        prestep_from = WHOLE_PRESTEP_FROM
+    else:
+        gear = TRANSISTOR_GEAR
+        run = transistor_run(run_folder / "transistor", band, code, BEFORE, AFTER, shift, gear)
+        prestep_from = PRESTEP_FROM
+    step_cycle = run["step_cycle"]
+    prestep_imbalance, drift, locked_errors = prestep(run, prestep_from)
+    in_lock = prestep_imbalance <= BALANCE_LIMIT and drift <= DRIFT_LIMIT
+
+    # alpha from the run's own cycles, and the model's from this bench's block figures
+    parameters = model_parameters(model_table(fit, near, currents), band, dac, gm, pump_current, resistor, offset)
+    alpha_model = model.alpha(parameters, band, code, PUMP)
+    try:
+        fitted = loop_fit.fit_alpha(run["errors"][prestep_from:], run["codes"][prestep_from:],
+                                    step_cycle - prestep_from, STEP)
+    except ValueError as error:
+        fitted = None
+        print(f"the alpha fit failed: {error}", file=sys.stderr)
+
+    # model step from the same error just before the step, at the model's own lock code
+    model_code = model.lock_code(parameters, band, target)
+    if model_code is None:
+        raise RuntimeError(f"the model's band {band} does not reach the target")
+    response = model.step_response(parameters, band, model_code, 0.0, PUMP, fref, run["errors"].size - step_cycle + 1,
+                                   1, STEP, gear, start_error=run["errors"][step_cycle - 1])
+    after_step = run["errors"][step_cycle:]
+    model_error = measure.response_difference(after_step, response.errors[1:], after_step.size, STEP)
+
+    # figures, each named with its run
+    if args.whole:
+        print("scheme: whole transistor loop, preset from a settling run with behavioural ring and divider")
+        print(f"whole transistor run: {run['errors'].size} cycles from one LSB low, 2^-4 gear for "
+              f"{SETTLING_DECISIONS} decisions then 2^-7, step at cycle {step_cycle}")
+        final = run
+        correction = float(np.mean(run["codes"][-WINDOW:])) - (code + PRESET_OFFSET)
+    else:
+        print("scheme: two runs, a settling run with behavioural ring and divider, then a transistor run preset "
+              "from it")
+        print(f"settling run: {errors.size} cycles from one LSB low, 2^-4 gear for {SETTLING_DECISIONS} decisions "
+              f"then 2^-7, step at cycle {SETTLING_BEFORE}; gives lock_error_ps, bbpd_imbalance and "
+              "integral_correction_lsb")
+        final = settling
+        correction = settled_code - preset
+    print(f"lock_error_ps = {measure.peak_error(final['errors'], WINDOW) * 1e12:.3f}")
+    print(f"bbpd_imbalance = {abs(measure.balance(final['decisions'], WINDOW))}")
+    print(f"integral_correction_lsb = {correction:.3f}")
+    print(f"settling_cycles = {errors.size}")
+    print(f"settling_preset_code = {preset:.3f}")
+    print(f"settling_code = {settled_code:.3f}")
+    print(f"settling_vctl_v = {settling['vctl']:.5f}")
+    print(f"settling_static_error_ps = {measure.static_error(errors, WINDOW) * 1e12:.3f}")
+    print(f"reference_delay_ps = {settling['delay'] * 1e12:.3f}")
+
+    print(f"transistor run: {run['errors'].size} cycles from code {code:.3f} ({balance_runs} balance runs with vctl "
+          f"held at {settling['vctl']:.4f} V), step at cycle {step_cycle}; gives every figure below")
+    print(f"cycles = {run['errors'].size}")
+    print(f"balance_code = {code:.3f}")
     print(f"dac_mhz_per_lsb = {hertz_per_lsb / 1e6:.4f}")
+    print(f"prestep_imbalance = {prestep_imbalance}")
+    print(f"prestep_drift_ps_per_cycle = {drift * 1e12:.3f}")
+    print(f"prestep_error_ps = {np.max(np.abs(locked_errors)) * 1e12:.3f}")
+    print(f"ring_periods_per_cycle_min = {run['counts'].min()}")
+    print(f"ring_periods_per_cycle_max = {run['counts'].max()}")
+    print(f"step_correction_ps = {(run['errors'][step_cycle + 4] - run['errors'][step_cycle]) * 1e12:.3f}")
+    print(f"alpha_model = {alpha_model:.4f}")
+    if in_lock:
+        static = measure.static_error(run["errors"], WINDOW) if args.whole else float(np.mean(locked_errors))
+        print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
+        print(f"power_mw = {run['power'] * 1e3:.4f}")
+        if fitted is not None:
+            print(f"alpha_fit = {fitted.alpha:.4f}")
+            print(f"alpha_ratio = {fitted.alpha / alpha_model:.4f}")
+            print(f"alpha_fit_residual_ps = {fitted.residual * 1e12:.3f}")
+        print(f"model_error_pct = {model_error:.2f}")
+    else:
+        print(f"the transistor run was not in lock at its step (imbalance {prestep_imbalance}, drift "
+              f"{drift * 1e12:.2f} ps a cycle), so it gives no step response, static error or power", file=sys.stderr)
 
-    # alignment run, proportional path off and no reference
-    accumulator_folder = run_folder / "accumulator"
-    # a bridge delay of 5 ps keeps the solver clear of the reference edge at a 5 ps time step
-    # the characterised balance can be a few LSB from the closed loop's own, so the first decisions
-    # take the 2^-1 gear before the run settles into the 2^-4 gear
-    lines = cosim.accumulator(accumulator_folder, preset, GEAR, adc_delay=5e-12,
-                              first_gear=ACQUIRE_GEAR, first_decisions=ACQUIRE_DECISIONS)
-    code_probes = [f"xcore.code{bit}" for bit in range(8)]
-    probes = ["ref_clk", "div16", "late", "xcore.vctl"] + code_probes
-    align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + 1.5 * period,
-                       probes=["div16"])
-    waves, _, _ = core.simulate(align, run_folder / "align", "align")
-    divider_edges = edges(waves, "div16")
-    first = divider_edges[divider_edges > ALIGN_AFTER][0]
-
-    # locked run with the reference step
-    count = CYCLES_BEFORE_STEP + args.after
-    reference = core.clock_edges(first - BUFFER_DELAY, period, count, CYCLES_BEFORE_STEP, STEP)
-    stop = reference[-1] + 0.75 * period
-    loop = core.Setup(band=band, code=preset, accumulator=lines, stop=stop, reference=reference,
-                      cp_on_at=first + period / 2, probes=probes)
-    waves, _, log = core.simulate(loop, run_folder / "loop", "loop")
-
-    # phase error at the detector inputs
-    reference_edges = edges(waves, "ref_clk")
-    errors = measure.phase_errors(reference_edges, edges(waves, "div16"))
-    if args.after < CYCLES_AFTER_STEP:
-        print(f"note: a shortened run of {args.after} cycles after the step, not a sign-off figure")
-    if errors.size < count - 1:
-        raise RuntimeError(f"only {errors.size} cycles paired of {count}")
-    lock_error = measure.peak_error(errors, WINDOW)
-    static_error = measure.static_error(errors, WINDOW)
-
-    # bang-bang decisions and code, read at the falling reference edges
-    falling = edges(waves, "ref_clk", "falling")
-    decisions = sampled_bits(waves, ["late"], falling - 20e-12)[0]
-    balance = measure.balance(decisions, WINDOW)
-    bits = sampled_bits(waves, code_probes, falling + 0.25 * period)
-    codes = sum(bit << index for index, bit in enumerate(bits))
-
-    # supply power over the window
-    window = (waves["time"] >= reference_edges[-WINDOW]) & (waves["time"] <= reference_edges[-1])
-    supply = -np.trapezoid(waves["i(vsupply)"][window], waves["time"][window]) / \
-        (waves["time"][window][-1] - waves["time"][window][0])
-    power = supply * spice.parameter("vdd")
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    np.savetxt(run_folder / "phase_errors.csv", np.column_stack([np.arange(errors.size), errors * 1e12]),
-               delimiter=",", header="cycle,phase_error_ps", comments="", fmt=["%d", "%.4f"])
-
-    print(f"cycles = {errors.size}")
-    print(f"step_cycle = {CYCLES_BEFORE_STEP}")
-    print(f"code_start = {codes[0]}")
-    print(f"code_mean_window = {codes[-WINDOW:].mean():.3f}")
-    print(f"integral_correction_lsb = {codes[-WINDOW:].mean() - preset:.3f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
-    print(f"static_phase_error_ps = {abs(static_error) * 1e12:.3f}")
-    print(f"bbpd_balance = {balance}")
-    if abs(balance) > BALANCE_LIMIT:
-        print(f"note: the bang-bang decisions over the last {WINDOW} cycles are {balance} out of balance, "
-              "so the run has not settled and its figures do not count")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
+    model_errors = np.full(run["errors"].size, np.nan)
+    model_errors[step_cycle - 1:] = response.errors
+    np.savetxt(run_folder / "phase_errors.csv",
+               np.column_stack([np.arange(run["errors"].size), run["errors"] * 1e12, run["codes"], model_errors * 1e12]),
+               delimiter=",", header="cycle,phase_error_ps,code,model_error_ps", comments="",
+               fmt=["%d", "%.4f", "%d", "%.4f"])
     if args.plot:
-        plot(args.plot, errors, codes, corner)
+        plot(args.plot, run["errors"], run["codes"], model_errors, step_cycle, corner, args.whole)
     return 0
 
 
-def plot(path, errors, codes, corner):
+def plot(path, errors, codes, model_errors, step_cycle, corner, whole):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(np.arange(errors.size), errors * 1e12, marker=".")
-    top.axvline(CYCLES_BEFORE_STEP, color="grey", linestyle=":")
+    cycles = np.arange(errors.size)
+    top.plot(cycles, errors * 1e12, marker=".", label="transistors")
+    top.plot(cycles, model_errors * 1e12, linestyle="--", label="model")
+    top.axvline(step_cycle, color="grey", linestyle=":")
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"transistor loop at {corner}, 40 ps reference step (schematic)")
-    bottom.step(np.arange(codes.size), codes, where="post")
+    top.legend()
+    kind = "whole transistor loop" if whole else "transistor run"
+    top.set_title(f"{kind} at {corner}, 40 ps reference step (schematic)")
+    bottom.step(cycles, codes, where="post")
     bottom.set_ylabel("dac code")
     bottom.set_xlabel("reference cycle")
     figure.tight_layout()
