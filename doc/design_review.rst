@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit existed, and
-again later by reading the plan alone. Each fault below came with a worked case
+The plan was reviewed against the specification before any circuit existed, again
+by reading the plan alone, and a third time with the first transistor loop's
+measured figures. Each fault below came with a worked case
 that broke the plan as it then stood. The fix went into the plan, and the table
 gives the test or run that covers it and its state in this repository. A status
 of *open* means the covering test does not exist yet or still fails, so the fault
@@ -28,7 +29,7 @@ First review
      - Gears of 2^-1, 2^-4 and 2^-7 LSB, then 2^-10 LSB in tracking, on an
        accumulator of 8 integer and 12 fractional bits.
      - bandwidth_high and peaking rows (model)
-     - open
+     - met at tt, ss and ff (blocks bench): highest bandwidth 6.9 MHz, peaking at most 0.91 dB
    * - 2
      - The sampled loop's bandwidth is (α/√(1−α))·fref/2π, and with coarse pump
        steps the worst case reached 8.6 MHz at 275 MHz.
@@ -36,7 +37,7 @@ First review
      - α of 0.13, a 3-bit pump in steps of 1.12, trim over 128 cycles at codes
        16 and 240.
      - bandwidth_low and bandwidth_high rows (model)
-     - open
+     - met at tt, ss and ff (blocks bench): 4.6 to 6.9 MHz over the worst cases
    * - 3
      - A search at mid code alone can end one band too low, beyond the DAC's
        reach, and at the range ends no band brackets the target.
@@ -44,7 +45,7 @@ First review
      - The neighbouring band is counted as well and the nearer count kept. DAC
        span of at least 19% of frequency.
      - lock_time row at 225 and 275 MHz, logic-bench band-edge cases
-     - open
+     - met: lock time at most 3.9 µs (blocks bench, model with the logic), band-edge cases pass (logic bench)
    * - 4
      - A beta multiplier alone moves a fixed band and code by about 0.34% per
        degree, so a code locked at 25 °C reaches an end by 55 °C.
@@ -52,7 +53,7 @@ First review
      - A CTAT branch in the bias, bands spanning about 2.1 to 6.4 GHz at tt, band
        hop when the code reaches an end.
      - range rows, crossings run, model drift case, counter_period row
-     - open
+     - range rows met; the model drift case holds lock at every corner (drift_lock row); the crossings run and the counter_period row are open
    * - 5
      - A 4+4 segmented DAC is monotonic in only about 38% of mismatch samples.
      - serious
@@ -75,20 +76,20 @@ First review
        lock, steps the reference by 40 ps after 10 cycles and runs 45 more.
        Figures count only if the BBPD balances within ±4 over the last 20 cycles.
      - lock_typical, static_phase_error and model_agreement rows
-     - lock rows met at tt, ss and ff (loop bench), the ss run not settled by the ±4 rule; the two-run scheme is open
+     - lock_typical and lock_corners met (settling runs); static_phase_error met at tt, open at ss, where the transistor run is not in lock at its step
    * - 8
      - A reference outage freezes the logic clocked by it, so lock cannot fall.
      - serious
      - A div16 watchdog clears lock directly and flags the ref_clk domain.
      - logic-bench outage cases
-     - open
+     - covered by the logic bench (reference stop and divider stop cases pass)
    * - 9
      - The accumulator and its truncation wrap at the DAC ends, a 20% frequency
        step.
      - serious
      - Saturating accumulator, truncation clamped to 0 and 255.
      - accumulator unit test (saturation at both ends), later the logic bench
-     - covered by the accumulator's Icarus test
+     - covered by the accumulator's Icarus test and the logic bench's code-at-an-end cases
    * - 10
      - Headroom was budgeted at ss and 100 °C only, while FinFETs at 0.665 V can
        be slowest cold.
@@ -103,14 +104,14 @@ First review
      - Lock after 64 tracking cycles with early and late within 32 and equal edge
        counts, falling on a slip, a code at an end or loss of reference.
      - logic-bench noise and slip cases
-     - open
+     - covered by the logic bench (slipping loop and noisy lock cases pass)
    * - 12
      - CI time was under-budgeted at about 275 to 320 CPU minutes.
      - moderate
      - Impulse sensitivity on one node, faults aimed at the blocks bench, budget
        of 250 CPU minutes measured by CI.
      - CI time recorded in the README
-     - open: the bench times are recorded, a whole CI run is not yet
+     - open: see finding 14
 
 Second review
 -------------
@@ -125,7 +126,7 @@ Second review
      - fix
      - covered by
      - status
-   * - 13
+   * - S1
      - The acquisition gears move the code by at most 18 LSB, while the band
        search can leave about 100 LSB to find. A phase error beyond half a
        reference period also gives the BBPD the wrong sign.
@@ -134,15 +135,15 @@ Second review
        counts, the proportional path settles before the integral path is
        released, and gears change only after the decisions have reversed.
      - lock_time row (model, logic bench)
-     - open
-   * - 14
+     - fixed: the sequencer starts the accumulator at the code interpolated in the square of the trim counts, settles the proportional path for 16 cycles and ends each gear on 4 reversals or 64 decisions (logic bench start_far_from_mid case, lock_time row)
+   * - S2
      - A 19% DAC span leaves about 1.9% for drift after lock, while the bias may
        move the frequency by 6% from 0 to 100 °C.
      - serious
      - The DAC spans about 27% of frequency.
      - range rows, a model case that ramps temperature after lock
-     - open: the DAC spans 20 to 25% of frequency, short of 27%
-   * - 15
+     - met at tt and ff, open at ss (dac_reach row, finding 16)
+   * - S3
      - In tracking the code moves by 0.04 LSB in a 45-cycle run, so the loop run
        passes with the BBPD inputs swapped.
      - serious
@@ -152,7 +153,7 @@ Second review
        0.5 LSB, which a swapped detector cannot do.
      - integral_correction row (loop bench)
      - fixed
-   * - 16
+   * - S4
      - The ring can latch in its even-loop DC state when power-down is released
        with all nodes low.
      - serious
@@ -160,3 +161,93 @@ Second review
        bench releases power-down from all nodes low and from the latched state.
      - ring bench, blocks bench start-up check
      - fixed for nominal devices: ring_startup row; open with mismatch
+
+Review of the first loop
+------------------------
+
+The landed transistor loop was read with its measured figures, and the revised
+plan was then reviewed once more against the specification and those figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 15 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 13
+     - The ss loop run ended 14 decisions out of balance over 20 cycles, with the
+       code still slewing, yet its lock rows counted as met beside a note.
+     - serious
+     - The loop bench prints loop.bbpd_imbalance, and a project row holds it at 4
+       or less, so a run that has not settled fails.
+     - loop_settled row at tt, ss and ff
+     - STATUS13
+   * - 14
+     - CI took 58 minutes on 8 cores, with up to 21 ngspice runs sharing them.
+     - serious
+     - Every bench runs its simulations one at a time, so a whole sign-off run
+       keeps at most 7 simulations going. The blocks bench is held to 600
+       simulated oscillator periods a corner and prints its count, and the loop
+       bench to 30 CPU minutes a corner by count of cycles.
+     - blocks.oscillator_periods and loop.cpu_s printed, .ci/run prints its time
+     - STATUS14
+   * - 15
+     - A loop run preset from an open-loop fit missed the closed loop's balance by
+       over 2 LSB at ss, so the run was not in lock at its step.
+     - serious
+     - Every loop run is preset from two open-loop transistor runs at
+       neighbouring codes with vctl at its settled value, and the reference is
+       delayed to meet the transistor divider's first edge. The run prints its
+       imbalance and phase drift per cycle before the step.
+     - prestep_imbalance and prestep_drift rows at every corner
+     - STATUS15
+   * - 16
+     - At ss a band-midpoint target with the search's one-count error left 2.7%
+       of DAC reach against up to 6% of drift over temperature.
+     - serious
+     - The DAC was widened against a smaller fixed tail source, and the bias's
+       PTAT share was raised so that a fixed band and code drifts less. The
+       blocks bench measures drift_pct at 0 and 100 °C and dac_reach_pct over
+       band-midpoint targets with the count error.
+     - dac_reach row at every corner, drift_lock row (model temperature ramp)
+     - STATUS16
+   * - 17
+     - The trim cannot see I_cp·R or gm against the DAC unit, and the DAC's full
+       scale did not follow the bias, so α was 14% low at ff.
+     - serious
+     - Pump, DAC unit and transconductor degeneration come from one bias branch
+       and one resistor type. The model's bandwidth rows are the worst case over
+       225, 250 and 275 MHz, every band the search can pick, pump rounding and a
+       trim count error of one either way.
+     - gain_tracking row, bandwidth_low and bandwidth_high rows
+     - STATUS17
+   * - 18
+     - The DAC stepped by up to 3 LSB at its unary carries, which makes a ΣΔ tone
+       that takes the jitter budget from 2.7 to 4.25 ps.
+     - serious
+     - Every DAC cell passes through the same switch and common-gate path as the
+       split cell's sixteen slices, so a cell gives the same current split or
+       whole. The model takes the measured code-to-frequency table.
+     - dac_step row at every corner, jitter row (next work)
+     - STATUS18
+   * - 19
+     - The two-run scheme was thought to save nothing, from a cost per period
+       measured at the wrong time step.
+     - moderate
+     - The loop bench uses whichever scheme fits its 30 CPU minutes, prints
+       which and its CPU time, and names the run behind each figure.
+     - loop.cpu_s printed at every corner
+     - STATUS19
+   * - 20
+     - The fitted proportional gain was 0.079 at tt and 0.034 at ss against 0.13,
+       because the transconductor lost gain to headroom into a 0.52 V tail.
+     - serious
+     - The transconductor now sinks from and sources into the tail through
+       mirrors with the whole tail voltage as headroom, and is sized so that
+       α = 0.13 sits at mid pump code. The loop bench fits α from its own run.
+     - alpha_agreement row at every corner, blocks.alpha_mid printed
+     - STATUS20
