@@ -7,6 +7,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 import time
@@ -51,6 +52,8 @@ FINE_GEAR = 2
 
 # transistor run
 ALIGN_AFTER = 3e-9
+# a little over one divided period, because the ff run at 2 ps collapsed at 1.1 periods
+ALIGN_PERIODS = 1.05
 BEFORE = 8
 AFTER = 16
 PRESTEP_FROM = 2
@@ -270,21 +273,43 @@ def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=
     lines = cosim.accumulator(folder / "accumulator", preset, gear, adc_delay=5e-12, first_gear=first_gear,
                               first_decisions=first_decisions)
 
-    # alignment run, the same deck without the reference, as far as the divider edge that it meets
-    align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + 1.1 * period,
-                       max_step=MAX_STEP, probes=["div16"])
-    waves, _, _ = core.simulate(align, folder / "align", "align")
-    divider_edges = edges(waves, "div16")
-    first = float(divider_edges[divider_edges > ALIGN_AFTER][0])
-    progress(f"alignment run: divider edge at {first * 1e9:.4f} ns")
-
+    # The alignment run is the same deck without the reference, as far as the divider edge that it meets.
+    # A finer step after a time-step collapse changes the divider's phase at that edge, so the alignment
+    # is run again at every step that the loop run takes.
     count = before + after
-    reference = core.clock_edges(first - shift, period, count, before, STEP)
     probes = ["ref_clk", "div16", "late", "phase0", "xcore.vctl"] + [f"xcore.code{bit}" for bit in range(8)]
-    setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
-                       reference=reference, cp_on_at=reference[0] + period / 2, probes=probes, max_step=MAX_STEP,
-                       marks=cycle_marks(reference))
-    waves, _, _ = core.simulate(setup, folder / "loop", "loop")
+    steps = [MAX_STEP * factor for factor in (1.0, *core.RETRY_STEPS, 0.5)]
+    for index, step in enumerate(steps):
+        suffix = f"_retry{index}" if index else ""
+        try:
+            align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + ALIGN_PERIODS * period,
+                               max_step=step, probes=["div16"])
+            try:
+                waves, _, _ = core.simulate(align, folder / f"align{suffix}", "align", retry=False)
+            except spice.SimulationError as error:
+                # At 2 ps ngspice can stop on the run's very last time point, after the window that the
+                # alignment reads, and the waves written up to there are kept.
+                stopped = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(error))
+                if not stopped or float(stopped.group(1)) < align.stop * (1 - 1e-6):
+                    raise
+                waves = spice.read_table(folder / f"align{suffix}" / "waves.txt")
+                if waves["time"][-1] < align.stop * (1 - 1e-3):
+                    raise
+            divider_edges = edges(waves, "div16")
+            first = float(divider_edges[divider_edges > ALIGN_AFTER][0])
+            progress(f"alignment run at {step * 1e12:g} ps: divider edge at {first * 1e9:.4f} ns")
+
+            reference = core.clock_edges(first - shift, period, count, before, STEP)
+            setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
+                               reference=reference, cp_on_at=reference[0] + period / 2, probes=probes,
+                               max_step=step, marks=cycle_marks(reference))
+            waves, _, _ = core.simulate(setup, folder / f"loop{suffix}", "loop", retry=False)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or index == len(steps) - 1:
+                raise
+            print(f"note: the transistor run at {step * 1e12:g} ps stopped on a time-step collapse, aligned and "
+                  f"run again at {steps[index + 1] * 1e12:g} ps", file=sys.stderr)
     run = loop_figures(waves, reference, before)
 
     # ring periods in each divided cycle

@@ -185,7 +185,7 @@ plan was then reviewed once more against the specification and those figures.
      - The loop bench prints loop.bbpd_imbalance, and a project row holds it at 4
        or less, so a run that has not settled fails.
      - loop_settled row at tt, ss and ff
-     - STATUS13
+     - met at tt (2); open at ss, where the settling run ends 20 out of balance
    * - 14
      - CI took 58 minutes on 8 cores, with up to 21 ngspice runs sharing them.
      - serious
@@ -194,7 +194,7 @@ plan was then reviewed once more against the specification and those figures.
        simulated oscillator periods a corner and prints its count, and the loop
        bench to 30 CPU minutes a corner by count of cycles.
      - blocks.oscillator_periods and loop.cpu_s printed, .ci/run prints its time
-     - STATUS14
+     - open: run CI-1 took 69 minutes, over the 40-minute budget; every bench runs one simulation at a time, the blocks bench simulated 327 to 440 oscillator periods a corner
    * - 15
      - A loop run preset from an open-loop fit missed the closed loop's balance by
        over 2 LSB at ss, so the run was not in lock at its step.
@@ -204,7 +204,7 @@ plan was then reviewed once more against the specification and those figures.
        delayed to meet the transistor divider's first edge. The run prints its
        imbalance and phase drift per cycle before the step.
      - prestep_imbalance and prestep_drift rows at every corner
-     - STATUS15
+     - met at tt (imbalance 4, 0.6 ps a cycle); open at ss (6, 3.4 ps a cycle)
    * - 16
      - At ss a band-midpoint target with the search's one-count error left 2.7%
        of DAC reach against up to 6% of drift over temperature.
@@ -214,7 +214,7 @@ plan was then reviewed once more against the specification and those figures.
        blocks bench measures drift_pct at 0 and 100 °C and dac_reach_pct over
        band-midpoint targets with the count error.
      - dac_reach row at every corner, drift_lock row (model temperature ramp)
-     - STATUS16
+     - met at tt (+6.2%) and ff (+10.8%); open at ss (−2.3%, drift 6.3%); drift_lock met at every corner
    * - 17
      - The trim cannot see I_cp·R or gm against the DAC unit, and the DAC's full
        scale did not follow the bias, so α was 14% low at ff.
@@ -224,7 +224,7 @@ plan was then reviewed once more against the specification and those figures.
        225, 250 and 275 MHz, every band the search can pick, pump rounding and a
        trim count error of one either way.
      - gain_tracking row, bandwidth_low and bandwidth_high rows
-     - STATUS17
+     - bandwidth rows met at every corner (4.6 to 6.9 MHz); gain_tracking met at ff (−1.6%), open at ss (+12.9%)
    * - 18
      - The DAC stepped by up to 3 LSB at its unary carries, which makes a ΣΔ tone
        that takes the jitter budget from 2.7 to 4.25 ps.
@@ -233,7 +233,7 @@ plan was then reviewed once more against the specification and those figures.
        split cell's sixteen slices, so a cell gives the same current split or
        whole. The model takes the measured code-to-frequency table.
      - dac_step row at every corner, jitter row (next work)
-     - STATUS18
+     - fixed: largest step 1.06, 1.04 and 1.07 LSB at tt, ss and ff
    * - 19
      - The two-run scheme was thought to save nothing, from a cost per period
        measured at the wrong time step.
@@ -241,7 +241,7 @@ plan was then reviewed once more against the specification and those figures.
      - The loop bench uses whichever scheme fits its 30 CPU minutes, prints
        which and its CPU time, and names the run behind each figure.
      - loop.cpu_s printed at every corner
-     - STATUS19
+     - loop bench takes 1590 to 1610 CPU s a corner, within its 30 minutes; the two-run scheme serves at every corner
    * - 20
      - The fitted proportional gain was 0.079 at tt and 0.034 at ss against 0.13,
        because the transconductor lost gain to headroom into a 0.52 V tail.
@@ -250,4 +250,4 @@ plan was then reviewed once more against the specification and those figures.
        mirrors with the whole tail voltage as headroom, and is sized so that
        α = 0.13 sits at mid pump code. The loop bench fits α from its own run.
      - alpha_agreement row at every corner, blocks.alpha_mid printed
-     - STATUS20
+     - α at mid pump 0.131, 0.100 and 0.163 at tt, ss and ff (blocks bench); fitted over model α 1.07 at tt; open at ss, where the transistor run is not in lock

@@ -206,13 +206,18 @@ def _with_retry(make, folder, name, max_step, run=spice.run):
     raise failure
 
 
-def simulate(setup, folder, name="core"):
+def simulate(setup, folder, name="core", retry=True):
+    """Run a core deck; with retry False a time-step collapse raises instead of running finer."""
     def make(step):
         return deck(replace(setup, max_step=step))
 
     def followed(text, where, title):
         return _run_followed(text, where, title, setup.marks)
-    figures, log = _with_retry(make, folder, name, setup.max_step, followed if setup.marks else spice.run)
+    runner = followed if setup.marks else spice.run
+    if retry:
+        figures, log = _with_retry(make, folder, name, setup.max_step, runner)
+    else:
+        figures, log = runner(make(setup.max_step), folder, name)
     waves = spice.read_table(spice.Path(folder) / "waves.txt")
     return waves, figures, log
 

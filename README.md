@@ -22,19 +22,63 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The figures below were made by one `signoff run signoff/eldring.toml` inside a whole `.ci/run` on a fresh clone of commit 43de0f3 (run CI-1). Rows that miss their limit are in signoff/pending with the reason.
+The figures below were made by one `signoff run signoff/eldring.toml` inside a whole `.ci/run` on a fresh clone of commit 8afaa17 (run CI-1). That run's loop bench stopped at ff on a transistor run that a time-step collapse had put out of step with its alignment run (doc/notes/loop-retry-alignment.md). The bench has been mended since, but no ff loop run of the mended bench has finished, so the ff loop column is empty. Rows that miss their limit are in signoff/pending with the reason.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.73 | 1.24 | 2.58 | blocks, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 8.15 | 5.78 | 10.65 | blocks, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 37.1 | 22.2 | 42.3 | blocks, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.97 | 1.43 | 0.44 | blocks, schematic |
+| start-up from power-down, every node at 0 V, worst of bands 15, 14, 11, 7 and 3 (ns) | ≤ 100 | 2.10 | 2.43 | 1.45 | blocks, schematic |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 6.23 | **−2.31** | 10.85 | blocks, schematic |
+| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.06 | 1.04 | 1.07 | blocks, schematic |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **+12.9** | −1.6 | blocks, schematic |
+| simulated oscillator periods of the blocks bench | ≤ 600 | 366 | 327 | 440 | blocks |
+| lock time, reset release to lock (µs) | ≤ 5 | 3.74 | 3.59 | 3.89 | blocks, model with the logic |
+| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.73 | 4.62 | 5.32 | blocks, model |
+| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.89 | 5.87 | 6.70 | blocks, model |
+| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.91 | 0.74 | 0.84 | blocks, model |
+| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | blocks, model |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 7.6 | not run | loop, settling run |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | **20** | not run | loop, settling run |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 0.92 | not run | loop, settling run |
+| BBPD imbalance before the step | ≤ 4 | 4 | **6** | not run | loop, transistor run |
+| phase drift before the step (ps a cycle) | ≤ 2 | 0.60 | **3.39** | not run | loop, transistor run |
+| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 1.60 | **none** | not run | loop, transistor run |
+| fitted α over the model's α | 0.8 to 1.25 | 1.07 | **none** | not run | loop, transistor run |
+| model against transistors after the step (% of the step) | ≤ 20 | **28.7** | **none** | not run | loop, transistor run and model |
+| supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | loop, transistor run |
+| logic bench failures, of 25 cases | 0 | **1** | | | logic, model with the logic |
+| outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+
+Figures in bold miss their limit. "none" means the transistor run was not in lock at its step, so by the bench's own rule it gives no step figures. The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
 The blocks bench fits the loop model from its own runs. Its figures at each corner, from run CI-1:
 
-BLOCKS_TABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| target band, lock code | 7, 140.8 | 3, 162.9 | 13, 118.8 |
+| DAC span near the target band (% of frequency) | 44.8 | 33.5 | 48.5 |
+| DAC step near the target band (MHz per LSB) | 6.89 | 5.06 | 7.73 |
+| DAC LSB, full scale (µA) | 2.80, 713 | 2.06, 526 | 3.72, 947 |
+| drift of a fixed band and code, 0 to 100 °C (%) | 3.56 | 6.33 | 1.55 |
+| transconductor gain into the tail (mS) | 1.89 | 1.54 | 2.41 |
+| pump current, codes 0 and 7 (µA) | 13.1, 28.0 | 12.0, 23.2 | 16.4, 36.7 |
+| worst pump up/down mismatch over vmid ± 150 mV (%) | 10.3 | 15.4 | 6.2 |
+| α at mid pump code, target band | 0.131 | 0.100 | 0.163 |
+| trim count difference, codes 16 and 240 | 100 | 73 | 112 |
+| BBPD decision point after ref_clk (ps) | −0.77 | −1.27 | −1.28 |
+| PFD reset pulse (ps) | 36.3 | 48.6 | 29.2 |
+| σ of the phase error at which the BBPD is linearised (ps) | 3.02 | 2.46 | 3.13 |
+| oscillator noise in the model, budget share (ps per cycle) | 1.20 | 1.06 | 1.33 |
+| CPU time of the bench (s) | 621 | 679 | 672 |
 
 The DAC now spans 34 to 48% of frequency near the target band, because the reach rule of the specification (a band-midpoint target with the search's count error must keep the measured drift in DAC reach) binds at ss. Its step near the target band is therefore 5 to 8 MHz per LSB. At ss the DAC's current follows its headroom more than the bias, so a fixed band and code drifts 6.3% over temperature there, and the reach and gain-tracking rows miss at ss (doc/notes/dac-lsb-tracking.md).
 
 The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance, takes the 40 ps step after 20 cycles and runs 50. It gives the lock error, the BBPD balance and the integral correction. A transistor run of 24 cycles, preset from two open-loop transistor runs at neighbouring codes with vctl at the settled value and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It gives the pre-step balance and drift, the static phase error (mean over the 6 locked cycles before the step), the power, the fitted α and the step response that the model is compared with over the 16 cycles after the step.
 
-WHOLE_LOOP
+The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 
 The lock transient at tt is in doc/plots/lock_transient.png and the tuning curves at tt in doc/plots/tuning_tt.png.
 
@@ -83,7 +127,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 Every bench runs its simulations one at a time, so a whole sign-off run keeps at most 7 simulations going (three blocks runs, three loop runs and the logic bench). The blocks bench simulates at most 600 oscillator periods a corner and prints its count.
 
-CI_TIME
+Run CI-1 took 4137 s (69 minutes) on 8 cores, over the 40-minute budget. Its spec check took 2191 s, set by the loop bench (1590 to 1610 CPU s a corner at tt and ss, more at ff, where the transistor run needs a finer step), and its fault check 1922 s, because two of the three planted faults rerun the blocks bench (620 to 680 CPU s a corner) at all three corners. The whole transistor loop at tt takes 2533 CPU s.
 
 ## Tools
 
