@@ -40,14 +40,14 @@ The figures below were made by one `signoff run signoff/eldring.toml` inside a w
 | highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.89 | 5.87 | 6.70 | blocks, model |
 | jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.91 | 0.74 | 0.84 | blocks, model |
 | lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | blocks, model |
-| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 7.6 | not run | loop, settling run |
-| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | **20** | not run | loop, settling run |
-| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 0.92 | not run | loop, settling run |
-| BBPD imbalance before the step | ≤ 4 | 4 | **6** | not run | loop, transistor run |
-| phase drift before the step (ps a cycle) | ≤ 2 | 0.60 | **3.39** | not run | loop, transistor run |
-| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 1.60 | **none** | not run | loop, transistor run |
-| fitted α over the model's α | 0.8 to 1.25 | 1.07 | **none** | not run | loop, transistor run |
-| model against transistors after the step (% of the step) | ≤ 20 | **28.7** | **none** | not run | loop, transistor run and model |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 7.6 | no value | loop, settling run |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | **20** | no value | loop, settling run |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 0.92 | no value | loop, settling run |
+| BBPD imbalance before the step | ≤ 4 | 4 | **6** | no value | loop, transistor run |
+| phase drift before the step (ps a cycle) | ≤ 2 | 0.60 | **3.39** | no value | loop, transistor run |
+| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 1.60 | **none** | no value | loop, transistor run |
+| fitted α over the model's α | 0.8 to 1.25 | 1.07 | **none** | no value | loop, transistor run |
+| model against transistors after the step (% of the step) | ≤ 20 | **28.7** | **none** | no value | loop, transistor run and model |
 | supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | loop, transistor run |
 | logic bench failures, of 25 cases | 0 | **1** | | | logic, model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
