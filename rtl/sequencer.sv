@@ -47,17 +47,26 @@ module sequencer (
     localparam logic [3:0] WAIT_REFERENCE = 4'd7;
     localparam logic [3:0] FAILED = 4'd8;
 
-    logic [6:0] cycles;
+    logic [7:0] cycles;
     logic [2:0] reversals;
     logic       first_decision;
     logic       last_decision;
     logic       fresh;
     logic       resume;
     logic       at_end;
+    logic       shallow;
+    logic       settled;
     logic       gear_over;
 
     assign at_end = integral_code == 8'd0 || integral_code == 8'd255;
-    assign gear_over = cycles == 7'd63 || (reversals == 3'd3 && !first_decision && decision != last_decision);
+
+    // in the top 32 codes the ring's gain per LSB is a quarter to three fifths of the mean slope that
+    // sets the pump and both paths slow by that factor, so a start code there gets four times the
+    // settling cycles and gear decisions and starts in the 2^-4 gear
+    assign shallow = trim_start_code[7:5] == 3'b111;
+    assign settled = cycles == (shallow ? 8'd63 : 8'd15);
+    assign gear_over = cycles == (shallow ? 8'd255 : 8'd63)
+                       || (reversals == 3'd3 && !first_decision && decision != last_decision);
 
     // accumulator control
     always_comb begin
@@ -125,8 +134,8 @@ module sequencer (
 
                 STARTUP: begin
                     cp_on <= 1'b0;
-                    cycles <= cycles + 7'd1;
-                    if (cycles == 7'd15) begin
+                    cycles <= cycles + 8'd1;
+                    if (cycles == 8'd15) begin
                         if (force_band) begin
                             band <= forced_band;
                             trim_start <= 1'b1;
@@ -164,9 +173,9 @@ module sequencer (
                 SETTLE: begin
                     cp_on <= 1'b1;
                     fresh <= 1'b0;
-                    cycles <= cycles + 7'd1;
-                    if (cycles == 7'd15) begin
-                        gear <= 2'd0;
+                    cycles <= cycles + 8'd1;
+                    if (settled) begin
+                        gear <= shallow ? 2'd1 : 2'd0;
                         cycles <= '0;
                         reversals <= '0;
                         first_decision <= 1'b1;
@@ -177,7 +186,7 @@ module sequencer (
                 ACQUIRE: begin
                     first_decision <= 1'b0;
                     last_decision <= decision;
-                    cycles <= cycles + 7'd1;
+                    cycles <= cycles + 8'd1;
                     if (!first_decision && decision != last_decision)
                         reversals <= reversals + 3'd1;
                     if (at_end) begin

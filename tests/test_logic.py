@@ -46,6 +46,21 @@ def test_accumulator(tmp_path):
     assert summary.group(1) == "0", output
 
 
+def test_sequencer_schedule_follows_the_start_code(tmp_path):
+    output = simulate(tmp_path, "sequencer_tb", [RTL / "sequencer.sv", BENCHES / "sequencer_tb.sv"])
+    assert "sequencer_tb done" in output, output
+    lines = re.findall(r"^schedule (steady|alternating) start (\d+) settle (\d+) gear (\d+) decisions (\d+) (\d+) (\d+) "
+                       r"state (\d+)$", output, re.MULTILINE)
+    assert len(lines) == 12, output
+    for kind, start, settle, gear, *decisions, state in lines:
+        shallow = int(start) >= 224
+        limit = 5 if kind == "alternating" else (256 if shallow else 64)
+        assert int(settle) == (64 if shallow else 16), (kind, start)
+        assert int(gear) == (1 if shallow else 0), (kind, start)
+        assert [int(value) for value in decisions] == [0 if shallow else limit, limit, limit], (kind, start)
+        assert int(state) == 6, (kind, start)
+
+
 def expected_band(counts):
     """Slowest band still at or above 64, or band 0, against the next slower band: the nearer to 64."""
     reaching = [band for band, count in enumerate(counts) if count >= 64]
