@@ -86,7 +86,9 @@ def window_mean(time, value, first, last):
 
 
 class ShortWindow(RuntimeError):
-    pass
+    def __init__(self, message, rough=None):
+        super().__init__(message)
+        self.rough = rough or {}
 
 
 def oscillator_run(folder, segments, estimates, startup, temperature=None):
@@ -105,19 +107,29 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
                                       max_step=step, pd_release=PD_RELEASE, temperature=temperature)
     time = waves["time"]
     level = spice.parameter("vdd") / 2
+
+    # rough frequency of every segment from its last two edges, to size a rerun's windows
+    rough = {}
+    for index, (segment, end) in enumerate(zip(segments, ends)):
+        begin = ends[index - 1] if index else 0.0
+        inside = (time >= begin) & (time <= end)
+        last = measure.crossings(time[inside], waves["v(phase0)"][inside], level, "rising")
+        if last.size >= 2:
+            rough[segment] = 1 / float(last[-1] - last[-2])
+
     results = []
     for index, ((band, code), end) in enumerate(zip(segments, ends)):
         begin = ends[index - 1] if index else 0.0
         inside = (time >= begin) & (time <= end)
         edges = [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising") for k in range(8)]
         if edges[0].size < MEASURE_PERIODS + 1:
-            raise ShortWindow(f"band {band} code {code}: {edges[0].size} edges of phase0")
+            raise ShortWindow(f"band {band} code {code}: {edges[0].size} edges of phase0", rough)
 
         # the last periods of the segment, clear of the change by the settling time
         window = edges[0][-(MEASURE_PERIODS + 1):]
         period = float(np.mean(np.diff(window)))
         if index and window[0] < begin + SETTLE:
-            raise ShortWindow(f"band {band} code {code}: no settled period in the segment")
+            raise ShortWindow(f"band {band} code {code}: no settled period in the segment", rough)
         tail = [group[group >= window[0] - period / 2] for group in edges]
         _, spacing = measure.spacing_errors(tail, period)
         results.append({"frequency": 1 / period, "spacing": spacing,
@@ -154,6 +166,19 @@ def estimate(measured, band, code):
     frequency = measured[nearest][code]["frequency"]
     if len(known) == 1:
         return frequency, frequency * SINGLE_BAND_REACH
+
+    # bands out of order mean the bank bits' weights are not the binary ones drawn, so once the bands
+    # run fix every bit's own share of the period, the estimate comes from those shares
+    ordered = all(measured[slower][code]["frequency"] < measured[faster][code]["frequency"]
+                  for faster, slower in zip(known, known[1:]))
+    bits = np.array([[1.0] + [(other >> bit) & 1 for bit in range(4)] for other in known])
+    frequencies = [measured[other][code]["frequency"] for other in known]
+    if not ordered and np.linalg.matrix_rank(bits) == 5:
+        weights = np.linalg.lstsq(bits, 1 / np.array(frequencies), rcond=None)[0]
+        predicted = 1 / float(np.dot([1.0] + [(band >> bit) & 1 for bit in range(4)], weights))
+        return predicted * 0.9, predicted * 1.15
+    if not ordered:
+        return min(frequencies), max(frequencies) * 1.15
     second = min((other for other in known if other != nearest), key=lambda other: abs(other - band))
     slope = (1 / measured[second][code]["frequency"] - 1 / frequency) / (second - nearest)
     predicted = 1 / max(1 / frequency + slope * (band - nearest), 0.5 / frequency)
@@ -177,8 +202,18 @@ def band_runs(folder, budget):
                     (PD_RELEASE + allowance) * estimates[0][1]
                 if attempt == 2:
                     raise
-                progress(f"bands {group[0]} to {group[-1]}: {error}; run again with twice the windows", budget)
-                estimates = [(low / 2, high) for low, high in estimates]
+                # a segment that gave no edges pair is sized for band 15, since with every bank capacitor on
+                # no band runs slower at the same code
+                slowest = {code: measured[15][code]["frequency"] for code in CODES} if 15 in measured else {}
+                if slowest:
+                    progress(f"bands {group[0]} to {group[-1]}: {error}; run again with windows from this run's "
+                             "own periods", budget)
+                    estimates = [(0.85 * error.rough[segment], max(high, 1.15 * error.rough[segment]))
+                                 if segment in error.rough else (min(low, slowest[segment[1]]), high)
+                                 for (low, high), segment in zip(estimates, segments)]
+                else:
+                    progress(f"bands {group[0]} to {group[-1]}: {error}; run again with twice the windows", budget)
+                    estimates = [(low / 2, high) for low, high in estimates]
                 allowance *= 2
         for (band, code), result in zip(segments, results):
             measured.setdefault(band, {})[code] = result
@@ -339,7 +374,9 @@ def main(argv=None):
         progress("typical-corner decks for tracking", budget)
 
     frequency = {(band, code): measured[band][code]["frequency"] for band in range(16) for code in CODES}
-    overlaps = [(frequency[(band + 1, 255)] - frequency[(band, 0)]) / frequency[(band, 0)] * 100 for band in range(15)]
+    # shared range of each band and the next, negative where they leave a gap
+    overlaps = [(min(frequency[(band, 255)], frequency[(band + 1, 255)]) -
+                 max(frequency[(band, 0)], frequency[(band + 1, 0)])) / frequency[(band, 0)] * 100 for band in range(15)]
     betas = [math.log(frequency[(band, 255)] / frequency[(band, 0)]) /
              math.log(measured[band][255]["current"] / measured[band][0]["current"]) for band in range(16)]
     steps = np.diff(dac) / ((dac[-1] - dac[0]) / 255)
@@ -425,9 +462,10 @@ def main(argv=None):
             for code in sorted(CODES)))
     if args.plots:
         plot_tuning(Path(args.plots) / f"tuning_{corner}.png", table, corner)
+    # a loop that never locks is a result, not a failed simulation, so its lock time is left out and the
+    # lock-time row fails on its own
     if failure:
-        print(f"error: {failure}", file=sys.stderr)
-        return 1
+        print(f"no model_lock_time_us: {failure}", file=sys.stderr)
     return 0
 
 

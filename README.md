@@ -84,7 +84,7 @@ The lock transient at tt is in doc/plots/lock_transient.png and the tuning curve
 
 ## Logic
 
-The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 10-bit counter on div8 and a watchdog on div16. After reset it searches the band with the DAC at mid code, counts div8 over 128 reference cycles at codes 16 and 240, picks the pump code from the difference (the trim centre is 90 counts) and starts the accumulator at the code interpolated in the square of the counts. The proportional path settles for 16 cycles, the integral path runs through gears of 2^-1, 2^-4 and 2^-7 LSB (each ending on 4 reversals or 64 decisions) and then tracks at 2^-10 LSB. Lock rises after 64 tracking cycles with early and late decisions within 32 of each other and equal reference and div16 counts.
+The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 10-bit counter on div8 and a watchdog on div16. After reset it searches the band with the DAC at mid code, counts div8 over 128 reference cycles at codes 16 and 240, picks the pump code from the difference (the trim centre is 90 counts) and starts the accumulator at the code interpolated in the square of the counts. The proportional path settles for 16 cycles, and the integral path runs through gears of 2^-1, 2^-4 and 2^-7 LSB, each ending on 4 reversals or 64 decisions, and then tracks at 2^-10 LSB. When the start code lies in the top 32 codes, where the ring's gain per LSB is a quarter to three fifths of the mean slope that sets the pump, the proportional path settles for 64 cycles and acquisition starts in the 2^-4 gear with up to 256 decisions a gear. Only a forced band or a band hop can start there. Lock rises after 64 tracking cycles with early and late decisions within 32 of each other and equal reference and div16 counts.
 
 | address | write | read |
 |---|---|---|
@@ -95,7 +95,7 @@ The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 
 | 4, 5 | none | last div8 count, bits 7:0 and 9:8 |
 | 6 | none | cal_fail, lock, reference lost, 0, state[3:0] |
 
-The logic bench (benches/logic.py) runs an Icarus reset test and 25 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). One case fails and is listed in signoff/pending: a band forced so that its lock code sits near code 244 is not acquired, because the local DAC slope there is a third of the band's average that the trim measures.
+The logic bench (benches/logic.py) runs an Icarus reset test and 25 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Every case passes (logic bench run of commit 4679d05, 25 cases, 0 failures, 0 unknown outputs after reset). The forced band whose lock code sits at 244 locks in 2.99 us.
 
 ## Use
 
