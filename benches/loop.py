@@ -7,7 +7,6 @@
 
 import argparse
 import math
-import re
 import resource
 import sys
 import time
@@ -28,6 +27,7 @@ TRACKING_GEAR = 1
 PRESET_OFFSET = -1.0
 BALANCE_LIMIT = 4
 DRIFT_LIMIT = 2e-12
+# the solver stays at the maximum step for 98% of a loop run at tt and ss, so this sets the CPU time
 MAX_STEP = 3e-12
 
 # oscillator runs
@@ -38,13 +38,18 @@ FIT_CODES = (16, 72, 128, 184, 240)
 FIT_START = 2.4e-9
 FIT_LENGTH = 1.8e-9
 FIT_SETTLE = 0.6e-9
-BALANCE_STOP = 6e-9
 MEASURE_FROM = 3.5e-9
+# the bias settles over the first 6 ns from power-up, and at ss the ring runs about 1 LSB fast before it
+BALANCE_FROM = 6.5e-9
+BALANCE_STOP = 8.5e-9
+BALANCE_SETTLE = 0.6e-9
+BALANCE_DWELL = 2.5e-9
 DAC_REACH = 12
 
 # settling run
 SETTLING_FIRST_EDGE = 3e-9
 SETTLING_FREE = 2.5e-9
+SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
 SETTLING_AFTER = 30
 SETTLING_DECISIONS = 18
@@ -181,30 +186,37 @@ def dac_currents(folder, tail, line, codes, fit):
     return spread(measured, values)
 
 
-def balance_code(folder, band, vctl, guess, target):
-    """Fractional code on target with vctl held at its settled value, from runs at neighbouring codes."""
+def balance_code(folder, band, offset, guess, target):
+    """Fractional code on target with vctl held at its settled offset from vmid, from neighbouring codes.
+
+    The codes of a pair are measured in one run, stepped after the bias has settled, since the bias takes
+    most of a balance run and the DAC settles within BALANCE_SETTLE of a code step.
+    """
     measured = {}
 
-    def frequency(code):
-        if code not in measured:
-            setup = core.Setup(band=band, code=code, stop=BALANCE_STOP, max_step=MAX_STEP, vctl=vctl,
-                               probes=["phase0"])
-            waves, _, _ = core.simulate(setup, folder / f"code{code}", "balance")
-            measured[code] = behavioural.window_frequency(waves["time"], waves["v(phase0)"], MEASURE_FROM,
-                                                          BALANCE_STOP)
+    def measure_codes(codes):
+        ends = [BALANCE_STOP + index * BALANCE_DWELL for index in range(len(codes))]
+        starts = [BALANCE_FROM] + [end + BALANCE_SETTLE for end in ends[:-1]]
+        setup = core.Setup(band=band, code=codes[0], stop=ends[-1], max_step=MAX_STEP, vctl_offset=offset,
+                           code_steps=list(zip(ends[:-1], codes[1:])), probes=["phase0"])
+        waves, _, _ = core.simulate(setup, folder / "_".join(f"code{code}" for code in codes), "balance")
+        for code, start, end in zip(codes, starts, ends):
+            measured[code] = behavioural.window_frequency(waves["time"], waves["v(phase0)"], start, end)
             progress(f"balance run, code {code}: {measured[code] / 1e9:.5f} GHz")
-        return measured[code]
 
     low = int(min(max(math.floor(guess), 0), 254))
     for _ in range(3):
-        below, above = frequency(low), frequency(low + 1)
+        missing = [code for code in (low, low + 1) if code not in measured]
+        if missing:
+            measure_codes(missing)
+        below, above = measured[low], measured[low + 1]
         if above <= below:
             raise RuntimeError(f"codes {low} and {low + 1} give {below:g} and {above:g} Hz, no rise with code")
         code = low + (target - below) / (above - below)
         if low - 0.5 <= code <= low + 1.5 or not 0 < low < 254:
             return code, above - below, len(measured)
         low += 1 if code > low + 1 else -1
-    raise RuntimeError(f"the balance code moved past code {low} with vctl at {vctl:.4f} V")
+    raise RuntimeError(f"the balance code moved past code {low} with vctl {offset * 1e3:.3f} mV from vmid")
 
 
 # closed-loop runs
@@ -250,10 +262,12 @@ def settling_run(folder, fit, band, preset, target):
     count = SETTLING_BEFORE + SETTLING_AFTER
     reference = core.clock_edges(SETTLING_FIRST_EDGE, period, count, SETTLING_BEFORE, STEP)
 
-    # divider phase so that its first edge meets ref_clk
-    meet = SETTLING_FIRST_EDGE + BUFFER_DELAY
+    # The divider's first edge is put a little after ref_clk, so that every decision of the acquisition is
+    # late. The buffer's delay reaches 22 ps at ss, and each early decision there costs 1/8 LSB.
+    meet = SETTLING_FIRST_EDGE + BUFFER_DELAY + SETTLING_LATE_START
     phase = -math.fmod(target * meet, TARGET_RATIO)
-    probes = ["ref_clk", "div16", "late", "xcore.vctl", "xcore.tail"] + [f"xcore.code{bit}" for bit in range(8)]
+    probes = ["ref_clk", "div16", "late", "xcore.vctl", "xcore.vmid", "xcore.tail"] + \
+        [f"xcore.code{bit}" for bit in range(8)]
     setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
                        reference=reference, cp_on_at=reference[0] + period / 2, probes=probes,
                        max_step=MAX_STEP, netlist=netlist, subckt=subckt, marks=cycle_marks(reference),
@@ -262,9 +276,30 @@ def settling_run(folder, fit, band, preset, target):
     run = loop_figures(waves, reference, SETTLING_BEFORE)
     last = run["reference"][-WINDOW - 1:]
     run["vctl"] = behavioural.window_mean(waves["time"], waves["v(xcore.vctl)"], last[0], last[-1])
+    run["offset"] = behavioural.window_mean(waves["time"], waves["v(xcore.vctl)"] - waves["v(xcore.vmid)"], last[0],
+                                            last[-1])
     run["tail"] = behavioural.window_mean(waves["time"], waves["v(xcore.tail)"], last[0], last[-1])
     run["delay"] = reference_delay(waves, reference)
     return run
+
+
+def align_edge(folder, band, preset, lines, step, period):
+    """First divider edge after ALIGN_AFTER, from the loop deck without its reference."""
+    align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + ALIGN_PERIODS * period,
+                       max_step=step, probes=["div16"])
+    try:
+        waves, _, _ = core.simulate(align, folder, "align", retry=False)
+    except spice.SimulationError as error:
+        # At 2 ps ngspice can stop on the run's very last time point, after the window that the
+        # alignment reads, and the waves written up to there are kept.
+        stopped = core.collapse_time(error)
+        if stopped is None or stopped < align.stop * (1 - 1e-6):
+            raise
+        waves = spice.read_table(folder / "waves.txt")
+        if waves["time"][-1] < align.stop * (1 - 1e-3):
+            raise
+    divider_edges = edges(waves, "div16")
+    return float(divider_edges[divider_edges > ALIGN_AFTER][0])
 
 
 def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=None, first_decisions=0):
@@ -275,41 +310,39 @@ def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=
 
     # The alignment run is the same deck without the reference, as far as the divider edge that it meets.
     # A finer step after a time-step collapse changes the divider's phase at that edge, so the alignment
-    # is run again at every step that the loop run takes.
+    # is run again at every step that the loop run takes. The first repeat keeps the step and is held finer
+    # only around the reference edges and the collapse, so it keeps its alignment too.
     count = before + after
     probes = ["ref_clk", "div16", "late", "phase0", "xcore.vctl"] + [f"xcore.code{bit}" for bit in range(8)]
-    steps = [MAX_STEP * factor for factor in (1.0, *core.RETRY_STEPS, 0.5)]
+    steps = [MAX_STEP * factor for factor in (1.0, 1.0, *core.RETRY_STEPS, 0.5)]
+    aligned, unaligned, collapses = {}, set(), []
     for index, step in enumerate(steps):
         suffix = f"_retry{index}" if index else ""
+        if step in unaligned:
+            continue
         try:
-            align = core.Setup(band=band, code=preset, accumulator=lines, stop=ALIGN_AFTER + ALIGN_PERIODS * period,
-                               max_step=step, probes=["div16"])
-            try:
-                waves, _, _ = core.simulate(align, folder / f"align{suffix}", "align", retry=False)
-            except spice.SimulationError as error:
-                # At 2 ps ngspice can stop on the run's very last time point, after the window that the
-                # alignment reads, and the waves written up to there are kept.
-                stopped = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(error))
-                if not stopped or float(stopped.group(1)) < align.stop * (1 - 1e-6):
-                    raise
-                waves = spice.read_table(folder / f"align{suffix}" / "waves.txt")
-                if waves["time"][-1] < align.stop * (1 - 1e-3):
-                    raise
-            divider_edges = edges(waves, "div16")
-            first = float(divider_edges[divider_edges > ALIGN_AFTER][0])
-            progress(f"alignment run at {step * 1e12:g} ps: divider edge at {first * 1e9:.4f} ns")
-
-            reference = core.clock_edges(first - shift, period, count, before, STEP)
+            if step not in aligned:
+                aligned[step] = align_edge(folder / f"align{suffix}", band, preset, lines, step, period)
+                progress(f"alignment run at {step * 1e12:g} ps: divider edge at {aligned[step] * 1e9:.4f} ns")
+            reference = core.clock_edges(aligned[step] - shift, period, count, before, STEP)
             setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
                                reference=reference, cp_on_at=reference[0] + period / 2, probes=probes,
-                               max_step=step, marks=cycle_marks(reference))
+                               max_step=step, marks=cycle_marks(reference),
+                               fine_windows=core.fine_windows(reference, collapses) if collapses else [])
             waves, _, _ = core.simulate(setup, folder / f"loop{suffix}", "loop", retry=False)
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or index == len(steps) - 1:
+            reached = core.collapse_time(error)
+            if reached is None or index == len(steps) - 1:
                 raise
-            print(f"note: the transistor run at {step * 1e12:g} ps stopped on a time-step collapse, aligned and "
-                  f"run again at {steps[index + 1] * 1e12:g} ps", file=sys.stderr)
+            collapses.append(reached)
+            if step not in aligned:
+                unaligned.add(step)
+            following = next(one for one in steps[index + 1:] if one not in unaligned)
+            print(f"note: the transistor run at {step * 1e12:g} ps stopped on a time-step collapse at "
+                  f"{reached * 1e9:.4f} ns, run again at {following * 1e12:g} ps, held finer around the "
+                  "reference edges and the collapse",
+                  file=sys.stderr)
     run = loop_figures(waves, reference, before)
 
     # ring periods in each divided cycle
@@ -387,12 +420,14 @@ def main(argv=None):
     settling = settling_run(run_folder / "settling", fit, band, preset, target)
     errors = settling["errors"]
     settled_code = float(np.mean(settling["codes"][-WINDOW:]))
-    progress(f"settling run: {errors.size} cycles, vctl {settling['vctl']:.4f} V, code {settled_code:.3f}, "
+    progress(f"settling run: {errors.size} cycles, vctl {settling['vctl']:.4f} V, "
+             f"{settling['offset'] * 1e3:.3f} mV from vmid, code {settled_code:.3f}, "
              f"imbalance {measure.balance(settling['decisions'], WINDOW)}")
 
-    # transistor balance code with vctl at its settled value
-    code, hertz_per_lsb, balance_runs = balance_code(run_folder / "balance", band, settling["vctl"], settled_code,
-                                                     target)
+    # transistor balance code with vctl held against vmid as the settling run held it, because vmid itself
+    # moves over the first tens of ns and the loop sets only their difference
+    code, hertz_per_lsb, balance_runs = balance_code(run_folder / "balance", band, settling["offset"],
+                                                     settled_code, target)
     # the reference meets the divider where the settled loop holds it, once the settling run has settled
     settled = abs(measure.balance(settling["decisions"], WINDOW)) <= BALANCE_LIMIT
     shift = settling["delay"] + (measure.static_error(errors, WINDOW) if settled else 0.0)
@@ -415,17 +450,22 @@ def main(argv=None):
     alpha_model = model.alpha(parameters, band, code, PUMP)
     try:
         fitted = loop_fit.fit_alpha(run["errors"][prestep_from:], run["codes"][prestep_from:],
-                                    step_cycle - prestep_from, STEP)
+                                    step_cycle - prestep_from, STEP, previous=run["codes"][prestep_from - 1])
     except ValueError as error:
         fitted = None
         print(f"the alpha fit failed: {error}", file=sys.stderr)
 
-    # model step from the same error just before the step, at the model's own lock code
-    model_code = model.lock_code(parameters, band, target)
-    if model_code is None:
-        raise RuntimeError(f"the model's band {band} does not reach the target")
-    response = model.step_response(parameters, band, model_code, 0.0, PUMP, fref, run["errors"].size - step_cycle + 1,
-                                   1, STEP, gear, start_error=run["errors"][step_cycle - 1])
+    # model step from the run's own state at the edge before the step
+    # The accumulator is replayed from the preset through the run's decisions, and the model's table is
+    # scaled to run at the target at the balance code, so that both loops start the same distance from lock.
+    first_gear, first_decisions = (TRACKING_GEAR, SETTLING_DECISIONS) if args.whole else (None, 0)
+    start = code + PRESET_OFFSET if args.whole else code
+    state, replayed = model.replay(start, run["decisions"][:step_cycle - 1], gear, first_gear, first_decisions)
+    if replayed != [int(value) for value in run["codes"][:step_cycle - 1]]:
+        raise RuntimeError("the accumulator replayed from the run's decisions does not give the run's codes")
+    response = model.step_response(model.anchored(parameters, band, code, target), band, None, None, PUMP, fref,
+                                   run["errors"].size - step_cycle + 1, 1, STEP, gear,
+                                   start_error=run["errors"][step_cycle - 1], accumulator=state)
     after_step = run["errors"][step_cycle:]
     model_error = measure.response_difference(after_step, response.errors[1:], after_step.size, STEP)
 
@@ -444,18 +484,31 @@ def main(argv=None):
               "integral_correction_lsb")
         final = settling
         correction = settled_code - preset
-    print(f"lock_error_ps = {measure.peak_error(final['errors'], WINDOW) * 1e12:.3f}")
-    print(f"bbpd_imbalance = {abs(measure.balance(final['decisions'], WINDOW))}")
-    print(f"integral_correction_lsb = {correction:.3f}")
+    imbalance = abs(measure.balance(final["decisions"], WINDOW))
+    print(f"bbpd_imbalance = {imbalance}")
+    if imbalance <= BALANCE_LIMIT:
+        print(f"lock_error_ps = {measure.peak_error(final['errors'], WINDOW) * 1e12:.3f}")
+        print(f"integral_correction_lsb = {correction:.3f}")
+    else:
+        kind = "whole transistor run" if args.whole else "settling run"
+        withheld = "lock error or integral correction" if args.whole else \
+            "lock error, integral correction, settled code, vctl or static error"
+        print(f"the {kind} did not settle (imbalance {imbalance} over its last {WINDOW} cycles), so it gives no "
+              f"{withheld}", file=sys.stderr)
     print(f"settling_cycles = {errors.size}")
     print(f"settling_preset_code = {preset:.3f}")
-    print(f"settling_code = {settled_code:.3f}")
-    print(f"settling_vctl_v = {settling['vctl']:.5f}")
-    print(f"settling_static_error_ps = {measure.static_error(errors, WINDOW) * 1e12:.3f}")
+    if settled:
+        print(f"settling_code = {settled_code:.3f}")
+        print(f"settling_vctl_v = {settling['vctl']:.5f}")
+        print(f"settling_vctl_from_vmid_mv = {settling['offset'] * 1e3:.4f}")
+        print(f"settling_static_error_ps = {measure.static_error(errors, WINDOW) * 1e12:.3f}")
+    elif args.whole:
+        print("the settling run did not settle, so it gives no settled code, vctl or static error", file=sys.stderr)
     print(f"reference_delay_ps = {settling['delay'] * 1e12:.3f}")
 
-    print(f"transistor run: {run['errors'].size} cycles from code {code:.3f} ({balance_runs} balance runs with vctl "
-          f"held at {settling['vctl']:.4f} V), step at cycle {step_cycle}; gives every figure below")
+    print(f"transistor run: {run['errors'].size} cycles from code {code:.3f} ({balance_runs} codes in the balance "
+          f"runs, vctl held {settling['offset'] * 1e3:.3f} mV from vmid), step at cycle {step_cycle}; gives every "
+          "figure below")
     print(f"cycles = {run['errors'].size}")
     print(f"balance_code = {code:.3f}")
     print(f"dac_mhz_per_lsb = {hertz_per_lsb / 1e6:.4f}")
@@ -464,9 +517,9 @@ def main(argv=None):
     print(f"prestep_error_ps = {np.max(np.abs(locked_errors)) * 1e12:.3f}")
     print(f"ring_periods_per_cycle_min = {run['counts'].min()}")
     print(f"ring_periods_per_cycle_max = {run['counts'].max()}")
-    print(f"step_correction_ps = {(run['errors'][step_cycle + 4] - run['errors'][step_cycle]) * 1e12:.3f}")
     print(f"alpha_model = {alpha_model:.4f}")
     if in_lock:
+        print(f"step_correction_ps = {(run['errors'][step_cycle + 4] - run['errors'][step_cycle]) * 1e12:.3f}")
         static = measure.static_error(run["errors"], WINDOW) if args.whole else float(np.mean(locked_errors))
         print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
         print(f"power_mw = {run['power'] * 1e3:.4f}")

@@ -1,7 +1,6 @@
 """Decks around the transistor core (netlists/eldring_core.sp) for the blocks and loop benches."""
 
 import re
-import re
 import subprocess
 import sys
 import threading
@@ -30,12 +29,14 @@ class Setup:
     measures: list = field(default_factory=list)
     code_steps: list = field(default_factory=list)
     vctl: float | None = None
+    vctl_offset: float | None = None
     netlist: object = None
     subckt: str = "eldring_core"
     extra: list = field(default_factory=list)
     currents: list = field(default_factory=list)
     initial: dict = field(default_factory=dict)
     marks: list = field(default_factory=list)
+    fine_windows: list = field(default_factory=list)
 
 
 RAMP = 50e-12
@@ -78,8 +79,9 @@ def reference_pwl(edges, period, vdd, tedge):
 
 
 def deck(setup, title="eldring core run"):
-    """Whole-core deck. A setup can hold vctl with a source, step the code at given times, or put a
-    derived core netlist (setup.netlist, setup.subckt) in place of netlists/eldring_core.sp."""
+    """Whole-core deck. A setup can hold vctl with a source, to ground or against vmid, step the code at
+    given times, or put a derived core netlist (setup.netlist, setup.subckt) in place of
+    netlists/eldring_core.sp."""
     vdd = spice.parameter("vdd")
     lines = [title, spice.header(), spice.netlist(CELLS), f".include {setup.netlist or CORE}", ""]
     lines += ["vsupply vdd 0 " + HIGH, "vground vss 0 0", ""]
@@ -125,15 +127,21 @@ def deck(setup, title="eldring core run"):
     # vctl held for an open-loop run, with the pump off
     if setup.vctl is not None:
         lines += [f"vhold xcore.vctl 0 {setup.vctl:.6g}", ""]
+    elif setup.vctl_offset is not None:
+        lines += [f"vhold xcore.vctl xcore.vmid {setup.vctl_offset:.6g}", ""]
     lines += setup.extra
 
     # preset voltages: vmid's 1 pF would otherwise take about 50 ns to charge from 0 V
     initial = {f"xcore.{node}": "{vdd/2}" for node in PRESET_NODES}
     if setup.vctl is not None:
         initial["xcore.vctl"] = f"{setup.vctl:.6g}"
+    elif setup.vctl_offset is not None:
+        initial["xcore.vctl"] = f"{{vdd/2+{setup.vctl_offset:.6g}}}"
     initial.update(setup.initial)
     lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
 
+    if setup.fine_windows:
+        lines += _fine_sources(setup.fine_windows, setup.max_step * FINE_FACTOR)
     lines += [".option method=trap klu", f".tran 1p {setup.stop:.6g} 0 {setup.max_step:.6g} uic"]
     lines += setup.measures
     vectors = [f"v({probe})" for probe in setup.probes] + ["i(vsupply)"] + list(setup.currents)
@@ -181,26 +189,71 @@ def _run_followed(deck_text, folder, name, marks):
 
 
 RETRY_STEPS = (5 / 6, 2 / 3)
+FINE_FACTOR = 5 / 6
+EDGE_WINDOW = (-10e-12, 40e-12)
+COLLAPSE_WINDOW = (-50e-12, 100e-12)
+COLLAPSE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def collapse_time(error):
+    """Time at which a run stopped on a time-step collapse, or None for any other failure."""
+    found = COLLAPSE.search(str(error))
+    return float(found.group(1)) if found else None
+
+
+def fine_windows(reference, collapses):
+    """Windows over the ref_clk crossing of every rising reference edge and around every earlier collapse,
+    for a rerun held finer there."""
+    windows = [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1]) for edge in reference or []]
+    windows += [(at + COLLAPSE_WINDOW[0], at + COLLAPSE_WINDOW[1]) for at in collapses]
+    return [(max(start, 2 * RAMP), stop) for start, stop in sorted(windows)]
+
+
+def _fine_sources(windows, step):
+    """Breakpoints every step over each window, on a dummy source, which hold the solver's step to it there.
+
+    The transistor blocks can fail to converge where ref_clk crosses mid-supply (at ff on the first
+    reference edge at a 3 ps maximum step), and no solver option that was tried changes that, while a
+    finer step passes it. ngspice cuts its step to a tenth after every breakpoint, so each window costs
+    about four time points per breakpoint, and the windows are kept short.
+    """
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    lines = []
+    for index, (start, stop) in enumerate(merged):
+        count = int(round((stop - start) / step)) + 1
+        points = ["0 0"] + [f"{start + k * step:.9g} {(k % 2) * 1e-3:g}" for k in range(count)]
+        lines += [f"vfine{index} fine{index} 0 pwl({' '.join(points)})", f"rfine{index} fine{index} 0 1e9"]
+    return lines
 
 
 def _with_retry(make, folder, name, max_step, run=spice.run):
-    """Run a deck; on a time-step collapse run it again at 5/6 and then 2/3 of the maximum step.
+    """Run a deck; on a time-step collapse run it again held finer around the reference edges and the
+    collapse, then also at 5/6 and 2/3 of the maximum step.
 
     The collapse comes from the solver, not the circuit, so the finer run stands in its place and the
     folder keeps every log. The steps stay close to the first, because a loop run costs about 1.5 times
     as much at 2 ps as at 3 ps, and a collapse at one step says little about a nearby one.
     """
+    collapses = []
     try:
-        return run(make(max_step), folder, name)
+        return run(make(max_step, collapses), folder, name)
     except spice.SimulationError as error:
         failure = error
-    for index, factor in enumerate(RETRY_STEPS):
-        if "Timestep too small" not in str(failure):
+    for index, factor in enumerate((1.0, *RETRY_STEPS)):
+        reached = collapse_time(failure)
+        if reached is None:
             raise failure
+        collapses.append(reached)
         finer = max_step * factor
-        print(f"note: {name} stopped on a time-step collapse, run again at {finer * 1e12:g} ps", file=sys.stderr)
+        print(f"note: {name} stopped on a time-step collapse at {reached * 1e9:.4f} ns, run again at "
+              f"{finer * 1e12:g} ps, held finer around the reference edges and the collapse", file=sys.stderr)
         try:
-            return run(make(finer), folder, f"{name}_retry{index + 1}")
+            return run(make(finer, collapses), folder, f"{name}_retry{index + 1}")
         except spice.SimulationError as error:
             failure = error
     raise failure
@@ -208,8 +261,11 @@ def _with_retry(make, folder, name, max_step, run=spice.run):
 
 def simulate(setup, folder, name="core", retry=True):
     """Run a core deck; with retry False a time-step collapse raises instead of running finer."""
-    def make(step):
-        return deck(replace(setup, max_step=step))
+    def make(step, collapses=()):
+        if not collapses:
+            return deck(replace(setup, max_step=step))
+        windows = fine_windows(setup.reference, collapses) + setup.fine_windows
+        return deck(replace(setup, max_step=step, fine_windows=windows))
 
     def followed(text, where, title):
         return _run_followed(text, where, title, setup.marks)

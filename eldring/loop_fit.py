@@ -27,12 +27,15 @@ def _sequence(values, name):
     return array
 
 
-def fit_alpha(errors, codes, step_cycle, step, limit=0.25):
+def fit_alpha(errors, codes, step_cycle, step, limit=0.25, previous=None):
     """Least-squares fit of e[n+1] = (1 - alpha) e[n] + b code[n] + c over a run's cycles.
 
     errors[n] is the divider-minus-reference error at reference edge n and codes[n] the DAC code from
     the falling edge after it. The reference moves later by step from edge step_cycle on, so the error
     at that edge is taken with step added back. The codes may be constant, and b is then 0.
+
+    With previous, the code in force before edge 0, code[n] is the mean of codes[n - 1] and codes[n],
+    because the ring runs on each for half of the period from edge n to edge n + 1.
 
     The fit fails when it leaves an rms residual above limit times the step, or gives an alpha outside
     0 to 2, since neither is a first-order loop.
@@ -49,6 +52,8 @@ def fit_alpha(errors, codes, step_cycle, step, limit=0.25):
     if step == 0 or not np.isfinite(step):
         raise ValueError("step must be finite and not zero")
 
+    if previous is not None:
+        codes = (np.concatenate(([float(previous)], codes[:-1])) + codes) / 2
     following = errors[1:].copy()
     following[step_cycle - 1] += step
     columns = [errors[:-1], np.ones(errors.size - 1)]

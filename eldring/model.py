@@ -191,6 +191,11 @@ def alpha(parameters, band, code, pump):
     return gain * parameters.vtoi_gm * current * parameters.resistor / frequency_at(parameters, band, code)
 
 
+def anchored(parameters, band, code, frequency):
+    """Parameters with every band's frequencies scaled so that band runs at frequency at the fractional code."""
+    return replace(parameters, table=parameters.table * (frequency / frequency_at(parameters, band, code)))
+
+
 def lock_code(parameters, band, target, temperature=None):
     """Fractional code at which band runs at target, or None when target is outside its reach."""
     band = parameters.check_band(band)
@@ -304,6 +309,24 @@ class Accumulator:
     @property
     def fractional_code(self):
         return self.value / (1 << FRACTION_BITS)
+
+    def copy(self):
+        twin = Accumulator.__new__(Accumulator)
+        twin.value, twin.residue, twin.code = self.value, self.residue, self.code
+        return twin
+
+
+def replay(preset, decisions, gear, first_gear=None, first_decisions=0, residue=0.0):
+    """Accumulator after the decisions given from its preset, and the code after each decision.
+
+    The first first_decisions decisions use first_gear when it is given, as the d_cosim wrapper does.
+    """
+    accumulator = Accumulator(preset, residue)
+    codes = []
+    for index, late in enumerate(decisions):
+        taken = first_gear if first_gear is not None and index < first_decisions else gear
+        codes.append(accumulator.update(bool(late), taken))
+    return accumulator, codes
 
 
 # plant
@@ -748,12 +771,13 @@ class StepResponse(NamedTuple):
 
 
 def step_response(parameters, band, code_value, residue, pump, fref, cycles, step_cycle, step, gear, codes=None,
-                  start_error=0.0):
+                  start_error=0.0, accumulator=None):
     """Per-cycle phase errors (s) with the reference delayed by step from edge step_cycle on, noise off.
 
-    The accumulator starts at code_value with the truncation residue given (both in LSB) and runs in
-    the gear given, its code moving at the falling edge of ref_clk. With codes, codes[n] is the DAC
-    code at reference edge n instead, and it moves to codes[n + 1] at the falling edge.
+    The accumulator starts at code_value with the truncation residue given (both in LSB), or from a copy
+    of accumulator when one is given, and runs in the gear given, its code moving at the falling edge of
+    ref_clk. With codes, codes[n] is the DAC code at reference edge n instead, and it moves to
+    codes[n + 1] at the falling edge. The error at edge 0 is start_error.
     """
     quiet = replace(parameters, noise=0.0)
     fref = float(fref)
@@ -761,9 +785,10 @@ def step_response(parameters, band, code_value, residue, pump, fref, cycles, ste
         codes = [int(code) for code in codes]
         if len(codes) < cycles:
             raise ValueError(f"{len(codes)} codes given for {cycles} cycles")
-    frequency = quiet.table[quiet.check_band(band), int(code_value)]
+    accumulator = Accumulator(code_value, residue) if accumulator is None else accumulator.copy()
+    first = accumulator.code if codes is None else codes[0]
+    frequency = quiet.table[quiet.check_band(band), first]
     plant = Plant(quiet, fref=fref, start_phase=-start_error * frequency)
-    accumulator = Accumulator(code_value, residue)
     errors, used, decisions = [], [], []
     for index in range(cycles):
         period = 1.0 / fref + (step if index + 1 == step_cycle else 0.0)

@@ -141,3 +141,46 @@ def test_ring_fit_needs_four_points():
     current, tail, frequency = ring_points()
     with pytest.raises(ValueError):
         behavioural.OscillatorFit(4, [16, 72, 128], tail[:3], current[:3], frequency[:3])
+
+
+def test_collapse_time_is_read_from_the_error():
+    from eldring import core, spice
+    error = spice.SimulationError("ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 3.0145e-09, "
+                                  "timestep = 3.75e-24: cause unrecorded.")
+    assert core.collapse_time(error) == pytest.approx(3.0145e-9)
+    assert core.collapse_time(spice.SimulationError("ngspice failed (exit 1)")) is None
+
+
+def test_fine_windows_cover_the_edges_and_the_collapse():
+    from eldring import core
+    reference = [3e-9, 7e-9, 11e-9]
+    windows = core.fine_windows(reference, [3.0145e-9])
+    assert all(start < stop for start, stop in windows)
+    for edge in reference:
+        assert any(start <= edge + 20 * PS <= stop for start, stop in windows)
+    assert any(start <= 3.0145e-9 - 40 * PS and 3.0145e-9 + 90 * PS <= stop for start, stop in windows)
+
+
+def test_fine_sources_hold_rising_breakpoints_step_apart():
+    from eldring import core
+    windows = core.fine_windows([3e-9, 7e-9], [3.0145e-9])
+    lines = core._fine_sources(windows, 2.5 * PS)
+    sources = [line for line in lines if line.startswith("vfine")]
+    assert len(sources) == 2
+    for line in sources:
+        values = [float(value) for value in line[line.index("(") + 1:line.rindex(")")].split()]
+        times = np.array(values[0::2])
+        assert np.all(np.diff(times) > 0)
+        assert np.allclose(np.diff(times[1:]), 2.5 * PS)
+
+
+def test_code_between_edges_is_the_mean_of_the_two_codes():
+    codes = 120 + (np.arange(30) % 3 == 0).astype(float)
+    previous = 121.0
+    effective = (np.concatenate(([previous], codes[:-1])) + codes) / 2
+    errors, _ = synthetic(0.13, -6.5 * PS, 790 * PS, codes=effective)
+    fit = loop_fit.fit_alpha(errors, codes, 8, STEP, previous=previous)
+    assert fit.alpha == pytest.approx(0.13, abs=1e-9)
+    assert fit.code_gain == pytest.approx(-6.5 * PS, rel=1e-6)
+    assert fit.residual < 1e-3 * PS
+    assert loop_fit.fit_alpha(errors, codes, 8, STEP, limit=10).residual > 0.5 * PS

@@ -350,6 +350,18 @@ def test_accumulator_raises_on_late():
     assert accumulator.fractional_code == 128.4375
 
 
+def test_replay_takes_the_first_gear_then_its_own():
+    generator = np.random.default_rng(5)
+    decisions = [bool(late) for late in generator.integers(0, 2, 40)]
+    accumulator, codes = model.replay(127.37, decisions, 2, first_gear=0, first_decisions=6, residue=0.61)
+    reference = model.Accumulator(127.37, 0.61)
+    expected = [reference.update(late, 0 if index < 6 else 2) for index, late in enumerate(decisions)]
+    assert codes == expected
+    assert (accumulator.value, accumulator.residue) == (reference.value, reference.residue)
+    _, single = model.replay(127.37, decisions, 1, residue=0.61)
+    assert single == cosim.reference(127.37, 1, decisions, 0.61)[1:]
+
+
 # trim and start code
 
 def test_pump_code_for_hand_worked_centre_56():
@@ -486,6 +498,29 @@ def test_step_response_integral_path_recovers():
     assert response.errors[10] == pytest.approx(-40 * PS, abs=3 * PS)
     assert response.codes[11:30].min() < 128
     assert abs(np.mean(response.errors[-50:])) < 5 * PS
+
+
+def test_step_response_continues_from_a_replayed_accumulator():
+    parameters = example()
+    fref = model.frequency_at(parameters, 8, 128.4) / 16
+    whole = model.step_response(parameters, 8, 128.4, 0.0, 4, fref, 40, 10, 40 * PS, 1)
+    state, codes = model.replay(128.4, whole.late[:6], 1)
+    assert codes == list(whole.codes[1:7])
+    value = state.value
+    tail = model.step_response(parameters, 8, None, None, 4, fref, 34, 4, 40 * PS, 1, start_error=whole.errors[6],
+                               accumulator=state)
+    np.testing.assert_allclose(tail.errors, whole.errors[6:], rtol=0, atol=1e-16)
+    np.testing.assert_array_equal(tail.codes, whole.codes[6:])
+    assert state.value == value
+
+
+def test_anchored_table_locks_at_the_code_given():
+    parameters = example()
+    target = model.frequency_at(parameters, 8, 128.0) * 1.001
+    anchored = model.anchored(parameters, 8, 131.3, target)
+    assert model.lock_code(anchored, 8, target) == pytest.approx(131.3, abs=1e-9)
+    assert model.alpha(anchored, 8, 131.3, 4) == pytest.approx(model.alpha(parameters, 8, 131.3, 4), rel=1e-12)
+    np.testing.assert_array_equal(parameters.table, example().table)
 
 
 def test_temperature_ramp_both_ways():

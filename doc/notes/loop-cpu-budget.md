@@ -13,3 +13,7 @@ The loop bench is held to 30 CPU minutes a corner, by count of simulated cycles.
 | transistor run | 24 reference cycles of the whole core | 770 |
 
 The settling run is not much cheaper per cycle than the transistor core (about 15 CPU s a cycle against 32), because the DAC, with 224 devices, and the other blocks kept in transistors hold most of the devices, and both runs are held to a 3 ps step by the solver (loop-settling-timestep.md). A collapse adds a repeat at a finer step. At ff the settling run collapsed at 3 ps and at 2 ps, and its repeat at 2.5 ps took the corner past 30 minutes.
+
+The solver stays at its maximum step for 98% of the time points of both long runs (ss, 3 ps: 68088 points over 202 ns in the settling run and 33987 over 101 ns in the transistor run), so the cost of a loop run goes as the inverse of that step. After the ss preset was mended (loop-transistor-preset-ss.md) the ss bench took 1928 CPU s at 3 ps, of which the in-lock transistor run took 836 s against 730 s for the run that drifted out of lock, because an alternating code switches the DAC every cycle.
+
+A 3.5 ps maximum step for every deck was tried, about 71 steps a ring period, with the balance, alignment and loop runs all at the same step, because the trapezoidal rule's phase error in the ring moves its frequency by a few 1e-4 and the preset is only right where the balance runs and the loop run share it. The ss bench then took 1621 CPU s. Its settling run did not settle at 50 or at 56 cycles (loop-settling-balance.md), the tt settling run at 56 cycles did not either, and at ff nearly every deck collapsed at 3.5 ps (loop-timestep-collapse.md). The bench was returned to 3 ps. What was kept is the single balance run with the code stepped at 8.5 ns and measured again after 0.6 ns, which saves about 6 ns of simulated time, about 40 CPU s. With it the final 3 ps runs took 1717 CPU s at tt and 1704 s at ss (the ss run with two separate balance runs had taken 1928 s, part of which was load on the machine). ff stays over 30 minutes.

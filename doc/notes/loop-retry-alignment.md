@@ -5,3 +5,5 @@ The ff loop bench of the first whole CI run stopped with "23 cycles paired of 24
 The alignment is now part of each attempt. The transistor run and its alignment run are made at the same step, and a collapse of either repeats both at the next finer step.
 
 The ff run of the mended bench then showed a second effect: at 2 ps the alignment run stopped on a time-step collapse at its very last time point, after the divider edge that it reads. That case keeps the waves written up to the stop. The transistor run may now also fall back to 1.5 ps. No ff run of the bench with both changes has finished yet.
+
+The first repeat of a collapsed transistor run now keeps its maximum step and is held finer only around the reference edges (loop-timestep-collapse.md). The step before the first reference edge is then unchanged, so that repeat reuses its alignment run. Repeats at a finer step are aligned again as before, and an alignment run that collapses skips the repeats at its own step.
