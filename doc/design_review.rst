@@ -7,7 +7,9 @@ measured figures. Each fault below came with a worked case
 that broke the plan as it then stood. The fix went into the plan, and the table
 gives the test or run that covers it and its state in this repository. A status
 of *open* means the covering test does not exist yet or still fails, so the fault
-is on the pending list (signoff/pending).
+is on the pending list (signoff/pending). Runs LOOP-tt, LOOP-ss and LOOP-ff are
+loop bench runs of commit 372e754, one at each corner, and run CI-1 is the whole
+.ci/run of commit 8afaa17 on a fresh clone.
 
 First review
 ------------
@@ -76,7 +78,7 @@ First review
        lock, steps the reference by 40 ps after 10 cycles and runs 45 more.
        Figures count only if the BBPD balances within ±4 over the last 20 cycles.
      - lock_typical, static_phase_error and model_agreement rows
-     - lock_typical and lock_corners met (settling runs); static_phase_error met at tt, open at ss, where the transistor run is not in lock at its step
+     - lock_typical met; lock_corners and static_phase_error met at tt and ss (runs LOOP-tt and LOOP-ss); ff gives no figure (run LOOP-ff), because its runs are not settled or in lock
    * - 8
      - A reference outage freezes the logic clocked by it, so lock cannot fall.
      - serious
@@ -185,7 +187,7 @@ plan was then reviewed once more against the specification and those figures.
      - The loop bench prints loop.bbpd_imbalance, and a project row holds it at 4
        or less, so a run that has not settled fails.
      - loop_settled row at tt, ss and ff
-     - met at tt (2); open at ss, where the settling run ends 20 out of balance
+     - met at tt (2) and ss (0), runs LOOP-tt and LOOP-ss; open at ff, where the settling run ends 6 out of balance
    * - 14
      - CI took 58 minutes on 8 cores, with up to 21 ngspice runs sharing them.
      - serious
@@ -194,17 +196,18 @@ plan was then reviewed once more against the specification and those figures.
        simulated oscillator periods a corner and prints its count, and the loop
        bench to 30 CPU minutes a corner by count of cycles.
      - blocks.oscillator_periods and loop.cpu_s printed, .ci/run prints its time
-     - open: run CI-1 took 69 minutes, over the 40-minute budget; every bench runs one simulation at a time, the blocks bench simulated 327 to 440 oscillator periods a corner
+     - open: the CI run of the last landed commit took 5986 s, over the 40-minute budget; every bench runs one simulation at a time, the blocks bench simulated 327 to 440 oscillator periods a corner
    * - 15
      - A loop run preset from an open-loop fit missed the closed loop's balance by
        over 2 LSB at ss, so the run was not in lock at its step.
      - serious
-     - Every loop run is preset from two open-loop transistor runs at
-       neighbouring codes with vctl at its settled value, and the reference is
+     - Every loop run is preset from one open-loop transistor run stepped
+       between two neighbouring codes, measured after the bias has settled, with
+       vctl held against vmid at the settling run's offset, and the reference is
        delayed to meet the transistor divider's first edge. The run prints its
        imbalance and phase drift per cycle before the step.
      - prestep_imbalance and prestep_drift rows at every corner
-     - met at tt (imbalance 4, 0.6 ps a cycle); open at ss (6, 3.4 ps a cycle)
+     - met at tt (imbalance 0, 1.17 ps a cycle) and ss (0, 1.32 ps a cycle), runs LOOP-tt and LOOP-ss; open at ff (imbalance 6, 0.14 ps a cycle), where the settling run has not settled and the reference is aligned without its static error
    * - 16
      - At ss a band-midpoint target with the search's one-count error left 2.7%
        of DAC reach against up to 6% of drift over temperature.
@@ -241,7 +244,7 @@ plan was then reviewed once more against the specification and those figures.
      - The loop bench uses whichever scheme fits its 30 CPU minutes, prints
        which and its CPU time, and names the run behind each figure.
      - loop.cpu_s printed at every corner
-     - loop bench takes 1590 to 1610 CPU s a corner, within its 30 minutes; the two-run scheme serves at every corner
+     - the loop bench takes 1717 and 1704 CPU s at tt and ss (runs LOOP-tt and LOOP-ss), within its 30 minutes; 2691 s at ff (run LOOP-ff), where the transistor decks collapse at 3 ps and are rerun finer
    * - 20
      - The fitted proportional gain was 0.079 at tt and 0.034 at ss against 0.13,
        because the transconductor lost gain to headroom into a 0.52 V tail.
@@ -250,4 +253,70 @@ plan was then reviewed once more against the specification and those figures.
        mirrors with the whole tail voltage as headroom, and is sized so that
        α = 0.13 sits at mid pump code. The loop bench fits α from its own run.
      - alpha_agreement row at every corner, blocks.alpha_mid printed
-     - α at mid pump 0.131, 0.100 and 0.163 at tt, ss and ff (blocks bench); fitted over model α 1.07 at tt; open at ss, where the transistor run is not in lock
+     - α at mid pump 0.131, 0.100 and 0.163 at tt, ss and ff (blocks bench); fitted over model α 0.90 at tt and ss (runs LOOP-tt and LOOP-ss); no figure at ff, where the transistor run is not in lock
+
+Review of the logic and the corners
+-----------------------------------
+
+The logic, the model and the loop at every corner were read against the specification's
+rows and faults once they had run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 15 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 21
+     - A band forced so that its lock code sits at 244 never locked. Near the top
+       of the DAC the ring's gain per LSB is a third of the band's mean slope that
+       sets the pump, so the 2^-1 gear ran the code to 255 before the phase
+       turned and the sequencer set cal_fail.
+     - serious
+     - A start code in the top 32 codes settles the proportional path for 64
+       cycles, starts acquisition in the 2^-4 gear and allows 256 decisions a
+       gear. Start codes below 224, which every band search gives, run as before.
+     - logic bench band_hop_top case, sequencer schedule test
+     - fixed: the forced lock takes 2.99 µs (logic bench, 25 cases, 0 failures)
+   * - 22
+     - The band_bits_swapped fault was not caught. The overlap figure took band
+       n+1's top against band n's bottom, which stays positive when a band runs
+       out of order upwards, and the patch exchanged the capacitor values but
+       left the 8-unit capacitor on a 2-fin switch.
+     - serious
+     - The overlap is the range that two adjacent bands share, and the fault
+       exchanges the switch drives of bank bits 0 and 3. The blocks bench sizes
+       its windows from each bank bit's own share of the period when the bands
+       run out of order, so the faulty ring is measured without reruns.
+     - band_bits_swapped fault on the band_overlap row
+     - caught in blocks runs of a patched copy: −102, −144 and −65 % at tt, ss and ff
+   * - 23
+     - At ss the loop bench printed a lock error and an integral correction from
+       a settling run that had ended 20 decisions out of balance.
+     - serious
+     - The figures of a run that has not settled, or of a transistor run that is
+       not in lock at its step, are not printed, so their rows fail.
+     - loop_settled, prestep_imbalance and prestep_drift rows
+     - fixed
+   * - 24
+     - The model's step response started at its own lock code with a zero
+       residue, while the transistor run's accumulator had moved 0.44 LSB below
+       its preset before the step, so the model missed the run by 28.7 % of the
+       step at tt.
+     - moderate
+     - The model continues from the accumulator replayed through the run's own
+       decisions, with its table anchored at the run's balance code.
+     - model_agreement row
+     - 14.6 % at tt and 11.1 % at ss over the 16 cycles after the step (runs LOOP-tt and LOOP-ss); no figure at ff, where the transistor run is not in lock
+   * - 25
+     - The blocks bench exited with an error when a model case never locked, so a
+       design result read as a failed simulation.
+     - moderate
+     - The bench leaves out model_lock_time_us and exits normally, so the lock
+       time row fails on its own.
+     - lock_time row
+     - fixed

@@ -22,7 +22,7 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The figures below were made by one `signoff run signoff/eldring.toml` inside a whole `.ci/run` on a fresh clone of commit 8afaa17 (run CI-1). That run's loop bench stopped at ff on a transistor run that a time-step collapse had put out of step with its alignment run (doc/notes/loop-retry-alignment.md). The bench has been mended since, but no ff loop run of the mended bench has finished, so the ff loop column is empty. Rows that miss their limit are in signoff/pending with the reason.
+The block, model and logic figures below were made by one `signoff run signoff/eldring.toml` inside a whole `.ci/run` on a fresh clone of commit 8afaa17 (run CI-1). The circuits have not changed since, and a blocks run at tt made in this work, with the overlap taken as the shared range of adjacent bands, printed the same figures. The loop figures come from loop bench runs of commit 372e754, one at each corner, in folders build/loop2/tt_4 and build/loop2/ss_4 and, for ff, build/ff of a copy of the same tree (runs LOOP-tt, LOOP-ss and LOOP-ff). The logic figures come from the logic bench on the sequencer of commit 4679d05. Rows that miss their limit are in signoff/pending with the reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -40,19 +40,20 @@ The figures below were made by one `signoff run signoff/eldring.toml` inside a w
 | highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.89 | 5.87 | 6.70 | blocks, model |
 | jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.91 | 0.74 | 0.84 | blocks, model |
 | lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | blocks, model |
-| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 7.6 | no value | loop, settling run |
-| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | **20** | no value | loop, settling run |
-| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 0.92 | no value | loop, settling run |
-| BBPD imbalance before the step | ≤ 4 | 4 | **6** | no value | loop, transistor run |
-| phase drift before the step (ps a cycle) | ≤ 2 | 0.60 | **3.39** | no value | loop, transistor run |
-| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 1.60 | **none** | no value | loop, transistor run |
-| fitted α over the model's α | 0.8 to 1.25 | 1.07 | **none** | no value | loop, transistor run |
-| model against transistors after the step (% of the step) | ≤ 20 | **28.7** | **none** | no value | loop, transistor run and model |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 11.8 | none | loop, settling run |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | 0 | **6** | loop, settling run |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 1.02 | none | loop, settling run |
+| BBPD imbalance before the step | ≤ 4 | 0 | 0 | **6** | loop, transistor run |
+| phase drift before the step (ps a cycle) | ≤ 2 | 1.17 | 1.32 | 0.14 | loop, transistor run |
+| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 0.96 | 1.86 | none | loop, transistor run |
+| fitted α over the model's α | 0.8 to 1.25 | 0.90 | 0.90 | none | loop, transistor run |
+| model against transistors over the 16 cycles after the step (% of the step) | ≤ 20 | 14.6 | 11.1 | none | loop, transistor run and model |
 | supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | loop, transistor run |
-| logic bench failures, of 25 cases | 0 | **1** | | | logic, model with the logic |
+| CPU time of the loop bench (s) | 1800 | 1717 | 1704 | **2691** | loop |
+| logic bench failures, of 25 cases | 0 | 0 | | | logic, model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 
-Figures in bold miss their limit. "none" means the transistor run was not in lock at its step, so by the bench's own rule it gives no step figures. The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
+Figures in bold miss their limit. "none" means that the run behind the row had not settled, or was not in lock at its step, so by the bench's own rule it gives no figure. The model agreement row of the specification names 40 cycles after the step, and the transistor run gives 16 (see signoff/pending). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
 The blocks bench fits the loop model from its own runs. Its figures at each corner, from run CI-1:
 
@@ -76,7 +77,7 @@ The blocks bench fits the loop model from its own runs. Its figures at each corn
 
 The DAC now spans 34 to 48% of frequency near the target band, because the reach rule of the specification (a band-midpoint target with the search's count error must keep the measured drift in DAC reach) binds at ss. Its step near the target band is therefore 5 to 8 MHz per LSB. At ss the DAC's current follows its headroom more than the bias, so a fixed band and code drifts 6.3% over temperature there, and the reach and gain-tracking rows miss at ss (doc/notes/dac-lsb-tracking.md).
 
-The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance, takes the 40 ps step after 20 cycles and runs 50. It gives the lock error, the BBPD balance and the integral correction. A transistor run of 24 cycles, preset from two open-loop transistor runs at neighbouring codes with vctl at the settled value and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It gives the pre-step balance and drift, the static phase error (mean over the 6 locked cycles before the step), the power, the fitted α and the step response that the model is compared with over the 16 cycles after the step.
+The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance, takes the 40 ps step after 20 cycles and runs 50. It gives the lock error, the BBPD balance and the integral correction. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It gives the pre-step balance and drift, the static phase error (mean over the 6 locked cycles before the step), the power, the fitted α and the step response that the model is compared with over the 16 cycles after the step. The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
 
 The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 
