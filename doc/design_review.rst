@@ -9,7 +9,9 @@ gives the test or run that covers it and its state in this repository. A status
 of *open* means the covering test does not exist yet or still fails, so the fault
 is on the pending list (signoff/pending). Runs LOOP-tt, LOOP-ss and LOOP-ff are
 loop bench runs of commit 372e754, one at each corner, and run CI-1 is the whole
-.ci/run of commit 8afaa17 on a fresh clone.
+.ci/run of commit 8afaa17 on a fresh clone. Run CI-2 is the whole .ci/run of commit
+cb67cb9 on a fresh clone with an empty HOME, which ended SIGNOFF OPEN with every
+fault caught.
 
 First review
 ------------
@@ -196,7 +198,7 @@ plan was then reviewed once more against the specification and those figures.
        simulated oscillator periods a corner and prints its count, and the loop
        bench to 30 CPU minutes a corner by count of cycles.
      - blocks.oscillator_periods and loop.cpu_s printed, .ci/run prints its time
-     - open: the CI run of the last landed commit took 5986 s, over the 40-minute budget; every bench runs one simulation at a time, the blocks bench simulated 327 to 440 oscillator periods a corner
+     - open: run CI-2 (commit cb67cb9, fresh clone, empty HOME) took 4307 s, over the 40-minute budget; every bench runs one simulation at a time, the blocks bench simulated 327 to 440 oscillator periods a corner
    * - 15
      - A loop run preset from an open-loop fit missed the closed loop's balance by
        over 2 LSB at ss, so the run was not in lock at its step.

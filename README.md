@@ -22,7 +22,7 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The block, model and logic figures below were made by one `signoff run signoff/eldring.toml` inside a whole `.ci/run` on a fresh clone of commit 8afaa17 (run CI-1). The circuits have not changed since, and a blocks run at tt made in this work, with the overlap taken as the shared range of adjacent bands, printed the same figures. The loop figures come from loop bench runs of commit 372e754, one at each corner, in folders build/loop2/tt_4 and build/loop2/ss_4 and, for ff, build/ff of a copy of the same tree (runs LOOP-tt, LOOP-ss and LOOP-ff). The logic figures come from the logic bench on the sequencer of commit 4679d05. Rows that miss their limit are in signoff/pending with the reason.
+The block, model and logic figures below were made by one `signoff run signoff/eldring.toml` inside a whole `.ci/run` on a fresh clone of commit 8afaa17 (run CI-1). The circuits have not changed since, and a blocks run at tt made in this work, with the overlap taken as the shared range of adjacent bands, printed the same figures. The loop figures come from loop bench runs of commit 372e754, one at each corner, in folders build/loop2/tt_4 and build/loop2/ss_4 and, for ff, build/ff of a copy of the same tree (runs LOOP-tt, LOOP-ss and LOOP-ff). The logic figures come from the logic bench on the sequencer of commit 4679d05. Rows that miss their limit are in signoff/pending with the reason. A whole `.ci/run` of commit cb67cb9 on a fresh clone with an empty HOME (run CI-2) reproduced every loop figure of the table except the CPU times (1619, 1583 and 2400 s at tt, ss and ff), caught all three faults, ended SIGNOFF OPEN and took 4307 s.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
