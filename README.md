@@ -26,32 +26,32 @@ The block, model and logic figures below were made by one `signoff run signoff/e
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.73 | 1.24 | 2.58 | blocks, schematic |
-| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 8.15 | 5.78 | 10.65 | blocks, schematic |
-| worst overlap of adjacent bands (%) | ≥ 3 | 37.1 | 22.2 | 42.3 | blocks, schematic |
-| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.97 | 1.43 | 0.44 | blocks, schematic |
-| start-up from power-down, every node at 0 V, worst of bands 15, 14, 11, 7 and 3 (ns) | ≤ 100 | 2.10 | 2.43 | 1.45 | blocks, schematic |
-| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 6.23 | **−2.31** | 10.85 | blocks, schematic |
-| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.06 | 1.04 | 1.07 | blocks, schematic |
-| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **+12.9** | −1.6 | blocks, schematic |
-| simulated oscillator periods of the blocks bench | ≤ 600 | 366 | 327 | 440 | blocks |
-| lock time, reset release to lock (µs) | ≤ 5 | 3.74 | 3.59 | 3.89 | blocks, model with the logic |
-| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.73 | 4.62 | 5.32 | blocks, model |
-| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.89 | 5.87 | 6.70 | blocks, model |
-| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.91 | 0.74 | 0.84 | blocks, model |
-| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | blocks, model |
-| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 11.8 | none | loop, settling run |
-| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | 0 | **6** | loop, settling run |
-| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 1.02 | none | loop, settling run |
-| BBPD imbalance before the step | ≤ 4 | 0 | 0 | **6** | loop, transistor run |
-| phase drift before the step (ps a cycle) | ≤ 2 | 1.17 | 1.32 | 0.14 | loop, transistor run |
-| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 0.96 | 1.86 | none | loop, transistor run |
-| fitted α over the model's α | 0.8 to 1.25 | 0.90 | 0.90 | none | loop, transistor run |
-| model against transistors over the 16 cycles after the step (% of the step) | ≤ 20 | 14.6 | 11.1 | none | loop, transistor run and model |
-| supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | loop, transistor run |
-| CPU time of the loop bench (s) | 1800 | 1717 | 1704 | **2691** | loop |
-| logic bench failures, of 25 cases | 0 | 0 | | | logic, model with the logic |
-| outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.73 | 1.24 | 2.58 | CI-1 blocks, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 8.15 | 5.78 | 10.65 | CI-1 blocks, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 37.1 | 22.2 | 42.3 | CI-1 blocks, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.97 | 1.43 | 0.44 | CI-1 blocks, schematic |
+| start-up from power-down, every node at 0 V, worst of bands 15, 14, 11, 7 and 3 (ns) | ≤ 100 | 2.10 | 2.43 | 1.45 | CI-1 blocks, schematic |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 6.23 | **−2.31** | 10.85 | CI-1 blocks, schematic |
+| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.06 | 1.04 | 1.07 | CI-1 blocks, schematic |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **+12.9** | −1.6 | CI-1 blocks, schematic |
+| simulated oscillator periods of the blocks bench | ≤ 600 | 366 | 327 | 440 | CI-1 blocks |
+| lock time, reset release to lock (µs) | ≤ 5 | 3.74 | 3.59 | 3.89 | CI-1 blocks, model with the logic |
+| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.73 | 4.62 | 5.32 | CI-1 blocks, model |
+| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.89 | 5.87 | 6.70 | CI-1 blocks, model |
+| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.91 | 0.74 | 0.84 | CI-1 blocks, model |
+| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | CI-1 blocks, model |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 11.8 | none | LOOP runs, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | 0 | **6** | LOOP runs, settling run, schematic with a behavioural ring and divider |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 1.02 | none | LOOP runs, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance before the step | ≤ 4 | 0 | 0 | **6** | LOOP runs, transistor run, schematic |
+| phase drift before the step (ps a cycle) | ≤ 2 | 1.17 | 1.32 | 0.14 | LOOP runs, transistor run, schematic |
+| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 0.96 | 1.86 | none | LOOP runs, transistor run, schematic |
+| fitted α over the model's α | 0.8 to 1.25 | 0.90 | 0.90 | none | LOOP runs, transistor run, schematic |
+| model against transistors over the 16 cycles after the step (% of the step) | ≤ 20 | 14.6 | 11.1 | none | LOOP runs, transistor run (schematic) and model |
+| supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | LOOP runs, transistor run, schematic |
+| CPU time of the loop bench (s) | 1800 | 1717 | 1704 | **2691** | LOOP runs |
+| logic bench failures, of 25 cases | 0 | 0 | | | logic bench (4679d05), model with the logic |
+| outputs unknown after reset | 0 | 0 | | | logic bench (4679d05), Icarus |
 
 Figures in bold miss their limit. "none" means that the run behind the row had not settled, or was not in lock at its step, so by the bench's own rule it gives no figure. The model agreement row of the specification names 40 cycles after the step, and the transistor run gives 16 (see signoff/pending). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
