@@ -108,20 +108,18 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
     time = waves["time"]
     level = spice.parameter("vdd") / 2
 
+    insides = [(time >= begin) & (time <= end) for begin, end in zip([0.0] + ends[:-1], ends)]
+    first_phase = [measure.crossings(time[inside], waves["v(phase0)"][inside], level, "rising") for inside in insides]
+
     # rough frequency of every segment from its last two edges, to size a rerun's windows
-    rough = {}
-    for index, (segment, end) in enumerate(zip(segments, ends)):
-        begin = ends[index - 1] if index else 0.0
-        inside = (time >= begin) & (time <= end)
-        last = measure.crossings(time[inside], waves["v(phase0)"][inside], level, "rising")
-        if last.size >= 2:
-            rough[segment] = 1 / float(last[-1] - last[-2])
+    rough = {segment: 1 / float(last[-1] - last[-2]) for segment, last in zip(segments, first_phase) if last.size >= 2}
 
     results = []
     for index, ((band, code), end) in enumerate(zip(segments, ends)):
         begin = ends[index - 1] if index else 0.0
-        inside = (time >= begin) & (time <= end)
-        edges = [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising") for k in range(8)]
+        inside = insides[index]
+        edges = [first_phase[index]] + [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising")
+                                        for k in range(1, 8)]
         if edges[0].size < MEASURE_PERIODS + 1:
             raise ShortWindow(f"band {band} code {code}: {edges[0].size} edges of phase0", rough)
 

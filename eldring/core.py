@@ -341,10 +341,10 @@ def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12, pd_rel
             spice.run(oscillator_deck(band, codes, stop, changes, step, pd_release, temperature), folder, name)
             return spice.read_table(spice.Path(folder) / "waves.txt"), lost
         except spice.SimulationError as error:
-            reached = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(error))
-            if not reached or attempt == 2:
+            reached = collapse_time(error)
+            if reached is None or attempt == 2:
                 raise
-            lost += float(reached.group(1))
+            lost += reached
             print(f"note: band {band} at {step * 1e12:.3g} ps steps stopped on a time-step collapse at "
-                  f"{float(reached.group(1)) * 1e9:.3g} ns, run again at {step * 0.75e12:.3g} ps", file=sys.stderr)
+                  f"{reached * 1e9:.3g} ns, run again at {step * 0.75e12:.3g} ps", file=sys.stderr)
             step *= 0.75
