@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 from scipy.interpolate import PchipInterpolator  # noqa: E402
 
-from eldring import characterise, core, measure, sim, spice  # noqa: E402
+from eldring import characterise, core, measure, sim, slots, spice  # noqa: E402
 
 GROUPS = ((15,), (14, 13, 12), (11, 10, 9, 8), (7, 6, 5, 4), (3, 2, 1, 0))
 CODES = (255, 128, 0)
@@ -318,6 +318,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = spice.bench_folder("blocks", args.corner, args.folder)
     corner = spice.corner_name()
+    slots.hold_process()
     budget = Budget()
     figures = {}
 

@@ -20,7 +20,7 @@ CASE_FOLDER = ROOT / "benches" / "logic"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASE_FOLDER))
 
-from eldring import logic_sim, model  # noqa: E402
+from eldring import logic_sim, model, slots  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 SEED = 1
@@ -67,6 +67,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     rtl = sorted(Path(args.rtl).glob("*.sv")) if args.rtl else logic_sim.sources()
+    slots.hold_process()
     started = time.process_time()
 
     try:

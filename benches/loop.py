@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from eldring import behavioural, characterise, core, cosim, loop_fit, measure, model, spice  # noqa: E402
+from eldring import behavioural, characterise, core, cosim, loop_fit, measure, model, slots, spice  # noqa: E402
 
 TARGET_RATIO = 16
 STEP = 40e-12
@@ -391,6 +391,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run_folder = spice.bench_folder("loop", args.corner, args.folder)
     corner = spice.corner_name()
+    slots.hold_process()
     started = time.time()
     fref = spice.parameter("fref")
     target = TARGET_RATIO * fref

@@ -6,7 +6,7 @@ import sys
 import threading
 from dataclasses import dataclass, field, replace
 
-from eldring import spice
+from eldring import slots, spice
 
 CORE = spice.ROOT / "netlists" / "eldring_core.sp"
 PROBES = ["ref_clk", "div16", "late", "phase0"]
@@ -164,21 +164,22 @@ def _run_followed(deck_text, folder, name, marks):
     spice.spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE)
-    errors = []
-    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
-    reader.start()
-    pending = sorted(marks)
-    output, partial = [], ""
-    while chunk := process.stdout.read1(65536):
-        output.append(chunk)
-        *complete, partial = re.split(r"[\r\n]", partial + chunk.decode(errors="replace"))
-        for reached in (float(value) for piece in complete for value in REACHED.findall(piece)):
-            while pending and reached >= pending[0][0]:
-                print(f"[{name}] {pending.pop(0)[1]}", file=sys.stderr, flush=True)
-    process.wait()
-    reader.join()
+    with slots.held():
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE)
+        errors = []
+        reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
+        reader.start()
+        pending = sorted(marks)
+        output, partial = [], ""
+        while chunk := process.stdout.read1(65536):
+            output.append(chunk)
+            *complete, partial = re.split(r"[\r\n]", partial + chunk.decode(errors="replace"))
+            for reached in (float(value) for piece in complete for value in REACHED.findall(piece)):
+                while pending and reached >= pending[0][0]:
+                    print(f"[{name}] {pending.pop(0)[1]}", file=sys.stderr, flush=True)
+        process.wait()
+        reader.join()
     log = b"".join(output).decode(errors="replace") + b"".join(errors).decode(errors="replace")
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if spice.FAILURE.search(line) and "warning" not in line.lower()]

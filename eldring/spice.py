@@ -6,6 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from eldring import slots
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eldring.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
@@ -142,7 +144,8 @@ def run(deck, folder, name="run", may_fail=None):
     spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    with slots.held():
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line) and "warning" not in line.lower()
