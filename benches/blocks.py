@@ -8,6 +8,8 @@ import math
 import re
 import resource
 import sys
+import threading
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,8 +50,19 @@ class Budget:
     """Simulated oscillator periods and CPU time of this bench."""
 
     def __init__(self):
-        self.periods = 0.0
+        self.runs = {}
+        self.lock = threading.Lock()
         self.start = self.cpu()
+
+    def add(self, run, periods):
+        with self.lock:
+            self.runs[run] = self.runs.get(run, 0.0) + periods
+
+    @property
+    def periods(self):
+        # summed in a fixed order, so the total does not depend on which run finished first
+        with self.lock:
+            return sum(self.runs[run] for run in sorted(self.runs))
 
     @staticmethod
     def cpu():
@@ -62,7 +75,10 @@ class Budget:
 
 
 def progress(message, budget):
-    print(f"[blocks {budget.used():6.0f} cpu s, {budget.periods:5.0f} periods] {message}", file=sys.stderr, flush=True)
+    line = f"[blocks {budget.used():6.0f} cpu s, {budget.periods:5.0f} periods] {message}\n"
+    with budget.lock:
+        sys.stderr.write(line)
+        sys.stderr.flush()
 
 
 def block_bench(name, folder):
@@ -183,45 +199,73 @@ def estimate(measured, band, code):
     return predicted * 0.9, predicted * 1.15
 
 
-def band_runs(folder, budget):
+def group_segments(group):
+    return [(band, code) for index, band in enumerate(group) for code in CODES[::1 - 2 * (index % 2)]]
+
+
+def group_run(folder, budget, group, estimates, allowance, slowest=None):
+    """One group of bands from power-down, run again with longer windows while a segment is too short.
+
+    Returns the results by segment and the group's start-up time.
+    """
+    segments = group_segments(group)
+    name = f"bands{group[0]}"
+    for attempt in range(3):
+        try:
+            results, startup, periods = oscillator_run(folder / name, segments, estimates, allowance)
+            budget.add(name, periods)
+            break
+        except ShortWindow as error:
+            # an upper bound, since the run that was too short is counted at its highest frequency
+            budget.add(name, sum((SETTLE + SEGMENT_PERIODS / low) * high for low, high in estimates) +
+                       (PD_RELEASE + allowance) * estimates[0][1])
+            if attempt == 2:
+                raise
+            # a segment that gave no edges pair is sized for band 15, since with every bank capacitor on
+            # no band runs slower at the same code
+            if slowest:
+                progress(f"bands {group[0]} to {group[-1]}: {error}; run again with windows from this run's "
+                         "own periods", budget)
+                estimates = [(0.85 * error.rough[segment], max(high, 1.15 * error.rough[segment]))
+                             if segment in error.rough else (min(low, slowest[segment[1]]), high)
+                             for (low, high), segment in zip(estimates, segments)]
+            else:
+                progress(f"bands {group[0]} to {group[-1]}: {error}; run again with twice the windows", budget)
+                estimates = [(low / 2, high) for low, high in estimates]
+            allowance *= 2
+
+    measured = {}
+    for (band, code), result in zip(segments, results):
+        measured.setdefault(band, {})[code] = result
+    for band in group:
+        progress(f"band {band}: " + ", ".join(f"code {code} {measured[band][code]['frequency'] / 1e9:.4f} GHz"
+                                              for code in CODES)
+                 + (f", start-up {startup * 1e9:.2f} ns" if band == group[0] else ""), budget)
+    return results, startup
+
+
+def band_runs(folder, budget, side=()):
+    """Every band at codes 255, 128 and 0, and the results of the side jobs, which run beside band 15.
+
+    Each later group is sized from the bands already run and its start-up allowance from their start-up
+    times, so the groups run one after another.
+    """
     measured, startups = {}, {}
     allowance = FIRST_STARTUP
-    for group in GROUPS:
-        segments = [(band, code) for index, band in enumerate(group) for code in CODES[::1 - 2 * (index % 2)]]
-        estimates = [estimate(measured, band, code) for band, code in segments]
-        for attempt in range(3):
-            try:
-                results, startup, periods = oscillator_run(folder / f"bands{group[0]}", segments, estimates, allowance)
-                budget.periods += periods
-                break
-            except ShortWindow as error:
-                # an upper bound, since the run that was too short is counted at its highest frequency
-                budget.periods += sum((SETTLE + SEGMENT_PERIODS / low) * high for low, high in estimates) + \
-                    (PD_RELEASE + allowance) * estimates[0][1]
-                if attempt == 2:
-                    raise
-                # a segment that gave no edges pair is sized for band 15, since with every bank capacitor on
-                # no band runs slower at the same code
-                slowest = {code: measured[15][code]["frequency"] for code in CODES} if 15 in measured else {}
-                if slowest:
-                    progress(f"bands {group[0]} to {group[-1]}: {error}; run again with windows from this run's "
-                             "own periods", budget)
-                    estimates = [(0.85 * error.rough[segment], max(high, 1.15 * error.rough[segment]))
-                                 if segment in error.rough else (min(low, slowest[segment[1]]), high)
-                                 for (low, high), segment in zip(estimates, segments)]
-                else:
-                    progress(f"bands {group[0]} to {group[-1]}: {error}; run again with twice the windows", budget)
-                    estimates = [(low / 2, high) for low, high in estimates]
-                allowance *= 2
-        for (band, code), result in zip(segments, results):
+    side_results = []
+    for index, group in enumerate(GROUPS):
+        estimates = [estimate(measured, band, code) for band, code in group_segments(group)]
+        slowest = {code: measured[15][code]["frequency"] for code in CODES} if 15 in measured else None
+        if index == 0:
+            (results, startup), *side_results = slots.map(lambda job: job(), [
+                lambda: group_run(folder, budget, group, estimates, allowance, slowest)] + list(side))
+        else:
+            results, startup = group_run(folder, budget, group, estimates, allowance, slowest)
+        for (band, code), result in zip(group_segments(group), results):
             measured.setdefault(band, {})[code] = result
         startups[group[0]] = startup
         allowance = STARTUP_MARGIN * max(startups.values()) + 2 / results[0]["frequency"]
-        for band in group:
-            progress(f"band {band}: " + ", ".join(f"code {code} {measured[band][code]['frequency'] / 1e9:.4f} GHz"
-                                                  for code in CODES)
-                     + (f", start-up {startup * 1e9:.2f} ns" if band == group[0] else ""), budget)
-    return measured, startups, allowance
+    return measured, startups, allowance, side_results
 
 
 def band_table(measured, dac):
@@ -252,19 +296,34 @@ def tracking_ratio(gm, pump, resistor, dac):
     return gm * pump * resistor / unit
 
 
-def drift_runs(folder, budget, band, code, frequency, allowance):
-    frequencies = {}
-    for temperature in DRIFT_TEMPERATURES:
-        estimates = [(frequency * 0.85, frequency * 1.2)]
-        results, _, periods = oscillator_run(folder / f"drift_{temperature:g}C", [(band, code)], estimates,
-                                             STARTUP_MARGIN * allowance, temperature=temperature)
-        budget.periods += periods
-        frequencies[temperature] = results[0]["frequency"]
-        progress(f"drift run at {temperature:g} C: band {band} code {code} {frequencies[temperature] / 1e9:.4f} GHz",
-                 budget)
-    cold, hot = (frequencies[temperature] for temperature in DRIFT_TEMPERATURES)
+def drift_run(folder, budget, band, code, frequency, allowance, temperature):
+    estimates = [(frequency * 0.85, frequency * 1.2)]
+    name = f"drift_{temperature:g}C"
+    results, _, periods = oscillator_run(folder / name, [(band, code)], estimates, STARTUP_MARGIN * allowance,
+                                         temperature=temperature)
+    budget.add(name, periods)
+    progress(f"drift run at {temperature:g} C: band {band} code {code} {results[0]['frequency'] / 1e9:.4f} GHz",
+             budget)
+    return results[0]["frequency"]
+
+
+def drift(frequencies):
+    cold, hot = frequencies
     span = DRIFT_TEMPERATURES[1] - DRIFT_TEMPERATURES[0]
     return 100 * abs(hot - cold) / min(hot, cold), (hot - cold) / (0.5 * (hot + cold)) / span
+
+
+def typical_ratio(folder, budget, tail_voltage):
+    """gm*I_cp*R over the DAC unit from the typical corner's own decks at this corner's tail voltage."""
+    header = characterise.corner_header(TRACKING_CORNER)
+    point = characterise.bias_point(folder, tail_voltage, header=header)
+    dac = characterise.dac_table(folder, tail_voltage, point["line_dac"], header=header, codes=(0, 255))
+    gm, rest = characterise.vtoi_gain(folder, tail_voltage, header=header)
+    check_ends(dac, rest, point)
+    up, down = characterise.pump_currents(folder, point["bias_current_cp"], header=header, offsets=(0.0,))
+    resistor = characterise.resistor(folder, header=header)
+    progress("typical-corner decks for tracking", budget)
+    return tracking_ratio(gm, 0.5 * (up[0][PUMP_MID] + down[0][PUMP_MID]), resistor, dac)
 
 
 def model_rows(parameters, folder, budget):
@@ -322,55 +381,52 @@ def main(argv=None):
     budget = Budget()
     figures = {}
 
-    # oscillator over its bands
-    measured, startups, allowance = band_runs(folder / "oscillator", budget)
+    # oscillator over its bands, with the blocks that need no tail voltage
+    blocks = folder / "blocks"
+
+    def announced(message, function, *args):
+        def job():
+            result = function(*args)
+            progress(message, budget)
+            return result
+        return job
+
+    side = [announced("resistor", characterise.resistor, blocks), announced("bbpd", characterise.bbpd_offset, blocks)]
+    side += [announced(f"{name} bench", block_bench, name, blocks) for name in BLOCK_BENCHES]
+    measured, startups, allowance, (resistor, offset, *benches) = band_runs(folder / "oscillator", budget, side)
+    for result in benches:
+        figures.update(result)
     fref = spice.parameter("fref")
     target = TARGET_RATIO * fref
     mid = {band: measured[band][128]["frequency"] for band in range(16)}
     nearest = min(range(16), key=lambda band: abs(mid[band] - target))
     tail_voltage = measured[nearest][128]["tail"]
 
-    # tail feeds and detectors
-    blocks = folder / "blocks"
+    # tail feeds
     point = characterise.bias_point(blocks, tail_voltage)
-    dac = characterise.dac_table(blocks, tail_voltage, point["line_dac"])
-    progress("dac table", budget)
-    gm, rest = characterise.vtoi_gain(blocks, tail_voltage)
-
+    dac, (gm, rest), (up, down) = slots.map(lambda job: job(), [
+        announced("dac table", characterise.dac_table, blocks, tail_voltage, point["line_dac"]),
+        announced("transconductor", characterise.vtoi_gain, blocks, tail_voltage),
+        announced("pump", characterise.pump_currents, blocks, point["bias_current_cp"])])
     check_ends(dac, rest, point)
-    up, down = characterise.pump_currents(blocks, point["bias_current_cp"])
-    resistor = characterise.resistor(blocks)
-    offset = characterise.bbpd_offset(blocks)
-    progress("bias, transconductor, pump, resistor and bbpd", budget)
-    for name in BLOCK_BENCHES:
-        figures.update(block_bench(name, blocks))
-    progress("pfd bench", budget)
 
     # model parameters from this run alone
     table = band_table(measured, dac)
     pump = 0.5 * (up[1] + down[1])
     reach, reach_target, reach_band = measure.dac_reach(table, *RANGE)
     lock = measure.lock_code(table[nearest], target)
-    drift_pct, drift_per_kelvin = drift_runs(folder / "drift", budget, nearest, int(round(lock)),
-                                             float(np.interp(round(lock), np.arange(256), table[nearest])), allowance)
+    lock_frequency = float(np.interp(round(lock), np.arange(256), table[nearest]))
 
-    # tracking against the typical corner's own decks, which take this corner's tail voltage because no
-    # oscillator runs at tt here
+    # drift, and tracking against the typical corner's own decks, which take this corner's tail voltage
+    # because no oscillator runs at tt here
     ratio = tracking_ratio(gm, pump[PUMP_MID], resistor, dac)
-    if corner == TRACKING_CORNER:
-        ratio_tt = ratio
-    else:
-        header = characterise.corner_header(TRACKING_CORNER)
-        typical = folder / "typical"
-        point_tt = characterise.bias_point(typical, tail_voltage, header=header)
-        dac_tt = characterise.dac_table(typical, tail_voltage, point_tt["line_dac"], header=header, codes=(0, 255))
-        gm_tt, rest_tt = characterise.vtoi_gain(typical, tail_voltage, header=header)
-        check_ends(dac_tt, rest_tt, point_tt)
-        up_tt, down_tt = characterise.pump_currents(typical, point_tt["bias_current_cp"], header=header,
-                                                     offsets=(0.0,))
-        resistor_tt = characterise.resistor(typical, header=header)
-        ratio_tt = tracking_ratio(gm_tt, 0.5 * (up_tt[0][PUMP_MID] + down_tt[0][PUMP_MID]), resistor_tt, dac_tt)
-        progress("typical-corner decks for tracking", budget)
+    jobs = [partial(drift_run, folder / "drift", budget, nearest, int(round(lock)), lock_frequency, allowance,
+                    temperature) for temperature in DRIFT_TEMPERATURES]
+    if corner != TRACKING_CORNER:
+        jobs.append(partial(typical_ratio, folder / "typical", budget, tail_voltage))
+    results = slots.map(lambda job: job(), jobs)
+    drift_pct, drift_per_kelvin = drift(results[:2])
+    ratio_tt = results[2] if corner != TRACKING_CORNER else ratio
 
     frequency = {(band, code): measured[band][code]["frequency"] for band in range(16) for code in CODES}
     # shared range of each band and the next, negative where they leave a gap

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eldring import spice
+from eldring import slots, spice
 
 CODES = 256
 PUMP_CODES = 8
@@ -21,6 +21,7 @@ PUMP_DWELL = 2e-9
 PUMP_SETTLE = 1e-9
 PUMP_PULSE = 0.3e-9
 PUMP_STEP = 4e-12
+DAC_PART = 64
 
 
 def corner_header(name):
@@ -147,15 +148,27 @@ def dac_table(folder, tail_voltage, reference, header=None, codes=None):
     voltage (bias_point). Held, it leaves the bias and the reference loop out of 256 operating
     points, which otherwise take over 1 s each in source stepping, and the bias has more than one
     DC solution. The caller checks the table's ends against bias_point's own operating points.
+    Each operating point starts afresh, so the codes are split over decks that can run side by side.
     """
     if not 0.05 < reference < spice.parameter("vdd"):
         raise ValueError(f"the DAC's reference line voltage is {reference:g} V; pass bias_point()['line_dac']")
+    codes = list(range(CODES) if codes is None else codes)
+    parts = [codes[start:start + DAC_PART] for start in range(0, len(codes), DAC_PART)]
+    if len(parts) == 1:
+        folders = [Path(folder) / "dac_table"]
+    else:
+        folders = [Path(folder) / "dac_table" / f"part{index}" for index in range(len(parts))]
+    values = slots.map(lambda job: _dac_codes(job[0], tail_voltage, reference, header, job[1]),
+                       list(zip(folders, parts)))
+    return np.concatenate(values)
+
+
+def _dac_codes(folder, tail_voltage, reference, header, codes):
     body = [f"vtail tail 0 {tail_voltage:.6g}", f"vreference ib_dac 0 {reference:.6g}", ".csparam supply={vdd}"]
     body += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     body += ["xdac " + " ".join(f"code{bit}" for bit in range(8)) + " ib_dac tail vdd vss dac", ""]
 
     body += [".control"]
-    codes = list(range(CODES) if codes is None else codes)
     for index, code in enumerate(codes):
         for bit in range(8):
             body.append(f"alter vcode{bit} dc = " + ("$&supply" if code >> bit & 1 else "0"))
@@ -164,16 +177,15 @@ def dac_table(folder, tail_voltage, reference, header=None, codes=None):
     lines = ["eldring dac code table", header or spice.header(), spice.netlist(["dac"]), "",
              "vsupply vdd 0 {vdd}", "vground vss 0 0"] + body + [".end"]
 
-    # source stepping alone first, since dynamic gmin stepping triples the time of each point here; a
-    # point that fails that way voids the run (a failed point leaves the last one's vectors), so the
-    # table is then taken again with ngspice's own fallbacks
-    quick = "\n".join(lines).replace(".control", ".option gminsteps=0\n.control", 1) + "\n"
+    # source stepping alone, because the direct iteration that ngspice tries first ran out of its 100
+    # iterations at every code tried at tt, and dynamic gmin stepping triples the time of each point. A point
+    # that fails that way voids the deck (a failed point leaves the last one's vectors), so the codes
+    # are then taken again with ngspice's own fallbacks.
+    quick = "\n".join(lines).replace(".control", ".option gminsteps=0 noopiter\n.control", 1) + "\n"
     try:
-        _, log = spice.run(quick, Path(folder) / "dac_table", "dac_table")
-    except spice.SimulationError as error:
-        if "solution failed" not in str(error).lower():
-            raise
-        _, log = spice.run("\n".join(lines) + "\n", Path(folder) / "dac_table", "dac_table_stepped")
+        _, log = spice.run(quick, folder, "dac_table")
+    except spice.SimulationError:
+        _, log = spice.run("\n".join(lines) + "\n", folder, "dac_table_stepped")
 
     # current into the tail enters the tail source at its positive node
     return _values(log, "dac_current", len(codes), "dac table")
