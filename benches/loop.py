@@ -52,8 +52,11 @@ SETTLING_FREE = 2.5e-9
 SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
 SETTLING_AFTER = 30
+SETTLING_MOST = 40
 SETTLING_DECISIONS = 18
 FINE_GEAR = 2
+# the stop waits past the code sample that loop_figures takes a quarter period after the falling edge
+SETTLE_DELAY = 1.5e-9
 
 # transistor run
 ALIGN_AFTER = 3e-9
@@ -69,6 +72,11 @@ TRANSISTOR_GEAR = 1
 
 # reference source to ref_clk before the settling run has measured it
 BUFFER_DELAY = 15e-12
+
+# Both long ff loop runs stopped on a time-step collapse at 3 ps on their first reference edge, and the repeats
+# held finer over -10 to +40 ps stopped again 46 ps after a later rising edge and 7 ps after a falling
+# one, so at ff both edges of every cycle are held finer from the first attempt.
+HELD_FINER = {"ff": ((-10e-12, 60e-12), (-10e-12, 20e-12))}
 
 
 def progress(message):
@@ -117,9 +125,9 @@ def tuning_run(folder, band, target):
                                      free=SETTLING_FREE)
 
 
-def choose_band(folder, target):
-    """Band whose fitted tuning range holds target, from 1/f linear in the band code."""
-    low, high = (search_frequency(folder / f"search_band{band}", band) for band in SEARCH_BANDS)
+def choose_band(folder, target, low, high):
+    """Band whose fitted tuning range holds target, from 1/f linear in the band code, given the frequencies
+    of the SEARCH_BANDS."""
     slope = (1 / high - 1 / low) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
     band = int(min(max(round(SEARCH_BANDS[0] + (1 / target - 1 / low) / slope), 0), 15))
     progress(f"search: band {SEARCH_BANDS[0]} {low / 1e9:.3f} GHz, band {SEARCH_BANDS[1]} {high / 1e9:.3f} GHz, "
@@ -186,18 +194,19 @@ def dac_currents(folder, tail, line, codes, fit):
     return spread(measured, values)
 
 
-def balance_code(folder, band, offset, guess, target):
+def balance_code(folder, band, offset, guess, target, step=MAX_STEP):
     """Fractional code on target with vctl held at its settled offset from vmid, from neighbouring codes.
 
     The codes of a pair are measured in one run, stepped after the bias has settled, since the bias takes
-    most of a balance run and the DAC settles within BALANCE_SETTLE of a code step.
+    most of a balance run and the DAC settles within BALANCE_SETTLE of a code step. The runs use the
+    maximum step of the loop run that they preset, because the ring's frequency moves with the step.
     """
     measured = {}
 
     def measure_codes(codes):
         ends = [BALANCE_STOP + index * BALANCE_DWELL for index in range(len(codes))]
         starts = [BALANCE_FROM] + [end + BALANCE_SETTLE for end in ends[:-1]]
-        setup = core.Setup(band=band, code=codes[0], stop=ends[-1], max_step=MAX_STEP, vctl_offset=offset,
+        setup = core.Setup(band=band, code=codes[0], stop=ends[-1], max_step=step, vctl_offset=offset,
                            code_steps=list(zip(ends[:-1], codes[1:])), probes=["phase0"])
         waves, _, _ = core.simulate(setup, folder / "_".join(f"code{code}" for code in codes), "balance")
         for code, start, end in zip(codes, starts, ends):
@@ -251,15 +260,31 @@ def loop_figures(waves, reference, step_cycle):
             "step_cycle": step_cycle}
 
 
+def held_windows(reference):
+    """Windows around both edges of every reference cycle, held finer from a deck's first attempt."""
+    spans = HELD_FINER.get(spice.corners()[spice.corner_name()]["process"])
+    if not spans:
+        return []
+    half = 0.5 / spice.parameter("fref")
+    (rise_start, rise_stop), (fall_start, fall_stop) = spans
+    return [(at + rise_start, at + rise_stop) for at in reference] + \
+        [(at + half + fall_start, at + half + fall_stop) for at in reference]
+
+
 def settling_run(folder, fit, band, preset, target):
-    """Behavioural ring and divider, every other block in transistors, accumulator through d_cosim."""
+    """Behavioural ring and divider, every other block in transistors, accumulator through d_cosim.
+
+    The run ends at the first falling edge from cycle SETTLING_BEFORE + SETTLING_AFTER on at which the
+    last WINDOW decisions balance within BALANCE_LIMIT, or after SETTLING_MOST cycles past the step.
+    """
     period = 1 / spice.parameter("fref")
     netlist, subckt = behavioural.behavioural_core(folder, fit)
     # the 2^-4 gear makes the integral correction from one LSB low, and the 2^-7 gear then settles, because
     # at this alpha the 2^-4 gear rings for longer than the run
+    settle = cosim.Settle(SETTLING_BEFORE + SETTLING_AFTER, WINDOW, BALANCE_LIMIT, SETTLE_DELAY)
     lines = cosim.accumulator(folder / "accumulator", preset, FINE_GEAR, adc_delay=5e-12, first_gear=TRACKING_GEAR,
-                              first_decisions=SETTLING_DECISIONS)
-    count = SETTLING_BEFORE + SETTLING_AFTER
+                              first_decisions=SETTLING_DECISIONS, settle=settle)
+    count = SETTLING_BEFORE + SETTLING_MOST
     reference = core.clock_edges(SETTLING_FIRST_EDGE, period, count, SETTLING_BEFORE, STEP)
 
     # The divider's first edge is put a little after ref_clk, so that every decision of the acquisition is
@@ -271,8 +296,12 @@ def settling_run(folder, fit, band, preset, target):
     setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
                        reference=reference, cp_on_at=reference[0] + period / 2, probes=probes,
                        max_step=MAX_STEP, netlist=netlist, subckt=subckt, marks=cycle_marks(reference),
-                       initial={"xcore.xoscillator.excess": f"{phase:.9g}"})
+                       initial={"xcore.xoscillator.excess": f"{phase:.9g}"}, fine_windows=held_windows(reference),
+                       stop_when=f"v({cosim.settled_node()}) > {level():.6g}")
     waves, _, _ = core.simulate(setup, folder, "settling")
+    reference = [at for at in reference if at + period / 2 < waves["time"][-1]]
+    if len(reference) < settle.minimum:
+        raise RuntimeError(f"the settling run ended after {len(reference)} cycles, before its first window")
     run = loop_figures(waves, reference, SETTLING_BEFORE)
     last = run["reference"][-WINDOW - 1:]
     run["vctl"] = behavioural.window_mean(waves["time"], waves["v(xcore.vctl)"], last[0], last[-1])
@@ -302,16 +331,28 @@ def align_edge(folder, band, preset, lines, step, period):
     return float(divider_edges[divider_edges > ALIGN_AFTER][0])
 
 
-def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=None, first_decisions=0):
-    """Whole transistor core with the accumulator, its first reference edge on the divider's."""
+def transistor_run(folder, band, balance, before, after, shift, gear, first_gear=None, first_decisions=0,
+                   preset_offset=0.0):
+    """Whole transistor core with the accumulator, its first reference edge on the divider's.
+
+    balance(step) gives the balance code measured at the run's maximum step, and the run is preset
+    preset_offset from it.
+    """
     period = 1 / spice.parameter("fref")
-    lines = cosim.accumulator(folder / "accumulator", preset, gear, adc_delay=5e-12, first_gear=first_gear,
-                              first_decisions=first_decisions)
+    accumulators = {}
+
+    def preset_at(step):
+        preset = balance(step) + preset_offset
+        if preset not in accumulators:
+            name = "accumulator" if not accumulators else f"accumulator{len(accumulators)}"
+            accumulators[preset] = cosim.accumulator(folder / name, preset, gear, adc_delay=5e-12,
+                                                     first_gear=first_gear, first_decisions=first_decisions)
+        return preset, accumulators[preset]
 
     # The alignment run is the same deck without the reference, as far as the divider edge that it meets.
     # A finer step after a time-step collapse changes the divider's phase at that edge, so the alignment
-    # is run again at every step that the loop run takes. The first repeat keeps the step and is held finer
-    # only around the reference edges and the collapse, so it keeps its alignment too.
+    # is run again at every step that the loop run takes, as is the balance that presets it. The first repeat
+    # keeps the step and is held finer only around the reference edges and the collapse, so it keeps both.
     count = before + after
     probes = ["ref_clk", "div16", "late", "phase0", "xcore.vctl"] + [f"xcore.code{bit}" for bit in range(8)]
     steps = [MAX_STEP * factor for factor in (1.0, 1.0, *core.RETRY_STEPS, 0.5)]
@@ -321,6 +362,7 @@ def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=
         if step in unaligned:
             continue
         try:
+            preset, lines = preset_at(step)
             if step not in aligned:
                 aligned[step] = align_edge(folder / f"align{suffix}", band, preset, lines, step, period)
                 progress(f"alignment run at {step * 1e12:g} ps: divider edge at {aligned[step] * 1e9:.4f} ns")
@@ -328,7 +370,8 @@ def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=
             setup = core.Setup(band=band, code=preset, accumulator=lines, stop=reference[-1] + 0.75 * period,
                                reference=reference, cp_on_at=reference[0] + period / 2, probes=probes,
                                max_step=step, marks=cycle_marks(reference),
-                               fine_windows=core.fine_windows(reference, collapses) if collapses else [])
+                               fine_windows=held_windows(reference) +
+                               (core.fine_windows(reference, collapses) if collapses else []))
             waves, _, _ = core.simulate(setup, folder / f"loop{suffix}", "loop", retry=False)
             break
         except spice.SimulationError as error:
@@ -344,6 +387,7 @@ def transistor_run(folder, band, preset, before, after, shift, gear, first_gear=
                   "reference edges and the collapse",
                   file=sys.stderr)
     run = loop_figures(waves, reference, before)
+    run["preset"], run["step"] = preset, step
 
     # ring periods in each divided cycle
     rings = edges(waves, "phase0")
@@ -396,23 +440,29 @@ def main(argv=None):
     fref = spice.parameter("fref")
     target = TARGET_RATIO * fref
 
+    # band search beside the blocks that need no tail voltage
+    oscillator, blocks = run_folder / "oscillator", run_folder / "characterise"
+    low, high, resistor, offset = slots.map(lambda job: job(), [
+        lambda: search_frequency(oscillator / f"search_band{SEARCH_BANDS[0]}", SEARCH_BANDS[0]),
+        lambda: search_frequency(oscillator / f"search_band{SEARCH_BANDS[1]}", SEARCH_BANDS[1]),
+        lambda: characterise.resistor(blocks),
+        lambda: characterise.bbpd_offset(blocks)])
+
     # band and behavioural ring from the transistor ring at this corner
-    band, fit = choose_band(run_folder / "oscillator", target)
+    band, fit = choose_band(oscillator, target, low, high)
     print(f"band = {band}")
     print(f"fit_residual_mhz = {fit.residual() / 1e6:.4f}")
 
     # block figures at the tail's operating voltage
-    blocks = run_folder / "characterise"
     tail = float(np.polyval(np.polyfit(fit.frequency, fit.tail, 2), target))
     bias = characterise.bias_point(blocks, tail)
-    estimate, near, currents = settling_balance(blocks, fit, target,
-                                                (bias["bias_current_dac"], bias["bias_current_vtoi"]))
-    dac = dac_currents(blocks, tail, bias["line_dac"], near, fit)
-    gm, _ = characterise.vtoi_gain(blocks, tail)
-    up, down = characterise.pump_currents(blocks, bias["bias_current_cp"], offsets=(0.0,))
+    near = near_codes(fit, target)
+    (estimate, near, currents), dac, (gm, _), (up, down) = slots.map(lambda job: job(), [
+        lambda: settling_balance(blocks, fit, target, (bias["bias_current_dac"], bias["bias_current_vtoi"])),
+        lambda: dac_currents(blocks, tail, bias["line_dac"], near, fit),
+        lambda: characterise.vtoi_gain(blocks, tail),
+        lambda: characterise.pump_currents(blocks, bias["bias_current_cp"], offsets=(0.0,))])
     pump_current = (up[0] + down[0]) / 2
-    resistor = characterise.resistor(blocks)
-    offset = characterise.bbpd_offset(blocks)
     progress(f"blocks: tail {tail:.4f} V, gm {gm * 1e6:.1f} uA/V, pump {pump_current[PUMP] * 1e6:.2f} uA, "
              f"R {resistor:.0f} ohm, bbpd offset {offset * 1e12:.2f} ps")
 
@@ -427,21 +477,28 @@ def main(argv=None):
 
     # transistor balance code with vctl held against vmid as the settling run held it, because vmid itself
     # moves over the first tens of ns and the loop sets only their difference
-    code, hertz_per_lsb, balance_runs = balance_code(run_folder / "balance", band, settling["offset"],
-                                                     settled_code, target)
+    balances = {}
+
+    def balance(step):
+        if step not in balances:
+            folder = run_folder / "balance" / ("" if step == MAX_STEP else f"step{step * 1e12:g}ps")
+            balances[step] = balance_code(folder, band, settling["offset"], settled_code, target, step)
+        return balances[step][0]
+
     # the reference meets the divider where the settled loop holds it, once the settling run has settled
     settled = abs(measure.balance(settling["decisions"], WINDOW)) <= BALANCE_LIMIT
     shift = settling["delay"] + (measure.static_error(errors, WINDOW) if settled else 0.0)
 
     if args.whole:
         gear = FINE_GEAR
-        run = transistor_run(run_folder / "whole", band, code + PRESET_OFFSET, WHOLE_BEFORE, WHOLE_AFTER, shift,
-                             gear, TRACKING_GEAR, SETTLING_DECISIONS)
+        run = transistor_run(run_folder / "whole", band, balance, WHOLE_BEFORE, WHOLE_AFTER, shift, gear,
+                             TRACKING_GEAR, SETTLING_DECISIONS, PRESET_OFFSET)
         prestep_from = WHOLE_PRESTEP_FROM
     else:
         gear = TRANSISTOR_GEAR
-        run = transistor_run(run_folder / "transistor", band, code, BEFORE, AFTER, shift, gear)
+        run = transistor_run(run_folder / "transistor", band, balance, BEFORE, AFTER, shift, gear)
         prestep_from = PRESTEP_FROM
+    code, hertz_per_lsb, balance_runs = balances[run["step"]]
     step_cycle = run["step_cycle"]
     prestep_imbalance, drift, locked_errors = prestep(run, prestep_from)
     in_lock = prestep_imbalance <= BALANCE_LIMIT and drift <= DRIFT_LIMIT
@@ -481,8 +538,9 @@ def main(argv=None):
         print("scheme: two runs, a settling run with behavioural ring and divider, then a transistor run preset "
               "from it")
         print(f"settling run: {errors.size} cycles from one LSB low, 2^-4 gear for {SETTLING_DECISIONS} decisions "
-              f"then 2^-7, step at cycle {SETTLING_BEFORE}; gives lock_error_ps, bbpd_imbalance and "
-              "integral_correction_lsb")
+              f"then 2^-7, step at cycle {SETTLING_BEFORE}, ended at the first balanced window from cycle "
+              f"{SETTLING_BEFORE + SETTLING_AFTER} (at most {SETTLING_BEFORE + SETTLING_MOST}); gives lock_error_ps, "
+              "bbpd_imbalance and integral_correction_lsb")
         final = settling
         correction = settled_code - preset
     imbalance = abs(measure.balance(final["decisions"], WINDOW))

@@ -37,6 +37,7 @@ class Setup:
     initial: dict = field(default_factory=dict)
     marks: list = field(default_factory=list)
     fine_windows: list = field(default_factory=list)
+    stop_when: str | None = None
 
 
 RAMP = 50e-12
@@ -145,19 +146,25 @@ def deck(setup, title="eldring core run"):
     lines += [".option method=trap klu", f".tran 1p {setup.stop:.6g} 0 {setup.max_step:.6g} uic"]
     lines += setup.measures
     vectors = [f"v({probe})" for probe in setup.probes] + ["i(vsupply)"] + list(setup.currents)
-    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(vectors), "rusage totcputime",
+    lines.append(".control")
+    if setup.stop_when:
+        lines.append(f"stop when {setup.stop_when}")
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(vectors), "rusage totcputime",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 REACHED = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when\b", re.M)
+INTERRUPTED = re.compile(r"(?i)run simulation interrupted")
 
 
-def _run_followed(deck_text, folder, name, marks):
+def _run_followed(deck_text, folder, name, marks, stopping=False):
     """spice.run, with each mark's text sent to stderr as the transient passes the mark's time.
 
     ngspice reports the time reached on its output while it runs, which spice.run only reads at the end.
-    The same failure rules are applied to the whole log afterwards.
+    The same failure rules are applied to the whole log afterwards. With stopping, a run that ngspice
+    interrupts because the deck's stop condition was met has not failed.
     """
     folder = spice.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -183,6 +190,8 @@ def _run_followed(deck_text, folder, name, marks):
     log = b"".join(output).decode(errors="replace") + b"".join(errors).decode(errors="replace")
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if spice.FAILURE.search(line) and "warning" not in line.lower()]
+    if stopping and STOP_MET.search(log):
+        bad = [line for line in bad if not INTERRUPTED.fullmatch(line.strip())]
     if process.returncode != 0 or bad:
         raise spice.SimulationError(f"ngspice failed on {path} (exit {process.returncode}): " + "; ".join(bad[:5]))
     figures = {key: float(value) for key, value in spice.FIGURE.findall(log)}
@@ -269,8 +278,8 @@ def simulate(setup, folder, name="core", retry=True):
         return deck(replace(setup, max_step=step, fine_windows=windows))
 
     def followed(text, where, title):
-        return _run_followed(text, where, title, setup.marks)
-    runner = followed if setup.marks else spice.run
+        return _run_followed(text, where, title, setup.marks, stopping=bool(setup.stop_when))
+    runner = followed if setup.marks or setup.stop_when else spice.run
     if retry:
         figures, log = _with_retry(make, folder, name, setup.max_step, runner)
     else:

@@ -24,3 +24,12 @@ The ss run that ended 20 out of balance had not lost its code in the 2^-7 gear. 
 The last two rows show the limit of a 30-cycle tail after the step. At alpha near 0.14 the proportional path takes the 40 ps step's error back below the detector's resolution of about 2.5 ps in 16 to 20 cycles, so the window, which starts 10 cycles after the step, opens on 8 to 13 early decisions. Whether the rest of the window makes up for them depends on a few hundredths of an LSB of code, which the ss run at 3 ps happened to have and the ff run and the ss run at 3.5 ps did not. A run of 36 cycles after the step (56 in all, at 3.5 ps) was tried so that the window would open 16 cycles after it.
 
 The 56-cycle run at ss did not settle either, now with 7 early decisions and then 13 late ones. The early decisions while the step's error decays take the code about 0.16 LSB below where it stood (20 of them at 1/128 LSB), and that offset holds the error just above the detector's threshold until as many late decisions have put it back. At 2^-7 the step therefore costs about 40 cycles of rebalancing, and a 20-cycle window placed 10 or 16 cycles after the step sees one side or the other of it. The ss run at 3 ps balanced because its code stood low enough after acquisition. At tt the same 56-cycle run ended 10 out of balance (15 late, 5 early), its code still rising in the 2^-7 gear. A window that opens 40 cycles after the step, or a finer gear for the step, would remove this, and neither was run. The bench is back at 50 cycles and 3 ps, where tt (2) and ss (0) settled and ff did not (6).
+
+## Run until balanced
+
+The specification's settling run runs until its decisions balance within 4 over 20 cycles, and the logic's lock detector likewise rises at the first window that meets its own rule. The bench now does so. The d_cosim wrapper keeps the last 20 decisions, and from decision 50 on it raises a flag 1.5 ns after the first falling edge of ref_clk at which they balance within 4. ngspice stops on that flag (stop when), after the code that the edge sets has been sampled. A run that has not balanced by cycle 60, 40 cycles after the step, ends there unsettled and gives no lock error, code or vctl. Every figure is taken over the 20 cycles before the stop, so a run that balances at cycle 50 is the 50-cycle run of before. The loop_settled row can therefore miss only when no window from cycle 50 to cycle 60 balances, and its window may still hold the last early decisions of the step, as the 50-cycle window did. The gears are unchanged, because the fitted recursion of loop-tracking-gear.md finds no fixed schedule that balances reliably in 60 cycles, and the step in the tracking gear is worse.
+
+With the recursion fitted to each corner's settling run, the stop comes at cycle 50 at tt and ss and at cycle 52 at ff. Varied as in loop-tracking-gear.md, it comes at cycle 57 or earlier at ss and ff, and after cycle 60 in one tt case of 27 (cycle 64).
+
+The bench with the stop was run at each corner (build/loop3). At tt and ss the settling run stopped at cycle 50 with imbalances of 2 and 0 and printed every figure of LOOP-tt and LOOP-ss. At ff it stopped at cycle 51 with an imbalance of −4 (8 late and 12 early decisions), a lock error of 10.75 ps and an integral correction of 0.998 LSB, and the transistor run preset from it was in lock at its step.
+

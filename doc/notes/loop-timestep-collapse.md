@@ -13,3 +13,10 @@ At ff both loop runs collapse at 3 ps on their first reference edge, 4.5 ps afte
 A collapsed run is now first repeated at its own maximum step, held finer only over short windows: 2.5 ps breakpoints (5/6 of the step) on a dummy PWL source over −10 to +40 ps around every rising reference edge, and over −50 to +100 ps around the point of the collapse. Only then does the step itself come down. The ff settling deck passes its first edge this way at 3 ps and at 3.5 ps, and the whole ff settling run at 3 ps passed all 50 edges with windows around every edge. ngspice cuts its step to a tenth after every breakpoint, so each breakpoint costs about four time points. The first windows, 150 ps around both edges of every reference cycle, put a quarter of the ff settling run's 89644 points below 1 ps and cost about 30%, and the windows were then cut to 50 ps around rising edges. No whole ff run with the 50 ps windows has been made. At 3.5 ps without windows the ff settling deck passes its first edge and collapses at its second.
 
 At 3.5 ps, the step that the bench now uses to stay within its CPU time at tt and ss, ff collapses in nearly every deck. In one ff run the search run collapsed at 2.97 ns and the tuning run at 3.95 ns and again, held finer, at 5.17 ns, so its fit was finished at 2.9 ps, and the settling run collapsed 43 to 47 ps after the reference source's edges at 51 ns, at 55 ns with a window there, and at 7 ns at 2.9 ps. Those points lie beyond the windows, which end 40 ps after the edge. The run was stopped on its fourth settling attempt. At tt the settling run collapsed once at 3.5 ps, 19 ps after an edge at 115 ns, inside a window, before the windows were used from the first attempt. No ff run of the bench at 3.5 ps has finished.
+
+## Held finer from the first attempt at ff
+
+In runs CI-2 and LOOP-ff the ff settling and transistor runs both stopped at 3 ps on their first reference edge, 14.5 ps after the source's edge. The repeats, held finer over −10 to +40 ps around every rising edge, stopped again: the settling run 46 ps after its second edge and the transistor run 6.5 ps after a falling edge, 48.9 ns into the run, so the ff bench paid for a repeat of each long run and took 2400 to 2690 CPU s. At ff the settling and transistor decks are now held at 2.5 ps over −10 to +60 ps around every rising reference edge and −10 to +20 ps around every falling one from their first attempt. The other corners, which have not collapsed in a loop run at 3 ps, are unchanged. The ff settling run (build/loop3/ff_settle_1, with the fit and preset of run CI-2) passed all its edges at 3 ps this way, at 18.4 CPU s a cycle against 14.8 s at tt without windows.
+
+A larger maximum step between the windows was tried on the tt settling deck, since the solver stays at 3 ps for 98% of its points. At 6 ps it stopped on the first edge without windows, and with windows 53 ps after a falling edge. Up to that point it cost 3.75 CPU s per ns of simulated time against 3.66 s at 3 ps, because each time point took more iterations, so a larger step saves nothing.
+
