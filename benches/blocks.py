@@ -38,10 +38,17 @@ PD_RELEASE = 0.2e-9
 FIRST_STARTUP = 3.5e-9
 STARTUP_MARGIN = 1.25
 MEASURE_PERIODS = 2
-SETTLE = 0.5e-9
 SEGMENT_PERIODS = 3.1
 FIRST_GUESS = (1.2e9, 4.0e9)
-SINGLE_BAND_REACH = 1.6
+PILOT = (0, 255)
+
+# settling ahead of a segment's measured periods: a band change at a fixed code settles within
+# SETTLE, while the ring takes nanoseconds to settle after a code step or after start-up, and
+# longest after a step down to code 0, where its current is lowest
+SETTLE = 0.4e-9
+STEP_SETTLE = 2.5e-9
+STEP_SETTLE_CODE0 = 3.5e-9
+STARTUP_SETTLE = 1.0e-9
 
 BLOCK_BENCHES = {"pfd_reset": {"pfd_reset_ps": r"^pfd_reset_ps\s*=\s*(\S+)"}}
 
@@ -114,8 +121,8 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
     segment, the high one the time step. Returns the results by segment, the start-up time in the
     first segment and the periods simulated.
     """
-    lengths = [SETTLE + SEGMENT_PERIODS / low for low, _ in estimates]
-    lengths[0] += PD_RELEASE + startup - SETTLE
+    settles = segment_settles(segments, startup)
+    lengths = [settle + SEGMENT_PERIODS / low for settle, (low, _) in zip(settles, estimates)]
     ends = list(np.cumsum(lengths))
     step = min(STEP_LIMIT, 1 / (STEPS_PER_CYCLE * max(high for _, high in estimates)))
     bands = [band for band, _ in segments]
@@ -142,7 +149,7 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
         # the last periods of the segment, clear of the change by the settling time
         window = edges[0][-(MEASURE_PERIODS + 1):]
         period = float(np.mean(np.diff(window)))
-        if index and window[0] < begin + SETTLE:
+        if index and window[0] < begin + settles[index]:
             raise ShortWindow(f"band {band} code {code}: no settled period in the segment", rough)
         tail = [group[group >= window[0] - period / 2] for group in edges]
         _, spacing = measure.spacing_errors(tail, period)
@@ -167,40 +174,43 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
     return results, started - PD_RELEASE, periods
 
 
-def estimate(measured, band, code):
-    """Expected (low, high) frequency of band at code from the bands already run.
+def segment_settles(segments, startup):
+    """Settling time ahead of each segment's measured periods, the first one's from power-down."""
+    settles = [PD_RELEASE + startup + STARTUP_SETTLE]
+    settles += [SETTLE if code == previous else STEP_SETTLE if code else STEP_SETTLE_CODE0
+                for (_, previous), (_, code) in zip(segments, segments[1:])]
+    return settles
 
-    Band 15 has every bank capacitor on, so no band runs slower. The period is taken as linear in
-    the bank capacitance, so two measured bands extrapolate it.
+
+def pilot_estimate(slowest, pilot, band, code):
+    """Expected (low, high) frequency of band at code from band 15 and the pilot run of band 0 at code 255.
+
+    The period is taken as linear in the band number, as it is in the bank capacitance while the bank
+    bits keep their drawn weights, with band 0's share of band 15's period at code 255 kept at every code.
     """
-    known = sorted(other for other in measured if code in measured[other])
-    if not known:
-        return FIRST_GUESS
-    nearest = min(known, key=lambda other: abs(other - band))
-    frequency = measured[nearest][code]["frequency"]
-    if len(known) == 1:
-        return frequency, frequency * SINGLE_BAND_REACH
+    share = slowest[PILOT[1]] / pilot
+    period = (share + (1 - share) * band / 15) / slowest[code]
+    return 0.9 / period, 1.15 / period
 
-    # bands out of order mean the bank bits' weights are not the binary ones drawn, so once the bands
-    # run fix every bit's own share of the period, the estimate comes from those shares
-    ordered = all(measured[slower][code]["frequency"] < measured[faster][code]["frequency"]
-                  for faster, slower in zip(known, known[1:]))
-    bits = np.array([[1.0] + [(other >> bit) & 1 for bit in range(4)] for other in known])
-    frequencies = [measured[other][code]["frequency"] for other in known]
-    if not ordered and np.linalg.matrix_rank(bits) == 5:
-        weights = np.linalg.lstsq(bits, 1 / np.array(frequencies), rcond=None)[0]
-        predicted = 1 / float(np.dot([1.0] + [(band >> bit) & 1 for bit in range(4)], weights))
-        return predicted * 0.9, predicted * 1.15
-    if not ordered:
-        return min(frequencies), max(frequencies) * 1.15
-    second = min((other for other in known if other != nearest), key=lambda other: abs(other - band))
-    slope = (1 / measured[second][code]["frequency"] - 1 / frequency) / (second - nearest)
-    predicted = 1 / max(1 / frequency + slope * (band - nearest), 0.5 / frequency)
-    return predicted * 0.9, predicted * 1.15
+
+def pilot_run(folder, budget):
+    """Rough frequency of band 0 at code 255, the fastest setting, from its last periods after start-up."""
+    stop = PD_RELEASE + FIRST_STARTUP
+    waves, lost = core.run_oscillator(folder / "pilot", [PILOT[0]], [PILOT[1]], stop, max_step=STEP_LIMIT,
+                                      pd_release=PD_RELEASE)
+    edges = measure.crossings(waves["time"], waves["v(phase0)"], spice.parameter("vdd") / 2, "rising")
+    if edges.size < MEASURE_PERIODS + 1:
+        raise RuntimeError(f"band {PILOT[0]} at code {PILOT[1]} gave {edges.size} edges of phase0 in "
+                           f"{stop * 1e9:.3g} ns")
+    frequency = 1 / float(np.mean(np.diff(edges[-(MEASURE_PERIODS + 1):])))
+    budget.add("pilot", (stop + lost) * frequency)
+    progress(f"pilot band {PILOT[0]} code {PILOT[1]}: {frequency / 1e9:.3f} GHz", budget)
+    return frequency
 
 
 def group_segments(group):
-    return [(band, code) for index, band in enumerate(group) for code in CODES[::1 - 2 * (index % 2)]]
+    """Every band of the group at one code, then back through them at the next, so the code steps only twice."""
+    return [(band, code) for index, code in enumerate(CODES) for band in group[::1 - 2 * (index % 2)]]
 
 
 def group_run(folder, budget, group, estimates, allowance, slowest=None):
@@ -217,8 +227,8 @@ def group_run(folder, budget, group, estimates, allowance, slowest=None):
             break
         except ShortWindow as error:
             # an upper bound, since the run that was too short is counted at its highest frequency
-            budget.add(name, sum((SETTLE + SEGMENT_PERIODS / low) * high for low, high in estimates) +
-                       (PD_RELEASE + allowance) * estimates[0][1])
+            budget.add(name, sum((settle + SEGMENT_PERIODS / low) * high for settle, (low, high)
+                                 in zip(segment_settles(segments, allowance), estimates)))
             if attempt == 2:
                 raise
             # a segment that gave no edges pair is sized for band 15, since with every bank capacitor on
@@ -245,27 +255,31 @@ def group_run(folder, budget, group, estimates, allowance, slowest=None):
 
 
 def band_runs(folder, budget, side=()):
-    """Every band at codes 255, 128 and 0, and the results of the side jobs, which run beside band 15.
+    """Every band at codes 255, 128 and 0, and the results of the side jobs.
 
-    Each later group is sized from the bands already run and its start-up allowance from their start-up
-    times, so the groups run one after another.
+    Band 15 and a pilot run of band 0 go first, beside the side jobs. Every other group is sized from those
+    two alone, so the four remaining groups run side by side.
     """
+    first, pilot, *side_results = slots.map(lambda job: job(), [
+        lambda: group_run(folder, budget, GROUPS[0], [FIRST_GUESS] * len(group_segments(GROUPS[0])),
+                          FIRST_STARTUP),
+        lambda: pilot_run(folder, budget)] + list(side))
     measured, startups = {}, {}
-    allowance = FIRST_STARTUP
-    side_results = []
-    for index, group in enumerate(GROUPS):
-        estimates = [estimate(measured, band, code) for band, code in group_segments(group)]
-        slowest = {code: measured[15][code]["frequency"] for code in CODES} if 15 in measured else None
-        if index == 0:
-            (results, startup), *side_results = slots.map(lambda job: job(), [
-                lambda: group_run(folder, budget, group, estimates, allowance, slowest)] + list(side))
-        else:
-            results, startup = group_run(folder, budget, group, estimates, allowance, slowest)
+    for (band, code), result in zip(group_segments(GROUPS[0]), first[0]):
+        measured.setdefault(band, {})[code] = result
+    startups[GROUPS[0][0]] = first[1]
+    slowest = {code: measured[15][code]["frequency"] for code in CODES}
+    allowance = STARTUP_MARGIN * first[1] + 2 / first[0][0]["frequency"]
+
+    plans = [(group, [pilot_estimate(slowest, pilot, band, code) for band, code in group_segments(group)])
+             for group in GROUPS[1:]]
+    runs = slots.map(lambda plan: group_run(folder, budget, plan[0], plan[1], allowance, slowest), plans)
+    for (group, _), (results, startup) in zip(plans, runs):
         for (band, code), result in zip(group_segments(group), results):
             measured.setdefault(band, {})[code] = result
         startups[group[0]] = startup
-        allowance = STARTUP_MARGIN * max(startups.values()) + 2 / results[0]["frequency"]
-    return measured, startups, allowance, side_results
+    last = runs[-1][0][0]["frequency"]
+    return measured, startups, STARTUP_MARGIN * max(startups.values()) + 2 / last, side_results
 
 
 def band_table(measured, dac):

@@ -24,36 +24,82 @@ def own_slots(tmp_path, monkeypatch):
 
 # band groups
 
-def test_groups_alternate_code_order():
-    assert blocks.group_segments((7, 6)) == [(7, 255), (7, 128), (7, 0), (6, 0), (6, 128), (6, 255)]
+def test_groups_step_the_code_twice():
+    assert blocks.group_segments((7, 6, 5)) == [(7, 255), (6, 255), (5, 255), (5, 128), (6, 128), (7, 128),
+                                               (7, 0), (6, 0), (5, 0)]
+    assert blocks.group_segments((15,)) == [(15, 255), (15, 128), (15, 0)]
     assert sorted(band for group in blocks.GROUPS for band in group) == list(range(16))
+    assert [group[0] for group in blocks.GROUPS] == [15, 14, 11, 7, 3]
+
+
+def test_settling_follows_the_change():
+    segments = blocks.group_segments((7, 6))
+    settles = blocks.segment_settles(segments, 3e-9)
+    assert settles[0] == pytest.approx(blocks.PD_RELEASE + 3e-9 + blocks.STARTUP_SETTLE)
+    assert settles[1:] == [blocks.SETTLE, blocks.STEP_SETTLE, blocks.SETTLE, blocks.STEP_SETTLE_CODE0, blocks.SETTLE]
+    assert blocks.STEP_SETTLE_CODE0 >= blocks.STEP_SETTLE > blocks.SETTLE
 
 
 def synthetic_frequency(band, code):
     return 1.7e9 * (1 + 0.1 * code / 255) / (0.35 + 0.65 * band / 15)
 
 
-def test_band_runs_size_each_group_from_the_bands_before_it(tmp_path, monkeypatch):
-    calls = []
+def fake_bands(monkeypatch, frequency=synthetic_frequency):
+    calls = {}
 
     def fake_run(folder, segments, estimates, startup, temperature=None):
-        calls.append((folder.name, [band for band, _ in segments], estimates, startup))
+        calls[folder.name] = (segments, estimates, startup)
         for (band, code), (low, high) in zip(segments, estimates):
-            assert low <= synthetic_frequency(band, code)
-        results = [{"frequency": synthetic_frequency(band, code)} for band, code in segments]
-        return results, 2e-9, 10.0 * len(segments)
+            assert low <= frequency(band, code) <= high
+        results = [{"frequency": frequency(band, code)} for band, code in segments]
+        return results, 2e-9 + 1e-11 * segments[0][0], 10.0 * len(segments)
 
     monkeypatch.setattr(blocks, "oscillator_run", fake_run)
+    monkeypatch.setattr(blocks, "pilot_run", lambda folder, budget: budget.add("pilot", 30.0) or frequency(0, 255))
+    return calls
+
+
+def test_band_runs_size_every_group_from_band_15_and_the_pilot(tmp_path, monkeypatch):
+    calls = fake_bands(monkeypatch)
     budget = blocks.Budget()
     measured, startups, allowance, side = blocks.band_runs(tmp_path, budget, [lambda: "resistor", lambda: "bbpd"])
     assert side == ["resistor", "bbpd"]
-    assert [name for name, *_ in calls] == [f"bands{group[0]}" for group in blocks.GROUPS]
-    assert calls[0][2] == [blocks.FIRST_GUESS] * 3 and calls[0][3] == blocks.FIRST_STARTUP
-    assert calls[1][2][0] == (synthetic_frequency(15, 255), blocks.SINGLE_BAND_REACH * synthetic_frequency(15, 255))
+    assert sorted(calls) == sorted(f"bands{group[0]}" for group in blocks.GROUPS)
+    assert calls["bands15"][1] == [blocks.FIRST_GUESS] * 3 and calls["bands15"][2] == blocks.FIRST_STARTUP
+    first = 2e-9 + 1.5e-10
+    for group in blocks.GROUPS[1:]:
+        segments, estimates, startup = calls[f"bands{group[0]}"]
+        assert segments == blocks.group_segments(group)
+        assert startup == pytest.approx(blocks.STARTUP_MARGIN * first + 2 / synthetic_frequency(15, 255))
     assert sorted(measured) == list(range(16))
-    assert sorted(startups) == [group[0] for group in reversed(blocks.GROUPS)]
-    assert allowance == pytest.approx(blocks.STARTUP_MARGIN * 2e-9 + 2 / synthetic_frequency(3, 255))
-    assert budget.periods == pytest.approx(10.0 * 3 * 16)
+    assert all(measured[band][code]["frequency"] == synthetic_frequency(band, code)
+               for band in range(16) for code in blocks.CODES)
+    assert list(startups) == [group[0] for group in blocks.GROUPS]
+    assert allowance == pytest.approx(blocks.STARTUP_MARGIN * (2e-9 + 1.5e-10) + 2 / synthetic_frequency(3, 255))
+    assert budget.periods == pytest.approx(10.0 * 3 * 16 + 30.0)
+
+
+def test_group_windows_do_not_depend_on_other_groups(tmp_path, monkeypatch):
+    # bands 3 to 8 run 5% faster in the second set, which only their own groups may see
+    def faster(band, code):
+        return synthetic_frequency(band, code) * (1.05 if 3 <= band <= 8 else 1.0)
+
+    plans = []
+    for frequency in (synthetic_frequency, faster):
+        calls = fake_bands(monkeypatch, frequency)
+        blocks.band_runs(tmp_path, blocks.Budget())
+        plans.append(calls)
+    assert plans[0] == plans[1]
+
+
+def test_pilot_estimate_holds_both_ends():
+    slowest = {code: synthetic_frequency(15, code) for code in blocks.CODES}
+    pilot = synthetic_frequency(0, 255)
+    for band in range(16):
+        for code in blocks.CODES:
+            low, high = blocks.pilot_estimate(slowest, pilot, band, code)
+            assert low == pytest.approx(0.9 * synthetic_frequency(band, code))
+            assert high == pytest.approx(1.15 * synthetic_frequency(band, code))
 
 
 # period budget
