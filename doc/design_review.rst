@@ -7,11 +7,15 @@ measured figures. Each fault below came with a worked case
 that broke the plan as it then stood. The fix went into the plan, and the table
 gives the test or run that covers it and its state in this repository. A status
 of *open* means the covering test does not exist yet or still fails, so the fault
-is on the pending list (signoff/pending). Runs LOOP-tt, LOOP-ss and LOOP-ff are
-loop bench runs of commit 372e754, one at each corner, and run CI-1 is the whole
-.ci/run of commit 8afaa17 on a fresh clone. Run CI-2 is the whole .ci/run of commit
+is on the pending list (signoff/pending). Runs LOOP3-tt, LOOP3-ss and LOOP3-ff are
+loop bench runs of the code of commit 490c55c, one at each corner (build/loop3/tt_2,
+ss_2 and ff_2), and runs BLOCKS2-tt, BLOCKS2-ss and BLOCKS2-ff are blocks bench runs
+of the code of commit 0332ae7 (build/blocks2/tt3, ss and ff). Run CI-1 is the whole
+.ci/run of commit 8afaa17 on a fresh clone, and run CI-2 the whole .ci/run of commit
 cb67cb9 on a fresh clone with an empty HOME, which ended SIGNOFF OPEN with every
-fault caught.
+fault caught. Run CI-3, the whole .ci/run of commit b7a7394 on a fresh clone with
+an empty HOME, printed the same figures as runs BLOCKS2 and LOOP3, caught every
+fault and ended SIGNOFF OPEN.
 
 First review
 ------------
@@ -80,7 +84,7 @@ First review
        lock, steps the reference by 40 ps after 10 cycles and runs 45 more.
        Figures count only if the BBPD balances within ±4 over the last 20 cycles.
      - lock_typical, static_phase_error and model_agreement rows
-     - lock_typical met; lock_corners and static_phase_error met at tt and ss (runs LOOP-tt and LOOP-ss); ff gives no figure (run LOOP-ff), because its runs are not settled or in lock
+     - lock_typical met; lock_corners and static_phase_error met at tt, ss and ff (runs LOOP3-tt, LOOP3-ss and LOOP3-ff)
    * - 8
      - A reference outage freezes the logic clocked by it, so lock cannot fall.
      - serious
@@ -189,16 +193,17 @@ plan was then reviewed once more against the specification and those figures.
      - The loop bench prints loop.bbpd_imbalance, and a project row holds it at 4
        or less, so a run that has not settled fails.
      - loop_settled row at tt, ss and ff
-     - met at tt (2) and ss (0), runs LOOP-tt and LOOP-ss; open at ff, where the settling run ends 6 out of balance
+     - met at tt (2), ss (0) and ff (4), runs LOOP3-tt, LOOP3-ss and LOOP3-ff; the settling run goes on from cycle 50 to the first balanced window, at most to cycle 60 (finding 28)
    * - 14
      - CI took 58 minutes on 8 cores, with up to 21 ngspice runs sharing them.
      - serious
-     - Every bench runs its simulations one at a time, so a whole sign-off run
-       keeps at most 7 simulations going. The blocks bench is held to 600
+     - Every simulation takes one of 8 slots shared by every bench process on the
+       machine, so a whole sign-off run keeps at most 8 simulations going, and a
+       bench runs its independent decks side by side only on free slots. The blocks bench is held to 600
        simulated oscillator periods a corner and prints its count, and the loop
        bench to 30 CPU minutes a corner by count of cycles.
      - blocks.oscillator_periods and loop.cpu_s printed, .ci/run prints its time
-     - open: run CI-2 (commit cb67cb9, fresh clone, empty HOME) took 4307 s, over the 40-minute budget; every bench runs one simulation at a time, the blocks bench simulated 327 to 440 oscillator periods a corner
+     - open: run CI-3 took 3671 s (spec 2056 s, faults 1591 s), over the 40-minute budget, after 4137 s in CI-1 and 4307 s in CI-2; the blocks bench simulates 424 to 583 oscillator periods a corner (runs BLOCKS2); the loop bench at ff sets the spec check's time (doc/notes/ci-time.md)
    * - 15
      - A loop run preset from an open-loop fit missed the closed loop's balance by
        over 2 LSB at ss, so the run was not in lock at its step.
@@ -209,7 +214,7 @@ plan was then reviewed once more against the specification and those figures.
        delayed to meet the transistor divider's first edge. The run prints its
        imbalance and phase drift per cycle before the step.
      - prestep_imbalance and prestep_drift rows at every corner
-     - met at tt (imbalance 0, 1.17 ps a cycle) and ss (0, 1.32 ps a cycle), runs LOOP-tt and LOOP-ss; open at ff (imbalance 6, 0.14 ps a cycle), where the settling run has not settled and the reference is aligned without its static error
+     - met at tt (imbalance 0, 1.17 ps a cycle), ss (0, 1.32 ps a cycle) and ff (4, 0.91 ps a cycle, at the imbalance limit), runs LOOP3-tt, LOOP3-ss and LOOP3-ff (finding 27)
    * - 16
      - At ss a band-midpoint target with the search's one-count error left 2.7%
        of DAC reach against up to 6% of drift over temperature.
@@ -219,7 +224,7 @@ plan was then reviewed once more against the specification and those figures.
        blocks bench measures drift_pct at 0 and 100 °C and dac_reach_pct over
        band-midpoint targets with the count error.
      - dac_reach row at every corner, drift_lock row (model temperature ramp)
-     - met at tt (+6.2%) and ff (+10.8%); open at ss (−2.3%, drift 6.3%); drift_lock met at every corner
+     - met at tt (+6.5%) and ff (+10.9%); open at ss (−2.1%, drift 6.4%), runs BLOCKS2; drift_lock met at every corner
    * - 17
      - The trim cannot see I_cp·R or gm against the DAC unit, and the DAC's full
        scale did not follow the bias, so α was 14% low at ff.
@@ -229,7 +234,7 @@ plan was then reviewed once more against the specification and those figures.
        225, 250 and 275 MHz, every band the search can pick, pump rounding and a
        trim count error of one either way.
      - gain_tracking row, bandwidth_low and bandwidth_high rows
-     - bandwidth rows met at every corner (4.6 to 6.9 MHz); gain_tracking met at ff (−1.6%), open at ss (+12.9%)
+     - bandwidth rows met at every corner (4.7 to 6.7 MHz, runs BLOCKS2); gain_tracking met at ff (−1.6%), open at ss (+12.8%)
    * - 18
      - The DAC stepped by up to 3 LSB at its unary carries, which makes a ΣΔ tone
        that takes the jitter budget from 2.7 to 4.25 ps.
@@ -246,7 +251,7 @@ plan was then reviewed once more against the specification and those figures.
      - The loop bench uses whichever scheme fits its 30 CPU minutes, prints
        which and its CPU time, and names the run behind each figure.
      - loop.cpu_s printed at every corner
-     - the loop bench takes 1717 and 1704 CPU s at tt and ss (runs LOOP-tt and LOOP-ss), within its 30 minutes; 2691 s at ff (run LOOP-ff), where the transistor decks collapse at 3 ps and are rerun finer
+     - open: the loop bench took 1849, 1711 and 2109 CPU s at tt, ss and ff (runs LOOP3), and the same tt bench took 1717 to 2029 CPU s with the load on the machine; at ff the decks are held finer around every reference edge
    * - 20
      - The fitted proportional gain was 0.079 at tt and 0.034 at ss against 0.13,
        because the transconductor lost gain to headroom into a 0.52 V tail.
@@ -255,7 +260,7 @@ plan was then reviewed once more against the specification and those figures.
        mirrors with the whole tail voltage as headroom, and is sized so that
        α = 0.13 sits at mid pump code. The loop bench fits α from its own run.
      - alpha_agreement row at every corner, blocks.alpha_mid printed
-     - α at mid pump 0.131, 0.100 and 0.163 at tt, ss and ff (blocks bench); fitted over model α 0.90 at tt and ss (runs LOOP-tt and LOOP-ss); no figure at ff, where the transistor run is not in lock
+     - α at mid pump 0.131, 0.100 and 0.163 at tt, ss and ff (blocks bench); fitted over model α 0.90, 0.90 and 0.93 at tt, ss and ff (runs LOOP3)
 
 Review of the logic and the corners
 -----------------------------------
@@ -313,7 +318,7 @@ rows and faults once they had run.
      - The model continues from the accumulator replayed through the run's own
        decisions, with its table anchored at the run's balance code.
      - model_agreement row
-     - 14.6 % at tt and 11.1 % at ss over the 16 cycles after the step (runs LOOP-tt and LOOP-ss); no figure at ff, where the transistor run is not in lock
+     - 14.6 %, 11.1 % and 12.0 % at tt, ss and ff over the 16 cycles after the step (runs LOOP3); the row names 40 cycles (signoff/pending)
    * - 25
      - The blocks bench exited with an error when a model case never locked, so a
        design result read as a failed simulation.
@@ -322,3 +327,38 @@ rows and faults once they had run.
        time row fails on its own.
      - lock_time row
      - fixed
+   * - 26
+     - The band table's readings at codes 128 and 0 were taken about 1.3 ns after
+       a step of 127 codes, while the ring's frequency still moved by 0.1 to 0.3 %
+       a period, so they were 0.65 % low to 0.41 % high at tt and moved with the
+       length of their segment.
+     - serious
+     - Each group runs its bands at code 255, then at 128, then at 0, so the code
+       steps twice a group, and the measured periods start 2.5 ns after the step
+       to 128, 3.5 ns after the step to 0 and 0.4 ns after a band change. The
+       groups are sized from band 15 and a short band-0 run alone, so they run
+       side by side.
+     - a rerun of one group with every settling time doubled (build/blocks2/tt3_check)
+     - fixed: readings within 0.013 % of the doubled run; every blocks row met before is met (runs BLOCKS2)
+   * - 27
+     - The ff transistor run was preset 0.25 LSB above its own balance, because
+       it collapsed at 3 ps and was finished at 2.5 ps, where the ring runs
+       0.13 LSB faster, against balance runs made at 3 ps.
+     - serious
+     - At ff the decks are held finer around every reference edge from their
+       first attempt, and a transistor run repeated at a finer step is preset
+       from balance runs repeated at that step.
+     - prestep_imbalance row at ff
+     - met at the limit: imbalance 4, drift 0.91 ps a cycle (run LOOP3-ff)
+   * - 28
+     - The ff settling run ended 6 decisions out of balance. The 40 ps step's
+       early decisions move the code about 0.16 LSB in the 2^-7 gear, which
+       takes about 40 cycles to come back, and the window opened 10 cycles
+       after the step.
+     - serious
+     - The settling run goes on from cycle 50 until its last 20 decisions
+       balance within 4, at most to cycle 60, and its figures are taken over
+       those 20 cycles. Taking the step in the 2^-10 tracking gear was checked
+       in a recursion fitted to the runs and balances fewer cases.
+     - loop_settled row at every corner
+     - fixed: balanced at cycles 50, 50 and 51 at tt, ss and ff (runs LOOP3)

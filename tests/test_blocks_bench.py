@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from eldring import characterise, slots, spice
+from eldring import characterise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
@@ -15,11 +15,8 @@ SPEC.loader.exec_module(blocks)
 
 
 @pytest.fixture(autouse=True)
-def own_slots(tmp_path, monkeypatch):
-    monkeypatch.setattr(slots, "FOLDER", tmp_path / "slots")
-    monkeypatch.setattr(slots, "COUNT", 4)
-    monkeypatch.setattr(slots, "POLL", 0.01)
-    yield
+def own_slots(private_slots):
+    private_slots(4)
 
 
 # band groups

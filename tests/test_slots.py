@@ -7,11 +7,8 @@ from eldring import slots
 
 
 @pytest.fixture(autouse=True)
-def own_folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(slots, "FOLDER", tmp_path / "slots")
-    monkeypatch.setattr(slots, "COUNT", 3)
-    monkeypatch.setattr(slots, "POLL", 0.01)
-    yield
+def own_folder(private_slots):
+    private_slots(3)
 
 
 def test_slots_are_exclusive_across_open_files():
