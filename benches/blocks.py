@@ -260,7 +260,7 @@ def band_runs(folder, budget, side=()):
     Band 15 and a pilot run of band 0 go first, beside the side jobs. Every other group is sized from those
     two alone, so the four remaining groups run side by side.
     """
-    first, pilot, *side_results = slots.map(lambda job: job(), [
+    first, pilot, *side_results = slots.together([
         lambda: group_run(folder, budget, GROUPS[0], [FIRST_GUESS] * len(group_segments(GROUPS[0])),
                           FIRST_STARTUP),
         lambda: pilot_run(folder, budget)] + list(side))
@@ -418,7 +418,7 @@ def main(argv=None):
 
     # tail feeds
     point = characterise.bias_point(blocks, tail_voltage)
-    dac, (gm, rest), (up, down) = slots.map(lambda job: job(), [
+    dac, (gm, rest), (up, down) = slots.together([
         announced("dac table", characterise.dac_table, blocks, tail_voltage, point["line_dac"]),
         announced("transconductor", characterise.vtoi_gain, blocks, tail_voltage),
         announced("pump", characterise.pump_currents, blocks, point["bias_current_cp"])])
@@ -438,7 +438,7 @@ def main(argv=None):
                     temperature) for temperature in DRIFT_TEMPERATURES]
     if corner != TRACKING_CORNER:
         jobs.append(partial(typical_ratio, folder / "typical", budget, tail_voltage))
-    results = slots.map(lambda job: job(), jobs)
+    results = slots.together(jobs)
     drift_pct, drift_per_kelvin = drift(results[:2])
     ratio_tt = results[2] if corner != TRACKING_CORNER else ratio
 

@@ -442,7 +442,7 @@ def main(argv=None):
 
     # band search beside the blocks that need no tail voltage
     oscillator, blocks = run_folder / "oscillator", run_folder / "characterise"
-    low, high, resistor, offset = slots.map(lambda job: job(), [
+    low, high, resistor, offset = slots.together([
         lambda: search_frequency(oscillator / f"search_band{SEARCH_BANDS[0]}", SEARCH_BANDS[0]),
         lambda: search_frequency(oscillator / f"search_band{SEARCH_BANDS[1]}", SEARCH_BANDS[1]),
         lambda: characterise.resistor(blocks),
@@ -457,7 +457,7 @@ def main(argv=None):
     tail = float(np.polyval(np.polyfit(fit.frequency, fit.tail, 2), target))
     bias = characterise.bias_point(blocks, tail)
     near = near_codes(fit, target)
-    (estimate, near, currents), dac, (gm, _), (up, down) = slots.map(lambda job: job(), [
+    (estimate, near, currents), dac, (gm, _), (up, down) = slots.together([
         lambda: settling_balance(blocks, fit, target, (bias["bias_current_dac"], bias["bias_current_vtoi"])),
         lambda: dac_currents(blocks, tail, bias["line_dac"], near, fit),
         lambda: characterise.vtoi_gain(blocks, tail),

@@ -119,3 +119,8 @@ def map(function, items):
     if errors:
         raise errors[min(errors)]
     return results
+
+
+def together(jobs):
+    """Results of the callables in jobs, run as map runs its items."""
+    return map(lambda job: job(), jobs)

@@ -72,3 +72,7 @@ def test_held_inside_held_takes_one_slot():
             assert slots.try_take() is None
     for handle in others:
         handle.close()
+
+
+def test_together_calls_each_job():
+    assert slots.together([lambda: 1, lambda: "two", lambda: [3]]) == [1, "two", [3]]
