@@ -55,7 +55,7 @@ The block and model figures below come from blocks bench runs of the code of com
 
 Figures in bold miss their limit. At ff both BBPD imbalances stand at their limit of 4. The model agreement row of the specification names 40 cycles after the step, and the transistor run gives 16 (see signoff/pending). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
-The blocks bench fits the loop model from its own runs. Its figures at each corner, from runs BLOCKS2:
+The blocks bench fits the loop model from its own runs. Its figures at each corner, from runs BLOCKS2, are from the schematic, except the σ and the oscillator noise, which are the model's:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -83,7 +83,7 @@ The loop bench runs the specification's two-run scheme at every corner, because 
 
 The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 
-The lock transient at tt is in doc/plots/lock_transient.png and the tuning curves at tt in doc/plots/tuning_tt.png.
+The lock transient at tt (doc/plots/lock_transient.png) is from the whole transistor loop run above (schematic). The tuning curves at tt (doc/plots/tuning_tt.png) come from a blocks bench run at tt of the tree committed as 25d3e5b (schematic), made before the band readings were settled, so its code-128 and code-0 points may sit up to 0.65% from those of run BLOCKS2-tt.
 
 ## Logic
 
