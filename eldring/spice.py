@@ -6,7 +6,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from eldring import slots
+from eldring import junction, slots
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eldring.limits.toml"
@@ -118,14 +118,18 @@ def used_cells(text):
 
 
 def netlist(cells=None, deck=""):
-    """Leaf cells for a deck: signoff's netlist when it runs, else the cells it uses with kit cells."""
+    """Leaf cells for a deck: signoff's netlist when it runs, else the cells it uses with kit cells.
+
+    Either way the junction rule comes first, since every device line of the project takes its areas from it.
+    """
+    rule = junction.RULE.read_text()
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
-        return Path(given).read_text()
+        return rule + Path(given).read_text()
     names = used_cells(deck) if cells is None else cells
     own = "\n".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
     used = set(re.findall(r"\b(\w+_ASAP7_75t_(?:R|L|SL))\b", own))
-    return own + "\n" + _kit_cells(sorted(used))
+    return rule + own + "\n" + _kit_cells(sorted(used))
 
 
 def spiceinit(folder):
