@@ -48,7 +48,8 @@ def _deck(title, cells, body, header):
     lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", "vpd pd 0 0"]
     lines += ["xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd vss bias",
               "* the ring's tail source stands as a diode on its bias line",
-              "Ntail_diode ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=4"]
+              "Ntail_diode ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd_area(4)} "
+              "psej={sd_perimeter(4)} pdej={sd_perimeter(4)}"]
     for node in ("ib_tail", "ib_dac", "ib_vtoi", "ib_cp"):
         lines.append(f"cwire_{node} {node} vss {{cwire}}")
     lines += [""] + body + [".end"]
@@ -290,8 +291,10 @@ def _bbpd_round(folder, name, leads, header):
                   f"{{{rise:.6g}+tedge/2}} 0)",
                   f"rdivb{index} divb_source{index} divb{index} {{rsource}}",
                   f"xbbpd{index} ref_clk{index} div{index} divb{index} late{index} vdd vss bbpd",
-                  f"Nload_n{index} load{index} late{index} vss vss nmos_rvt l=20n nfin=3",
-                  f"Nload_p{index} load{index} late{index} vdd vdd pmos_rvt l=20n nfin=3",
+                  f"Nload_n{index} load{index} late{index} vss vss nmos_rvt l=20n nfin=3 "
+                  "asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}",
+                  f"Nload_p{index} load{index} late{index} vdd vdd pmos_rvt l=20n nfin=3 "
+                  "asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}",
                   f"cwire_late{index} late{index} vss {{cwire}}", f"cwire_load{index} load{index} vss {{cwire}}", ""]
 
     # a 1 ps step, because coarser steps have collapsed at the divider edge in this detector

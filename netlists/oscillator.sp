@@ -22,7 +22,7 @@ xvtoi vctl vmid ib_vtoi tail vdd vss vtoi
 xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac tail vdd vss dac
 xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd vss bias
 * the pump's input diode stands in for the pump, which is off in these runs
-Npump_diode ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=4
+Npump_diode ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
 
 * ring on its own ground return, so its whole tail current can be read
 xring band0 band1 band2 band3 pd ib_tail tail p0 p1 p2 p3 p4 p5 p6 p7 vdd ring_vss ring

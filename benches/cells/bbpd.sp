@@ -42,10 +42,10 @@ Xrise ref_clk div_rise divb_rise late_rise vdd_rise 0 bbpd
 Xfall ref_clk div_fall divb_fall late_fall vdd_fall 0 bbpd
 
 * next stage, the devices of INVx1_ASAP7_75t_R written out because kit cells are only pulled in for cells/
-Nload_rise_n load_rise late_rise 0 0 nmos_rvt l=20n nfin=3
-Nload_rise_p load_rise late_rise vdd_load vdd_load pmos_rvt l=20n nfin=3
-Nload_fall_n load_fall late_fall 0 0 nmos_rvt l=20n nfin=3
-Nload_fall_p load_fall late_fall vdd_load vdd_load pmos_rvt l=20n nfin=3
+Nload_rise_n load_rise late_rise 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload_rise_p load_rise late_rise vdd_load vdd_load pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload_fall_n load_fall late_fall 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload_fall_p load_fall late_fall vdd_load vdd_load pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
 Cl1 late_rise 0 {cwire}
 Cl2 late_fall 0 {cwire}
 Cl3 load_rise 0 {cwire}

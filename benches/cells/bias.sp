@@ -7,10 +7,10 @@ rpd pd_source pd {rsource}
 Xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd 0 bias
 
 * consumer diodes
-Ntail_p ib_tail ib_tail vtail vddc pmos_lvt l=20n nfin=4
-Ndac_p ib_dac ib_dac vdac vddc pmos_lvt l=20n nfin=4
-Nvtoi_p ib_vtoi ib_vtoi vvtoi vddc pmos_lvt l=20n nfin=4
-Ncp_p ib_cp ib_cp vcp vddc pmos_lvt l=20n nfin=4
+Ntail_p ib_tail ib_tail vtail vddc pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Ndac_p ib_dac ib_dac vdac vddc pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Nvtoi_p ib_vtoi ib_vtoi vvtoi vddc pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Ncp_p ib_cp ib_cp vcp vddc pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
 vmtail vddc vtail 0
 vmdac vddc vdac 0
 vmvtoi vddc vvtoi 0

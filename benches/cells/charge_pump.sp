@@ -8,9 +8,9 @@ vground vss 0 0
 * bias block, its other outputs on their consumers' diodes
 vpd pd 0 0
 Xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd vss bias
-Ntail_load ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=16
-Ndac_load ib_dac ib_dac vdd vdd pmos_slvt l=40n nfin=16
-Nvtoi_load ib_vtoi ib_vtoi vdd vdd pmos_lvt l=40n nfin=4
+Ntail_load ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Ndac_load ib_dac ib_dac vdd vdd pmos_slvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Nvtoi_load ib_vtoi ib_vtoi vdd vdd pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
 
 vcontrol vctl 0 {vdd/2+shift}
 vcpon cp_on 0 {enable*vdd}

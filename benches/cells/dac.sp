@@ -11,12 +11,12 @@ vsup_bias vdd_bias 0 {vdd}
 vpd pd 0 0
 xbias pd ib_tail ib_bias ib_vtoi ib_cp vdd_bias 0 bias
 xbias_high pd ib_tail_high ib_bias_high ib_vtoi_high ib_cp_high vdd_bias 0 bias
-Nload_tail ib_tail ib_tail vdd_bias vdd_bias pmos_lvt l=40n nfin=16
-Nload_vtoi ib_vtoi ib_vtoi vdd_bias vdd_bias pmos_lvt l=20n nfin=4
-Nload_cp ib_cp ib_cp vdd_bias vdd_bias pmos_lvt l=40n nfin=4
-Nload_tail_high ib_tail_high ib_tail_high vdd_bias vdd_bias pmos_lvt l=40n nfin=16
-Nload_vtoi_high ib_vtoi_high ib_vtoi_high vdd_bias vdd_bias pmos_lvt l=20n nfin=4
-Nload_cp_high ib_cp_high ib_cp_high vdd_bias vdd_bias pmos_lvt l=40n nfin=4
+Nload_tail ib_tail ib_tail vdd_bias vdd_bias pmos_lvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Nload_vtoi ib_vtoi ib_vtoi vdd_bias vdd_bias pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Nload_cp ib_cp ib_cp vdd_bias vdd_bias pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Nload_tail_high ib_tail_high ib_tail_high vdd_bias vdd_bias pmos_lvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Nload_vtoi_high ib_vtoi_high ib_vtoi_high vdd_bias vdd_bias pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Nload_cp_high ib_cp_high ib_cp_high vdd_bias vdd_bias pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
 vsense ib_bias ib_dac 0
 vsense_high ib_bias_high ib_dac_high 0
 ifeed ib_dac 0 0

@@ -17,18 +17,18 @@ rhold hold clkhold {rsource}
 xhold clkhold hold8 hold16 hold16b vdd 0 divider
 
 * stand-in loads, the devices of INVx1_ASAP7_75t_R
-Nload8n load8 div8 0 0 nmos_rvt l=20n nfin=3
-Nload8p load8 div8 vdd vdd pmos_rvt l=20n nfin=3
-Nload16n load16 div16 0 0 nmos_rvt l=20n nfin=3
-Nload16p load16 div16 vdd vdd pmos_rvt l=20n nfin=3
-Nload16bn load16b div16b 0 0 nmos_rvt l=20n nfin=3
-Nload16bp load16b div16b vdd vdd pmos_rvt l=20n nfin=3
-Nhold8n loadhold8 hold8 0 0 nmos_rvt l=20n nfin=3
-Nhold8p loadhold8 hold8 vdd vdd pmos_rvt l=20n nfin=3
-Nhold16n loadhold16 hold16 0 0 nmos_rvt l=20n nfin=3
-Nhold16p loadhold16 hold16 vdd vdd pmos_rvt l=20n nfin=3
-Nhold16bn loadhold16b hold16b 0 0 nmos_rvt l=20n nfin=3
-Nhold16bp loadhold16b hold16b vdd vdd pmos_rvt l=20n nfin=3
+Nload8n load8 div8 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload8p load8 div8 vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload16n load16 div16 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload16p load16 div16 vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload16bn load16b div16b 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nload16bp load16b div16b vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nhold8n loadhold8 hold8 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nhold8p loadhold8 hold8 vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nhold16n loadhold16 hold16 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nhold16p loadhold16 hold16 vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nhold16bn loadhold16b hold16b 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
+Nhold16bp loadhold16b hold16b vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
 cload8 div8 0 {1e-15+cwire}
 cload16 div16 0 {cwire}
 cload16b div16b 0 {cwire}

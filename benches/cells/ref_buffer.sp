@@ -15,9 +15,9 @@ xbuffer ref ref_clk vdd vss ref_buffer
 vdivin divin 0 pulse(0 {vdd} {start+100p} {tedge} {tedge} {period/2-tedge} {period})
 rdiv divin div16 {rsource}
 xpfd ref_clk div16 up upb dn dnb vdd vss pfd
-Nbbpd vss ref_clk vss vss nmos_lvt l=20n nfin=4 $ stand-in for the sense amplifier's clock device
-Nlogicn logic_out ref_clk vss vss nmos_rvt l=20n nfin=3 $ stand-in for a kit inverter input
-Nlogicp logic_out ref_clk vdd vdd pmos_rvt l=20n nfin=3 $ as INVx1, rvt
+Nbbpd vss ref_clk vss vss nmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)} $ stand-in for the sense amplifier's clock device
+Nlogicn logic_out ref_clk vss vss nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)} $ stand-in for a kit inverter input
+Nlogicp logic_out ref_clk vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)} $ as INVx1, rvt
 
 
 .control

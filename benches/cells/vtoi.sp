@@ -15,9 +15,9 @@ Xvtoi vctl vmid ib_vtoi tail vdd 0 vtoi
 * bias with its other outputs on their consumers' diodes
 vpd pd 0 0
 Xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd 0 bias
-Ntail_load ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=16
-Ndac_load ib_dac ib_dac vdd vdd pmos_slvt l=40n nfin=16
-Ncp_load ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=8
+Ntail_load ib_tail ib_tail vdd vdd pmos_lvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Ndac_load ib_dac ib_dac vdd vdd pmos_slvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Ncp_load ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}
 
 * the loop filter as vctl sees it
 vfilter filter_source 0 dc {vdd/2} pwl(0 {vdd/2} 100p {vdd/2} {100p+tedge} {vdd/2+0.08})
@@ -26,9 +26,9 @@ cfilter vctl_filter 0 {35e-15*cscale}
 vtail_filter tail_filter 0 {tail_voltage}
 Xvtoi_filter vctl_filter vmid ib_vtoi_filter tail_filter vdd 0 vtoi
 Xbias_filter pd ib_tail_filter ib_dac_filter ib_vtoi_filter ib_cp_filter vdd 0 bias
-Ntail_load_filter ib_tail_filter ib_tail_filter vdd vdd pmos_lvt l=40n nfin=16
-Ndac_load_filter ib_dac_filter ib_dac_filter vdd vdd pmos_slvt l=40n nfin=16
-Ncp_load_filter ib_cp_filter ib_cp_filter vdd vdd pmos_lvt l=40n nfin=8
+Ntail_load_filter ib_tail_filter ib_tail_filter vdd vdd pmos_lvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Ndac_load_filter ib_dac_filter ib_dac_filter vdd vdd pmos_slvt l=40n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
+Ncp_load_filter ib_cp_filter ib_cp_filter vdd vdd pmos_lvt l=40n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}
 
 .control
 op
