@@ -22,8 +22,10 @@ module lock_detector (
     logic [6:0] late_total;
     logic signed [2:0] offset;
     logic [2:0] quiet;
-    logic       window_clean;
     logic       balanced;
+    logic       last_decision;
+    logic [9:0] run;
+    logic       one_sided;
 
     // sampled on the falling edge, half a period from the divided edge in lock, so the count
     // of divided edges in a locked loop is exactly one a cycle
@@ -46,7 +48,8 @@ module lock_detector (
         else
             edges_last <= edges_seen;
 
-    // slip: the running difference of divided and reference edges reaches two
+    // slip: in acquisition the running difference of divided and reference edges reaches two,
+    // in tracking any period without exactly one divided edge
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             offset <= '0;
@@ -60,7 +63,10 @@ module lock_detector (
             stopped <= 1'b0;
         end else begin
             slip <= 1'b0;
-            if (edges_new > 4'd2 || (edges_new == 4'd2 && offset == 3'sd1) || (edges_new == 4'd0 && offset == -3'sd1)) begin
+            if (enable) begin
+                slip <= edges_new != 4'd1;
+                offset <= '0;
+            end else if (edges_new > 4'd2 || (edges_new == 4'd2 && offset == 3'sd1) || (edges_new == 4'd0 && offset == -3'sd1)) begin
                 slip <= 1'b1;
                 offset <= '0;
             end else
@@ -73,37 +79,49 @@ module lock_detector (
             stopped <= quiet == 3'd4;
         end
 
-    // lock window of 64 tracking cycles
+    // same-sign run, saturating at 512 decisions
+    assign one_sided = run[9];
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            last_decision <= 1'b0;
+            run <= '0;
+        end else if (!enable) begin
+            last_decision <= decision;
+            run <= '0;
+        end else begin
+            last_decision <= decision;
+            if (run == 10'd0 || decision != last_decision)
+                run <= 10'd1;
+            else if (!one_sided)
+                run <= run + 10'd1;
+        end
+
+    // lock window of 64 tracking cycles, started again after every slip and for as long as the
+    // run lasts, so lock only rises through a whole window after the fault
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             window <= '0;
             late_count <= '0;
             edge_count <= '0;
-            window_clean <= 1'b1;
             lock <= 1'b0;
-        end else if (!enable) begin
+        end else if (!enable || slip || one_sided) begin
             window <= '0;
             late_count <= '0;
             edge_count <= '0;
-            window_clean <= 1'b1;
             lock <= 1'b0;
         end else begin
             window <= window + 6'd1;
             if (window == 6'd63) begin
-                if (window_clean && !slip && balanced && edge_count + 10'(edges_new) == 10'd64)
+                if (balanced && edge_count + 10'(edges_new) == 10'd64)
                     lock <= 1'b1;
                 late_count <= '0;
                 edge_count <= '0;
-                window_clean <= 1'b1;
             end else begin
                 late_count <= late_total;
                 if (edge_count < 10'd512)
                     edge_count <= edge_count + 10'(edges_new);
-                if (slip)
-                    window_clean <= 1'b0;
             end
-            if (slip)
-                lock <= 1'b0;
         end
 
 endmodule

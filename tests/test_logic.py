@@ -61,6 +61,54 @@ def test_sequencer_schedule_follows_the_start_code(tmp_path):
         assert int(state) == 6, (kind, start)
 
 
+@pytest.fixture(scope="module")
+def detector(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("detector")
+    output = simulate(folder, "lock_detector_tb", [RTL / "lock_detector.sv", RTL / "synchroniser.sv",
+                                                   BENCHES / "lock_detector_tb.sv"])
+    assert "lock_detector_tb done" in output, output
+    return output
+
+
+def detector_figure(output, pattern):
+    found = re.findall("^" + pattern + "$", output, re.MULTILINE)
+    assert found, (pattern, output)
+    return found
+
+
+def test_lock_rises_after_one_balanced_window(detector):
+    assert detector_figure(detector, r"acquisition low (\d+) of 300") == ["300"]
+    periods = int(detector_figure(detector, r"balanced lock (-?\d+)")[0])
+    assert 63 <= periods <= 66
+    assert detector_figure(detector, r"windows late (\d+) low (\d+) of 256") == [("15", "256"), ("49", "256")]
+
+
+def test_one_sided_windows_keep_lock(detector):
+    assert detector_figure(detector, r"one-sided windows low (\d+) of 2048") == ["0"]
+
+
+def test_unmatched_edge_drops_lock_for_a_window(detector):
+    found = detector_figure(detector, r"edges (\d) fell (-?\d+) relock (-?\d+)")
+    assert [edges for edges, _, _ in found] == ["0", "2"]
+    for _, fell, relock in found:
+        assert 0 <= int(fell) <= 4
+        assert 64 <= int(relock) <= 70
+
+
+def test_run_of_512_drops_lock(detector):
+    assert detector_figure(detector, r"run 511 late (\d) fell (-?\d+)") == [("0", "-1"), ("1", "-1")]
+    found = detector_figure(detector, r"run 512 late (\d) fell (-?\d+) relock (-?\d+)")
+    assert [late for late, _, _ in found] == ["0", "1"]
+    for _, fell, relock in found:
+        assert 511 <= int(fell) <= 516
+        assert 64 <= int(relock) <= 70
+
+
+def test_acquisition_slips_on_a_difference_of_two(detector):
+    assert detector_figure(detector, r"acquisition one missed slips (\d+)") == ["0"]
+    assert detector_figure(detector, r"acquisition two missed slips (\d+)") == ["1"]
+
+
 def expected_band(counts):
     """Slowest band still at or above 64, or band 0, against the next slower band: the nearer to 64."""
     reaching = [band for band, count in enumerate(counts) if count >= 64]

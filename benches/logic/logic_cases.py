@@ -16,6 +16,9 @@ LOCK_LIMIT = 5e-6
 SETTLED = 25e-12
 SETTLED_CYCLES = 64
 HOLD_CYCLES = 256
+WINDOW = 64
+RUN_LIMIT = 512
+SLIP_LATENCY = 8
 SEARCH, TRIM, SETTLE, ACQUIRE, TRACK, FAILED = 2, 3, 4, 5, 6, 8
 CONTROL, BAND, PUMP, CODE, COUNT_LOW, COUNT_HIGH, STATUS, UNUSED = range(8)
 RUN, HOLD, POWER_DOWN = 0, 1, 2
@@ -360,13 +363,214 @@ async def hold(dut, check, job):
     check(integral(dut) - frozen >= 1024, "the integral code did not follow the step after hold")
 
 
+# loss of lock
+
+def longest_run(decisions):
+    longest = current = 0
+    previous = None
+    for decision in decisions:
+        current = current + 1 if decision == previous else 1
+        previous = decision
+        longest = max(longest, current)
+    return longest
+
+
+class FallingWindows:
+    """Divided edges between falling reference edges, as the lock detector counts them."""
+
+    def __init__(self):
+        self.carried = None
+
+    def add(self, loop):
+        half = loop.period_ps * 0.5e-12
+        early = sum(moment < half for moment in loop.step.div16_edges)
+        count = None if self.carried is None else self.carried + early
+        self.carried = len(loop.step.div16_edges) - early
+        return count
+
+
+async def relocks(loop, check, fell_at, limit=LOCK_LIMIT, label="relock"):
+    """Lock rises again only after a whole window low, and then holds; fell_at is when lock was first read low."""
+    loop.released = fell_at
+    seconds = await acquire(loop, check, limit=limit, label=label)
+    if seconds is None:
+        return
+    check(seconds * loop.fref >= WINDOW, f"{label}: lock rose {seconds * loop.fref:.0f} periods after it fell, "
+                                         f"inside one window")
+    await stays_locked(loop, check, label=label)
+
+
+@case("slip_after_lock")
+async def slip_after_lock(dut, check, job):
+    """After lock the reference runs 13.5% fast for 14 periods, and the divided edge falls past its window.
+
+    The lag comes within a few percent of a whole period, so whether the pfd pairs the edges again
+    or drops one depends on the noise, while the count between falling reference edges misses an edge
+    either way.
+    """
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    fref = loop.fref
+    loop.set_reference(fref * 1.135)
+    windows = FallingWindows()
+    offset = 0
+    lag = 0.0
+    unmatched = fell = None
+    for index in range(4 * WINDOW):
+        if index == 14:
+            loop.set_reference(fref)
+        outputs = await loop.cycle()
+        offset += len(loop.step.div16_edges) - 1
+        lag = max(lag, loop.step.error)
+        count = windows.add(loop)
+        if unmatched is None and count is not None and count != 1:
+            unmatched = index
+        if fell is None and not outputs.lock:
+            fell = index
+            fell_at = loop.sampled
+        if fell is not None and index > 14:
+            break
+    check.figures["first_unmatched_period"] = unmatched
+    check.figures["fell_period"] = fell
+    if not check(unmatched is not None, "the divider never missed an edge, so the case does not test the detector"):
+        return
+    if not check(fell is not None, f"lock stayed high {4 * WINDOW} periods after the reference step"):
+        return
+    check(fell - unmatched <= SLIP_LATENCY,
+          f"lock fell {fell - unmatched} periods after the first unmatched divided edge")
+
+    # divided edges net of reference edges, a window on
+    for _ in range(WINDOW):
+        await loop.cycle()
+        offset += len(loop.step.div16_edges) - 1
+        lag = max(lag, loop.step.error)
+    check.figures["worst_lag_ns"] = round(lag * 1e9, 3)
+    check.figures["pfd_edge_offset"] = offset
+    await relocks(loop, check, fell_at)
+
+
+@case("hold_temperature_step")
+async def hold_temperature_step(dut, check, job):
+    """In hold a 20 K step that slows the ring leaves a standing phase error and one-sided decisions."""
+    loop, seconds = await locked_loop(dut, check, job)
+    if seconds is None:
+        return
+    await loop.write(CONTROL, HOLD)
+    start = loop.plant.temperature
+    loop.temperature = start - 20 * np.sign(loop.parameters.drift_per_kelvin)
+    band = int(dut.band.value)
+    code = integral(dut) / 4096
+    decisions = []
+    errors = []
+    fell = rose = None
+    for index in range(2 * RUN_LIMIT):
+        outputs = await loop.cycle()
+        decisions.append(bool(loop.step.late))
+        errors.append(loop.step.error)
+        if fell is None and not outputs.lock:
+            fell = index
+            fell_at = loop.sampled
+        if fell is not None and rose is None and outputs.lock:
+            rose = index
+    check.figures["late_pct"] = round(100 * np.mean(decisions[-WINDOW:]), 1)
+    check.figures["error_ps"] = round(1e12 * float(np.mean(errors[-WINDOW:])), 1)
+    check.figures["fell_period"] = fell
+    check(all(decisions[-WINDOW:]) or not any(decisions[-WINDOW:]),
+          "decisions in hold are not one-sided, so the case does not test the detector")
+    if not check(fell is not None, f"lock stayed high {2 * RUN_LIMIT} periods into the step in hold"):
+        return
+    check(fell <= RUN_LIMIT + SLIP_LATENCY + 16, f"lock fell {fell} periods after the step in hold")
+    check(rose is None, f"lock rose again {rose} periods after the step, still in hold")
+
+    # back in run, the tracking gear takes the code to the new balance at 2^-10 LSB a period
+    await loop.write(CONTROL, RUN)
+    expected = model.lock_code(loop.parameters, band, loop.fref * loop.parameters.ratio, loop.temperature)
+    if not check(expected is not None, "the step takes the code out of the band's reach"):
+        return
+    slew = abs(expected - code) * 1024 / loop.fref
+    check.figures["code_step_lsb"] = round(expected - code, 2)
+    await relocks(loop, check, fell_at, limit=2 * slew + LOCK_LIMIT)
+
+
+@case("locked_ss_noise")
+async def locked_ss_noise(dut, check, job):
+    """Lock holds for 20 000 periods at ss with the model's oscillator noise."""
+    loop, seconds = await locked_loop(dut, check, job, "ss", 250e6)
+    if seconds is None:
+        return
+    check(loop.parameters.noise > 0, "the model has no oscillator noise")
+    cycles = 20000
+    dropped = 0
+    worst = 0.0
+    unmatched = 0
+    windows = FallingWindows()
+    decisions = []
+    for _ in range(cycles):
+        outputs = await loop.cycle()
+        dropped += not outputs.lock
+        unmatched += windows.add(loop) not in (None, 1)
+        decisions.append(bool(loop.step.late))
+        worst = max(worst, abs(loop.step.error))
+    late = np.array(decisions[:cycles - cycles % WINDOW]).reshape(-1, WINDOW).sum(axis=1)
+    check.figures["cycles"] = cycles
+    check.figures["longest_run"] = longest_run(decisions)
+    check.figures["windows_outside_16_48_pct"] = round(100 * float(np.mean((late < 16) | (late > 48))), 1)
+    check.figures["worst_error_ps"] = round(worst * 1e12, 1)
+    check(unmatched == 0, f"the model's divider missed or doubled an edge in {unmatched} periods")
+    check(dropped == 0, f"lock fell in {dropped} of {cycles} periods")
+    check(worst <= SETTLED, f"phase error reached {worst * 1e12:.1f} ps while locked")
+
+
+@case("acquisition_code_end")
+async def acquisition_code_end(dut, check, job):
+    """Forced to a band that locks near code 16; once the trim is done the reference falls below code 0."""
+    parameters = parameters_for(job, "tt")
+    band, _ = nearest_band(parameters, 250e6)
+    forced = band - 1
+    fref = parameters.table[forced, model.TRIM_LOW_CODE] / parameters.ratio
+    loop = Loop(dut, parameters, fref)
+    await loop.start()
+    await loop.run(2)
+    await loop.write(BAND, forced)
+    await loop.write(CONTROL, FORCE_BAND)
+    while state(dut) != SETTLE and loop.cycles < 2000:
+        await loop.cycle()
+    if not check(state(dut) == SETTLE, "the trim did not finish"):
+        return
+    start = int(dut.trim_start_code.value)
+    check.figures["start_code"] = start
+    check(start <= 32, f"start code {start} leaves code 0 beyond the first gear's reach")
+    loop.set_reference(parameters.table[forced, 0] / parameters.ratio * 0.98)
+    previous = state(dut)
+    failed_from = None
+    rose = 0
+    for _ in range(2000):
+        outputs = await loop.cycle()
+        rose += outputs.lock
+        if state(dut) == FAILED and failed_from is None:
+            failed_from = previous
+            check.figures["end_code"] = integral(dut) >> 12
+        previous = state(dut)
+    check(rose == 0, f"lock was high in {rose} periods")
+    if not check(failed_from is not None, f"sequencer in state {state(dut)}, not failed"):
+        return
+    check(failed_from == ACQUIRE, f"the sequencer failed from state {failed_from}, not from acquisition")
+    check(check.figures["end_code"] == 0, f"failed at code {check.figures['end_code']}")
+    check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
+    status = await loop.read_register(STATUS)
+    check(status & 0x80, f"status reads {status:#04x} without cal_fail")
+
+
 # band hop, reset, forcing and the register port
 
-def band_hop_case(top):
+def band_hop_case(top, ramp=True):
     """Forced to a band where the lock code is near one end; released, then moved past its reach.
 
-    A temperature step that slows the ring runs the code to the top and the band hops one faster,
-    and one that speeds it up runs the code to the bottom and the band hops one slower.
+    Warming that slows the ring runs the code to the top and the band hops one faster, and cooling
+    runs it to the bottom and the band hops one slower. A ramp at half the tracking gear's slew
+    keeps the loop in lock until the code reaches its end, where lock falls. A step leaves the
+    decisions one-sided, so lock falls on the run first and the band hops when the code arrives.
     """
     async def run(dut, check, job):
         parameters = parameters_for(job, "tt")
@@ -384,21 +588,33 @@ def band_hop_case(top):
             return
         await loop.write(CONTROL, RUN)
 
-        # the step moves the frequency half as far again as the end code, and 40 K at least
+        # temperature that brings the end code to the locked frequency
         end = 255 if top else 0
-        reach = abs(math.log(parameters.table[forced, end] / parameters.table[forced, code]))
-        kelvin = max(40.0, 1.5 * reach / abs(parameters.drift_per_kelvin))
-        slower = -np.sign(parameters.drift_per_kelvin)
-        check.figures["step_k"] = round(kelvin * (slower if top else -slower), 1)
-        loop.temperature = loop.plant.temperature + check.figures["step_k"]
+        drift = parameters.drift_per_kelvin
+        reach = (parameters.table[forced, code] / parameters.table[forced, end] - 1) / drift
+        start = loop.plant.temperature
+        if ramp:
+            steps = np.abs(np.diff(parameters.table[forced, min(code, end):max(code, end) + 1]))
+            per_period = 0.5 * steps.min() / 1024 / (parameters.table[forced, code] * abs(drift))
+            periods = math.ceil(1.5 * abs(reach) / per_period)
+            check.figures["ramp_mk_per_period"] = round(1e3 * per_period, 4)
+        else:
+            periods = math.ceil(1.5 * abs(end - code) * 1024) + 2 * RUN_LIMIT
+            loop.temperature = start + max(40.0, 1.5 * abs(reach)) * np.sign(reach)
+            check.figures["step_k"] = round(loop.temperature - start, 1)
         fell = hopped = None
         previous = integral(dut)
         jump = 0
-        for index in range(16000):
+        reached = False
+        for index in range(periods):
+            if ramp and fell is None:
+                loop.temperature = start + np.sign(reach) * per_period * index
             value = integral(dut)
+            reached = reached or value >> 12 == end
             outputs = await loop.cycle()
             if fell is None and not outputs.lock:
                 fell = index
+                check.figures["fell_period"] = index
                 check.figures["end_code"] = previous >> 12
             if fell is None:
                 jump = max(jump, abs(value - previous))
@@ -407,11 +623,16 @@ def band_hop_case(top):
                 hopped = index
                 break
         check(jump <= 2048, f"the integral code jumped by {jump / 4096:.2f} LSB in one cycle in lock")
-        if not check(fell is not None, "lock never fell as the code ran to its end"):
+        if not check(fell is not None, f"lock never fell in {periods} periods as the code ran to its end"):
             return
-        check(check.figures["end_code"] == (255 if top else 0), f"lock fell at code {check.figures['end_code']}")
+        if ramp:
+            check(check.figures["end_code"] == end, f"lock fell at code {check.figures['end_code']}")
+        else:
+            check(fell <= RUN_LIMIT + SLIP_LATENCY + 16, f"lock fell {fell} periods after the step")
+            check.figures["hop_period"] = hopped
         if not check(hopped is not None, f"band stayed at {loop.read().band} after lock fell"):
             return
+        check(reached, f"the band hopped before the code reached {end}")
         check(not int(dut.cal_fail.value), "cal_fail set by the band hop")
         loop.released = loop.now
         seconds = await acquire(loop, check, label="lock after hop")
@@ -423,6 +644,7 @@ def band_hop_case(top):
 
 case("band_hop_top")(band_hop_case(True))
 case("band_hop_bottom")(band_hop_case(False))
+case("band_hop_after_run")(band_hop_case(True, ramp=False))
 
 
 @case("reset_during_search")
