@@ -26,6 +26,7 @@ module lock_detector (
     logic       last_decision;
     logic [9:0] run;
     logic       one_sided;
+    logic       recovering;
 
     // sampled on the falling edge, half a period from the divided edge in lock, so the count
     // of divided edges in a locked loop is exactly one a cycle
@@ -97,24 +98,35 @@ module lock_detector (
                 run <= run + 10'd1;
         end
 
-    // lock window of 64 tracking cycles, started again after every slip and for as long as the
-    // run lasts, so lock only rises through a whole window after the fault
+    // lock window of 64 tracking cycles, started again on a slip and while a run lasts. After either
+    // fault a window can balance while a reference transient still holds the error far from zero, so
+    // the first balanced window is spent on the recovery and lock rises at the end of the next.
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
             window <= '0;
             late_count <= '0;
             edge_count <= '0;
             lock <= 1'b0;
-        end else if (!enable || slip || one_sided) begin
+            recovering <= 1'b0;
+        end else if (!enable) begin
             window <= '0;
             late_count <= '0;
             edge_count <= '0;
             lock <= 1'b0;
+            recovering <= 1'b0;
+        end else if (slip || one_sided) begin
+            window <= '0;
+            late_count <= '0;
+            edge_count <= '0;
+            lock <= 1'b0;
+            recovering <= 1'b1;
         end else begin
             window <= window + 6'd1;
             if (window == 6'd63) begin
-                if (balanced && edge_count + 10'(edges_new) == 10'd64)
-                    lock <= 1'b1;
+                if (balanced && edge_count + 10'(edges_new) == 10'd64) begin
+                    lock <= !recovering;
+                    recovering <= 1'b0;
+                end
                 late_count <= '0;
                 edge_count <= '0;
             end else begin

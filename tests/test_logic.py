@@ -87,12 +87,21 @@ def test_one_sided_windows_keep_lock(detector):
     assert detector_figure(detector, r"one-sided windows low (\d+) of 2048") == ["0"]
 
 
-def test_unmatched_edge_drops_lock_for_a_window(detector):
+def test_unmatched_edge_drops_lock_for_two_windows(detector):
     found = detector_figure(detector, r"edges (\d) fell (-?\d+) relock (-?\d+)")
     assert [edges for edges, _, _ in found] == ["0", "2"]
     for _, fell, relock in found:
         assert 0 <= int(fell) <= 4
-        assert 64 <= int(relock) <= 70
+        assert 128 <= int(relock) <= 134
+
+
+def test_first_balanced_window_after_a_slip_is_spent(detector):
+    found = detector_figure(detector, r"recovery (\d+) fell (-?\d+) relock (-?\d+)")
+    assert [late for late, _, _ in found] == ["30", "40"]
+    for late, fell, relock in found:
+        assert 0 <= int(fell) <= 4
+        windows = 2 if late == "30" else 3
+        assert 64 * windows <= int(relock) <= 64 * windows + 6, (late, relock)
 
 
 def test_run_of_512_drops_lock(detector):
@@ -101,7 +110,7 @@ def test_run_of_512_drops_lock(detector):
     assert [late for late, _, _ in found] == ["0", "1"]
     for _, fell, relock in found:
         assert 511 <= int(fell) <= 516
-        assert 64 <= int(relock) <= 70
+        assert 128 <= int(relock) <= 134
 
 
 def test_acquisition_slips_on_a_difference_of_two(detector):

@@ -400,54 +400,62 @@ async def relocks(loop, check, fell_at, limit=LOCK_LIMIT, label="relock"):
     await stays_locked(loop, check, label=label)
 
 
-@case("slip_after_lock")
-async def slip_after_lock(dut, check, job):
-    """After lock the reference runs 13.5% fast for 14 periods, and the divided edge falls past its window.
+def slip_case(fast, whole):
+    """After lock the reference runs fast for 14 periods, and the divided edge falls past its window.
 
-    The lag comes within a few percent of a whole period, so whether the pfd pairs the edges again
-    or drops one depends on the noise, while the count between falling reference edges misses an edge
-    either way.
+    At 13.5% the lag comes within a few percent of a whole period, so whether the pfd pairs the edges
+    again or drops one depends on the noise, while the count between falling reference edges misses
+    an edge either way. At 15% the pfd drops at least one edge for good.
     """
-    loop, seconds = await locked_loop(dut, check, job)
-    if seconds is None:
-        return
-    fref = loop.fref
-    loop.set_reference(fref * 1.135)
-    windows = FallingWindows()
-    offset = 0
-    lag = 0.0
-    unmatched = fell = None
-    for index in range(4 * WINDOW):
-        if index == 14:
-            loop.set_reference(fref)
-        outputs = await loop.cycle()
-        offset += len(loop.step.div16_edges) - 1
-        lag = max(lag, loop.step.error)
-        count = windows.add(loop)
-        if unmatched is None and count is not None and count != 1:
-            unmatched = index
-        if fell is None and not outputs.lock:
-            fell = index
-            fell_at = loop.sampled
-        if fell is not None and index > 14:
-            break
-    check.figures["first_unmatched_period"] = unmatched
-    check.figures["fell_period"] = fell
-    if not check(unmatched is not None, "the divider never missed an edge, so the case does not test the detector"):
-        return
-    if not check(fell is not None, f"lock stayed high {4 * WINDOW} periods after the reference step"):
-        return
-    check(fell - unmatched <= SLIP_LATENCY,
-          f"lock fell {fell - unmatched} periods after the first unmatched divided edge")
+    async def run(dut, check, job):
+        loop, seconds = await locked_loop(dut, check, job)
+        if seconds is None:
+            return
+        fref = loop.fref
+        loop.set_reference(fref * (1 + fast))
+        check.figures["fast_pct"] = round(100 * fast, 1)
+        windows = FallingWindows()
+        offset = 0
+        lag = 0.0
+        unmatched = fell = None
+        for index in range(4 * WINDOW):
+            if index == 14:
+                loop.set_reference(fref)
+            outputs = await loop.cycle()
+            offset += len(loop.step.div16_edges) - 1
+            lag = max(lag, loop.step.error)
+            count = windows.add(loop)
+            if unmatched is None and count is not None and count != 1:
+                unmatched = index
+            if fell is None and not outputs.lock:
+                fell = index
+                fell_at = loop.sampled
+            if fell is not None and index > 14:
+                break
+        check.figures["first_unmatched_period"] = unmatched
+        check.figures["fell_period"] = fell
+        if not check(unmatched is not None, "every period held one divided edge, so the case does not test the detector"):
+            return
+        if not check(fell is not None, f"lock stayed high {4 * WINDOW} periods after the reference step"):
+            return
+        check(fell - unmatched <= SLIP_LATENCY,
+              f"lock fell {fell - unmatched} periods after the first unmatched divided edge")
 
-    # divided edges net of reference edges, a window on
-    for _ in range(WINDOW):
-        await loop.cycle()
-        offset += len(loop.step.div16_edges) - 1
-        lag = max(lag, loop.step.error)
-    check.figures["worst_lag_ns"] = round(lag * 1e9, 3)
-    check.figures["pfd_edge_offset"] = offset
-    await relocks(loop, check, fell_at)
+        # divided edges net of reference edges, a window on
+        for _ in range(WINDOW):
+            await loop.cycle()
+            offset += len(loop.step.div16_edges) - 1
+            lag = max(lag, loop.step.error)
+        check.figures["worst_lag_ns"] = round(lag * 1e9, 3)
+        check.figures["pfd_edge_offset"] = offset
+        if whole:
+            check(offset != 0, "the pfd paired every edge again, so the case does not test a whole-cycle slip")
+        await relocks(loop, check, fell_at)
+    return run
+
+
+case("slip_after_lock")(slip_case(0.135, whole=False))
+case("slip_whole_cycle")(slip_case(0.15, whole=True))
 
 
 @case("hold_temperature_step")

@@ -109,10 +109,16 @@ module lock_detector_tb;
         recovery(fell, relock, count + 1);
     endtask
 
-    task automatic unmatched(output int fell, output int relock, input int count);
+    // an unmatched period, then a one-sided recovery of the given length
+    task automatic unmatched(output int fell, output int relock, input int count, input int late);
         fell = -1;
         period(count, 1'b1);
-        recovery(fell, relock, 1);
+        for (int index = 0; index < late; index++) begin
+            period(1, 1'b1);
+            if (fell < 0 && !lock)
+                fell = index + 1;
+        end
+        recovery(fell, relock, late + 1);
     endtask
 
     initial begin
@@ -136,12 +142,18 @@ module lock_detector_tb;
         low_periods(low, 2048, 16);
         $display("one-sided windows low %0d of 2048", low);
 
-        // unmatched divided edges
+        // unmatched divided edges, with recoveries that leave the first window balanced or not
         for (int count = 0; count <= 3; count += 2) begin
             start(1'b1);
             until_lock(periods, 300);
-            unmatched(fell, relock, count);
+            unmatched(fell, relock, count, 0);
             $display("edges %0d fell %0d relock %0d", count, fell, relock);
+        end
+        for (int late = 30; late <= 40; late += 10) begin
+            start(1'b1);
+            until_lock(periods, 300);
+            unmatched(fell, relock, 0, late);
+            $display("recovery %0d fell %0d relock %0d", late, fell, relock);
         end
 
         // same-sign runs of 511 keep lock, of 512 drop it
