@@ -16,7 +16,7 @@ The band hop cases ran the code to an end with a temperature step of 40 K. The s
 
 ## Results
 
-In the logic bench run build/logic/final (model with the logic), all 31 cases pass with 0 unknown outputs after reset. Lock falls 4 periods after the first unmatched count in both slip cases and rises again after 1.08 and 0.77 µs. In hold it falls 515 periods after the step and stays low for the rest of the 1024 periods in hold. The 20 000 locked periods at ss give a longest run of 75 decisions and a worst phase error of 11.7 ps without a fall of lock. The bench took 45 s of CPU time, against 17 s for the 25 cases before (build/logic/base). With the detector as it was before (build/logic/oldrtl and build/logic/slipold), slip_after_lock, slip_whole_cycle, hold_temperature_step and band_hop_after_run fail, and with lock cleared on every unbalanced window (build/logic/windowrtl) locked_ss_noise fails. The accumulator_sign fault, applied to a copy (build/logic/fault), fails 28 of the 31 cases.
+In the logic bench run build/logic/final (model with the logic), all 31 cases pass with 0 unknown outputs after reset. Lock falls 4 periods after the first unmatched count in both slip cases and rises again after 1.08 and 0.77 µs. In hold it falls 515 periods after the step and stays low for the rest of the 1024 periods in hold. The 20 000 locked periods at ss give a longest run of 75 decisions and a worst phase error of 11.7 ps without a fall of lock. The bench took 37 s of CPU time (45 s in an earlier run of the same code), against 17 s for the 25 cases before (build/logic/base). With the detector as it was before (build/logic/oldrtl and build/logic/slipold), slip_after_lock, slip_whole_cycle, hold_temperature_step and band_hop_after_run fail, and with lock cleared on every unbalanced window (build/logic/windowrtl) locked_ss_noise fails. The accumulator_sign fault, applied to a copy (build/logic/fault), fails 28 of the 31 cases.
 
 The slip case was also run with the reference 12.5 to 20% fast for 14 periods at the tt, ss and ff sets and two noise seeds each. Lock fell within 4 periods of the first unmatched count and rose again with a settled phase error in all 30 runs, after 0.51 to 1.34 µs (build/scratch/out).
 
