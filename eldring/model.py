@@ -9,6 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from eldring import cosim
+from eldring.slope_ratio import RATIO as SLOPE_RATIO
 
 BANDS = 16
 CODES = 256
@@ -18,14 +19,23 @@ FRACTION_BITS = cosim.FRACTION_BITS
 FULL_SCALE = cosim.FULL_SCALE
 GEAR_STEPS = (2048, 256, 32, 4)
 TRACKING_GEAR = 3
-TRIM_CENTRE = 90
+TRIM_CENTRE = 78
 TRIM_LOW_CODE = 16
 TRIM_HIGH_CODE = 240
 TRIM_CYCLES = 128
 SEARCH_CYCLES = 32
 SEARCH_CODE = 128
 REFERENCES = (225e6, 250e6, 275e6)
+REFERENCE_STEP = 0.5e6
+NOISE_SCALES = (0.5, 1.0)
 SLOPE_SPAN = 4
+SLOPE_INDEX_SHIFT = 3
+SLOPE_SCALE = 128
+SLOPE_BITS = 8
+TRIM_LIMITS = (-7, 7)
+SEARCH_TARGET = 64
+# square root of 1.12 to eight digits, for pump bounds midway between steps
+HALF_STEP = (10583005, 10000000)
 BANG_BANG_GAIN = math.sqrt(2 / math.pi)
 
 # oscillator-referred terms of the architecture's jitter budget at tt, ps rms over 10 kHz to 100 MHz
@@ -228,16 +238,53 @@ def _check_counts(*values):
             raise ValueError(f"count {value} is not an integer")
 
 
-def pump_code_for(count_difference, centre=TRIM_CENTRE):
-    _check_counts(count_difference, centre)
+def slope_ratio(start):
+    """Entry of the trim's slope table for a start code, in units of 1/SLOPE_SCALE."""
+    if not 0 <= start < CODES or int(start) != start:
+        raise ValueError(f"start code {start} is out of range")
+    return SLOPE_RATIO[int(start) >> SLOPE_INDEX_SHIFT]
+
+
+def scaled_difference(count_difference, start):
+    """Count difference scaled by the slope table at the start code, in units of 1/SLOPE_SCALE."""
+    _check_counts(count_difference)
+    return count_difference * slope_ratio(start)
+
+
+def pump_bound(centre, power):
+    """round(SLOPE_SCALE * centre * 1.12^(power + 1/2)), half up, in integers."""
+    numerator, denominator = SLOPE_SCALE * centre * HALF_STEP[0], HALF_STEP[1]
+    if power >= 0:
+        return round_ratio(numerator * 112 ** power, denominator * 100 ** power)
+    return round_ratio(numerator * 100 ** -power, denominator * 112 ** -power)
+
+
+def _check_centre(centre):
+    _check_counts(centre)
     if centre <= 0:
         raise ValueError(f"trim centre {centre} is not positive")
-    return sum(1 for j in range(1, 8) if count_difference <= scaled_centre(centre, 4 - j))
 
 
-def trim_in_range(count_difference, centre=TRIM_CENTRE):
-    _check_counts(count_difference, centre)
-    return scaled_centre(centre, -4) <= count_difference <= scaled_centre(centre, 4)
+def pump_code_for(count_difference, centre=TRIM_CENTRE, *, start):
+    """Pump code nearest the step that brings the scaled difference to the centre.
+
+    Each pump step is 1.12, so code 4 serves scaled differences within a half step of the centre
+    and each code above it one step less.
+    """
+    _check_centre(centre)
+    scaled = scaled_difference(count_difference, start)
+    return sum(1 for j in range(1, PUMP_CODES) if scaled <= pump_bound(centre, 4 - j))
+
+
+def trim_limits(centre=TRIM_CENTRE):
+    """Lowest and highest scaled difference that the trim accepts, in units of 1/SLOPE_SCALE."""
+    _check_centre(centre)
+    return tuple(scaled_centre(SLOPE_SCALE * centre, power) for power in TRIM_LIMITS)
+
+
+def trim_in_range(count_difference, centre=TRIM_CENTRE, *, start):
+    low, high = trim_limits(centre)
+    return low <= scaled_difference(count_difference, start) <= high
 
 
 def unclamped_start_code(count_low, count_difference):
@@ -260,11 +307,14 @@ def start_code(count_low, count_difference):
 
 
 def calibration_fails(count_low, count_high, centre=TRIM_CENTRE):
-    """cal_fail of the gain trim: difference outside the trim's range, or a start code beyond the dac."""
+    """cal_fail of the gain trim: a start code beyond the dac, or a scaled difference outside the range."""
+    _check_counts(count_low, count_high)
     difference = count_high - count_low
-    if not trim_in_range(difference, centre):
+    if difference <= 0:
         return True
-    return not 0 <= unclamped_start_code(count_low, difference) <= CODES - 1
+    if not 0 <= unclamped_start_code(count_low, difference) <= CODES - 1:
+        return True
+    return not trim_in_range(difference, centre, start=start_code(count_low, difference))
 
 
 def window_count(frequency, fref, cycles, divide=8):
@@ -679,26 +729,82 @@ def closed_loop(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noi
     return analyse(operating_point(parameters, band, code, pump, fref, gear, noise, fraction))
 
 
-# worst-case bandwidth over the reference range
+# band search as the logic runs it
 
-def search_candidates(parameters, fref, temperature=None):
-    """Bands the search can pick: the count at mid code nearest the target, and any within one count of it."""
-    distance = _search_distance(parameters, fref, temperature)
-    return [int(band) for band in np.nonzero(distance <= distance.min() + 1)[0]]
+def _search_steps():
+    """rtl/band_search.sv as a generator: it yields each band it measures, is sent that band's count,
+    and returns the band it chooses."""
+    result, index, band = 0, 3, BANDS // 2
+    kept = neighbour = None
+    while True:
+        count = yield band
+        if count >= SEARCH_TARGET:
+            result, kept = band, count
+        elif index == 0:
+            neighbour = count
+        if index == 0:
+            break
+        index -= 1
+        band = (band if count >= SEARCH_TARGET else result) | (1 << index)
+
+    # nearer count of the result and the next slower band, a tie kept by the result
+    if kept is None:
+        kept = yield 0
+    elif neighbour is None and result != BANDS - 1:
+        neighbour = yield result + 1
+    if neighbour is not None and abs(neighbour - SEARCH_TARGET) < abs(kept - SEARCH_TARGET):
+        return result + 1
+    return result
 
 
-def search_band(parameters, fref, temperature=None):
-    """Band whose count at mid code lies nearest the target."""
-    return int(np.argmin(_search_distance(parameters, fref, temperature)))
+def band_choice(read):
+    """Band that the search chooses, read(band) giving the count of each window in the order taken."""
+    steps = _search_steps()
+    band = next(steps)
+    while True:
+        count = read(band)
+        _check_counts(count)
+        try:
+            band = steps.send(int(count))
+        except StopIteration as finished:
+            return finished.value
 
 
-def _search_distance(parameters, fref, temperature):
+def search_counts(parameters, fref, temperature=None):
+    """(16,) div8 counts at mid code over the search window, before the counter truncates them."""
     if len(parameters.bands) < BANDS:
         raise ValueError("the band search needs every band measured")
     scale = 1.0 if temperature is None else parameters.drift(temperature)
-    target = SEARCH_CYCLES * parameters.ratio / 8
-    counts = parameters.table[:, SEARCH_CODE] * scale * SEARCH_CYCLES / (8 * fref)
-    return np.abs(counts - target)
+    return parameters.table[:, SEARCH_CODE] * scale * SEARCH_CYCLES / (8 * fref)
+
+
+def search_band(parameters, fref, temperature=None):
+    """Band that the search chooses when every window reads its truncated count."""
+    counts = search_counts(parameters, fref, temperature)
+    return band_choice(lambda band: math.floor(counts[band]))
+
+
+def search_picks(parameters, fref, temperature=None):
+    """Every band that the search can choose, each window reading floor or floor + 1 of its count.
+
+    A window's count depends on where the divider stands when it opens, and each window of the
+    search, a band measured twice included, reads on its own.
+    """
+    counts = search_counts(parameters, fref, temperature)
+    picks = set()
+    pending = [()]
+    while pending:
+        offsets = pending.pop()
+        steps = _search_steps()
+        band = next(steps)
+        try:
+            for offset in offsets:
+                band = steps.send(math.floor(counts[band]) + offset)
+        except StopIteration as finished:
+            picks.add(finished.value)
+            continue
+        pending += [offsets + (0,), offsets + (1,)]
+    return sorted(picks)
 
 
 def trim_counts(parameters, band, fref, temperature=None):
@@ -709,6 +815,23 @@ def trim_counts(parameters, band, fref, temperature=None):
     return low, high
 
 
+def trim_readings(parameters, band, fref, temperature=None):
+    """Count pairs that the trim can read: each count its floor or one more, so the difference is off
+    by up to one either way."""
+    low, high = trim_counts(parameters, band, fref, temperature)
+    return [(low + below, high + above) for below in (0, 1) for above in (0, 1)]
+
+
+# worst case over the reference range
+
+def reference_sweep(first=REFERENCES[0], last=REFERENCES[-1], step=REFERENCE_STEP):
+    """References from first to last in equal steps of step or finer."""
+    if not 0 < first <= last or not step > 0:
+        raise ValueError(f"references {first:g} to {last:g} Hz in steps of {step:g} Hz are not a range")
+    count = math.ceil(round((last - first) / step, 6)) + 1
+    return [float(value) for value in np.linspace(first, last, count)]
+
+
 @dataclass
 class Case:
     fref: float
@@ -716,50 +839,73 @@ class Case:
     code: float | None
     count_low: int
     count_high: int
-    count_error: int
-    pump: int
     calibrates: bool
+    start: int | None = None
+    pump: int | None = None
+    noise_scale: float = math.nan
     alpha: float = math.nan
     bandwidth: float = math.nan
     peaking: float = math.nan
     sigma: float = math.nan
 
+    @property
+    def locks(self):
+        return self.calibrates and self.code is not None
+
 
 class WorstCase(NamedTuple):
     low: float
     high: float
+    peaking: float
     low_case: Case
     high_case: Case
+    peaking_case: Case
     cases: list
 
+    @property
+    def failed(self):
+        """Cases with no lock: the trim fails them, or the band cannot reach the target."""
+        return [case for case in self.cases if not case.locks]
 
-def worst_case_bandwidth(parameters, trim_centre=TRIM_CENTRE, references=REFERENCES, gear=TRACKING_GEAR):
-    """Lowest and highest closed-loop bandwidth over references, search picks, pump rounding and count error.
 
-    A case whose target lies outside its band's reach has no lock code and no bandwidth. It is kept in
-    cases, and a case that the trim fails is kept with calibrates False, both for the caller to report.
+def worst_case_bandwidth(parameters, trim_centre=TRIM_CENTRE, references=None, noise_scales=NOISE_SCALES,
+                         gear=TRACKING_GEAR):
+    """Lowest and highest bandwidth and highest peaking over the references (the whole range in steps
+    of REFERENCE_STEP unless given), every band that the search can pick, the trim's count readings
+    and the oscillator noise scaled by each of noise_scales.
+
+    A case whose target lies outside its band's reach has no lock code, and a case that the trim fails
+    has calibrates False. Both are kept in cases without a bandwidth, for the caller to report.
     """
+    references = reference_sweep() if references is None else [float(fref) for fref in references]
+    loops = {}
     cases = []
     for fref in references:
         target = fref * parameters.ratio
-        for band in search_candidates(parameters, fref):
-            low, high = trim_counts(parameters, band, fref)
+        for band in search_picks(parameters, fref):
             code = lock_code(parameters, band, target)
-            for count_error in (-1, 0, 1):
-                difference = high - low + count_error
-                case = Case(fref, band, code, low, high, count_error, pump_code_for(difference, trim_centre),
-                            not calibration_fails(low, high + count_error, trim_centre))
-                if code is not None:
-                    point = operating_point(parameters, band, code, case.pump, fref, gear)
-                    loop = analyse(point)
-                    case.alpha, case.bandwidth, case.peaking, case.sigma = point.alpha, *loop
-                cases.append(case)
-    valid = [case for case in cases if case.code is not None]
-    if not valid:
-        raise ValueError("no reference in the range has a band that reaches it")
-    low_case = min(valid, key=lambda case: case.bandwidth)
-    high_case = max(valid, key=lambda case: case.bandwidth)
-    return WorstCase(low_case.bandwidth, high_case.bandwidth, low_case, high_case, cases)
+            for low, high in trim_readings(parameters, band, fref):
+                calibrates = not calibration_fails(low, high, trim_centre)
+                if not calibrates or code is None:
+                    cases.append(Case(fref, band, code, low, high, calibrates))
+                    continue
+                start = start_code(low, high - low)
+                pump = pump_code_for(high - low, trim_centre, start=start)
+                for scale in noise_scales:
+                    key = (fref, band, pump, scale)
+                    if key not in loops:
+                        point = operating_point(parameters, band, code, pump, fref, gear,
+                                                noise=parameters.noise * scale)
+                        loops[key] = (point.alpha, *analyse(point))
+                    cases.append(Case(fref, band, code, low, high, True, start, pump, scale, *loops[key]))
+    locked = [case for case in cases if case.locks]
+    if not locked:
+        raise ValueError("no case in the reference range calibrates on a band that reaches its target")
+    low_case = min(locked, key=lambda case: case.bandwidth)
+    high_case = max(locked, key=lambda case: case.bandwidth)
+    peaking_case = max(locked, key=lambda case: case.peaking)
+    return WorstCase(low_case.bandwidth, high_case.bandwidth, peaking_case.peaking, low_case, high_case,
+                     peaking_case, cases)
 
 
 # loop runs on the plant
@@ -829,10 +975,10 @@ def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0,
     if band is None:
         band = search_band(parameters, fref, start)
     low, high = trim_counts(parameters, band, fref, start)
-    pump = pump_code_for(high - low, trim_centre)
     code = lock_code(parameters, band, target, start)
-    if code is None:
-        return Ramp(False, math.inf, 0, 0, band, pump, math.nan)
+    if code is None or calibration_fails(low, high, trim_centre):
+        return Ramp(False, math.inf, 0, 0, band, None, math.nan if code is None else code)
+    pump = pump_code_for(high - low, trim_centre, start=start_code(low, high - low))
 
     plant = Plant(parameters, fref=fref, seed=seed, start_phase=-parameters.bbpd_offset * target,
                   temperature=start)

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module gain_trim #(
-    parameter int TRIM_CENTRE = 90
+    parameter int TRIM_CENTRE = 78
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
@@ -22,6 +22,7 @@ module gain_trim #(
     localparam logic [7:0] CODE_LOW = 8'd16;
     localparam logic [7:0] CODE_HIGH = 8'd240;
     localparam int CODE_SPAN = 224;
+    localparam int SLOPE_SCALE = 128;
 
     // round(centre * 1.12^power), half up, in integers
     function automatic int scaled(input int centre, input int power);
@@ -40,17 +41,36 @@ module gain_trim #(
         return int'((2 * numerator + denominator) / (2 * denominator));
     endfunction
 
-    localparam int LIMIT_HIGH = scaled(TRIM_CENTRE, 4);
-    localparam int LIMIT_LOW = scaled(TRIM_CENTRE, -4);
-    localparam int BOUND_1 = scaled(TRIM_CENTRE, 3);
-    localparam int BOUND_2 = scaled(TRIM_CENTRE, 2);
-    localparam int BOUND_3 = scaled(TRIM_CENTRE, 1);
-    localparam int BOUND_4 = scaled(TRIM_CENTRE, 0);
-    localparam int BOUND_5 = scaled(TRIM_CENTRE, -1);
-    localparam int BOUND_6 = scaled(TRIM_CENTRE, -2);
-    localparam int BOUND_7 = scaled(TRIM_CENTRE, -3);
+    // round(128 * centre * 1.12^(power + 1/2)), half up, with 1.0583005 for the square root of 1.12
+    function automatic longint bound(input int centre, input int power);
+        longint numerator;
+        longint denominator;
+        numerator = longint'(SLOPE_SCALE) * centre * 64'd10583005;
+        denominator = 64'd10000000;
+        for (int i = 0; i < power; i++) begin
+            numerator = numerator * 112;
+            denominator = denominator * 100;
+        end
+        for (int i = 0; i < -power; i++) begin
+            numerator = numerator * 100;
+            denominator = denominator * 112;
+        end
+        return (2 * numerator + denominator) / (2 * denominator);
+    endfunction
 
-    typedef enum logic [2:0] {IDLE, LOW, LOW_WAIT, HIGH, HIGH_WAIT, DIVIDE, FINISH} state_t;
+    // past the limits no pump code holds the bandwidth: the end codes leave alpha 1.12^4 below or
+    // 1.12^3 above its target, where the loop at 250 MHz reaches 4 and 8 MHz
+    localparam int LIMIT_LOW = scaled(SLOPE_SCALE * TRIM_CENTRE, -7);
+    localparam int LIMIT_HIGH = scaled(SLOPE_SCALE * TRIM_CENTRE, 7);
+    localparam longint BOUND_1 = bound(TRIM_CENTRE, 3);
+    localparam longint BOUND_2 = bound(TRIM_CENTRE, 2);
+    localparam longint BOUND_3 = bound(TRIM_CENTRE, 1);
+    localparam longint BOUND_4 = bound(TRIM_CENTRE, 0);
+    localparam longint BOUND_5 = bound(TRIM_CENTRE, -1);
+    localparam longint BOUND_6 = bound(TRIM_CENTRE, -2);
+    localparam longint BOUND_7 = bound(TRIM_CENTRE, -3);
+
+    typedef enum logic [2:0] {IDLE, LOW, LOW_WAIT, HIGH, HIGH_WAIT, DIVIDE, FINISH, SCALE} state_t;
 
     state_t state;
     logic [9:0]  count_low;
@@ -66,20 +86,31 @@ module gain_trim #(
     logic [4:0]  bit_index;
     logic [21:0] shifted;
     logic [2:0]  pump_choice;
+    logic        start_outside;
+    logic [7:0]  ratio;
+    logic [17:0] scaled_difference;
 
     assign difference = {1'b0, count_high} - {1'b0, count_low};
     assign measure_square = measure_count * measure_count;
 
-    // pump code: how many bounds the difference does not exceed
+    // local slope near the start code over the chord between the trim codes
+    slope_ratio slope (
+        .index(start_code[7:3]),
+        .ratio(ratio)
+    );
+
+    assign scaled_difference = difference[9:0] * ratio;
+
+    // pump code: how many bounds the scaled difference does not exceed
     always_comb begin
         pump_choice = 3'd0;
-        if (int'(difference) <= BOUND_1) pump_choice = pump_choice + 3'd1;
-        if (int'(difference) <= BOUND_2) pump_choice = pump_choice + 3'd1;
-        if (int'(difference) <= BOUND_3) pump_choice = pump_choice + 3'd1;
-        if (int'(difference) <= BOUND_4) pump_choice = pump_choice + 3'd1;
-        if (int'(difference) <= BOUND_5) pump_choice = pump_choice + 3'd1;
-        if (int'(difference) <= BOUND_6) pump_choice = pump_choice + 3'd1;
-        if (int'(difference) <= BOUND_7) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_1) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_2) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_3) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_4) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_5) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_6) pump_choice = pump_choice + 3'd1;
+        if (longint'(scaled_difference) <= BOUND_7) pump_choice = pump_choice + 3'd1;
     end
 
     // start code 16 + round(224 * (256^2 - count_low^2) / (count_high^2 - count_low^2)) by
@@ -101,6 +132,7 @@ module gain_trim #(
             code <= CODE_LOW;
             pump <= 3'd4;
             start_code <= 8'd128;
+            start_outside <= 1'b0;
             out_of_range <= 1'b0;
             measure_start <= 1'b0;
             done <= 1'b0;
@@ -173,17 +205,18 @@ module gain_trim #(
                 end
 
                 FINISH: begin
-                    pump <= pump_choice;
-                    if (difference[10] || int'(difference) > LIMIT_HIGH || int'(difference) < LIMIT_LOW)
-                        out_of_range <= 1'b1;
-                    else if (below_target)
-                        out_of_range <= quotient > 30'd239;
-                    else
-                        out_of_range <= quotient > 30'd16;
+                    start_outside <= below_target ? quotient > 30'd239 : quotient > 30'd16;
                     if (below_target)
                         start_code <= quotient > 30'd239 ? 8'd255 : 8'(quotient + 30'd16);
                     else
                         start_code <= quotient > 30'd16 ? 8'd0 : 8'(30'd16 - quotient);
+                    state <= SCALE;
+                end
+
+                SCALE: begin
+                    pump <= pump_choice;
+                    out_of_range <= difference[10] || start_outside || int'(scaled_difference) < LIMIT_LOW
+                                    || int'(scaled_difference) > LIMIT_HIGH;
                     done <= 1'b1;
                     state <= IDLE;
                 end

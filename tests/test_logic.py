@@ -74,24 +74,63 @@ def expected_band(counts):
 def calibration(tmp_path_factory):
     folder = tmp_path_factory.mktemp("calibration")
     output = simulate(folder, "calibration_tb", [RTL / "band_search.sv", RTL / "gain_trim.sv",
-                                                 BENCHES / "calibration_tb.sv"])
+                                                 RTL / "slope_ratio.sv", BENCHES / "calibration_tb.sv"])
     assert "calibration_tb done" in output, output
     return output
 
 
 def test_band_search_keeps_the_nearest_count(calibration):
     lines = re.findall(r"^search ([\d ]+) band (\d+)$", calibration, re.MULTILINE)
-    assert len(lines) == 40
+    assert len(lines) == 55
     for counts, band in lines:
         counts = [int(value) for value in counts.split()]
         assert len(counts) == 16
         assert int(band) == expected_band(counts), counts
+        assert int(band) == model.band_choice(lambda index: counts[index]), counts
+
+
+def test_band_search_ties_go_to_the_faster_band(calibration):
+    lines = re.findall(r"^search ([\d ]+) band (\d+)$", calibration, re.MULTILINE)
+    chosen = {}
+    for counts, band in lines:
+        counts = [int(value) for value in counts.split()]
+        result = max([index for index, count in enumerate(counts) if count >= 64], default=-1)
+        if 0 <= result < 15:
+            chosen[(counts[result], counts[result + 1])] = int(band) - result
+    # 67 and 61 both lie 3 from the target
+    assert chosen[(67, 61)] == 0
+    assert chosen[(66, 61)] == 0 and chosen[(67, 62)] == 1
+    assert chosen[(64, 63)] == 0 and chosen[(65, 63)] == 0 and chosen[(66, 63)] == 1
+    assert chosen[(68, 60)] == 0 and chosen[(69, 60)] == 1
+    assert chosen[(70, 58)] == 0 and chosen[(69, 58)] == 0 and chosen[(71, 58)] == 1
+
+
+def test_band_search_reads_each_window_on_its_own(calibration):
+    lines = re.findall(r"^sequence ((?:\d+:\d+ ?)+) band (\d+)$", calibration, re.MULTILINE)
+    assert len(lines) == 200
+    lengths = set()
+    for pairs, band in lines:
+        windows = [tuple(int(value) for value in pair.split(":")) for pair in pairs.split()]
+        lengths.add(len(windows))
+        taken = iter(windows)
+        measured = []
+
+        def read(index):
+            expected, count = next(taken)
+            measured.append((index, expected))
+            return count
+
+        assert model.band_choice(read) == int(band), windows
+        assert all(index == expected for index, expected in measured), windows
+        assert len(measured) == len(windows), windows
+    assert lengths == {4, 5}
 
 
 def test_gain_trim_follows_the_integer_rules(calibration):
     lines = re.findall(r"^trim (\d+) (\d+) pump (\d+) start (\d+) out (\d)$", calibration, re.MULTILINE)
     assert len(lines) == 477
     out_of_range = 0
+    pumps = set()
     for low, high, pump, start, out in lines:
         low, high, pump, start, out = map(int, (low, high, pump, start, out))
         difference = high - low
@@ -101,11 +140,14 @@ def test_gain_trim_follows_the_integer_rules(calibration):
             continue
         unclamped = 16 + model.round_ratio((256 ** 2 - low ** 2) * 224, high ** 2 - low ** 2)
         reach = 0 <= unclamped <= 255
-        assert out == (not (model.trim_in_range(difference, 56) and reach)), (low, high)
-        assert pump == model.pump_code_for(difference, 56), (low, high)
         assert start == model.start_code(low, difference), (low, high)
+        assert out == (not (model.trim_in_range(difference, 56, start=start) and reach)), (low, high)
+        assert out == model.calibration_fails(low, high, 56), (low, high)
+        assert pump == model.pump_code_for(difference, 56, start=start), (low, high)
         out_of_range += out
+        pumps.add(pump)
     assert 0 < out_of_range < len(lines)
+    assert pumps == set(range(8))
 
 
 def test_band_rule_orders():

@@ -1,13 +1,15 @@
 import json
 import math
+import re
 from dataclasses import replace
+from pathlib import Path
 
 import control
 import numpy as np
 import pytest
 from scipy import signal
 
-from eldring import cosim, model
+from eldring import cosim, model, slope_fit
 
 PS = 1e-12
 BETA = 0.55
@@ -108,7 +110,7 @@ def test_unmeasured_bands(tmp_path):
     assert parameters.bands == [8]
     assert model.alpha(parameters, 8, 128, 4) == model.alpha(example(), 8, 128, 4)
     for call in (lambda: model.alpha(parameters, 3, 128, 4), lambda: model.frequency_at(parameters, 7, 10),
-                 lambda: model.lock_code(parameters, 9, 4e9), lambda: model.search_candidates(parameters, 250e6),
+                 lambda: model.lock_code(parameters, 9, 4e9), lambda: model.search_picks(parameters, 250e6),
                  lambda: model.Plant(parameters).step(3, 128, 4)):
         with pytest.raises(ValueError):
             call()
@@ -364,23 +366,103 @@ def test_replay_takes_the_first_gear_then_its_own():
 
 # trim and start code
 
-def test_pump_code_for_hand_worked_centre_56():
-    # thresholds round(56 * 1.12^(4 - j)) = 79, 70, 63, 56, 50, 45, 40
-    expected = {40: 7, 41: 6, 45: 6, 46: 5, 50: 5, 51: 4, 56: 4, 57: 3, 63: 3, 64: 2, 70: 2, 71: 1, 79: 1, 80: 0}
+@pytest.fixture
+def flat_slope(monkeypatch):
+    """A slope table of ratio one at every start code, so that the trim's bounds can be worked by hand."""
+    monkeypatch.setattr(model, "SLOPE_RATIO", (model.SLOPE_SCALE,) * 32)
+
+
+def test_pump_code_for_hand_worked_centre_56(flat_slope, monkeypatch):
+    # bounds round(128 * 56 * 1.12^(k + 1/2)) for k = 3 to -3 are 10658, 9516, 8496, 7586, 6773, 6047, 5399,
+    # 83.27, 74.34, 66.38, 59.27, 52.91, 47.24 and 42.18 counts at a ratio of one
+    assert [model.pump_bound(56, power) for power in range(3, -4, -1)] == [10658, 9516, 8496, 7586, 6773, 6047, 5399]
+    expected = {42: 7, 43: 6, 47: 6, 48: 5, 52: 5, 53: 4, 59: 4, 60: 3, 66: 3, 67: 2, 74: 2, 75: 1, 83: 1, 84: 0}
     for difference, pump in expected.items():
-        assert model.pump_code_for(difference, 56) == pump, difference
-    assert [model.scaled_centre(56, power) for power in (4, 3, -3, -4)] == [88, 79, 40, 36]
-    assert model.trim_in_range(36, 56) and model.trim_in_range(88, 56)
-    assert not model.trim_in_range(35, 56) and not model.trim_in_range(89, 56)
+        assert model.pump_code_for(difference, 56, start=100) == pump, difference
+    # limits round(128 * 56 * 1.12^-7) and round(128 * 56 * 1.12^7), 25.33 and 123.80 counts
+    assert model.trim_limits(56) == (3242, 15846)
+    assert model.trim_in_range(26, 56, start=100) and model.trim_in_range(123, 56, start=100)
+    assert not model.trim_in_range(25, 56, start=100) and not model.trim_in_range(124, 56, start=100)
+
+    # a ratio of one half doubles every bound in counts
+    monkeypatch.setattr(model, "SLOPE_RATIO", (64,) * 32)
+    assert [model.pump_code_for(difference, 56, start=100) for difference in (84, 85, 166, 167)] == [7, 6, 1, 0]
+    with pytest.raises(TypeError):
+        model.pump_code_for(60, 56)
 
 
-def test_pump_code_rounds_half_up():
+def test_pump_code_takes_the_start_codes_entry(monkeypatch):
+    table = [model.SLOPE_SCALE] * 32
+    table[25] = 96
+    monkeypatch.setattr(model, "SLOPE_RATIO", tuple(table))
+    assert model.slope_ratio(199) == 128 and model.slope_ratio(200) == 96 and model.slope_ratio(207) == 96
+    assert model.scaled_difference(60, 200) == 5760
+    assert model.pump_code_for(60, 56, start=199) == 3
+    assert model.pump_code_for(60, 56, start=200) == 6
+    with pytest.raises(ValueError):
+        model.slope_ratio(256)
+
+
+def test_pump_code_is_the_nearest_step(flat_slope):
+    # within the pump's range the code chosen leaves the scaled difference times the step nearest the centre
+    for difference in range(40, 90):
+        pump = model.pump_code_for(difference, 56, start=128)
+        error = abs(math.log(difference * 1.12 ** (pump - 4) / 56))
+        assert error <= 0.5 * math.log(1.12) + 1e-3, difference
+        for other in range(8):
+            assert error <= abs(math.log(difference * 1.12 ** (other - 4) / 56)) + 1e-3, (difference, other)
+
+
+def test_scaled_centre_rounds_half_up():
     # 14 / 1.12 = 12.5 exactly, which must round to 13
     assert model.scaled_centre(14, -1) == 13
-    assert model.pump_code_for(13, 14) == 5
-    assert model.pump_code_for(14, 14) == 4
+    assert model.round_ratio(25, 2) == 13 and model.round_ratio(-25, 2) == -12
     with pytest.raises(ValueError):
-        model.pump_code_for(50.5, 56)
+        model.pump_code_for(50.5, 56, start=128)
+
+
+def test_slope_table_is_the_same_in_the_logic_and_the_model():
+    root = Path(__file__).resolve().parent.parent
+    verilog = (root / "rtl" / "slope_ratio.sv").read_text()
+    python = (root / "eldring" / "slope_ratio.py").read_text()
+    for text in (verilog, python):
+        assert text.splitlines()[0].endswith("python3 -m eldring.slope_fit; edit the generator, not this file")
+    entries = {int(index): int(value) for index, value in re.findall(r"5'd(\d+): ratio = 8'd(\d+);", verilog)}
+    assert sorted(entries) == list(range(32))
+    assert tuple(entries[index] for index in range(32)) == model.SLOPE_RATIO
+    assert all(0 < value < 1 << model.SLOPE_BITS for value in model.SLOPE_RATIO)
+
+
+def test_slope_fit_of_a_straight_chord_is_one():
+    # a ring whose frequency is linear in the dac current has its local slope equal to the chord
+    codes = np.arange(256)
+    table = 4e9 * 1.08 ** (8 - np.arange(16))[:, None] * (1 + 0.3 * (codes - 128) / 256)
+    parameters = example(table=table)
+    np.testing.assert_allclose(slope_fit.chord_ratio(parameters), 1.0, rtol=1e-9)
+    assert slope_fit.fit(parameters) == [model.SLOPE_SCALE] * 32
+
+
+def test_slope_fit_follows_a_bent_curve():
+    parameters = example()
+    table = slope_fit.fit(parameters)
+    assert table[2] > table[16] > table[28]
+    spread = slope_fit.residuals(parameters, table)
+    assert spread.size > 1000 and np.all(np.abs(spread - 1) < 0.05)
+
+
+def test_slope_fit_writes_both_files(tmp_path):
+    parameters = example()
+    source = tmp_path / "example.json"
+    parameters.to_json(source)
+    assert slope_fit.main([str(source), "--verilog", str(tmp_path / "slope.sv"),
+                           "--python", str(tmp_path / "slope.py")]) == 0
+    table = slope_fit.fit(parameters)
+    namespace = {}
+    exec((tmp_path / "slope.py").read_text(), namespace)
+    assert namespace["RATIO"] == tuple(table)
+    verilog = (tmp_path / "slope.sv").read_text()
+    assert verilog.startswith(f"// generated by python3 -m eldring.slope_fit {source}")
+    assert f"5'd31: ratio = 8'd{table[31]};" in verilog
 
 
 def test_start_code_hand_worked():
@@ -406,11 +488,14 @@ def test_start_code_follows_the_square_of_the_count():
     assert model.start_code(200, 100) == 130
 
 
-def test_calibration_failure_hand_worked():
+def test_calibration_failure_hand_worked(flat_slope, monkeypatch):
+    # with a ratio of one the scaled range at centre 56 is 26 to 123 counts
     assert not model.calibration_fails(230, 282, 56)
-    assert model.calibration_fails(230, 230 + 89, 56)
-    assert model.calibration_fails(230, 230 + 35, 56)
-    assert not model.calibration_fails(255, 295, 56)
+    assert not model.calibration_fails(230, 230 + 123, 56)
+    assert model.calibration_fails(230, 230 + 124, 56)
+    assert not model.calibration_fails(230, 230 + 26, 56)
+    assert model.calibration_fails(230, 230 + 25, 56)
+    assert model.calibration_fails(230, 230, 56) and model.calibration_fails(300, 290, 56)
 
     # in the trim's range, but a start code of 16 - 214 lies off the dac
     assert model.unclamped_start_code(300, 40) == -198
@@ -423,6 +508,18 @@ def test_calibration_failure_hand_worked():
     assert not model.calibration_fails(180, 252, 56)
     assert model.calibration_fails(163, 251, 56)
 
+    # a ratio of one half at the start code takes the floor to 51 counts
+    monkeypatch.setattr(model, "SLOPE_RATIO", (64,) * 32)
+    assert not model.calibration_fails(230, 230 + 51, 56)
+    assert model.calibration_fails(230, 230 + 50, 56)
+
+
+def test_trim_accepts_the_slow_crossings_difference():
+    # ss at 100 C and 0.665 V with the passives at 0.8 gave a difference of 52 counts, which pump 7
+    # holds wherever the lock code is not in the dac's top sixth
+    assert all(model.trim_in_range(52, start=start) for start in range(0, 216))
+    assert all(model.trim_in_range(difference, start=128) for difference in range(40, 160))
+
 
 def test_trim_counts_truncate():
     parameters = example()
@@ -434,50 +531,150 @@ def test_trim_counts_truncate():
 
 # worst case and runs
 
-def test_search_candidates():
-    # counts at mid code 74.6, 65.1, 63.4, 60.2, 54.9 for bands 6 to 10
-    table = example().table.copy()
-    for band, count in ((7, 65.1), (8, 63.4), (9, 60.2)):
-        table[band] = table[band] / table[band, 128] * count * 250e6 / 4
-    parameters = example(table=table)
-    assert model.search_candidates(parameters, 250e6) == [7, 8]
-    table[7] *= 1.01
-    assert model.search_candidates(example(table=table), 250e6) == [8]
+def mid_code_counts(band, upper, lower):
+    """Example set whose bands read, over the search window at mid code and 250 MHz, upper at band and
+    lower at the next, the rest spaced by 1.1 either way."""
+    counts = [upper * 1.1 ** (band - index) if index <= band else lower / 1.1 ** (index - band - 1)
+              for index in range(16)]
+    table = example().table
+    return example(table=table / table[:, 128:129] * np.array(counts)[:, None] * 250e6 / 4)
+
+
+def test_band_choice_follows_the_logic():
+    # binary search from band 8 for the slowest band still at 64, then the nearer of it and the next
+    counts = [90, 84, 67, 61, 55, 50, 45, 40, 36, 32, 28, 25, 22, 19, 16, 13]
+    order = []
+
+    def read(band):
+        order.append(band)
+        return counts[band]
+
+    assert model.band_choice(read) == 2
+    assert order == [8, 4, 2, 3]
+    counts[2] = 68
+    assert model.band_choice(lambda band: counts[band]) == 3
+
+    # nothing reaches 64: band 0 is read once more, and the reread decides
+    order.clear()
+    readings = iter([60, 60, 60, 61, 68])
+    assert model.band_choice(lambda band: order.append(band) or next(readings)) == 1
+    assert order == [8, 4, 2, 1, 0]
+    assert model.band_choice(lambda band: [63, 60][min(band, 1)]) == 0
+    with pytest.raises(ValueError):
+        model.band_choice(lambda band: 64.5)
+
+
+def test_search_picks_take_the_tie_of_truncated_counts():
+    # ss at 250 MHz: 67.96 and 61.58 read 67 and 61, 3 either side of 64, and the tie keeps band 2
+    parameters = mid_code_counts(2, 67.96, 61.58)
+    np.testing.assert_allclose(model.search_counts(parameters, 250e6)[2:4], [67.96, 61.58])
+    assert model.search_band(parameters, 250e6) == 2
+    assert model.search_picks(parameters, 250e6) == [2, 3]
+
+    # 65.1 and 60.2 read 65 or 66 and 60 or 61, so band 7 is always nearer
+    assert model.search_picks(mid_code_counts(7, 65.1, 60.2), 250e6) == [7]
+    parameters = mid_code_counts(7, 65.1, 62.2)
+    assert model.search_picks(parameters, 250e6) == [7, 8]
+    assert model.search_band(parameters, 250e6) == 7
+
+
+def test_search_picks_cover_every_reading():
+    parameters = example()
+    for fref in np.linspace(225e6, 275e6, 41):
+        counts = model.search_counts(parameters, fref)
+        picks = model.search_picks(parameters, fref)
+        assert model.search_band(parameters, fref) in picks
+        for ceiling in range(16):
+            readings = np.floor(counts) + (np.arange(16) == ceiling)
+            assert model.band_choice(lambda band: int(readings[band])) in picks
+
+
+def test_trim_readings_are_off_by_one_either_way():
+    parameters = example()
+    low, high = model.trim_counts(parameters, 8, 250e6)
+    readings = model.trim_readings(parameters, 8, 250e6)
+    assert sorted(readings) == [(low, high), (low, high + 1), (low + 1, high), (low + 1, high + 1)]
+    assert {b - a for a, b in readings} == {high - low - 1, high - low, high - low + 1}
+
+
+def test_reference_sweep():
+    references = model.reference_sweep()
+    assert references[0] == 225e6 and references[-1] == 275e6
+    assert len(references) == 101 and np.allclose(np.diff(references), 0.5e6)
+    assert max(np.diff(model.reference_sweep(225e6, 275e6, 0.3e6))) <= 0.3e6
+    with pytest.raises(ValueError):
+        model.reference_sweep(275e6, 225e6)
 
 
 def test_worst_case_bandwidth_picks_the_extremes():
     parameters = example(noise=1.2 * PS)
-    result = model.worst_case_bandwidth(parameters, 56)
-    bandwidths = [case.bandwidth for case in result.cases if case.code is not None]
-    assert result.low == min(bandwidths) and result.high == max(bandwidths)
+    references = model.reference_sweep(245e6, 255e6, 2.5e6)
+    result = model.worst_case_bandwidth(parameters, 56, references=references)
+    locked = [case for case in result.cases if case.locks]
+    assert result.low == min(case.bandwidth for case in locked)
+    assert result.high == max(case.bandwidth for case in locked)
+    assert result.peaking == max(case.peaking for case in locked) == result.peaking_case.peaking
     assert result.low_case.bandwidth == result.low and result.high_case.bandwidth == result.high
-    assert result.low < result.high
-    assert {case.fref for case in result.cases} == set(model.REFERENCES)
-    for fref in model.REFERENCES:
-        for band in model.search_candidates(parameters, fref):
-            errors = sorted(case.count_error for case in result.cases if case.fref == fref and case.band == band)
-            assert errors == [-1, 0, 1]
+    assert result.low < result.high and not result.failed
+    assert {case.fref for case in result.cases} == set(references)
+    for fref in references:
+        for band in model.search_picks(parameters, fref):
+            readings = sorted((case.count_low, case.count_high, case.noise_scale) for case in result.cases
+                              if case.fref == fref and case.band == band)
+            expected = sorted((low, high, scale) for low, high in model.trim_readings(parameters, band, fref)
+                              for scale in model.NOISE_SCALES)
+            assert readings == expected
+
+    # the quieter run has the higher bang-bang gain, so the highest bandwidth and peaking come from it
+    assert result.high_case.noise_scale == 0.5 and result.peaking_case.noise_scale == 0.5
+    whole = model.worst_case_bandwidth(parameters, 56, references=references, noise_scales=(1.0,))
+    assert whole.high < result.high and whole.peaking < result.peaking and whole.low == result.low
 
     # a higher trim centre raises the pump code and so the bandwidth
-    higher = model.worst_case_bandwidth(parameters, 70)
+    higher = model.worst_case_bandwidth(parameters, 70, references=references)
     assert higher.low > result.low
 
 
+def test_worst_case_takes_each_case_at_its_own_pump():
+    parameters = example(noise=1.2 * PS)
+    result = model.worst_case_bandwidth(parameters, 56, references=[250e6], noise_scales=(1.0,))
+    for case in result.cases:
+        start = model.start_code(case.count_low, case.count_high - case.count_low)
+        assert case.start == start
+        assert case.pump == model.pump_code_for(case.count_high - case.count_low, 56, start=start)
+        assert case.alpha == pytest.approx(model.alpha(parameters, case.band, case.code, case.pump), rel=1e-12)
+
+
+def test_worst_case_keeps_cases_that_never_lock():
+    # a span five times the example's puts every trim out of range
+    parameters = example()
+    table = parameters.table[:, 128:129] + 5 * (parameters.table - parameters.table[:, 128:129])
+    parameters = example(table=table)
+    with pytest.raises(ValueError):
+        model.worst_case_bandwidth(parameters, 56, references=[250e6])
+    table = example().table.copy()
+    table[8] = table[8, 128] + 5 * (table[8] - table[8, 128])
+    parameters = example(table=table)
+    result = model.worst_case_bandwidth(parameters, 56, references=[240e6, 250e6])
+    assert result.failed and all(case.band == 8 and not case.calibrates for case in result.failed)
+    assert all(case.band != 8 for case in result.cases if case.locks)
+
+
 @pytest.mark.parametrize("steep", [7, 8])
-def test_worst_case_follows_the_band_in_either_order(steep):
+def test_worst_case_follows_the_band_in_either_order(steep, flat_slope):
     # bands 7 and 8 are both within reach of the search at 250 MHz; the steep one trims to pump 0
     # and keeps a high alpha, the other trims to mid code
     table = example().table.copy()
     codes = np.arange(256)
     for band, count in ((7, 65.1), (8, 63.4)):
-        span = 0.6 if band == steep else 0.25
+        span = 0.45 if band == steep else 0.25
         table[band] = count * 250e6 / 4 * (1 + span * (codes - 128) / 256)
     parameters = example(table=table)
     result = model.worst_case_bandwidth(parameters, 56, references=(250e6,))
     other = 15 - steep
     assert result.high_case.band == steep and result.high_case.pump == 0
     assert result.low_case.band == other and result.low_case.pump in (3, 4, 5)
-    assert result.high > 1.5 * result.low
+    assert result.high > 1.15 * result.low
 
 
 def test_step_response_of_proportional_loop():

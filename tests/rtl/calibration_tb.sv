@@ -19,8 +19,12 @@ module calibration_tb;
     logic       trim_done;
 
     logic [9:0] band_counts [0:15];
+    logic [9:0] sequence_counts [0:4];
+    logic [3:0] measured_bands [0:4];
     logic [9:0] trim_counts [0:1];
     logic searching = 1'b0;
+    logic by_sequence = 1'b0;
+    int taken = 0;
     int seed = 7;
 
     always #2000 ref_clk = ~ref_clk;
@@ -52,12 +56,18 @@ module calibration_tb;
         .done(trim_done)
     );
 
-    // a measurement answers three cycles after it starts, with the count of the band or code in force
+    // a measurement answers three cycles after it starts, with the count of the band or code in force,
+    // or with the next count of a sequence whatever the band
     always @(posedge ref_clk) begin
         measure_done <= 1'b0;
         if (search_measure || trim_measure) begin
             repeat (3) @(posedge ref_clk);
-            measure_count <= searching ? band_counts[band] : trim_counts[code == 8'd240];
+            if (searching && by_sequence) begin
+                measured_bands[taken] = band;
+                measure_count <= sequence_counts[taken];
+                taken = taken + 1;
+            end else
+                measure_count <= searching ? band_counts[band] : trim_counts[code == 8'd240];
             measure_done <= 1'b1;
         end
     end
@@ -73,6 +83,36 @@ module calibration_tb;
             $write(" %0d", band_counts[b]);
         $display(" band %0d", band);
         searching = 1'b0;
+    endtask
+
+    // the search ends between bands result and result + 1 with the counts kept and neighbour there
+    task automatic run_pair(input int kept, input int neighbour, input int result);
+        for (int b = 0; b < 16; b++)
+            if (b <= result)
+                band_counts[b] = 10'(kept + 5 * (result - b));
+            else if (neighbour > 3 * (b - result - 1))
+                band_counts[b] = 10'(neighbour - 3 * (b - result - 1));
+            else
+                band_counts[b] = 10'd0;
+        run_search();
+    endtask
+
+    task automatic run_sequence();
+        by_sequence = 1'b1;
+        taken = 0;
+        for (int k = 0; k < 5; k++)
+            sequence_counts[k] = 10'(56 + $unsigned($random(seed)) % 17);
+        searching = 1'b1;
+        @(negedge ref_clk) search_start = 1'b1;
+        @(negedge ref_clk) search_start = 1'b0;
+        wait (search_done);
+        @(negedge ref_clk);
+        $write("sequence");
+        for (int k = 0; k < taken; k++)
+            $write(" %0d:%0d", measured_bands[k], sequence_counts[k]);
+        $display(" band %0d", band);
+        searching = 1'b0;
+        by_sequence = 1'b0;
     endtask
 
     task automatic run_trim(input int low, input int high);
@@ -100,6 +140,27 @@ module calibration_tb;
             end
             run_search();
         end
+
+        // ties, unequal distances either way, and the ends of the bands
+        run_pair(67, 61, 2);
+        run_pair(66, 61, 2);
+        run_pair(67, 62, 2);
+        run_pair(64, 63, 7);
+        run_pair(65, 63, 7);
+        run_pair(66, 63, 7);
+        run_pair(70, 58, 0);
+        run_pair(69, 58, 0);
+        run_pair(71, 58, 0);
+        run_pair(68, 60, 14);
+        run_pair(69, 60, 14);
+        run_pair(64, 0, 15);
+        run_pair(80, 63, 15);
+        run_pair(0, 62, -1);
+        run_pair(0, 60, -1);
+
+        // every window read on its own, so a band measured twice can read differently
+        for (int trial = 0; trial < 200; trial++)
+            run_sequence();
 
         // trim counts around the target and at the edges of the pump range
         for (int trial = 0; trial < 60; trial++) begin
