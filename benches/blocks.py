@@ -340,10 +340,25 @@ def typical_ratio(folder, budget, tail_voltage):
     return tracking_ratio(gm, 0.5 * (up[0][PUMP_MID] + down[0][PUMP_MID]), resistor, dac)
 
 
+def lock_time_references(worst):
+    """References for the lock-time runs: the ends of the range and those of the sweep's worst trims.
+
+    The worst trims are the lowest and highest alpha, the start code farthest from the lock code, and
+    the highest and lowest start codes (a start code in the DAC's top quarter lengthens the schedule).
+    """
+    locked = [case for case in worst.cases if case.locks]
+    picks = [min(locked, key=lambda case: case.alpha), max(locked, key=lambda case: case.alpha),
+             max(locked, key=lambda case: abs(case.start - case.code)),
+             max(locked, key=lambda case: case.start), min(locked, key=lambda case: case.start)]
+    references = {worst.cases[0].fref, worst.cases[-1].fref} | {case.fref for case in picks}
+    return sorted(references)
+
+
 def model_rows(parameters, folder, budget):
     """Lock time, worst-case bandwidth, peaking, sigma and the temperature ramps from the fitted model.
 
-    Returns the figures and, when lock never rose in some case, a message saying where.
+    Returns the figures and, when some case never locks, a message saying where; the rows of the
+    figures that such a case would set are then left out.
     """
     try:
         from eldring import logic_sim, model
@@ -351,18 +366,34 @@ def model_rows(parameters, folder, budget):
         raise RuntimeError(f"the loop model cannot run: {error}") from error
 
     figures = {}
-    references = [spice.parameter(name) for name in REFERENCES]
-    worst = model.worst_case_bandwidth(parameters, references=references)
-    figures["model_bandwidth_min_mhz"] = worst.low / 1e6
-    figures["model_bandwidth_max_mhz"] = worst.high / 1e6
-    valid = [case for case in worst.cases if case.code is not None]
-    figures["model_peaking_db"] = max(case.peaking for case in valid)
-    figures["model_sigma_ps"] = worst.low_case.sigma * 1e12
+    failures = []
+    first, last = (spice.parameter(name) for name in (REFERENCES[0], REFERENCES[-1]))
+    worst = model.worst_case_bandwidth(parameters, references=model.reference_sweep(first, last))
+    locked = [case for case in worst.cases if case.locks]
+    out_of_reach = [case for case in worst.cases if case.code is None]
+    cal_fail = [case for case in worst.cases if not case.calibrates]
     figures["model_cases"] = len(worst.cases)
-    figures["model_cases_out_of_reach"] = len(worst.cases) - len(valid)
-    figures["model_cases_cal_fail"] = sum(1 for case in worst.cases if not case.calibrates)
-    progress(f"model bandwidth {worst.low / 1e6:.2f} to {worst.high / 1e6:.2f} MHz over {len(worst.cases)} cases",
-             budget)
+    figures["model_cases_out_of_reach"] = len(out_of_reach)
+    figures["model_cases_cal_fail"] = len(cal_fail)
+    figures["model_references"] = len({case.fref for case in worst.cases})
+    figures["model_sigma_ps"] = worst.low_case.sigma * 1e12
+    figures["model_sigma_min_ps"] = min(case.sigma for case in locked) * 1e12
+    figures["model_alpha_min"] = min(case.alpha for case in locked)
+    figures["model_alpha_max"] = max(case.alpha for case in locked)
+    for name, case in (("low", worst.low_case), ("high", worst.high_case), ("peaking", worst.peaking_case)):
+        progress(f"model {name} case: {case.fref / 1e6:g} MHz band {case.band} lock code {case.code:.1f} counts "
+                 f"{case.count_low} {case.count_high} start {case.start} pump {case.pump} noise x{case.noise_scale:g} "
+                 f"alpha {case.alpha:.4f} {case.bandwidth / 1e6:.3f} MHz {case.peaking:.3f} dB", budget)
+    if worst.failed:
+        first = worst.failed[0]
+        failures.append(f"{len(worst.failed)} of {len(worst.cases)} sweep cases never lock, first at "
+                        f"{first.fref / 1e6:g} MHz band {first.band} counts {first.count_low} {first.count_high}")
+    else:
+        figures["model_bandwidth_min_mhz"] = worst.low / 1e6
+        figures["model_bandwidth_max_mhz"] = worst.high / 1e6
+        figures["model_peaking_db"] = worst.peaking
+    progress(f"model bandwidth {worst.low / 1e6:.2f} to {worst.high / 1e6:.2f} MHz, peaking {worst.peaking:.2f} dB "
+             f"over {len(worst.cases)} cases", budget)
 
     held = 1
     for start, end in (DRIFT_TEMPERATURES, DRIFT_TEMPERATURES[::-1]):
@@ -372,14 +403,20 @@ def model_rows(parameters, folder, budget):
                  f"{ramp.highest_code}", budget)
     figures["model_drift_lock_held"] = held
 
+    references = lock_time_references(worst)
     times = logic_sim.lock_times(parameters, references, START_PHASES, folder / "lock_times", seed=1)
+    figures["model_lock_time_cases"] = len(times)
+    progress("model lock-time references " + ", ".join(f"{fref / 1e6:g}" for fref in references) + " MHz", budget)
     missing = [(fref, phase) for fref, phase, seconds in times if seconds is None]
     if missing:
-        return figures, ("lock never rose in the model at " +
-                         ", ".join(f"{fref / 1e6:g} MHz phase {phase:g}" for fref, phase in missing))
-    figures["model_lock_time_us"] = max(seconds for _, _, seconds in times) * 1e6
-    progress(f"model lock time {figures['model_lock_time_us']:.3f} us over {len(times)} cases", budget)
-    return figures, None
+        failures.append("lock never rose in the model at " +
+                        ", ".join(f"{fref / 1e6:g} MHz phase {phase:g}" for fref, phase in missing))
+    else:
+        slowest = max(times, key=lambda time: time[2])
+        figures["model_lock_time_us"] = slowest[2] * 1e6
+        progress(f"model lock time {slowest[2] * 1e6:.3f} us at {slowest[0] / 1e6:g} MHz phase {slowest[1]:g}, "
+                 f"worst of {len(times)} cases", budget)
+    return figures, "; ".join(failures) or None
 
 
 def main(argv=None):
@@ -388,12 +425,15 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--plots")
     parser.add_argument("--parameters-out")
+    parser.add_argument("--model", help="run only the model rows, on a parameter set that a run wrote")
     args = parser.parse_args(argv)
     folder = spice.bench_folder("blocks", args.corner, args.folder)
     corner = spice.corner_name()
     slots.hold_process()
     budget = Budget()
     figures = {}
+    if args.model:
+        return model_alone(args.model, folder, budget)
 
     # oscillator over its bands, with the blocks that need no tail voltage
     blocks = folder / "blocks"
@@ -531,10 +571,26 @@ def main(argv=None):
             for code in sorted(CODES)))
     if args.plots:
         plot_tuning(Path(args.plots) / f"tuning_{corner}.png", table, corner)
-    # a loop that never locks is a result, not a failed simulation, so its lock time is left out and the
-    # lock-time row fails on its own
+    # a loop that never locks is a result, not a failed simulation, so the rows it would set are left
+    # out and fail on their own
     if failure:
-        print(f"no model_lock_time_us: {failure}", file=sys.stderr)
+        print(f"model rows left out: {failure}", file=sys.stderr)
+    return 0
+
+
+def model_alone(path, folder, budget):
+    """Model rows of a saved parameter set, with no circuit run; the figures are those of the set's run."""
+    from eldring import model
+
+    parameters = model.Parameters.from_json(path)
+    if parameters.corner != spice.corner_name():
+        raise RuntimeError(f"{path} was measured at corner {parameters.corner}, not {spice.corner_name()}")
+    figures, failure = model_rows(parameters, folder / "model", budget)
+    figures["cpu_s"] = budget.used()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failure:
+        print(f"model rows left out: {failure}", file=sys.stderr)
     return 0
 
 
