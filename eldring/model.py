@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from eldring import cosim
-from eldring.slope_ratio import RATIO as SLOPE_RATIO
+from eldring.trim_tables import OFFSET as START_OFFSET, RATIO as SLOPE_RATIO
 
 BANDS = 16
 CODES = 256
@@ -29,9 +29,10 @@ REFERENCES = (225e6, 250e6, 275e6)
 REFERENCE_STEP = 0.5e6
 NOISE_SCALES = (0.5, 1.0)
 SLOPE_SPAN = 4
-SLOPE_INDEX_SHIFT = 3
+TABLE_INDEX_SHIFT = 3
 SLOPE_SCALE = 128
 SLOPE_BITS = 8
+OFFSET_BITS = 6
 TRIM_LIMITS = (-7, 7)
 SEARCH_TARGET = 64
 # square root of 1.12 to eight digits, for pump bounds midway between steps
@@ -242,7 +243,7 @@ def slope_ratio(start):
     """Entry of the trim's slope table for a start code, in units of 1/SLOPE_SCALE."""
     if not 0 <= start < CODES or int(start) != start:
         raise ValueError(f"start code {start} is out of range")
-    return SLOPE_RATIO[int(start) >> SLOPE_INDEX_SHIFT]
+    return SLOPE_RATIO[int(start) >> TABLE_INDEX_SHIFT]
 
 
 def scaled_difference(count_difference, start):
@@ -302,8 +303,23 @@ def unclamped_start_code(count_low, count_difference):
                                        count_high ** 2 - count_low ** 2)
 
 
-def start_code(count_low, count_difference):
+def interpolated_start_code(count_low, count_difference):
     return min(max(unclamped_start_code(count_low, count_difference), 0), CODES - 1)
+
+
+def offset_code(code, offset):
+    return min(max(code + offset, 0), CODES - 1)
+
+
+def start_code(count_low, count_difference):
+    """Interpolated code moved by the trim's offset table towards where the lock code lies.
+
+    The tuning curve bends more than the square law assumes, so the interpolated code sits up to about
+    30 codes from the lock code, mostly above it. The offset table removes the part that every band
+    shares.
+    """
+    interpolated = interpolated_start_code(count_low, count_difference)
+    return offset_code(interpolated, START_OFFSET[interpolated >> TABLE_INDEX_SHIFT])
 
 
 def calibration_fails(count_low, count_high, centre=TRIM_CENTRE):

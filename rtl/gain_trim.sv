@@ -70,7 +70,7 @@ module gain_trim #(
     localparam longint BOUND_6 = bound(TRIM_CENTRE, -2);
     localparam longint BOUND_7 = bound(TRIM_CENTRE, -3);
 
-    typedef enum logic [2:0] {IDLE, LOW, LOW_WAIT, HIGH, HIGH_WAIT, DIVIDE, FINISH, SCALE} state_t;
+    typedef enum logic [3:0] {IDLE, LOW, LOW_WAIT, HIGH, HIGH_WAIT, DIVIDE, FINISH, CORRECT, SCALE} state_t;
 
     state_t state;
     logic [9:0]  count_low;
@@ -87,11 +87,22 @@ module gain_trim #(
     logic [21:0] shifted;
     logic [2:0]  pump_choice;
     logic        start_outside;
+    logic signed [5:0] offset;
+    logic signed [9:0] offset_start;
     logic [7:0]  ratio;
     logic [17:0] scaled_difference;
 
     assign difference = {1'b0, count_high} - {1'b0, count_low};
     assign measure_square = measure_count * measure_count;
+
+    // the tuning curve bends more than the square law, so the interpolated code is moved by the
+    // offset that every band shares there
+    start_offset shift (
+        .index(start_code[7:3]),
+        .offset(offset)
+    );
+
+    assign offset_start = $signed({2'b00, start_code}) + offset;
 
     // local slope near the start code over the chord between the trim codes
     slope_ratio slope (
@@ -210,6 +221,16 @@ module gain_trim #(
                         start_code <= quotient > 30'd239 ? 8'd255 : 8'(quotient + 30'd16);
                     else
                         start_code <= quotient > 30'd16 ? 8'd0 : 8'(30'd16 - quotient);
+                    state <= CORRECT;
+                end
+
+                CORRECT: begin
+                    if (offset_start < 0)
+                        start_code <= 8'd0;
+                    else if (offset_start > 255)
+                        start_code <= 8'd255;
+                    else
+                        start_code <= 8'(offset_start);
                     state <= SCALE;
                 end
 

@@ -74,7 +74,7 @@ def expected_band(counts):
 def calibration(tmp_path_factory):
     folder = tmp_path_factory.mktemp("calibration")
     output = simulate(folder, "calibration_tb", [RTL / "band_search.sv", RTL / "gain_trim.sv",
-                                                 RTL / "slope_ratio.sv", BENCHES / "calibration_tb.sv"])
+                                                 RTL / "trim_tables.sv", BENCHES / "calibration_tb.sv"])
     assert "calibration_tb done" in output, output
     return output
 
