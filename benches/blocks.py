@@ -340,18 +340,24 @@ def typical_ratio(folder, budget, tail_voltage):
     return tracking_ratio(gm, 0.5 * (up[0][PUMP_MID] + down[0][PUMP_MID]), resistor, dac)
 
 
-def lock_time_references(worst):
-    """References for the lock-time runs: the ends of the range and those of the sweep's worst trims.
+def lock_time_runs(worst):
+    """(fref, start phase) of the lock-time runs: every reference of the sweep at one start phase, taken
+    in turn, and the references of the sweep's worst trims at every start phase.
 
     The worst trims are the lowest and highest alpha, the start code farthest from the lock code, and
-    the highest and lowest start codes (a start code in the DAC's top quarter lengthens the schedule).
+    the highest and lowest start codes (a start code in the DAC's top eighth lengthens the schedule).
+    Which gear ends on reversals and which runs its 64 decisions depends on the noise and the phase
+    more than on the trim, so the sweep itself is run as well.
     """
+    references = sorted({case.fref for case in worst.cases})
+    runs = [(fref, START_PHASES[index % len(START_PHASES)]) for index, fref in enumerate(references)]
     locked = [case for case in worst.cases if case.locks]
     picks = [min(locked, key=lambda case: case.alpha), max(locked, key=lambda case: case.alpha),
              max(locked, key=lambda case: abs(case.start - case.code)),
              max(locked, key=lambda case: case.start), min(locked, key=lambda case: case.start)]
-    references = {worst.cases[0].fref, worst.cases[-1].fref} | {case.fref for case in picks}
-    return sorted(references)
+    for fref in sorted({case.fref for case in picks}):
+        runs += [(fref, phase) for phase in START_PHASES if (fref, phase) not in runs]
+    return runs
 
 
 def model_rows(parameters, folder, budget):
@@ -403,10 +409,12 @@ def model_rows(parameters, folder, budget):
                  f"{ramp.highest_code}", budget)
     figures["model_drift_lock_held"] = held
 
-    references = lock_time_references(worst)
-    times = logic_sim.lock_times(parameters, references, START_PHASES, folder / "lock_times", seed=1)
+    runs = lock_time_runs(worst)
+    times = logic_sim.lock_runs(parameters, runs, folder / "lock_times", seed=1)
     figures["model_lock_time_cases"] = len(times)
-    progress("model lock-time references " + ", ".join(f"{fref / 1e6:g}" for fref in references) + " MHz", budget)
+    extra = sorted({fref for fref, _ in runs[figures["model_references"]:]})
+    progress(f"model lock time over {len(times)} runs, the worst trims at "
+             + ", ".join(f"{fref / 1e6:g}" for fref in extra) + " MHz", budget)
     missing = [(fref, phase) for fref, phase, seconds in times if seconds is None]
     if missing:
         failures.append("lock never rose in the model at " +

@@ -242,11 +242,16 @@ def lock_times(parameters, frequencies, start_phases, folder, seed=1):
     Returns a list of (fref, phase, seconds or None), None where lock never rose within 12 us.
     One simulator process runs the cases in sequence.
     """
+    return lock_runs(parameters, [(fref, phase) for fref in frequencies for phase in start_phases], folder, seed)
+
+
+def lock_runs(parameters, runs, folder, seed=1):
+    """lock_times for a list of (fref, start phase) pairs, in that order."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameter_file = folder / "parameters.json"
     parameters.to_json(parameter_file)
-    runs = [[float(fref), float(phase)] for fref in frequencies for phase in start_phases]
+    runs = [[float(fref), float(phase)] for fref, phase in runs]
     runner = build(folder)
     records = simulate(runner, folder, "eldring.logic_sim", "lock_time_cases",
                        {"parameters": str(parameter_file), "runs": runs, "seed": int(seed)},

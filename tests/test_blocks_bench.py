@@ -160,3 +160,26 @@ def test_dac_part_that_fails_is_taken_again_with_the_fallbacks(tmp_path, monkeyp
     ends = characterise.dac_table(tmp_path, 0.5, 0.3, codes=(0, 255))
     assert np.allclose(ends, [-3.7e-05, 6.8e-04])
     assert names == ["dac_table", "dac_table_stepped"]
+
+
+# model rows
+
+def model_case(fref, alpha, start, code, calibrates=True):
+    from eldring import model
+    return model.Case(fref, 7, code, 200, 300, calibrates, start, 4, 1.0, alpha, 5e6, 0.5, 2e-12)
+
+
+def test_lock_time_runs_take_every_reference_and_the_worst_trims_at_every_phase():
+    from eldring import model
+    cases = [model_case(225e6, 0.11, 130, 120.0), model_case(230e6, 0.09, 140, 125.0),
+             model_case(240e6, 0.15, 120, 110.0), model_case(250e6, 0.12, 160, 120.0),
+             model_case(255e6, 0.12, 200, 195.0), model_case(260e6, 0.12, 60, 58.0),
+             model_case(262e6, 0.05, 60, None, calibrates=False), model_case(275e6, 0.12, 128, 127.0)]
+    worst = model.WorstCase(5e6, 6e6, 0.5, cases[0], cases[0], cases[0], cases)
+    runs = blocks.lock_time_runs(worst)
+    phases = blocks.START_PHASES
+    assert runs[:8] == [(case.fref, phases[index % 4]) for index, case in enumerate(cases)]
+    for fref in (230e6, 240e6, 250e6, 255e6, 260e6):
+        assert sorted(phase for other, phase in runs if other == fref) == sorted(phases)
+    assert [phase for other, phase in runs if other in (225e6, 262e6, 275e6)] == [phases[0], phases[2], phases[3]]
+    assert len(runs) == len(set(runs)) == 8 + 5 * 3
