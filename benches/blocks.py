@@ -360,11 +360,12 @@ def lock_time_runs(worst):
     return runs
 
 
-def model_rows(parameters, folder, budget):
+def model_rows(parameters, folder, budget, every_phase=False):
     """Lock time, worst-case bandwidth, peaking, sigma and the temperature ramps from the fitted model.
 
     Returns the figures and, when some case never locks, a message saying where; the rows of the
-    figures that such a case would set are then left out.
+    figures that such a case would set are then left out. every_phase runs the lock time at every
+    reference of the sweep and every start phase, about four times the CPU time.
     """
     try:
         from eldring import logic_sim, model
@@ -409,12 +410,15 @@ def model_rows(parameters, folder, budget):
                  f"{ramp.highest_code}", budget)
     figures["model_drift_lock_held"] = held
 
-    runs = lock_time_runs(worst)
+    if every_phase:
+        runs = [(fref, phase) for fref in sorted({case.fref for case in worst.cases}) for phase in START_PHASES]
+    else:
+        runs = lock_time_runs(worst)
+        trims = sorted({fref for fref, _ in runs[figures["model_references"]:]})
+        progress("model lock time at every reference, and at every phase at "
+                 + ", ".join(f"{fref / 1e6:g}" for fref in trims) + " MHz", budget)
     times = logic_sim.lock_runs(parameters, runs, folder / "lock_times", seed=1)
     figures["model_lock_time_cases"] = len(times)
-    extra = sorted({fref for fref, _ in runs[figures["model_references"]:]})
-    progress(f"model lock time over {len(times)} runs, the worst trims at "
-             + ", ".join(f"{fref / 1e6:g}" for fref in extra) + " MHz", budget)
     missing = [(fref, phase) for fref, phase, seconds in times if seconds is None]
     if missing:
         failures.append("lock never rose in the model at " +
@@ -434,6 +438,8 @@ def main(argv=None):
     parser.add_argument("--plots")
     parser.add_argument("--parameters-out")
     parser.add_argument("--model", help="run only the model rows, on a parameter set that a run wrote")
+    parser.add_argument("--every-phase", action="store_true",
+                        help="lock time at every reference of the sweep and every start phase")
     args = parser.parse_args(argv)
     folder = spice.bench_folder("blocks", args.corner, args.folder)
     corner = spice.corner_name()
@@ -441,7 +447,7 @@ def main(argv=None):
     budget = Budget()
     figures = {}
     if args.model:
-        return model_alone(args.model, folder, budget)
+        return model_alone(args.model, folder, budget, args.every_phase)
 
     # oscillator over its bands, with the blocks that need no tail voltage
     blocks = folder / "blocks"
@@ -566,7 +572,7 @@ def main(argv=None):
     figures["trim_count_difference"] = high - low
     if args.parameters_out:
         parameters.to_json(args.parameters_out)
-    rows, failure = model_rows(parameters, folder / "model", budget)
+    rows, failure = model_rows(parameters, folder / "model", budget, args.every_phase)
     figures.update(rows)
 
     figures["oscillator_periods"] = budget.periods
@@ -586,14 +592,14 @@ def main(argv=None):
     return 0
 
 
-def model_alone(path, folder, budget):
+def model_alone(path, folder, budget, every_phase=False):
     """Model rows of a saved parameter set, with no circuit run; the figures are those of the set's run."""
     from eldring import model
 
     parameters = model.Parameters.from_json(path)
     if parameters.corner != spice.corner_name():
         raise RuntimeError(f"{path} was measured at corner {parameters.corner}, not {spice.corner_name()}")
-    figures, failure = model_rows(parameters, folder / "model", budget)
+    figures, failure = model_rows(parameters, folder / "model", budget, every_phase)
     figures["cpu_s"] = budget.used()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
