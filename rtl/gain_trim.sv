@@ -59,7 +59,7 @@ module gain_trim #(
     endfunction
 
     // past the limits no pump code holds the bandwidth: the end codes leave alpha 1.12^4 below or
-    // 1.12^3 above its target, where the loop at 250 MHz reaches 4 and 8 MHz
+    // 1.12^3 above its target, where the loop at tt and 250 MHz reaches 4 and 8 MHz
     localparam int LIMIT_LOW = scaled(SLOPE_SCALE * TRIM_CENTRE, -7);
     localparam int LIMIT_HIGH = scaled(SLOPE_SCALE * TRIM_CENTRE, 7);
     localparam longint BOUND_1 = bound(TRIM_CENTRE, 3);
