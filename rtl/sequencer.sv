@@ -46,6 +46,7 @@ module sequencer (
     localparam logic [3:0] TRACK = 4'd6;
     localparam logic [3:0] WAIT_REFERENCE = 4'd7;
     localparam logic [3:0] FAILED = 4'd8;
+    localparam logic [3:0] WAIT_DIVIDER = 4'd9;
 
     logic [7:0] cycles;
     logic [2:0] reversals;
@@ -91,7 +92,7 @@ module sequencer (
     end
 
     assign searching = state == SEARCH;
-    assign watching = state == ACQUIRE || state == TRACK;
+    assign watching = state == ACQUIRE || state == TRACK || state == WAIT_DIVIDER;
     assign tracking = state == TRACK;
 
     always_ff @(posedge ref_clk or negedge reset_n)
@@ -194,8 +195,8 @@ module sequencer (
                         cp_on <= 1'b0;
                         state <= FAILED;
                     end else if (stopped) begin
-                        cycles <= '0;
-                        state <= STARTUP;
+                        cp_on <= 1'b0;
+                        state <= WAIT_DIVIDER;
                     end else if (gear_over) begin
                         cycles <= '0;
                         reversals <= '0;
@@ -219,6 +220,14 @@ module sequencer (
                             state <= TRIM;
                         end
                     end else if (stopped) begin
+                        cp_on <= 1'b0;
+                        state <= WAIT_DIVIDER;
+                    end
+
+                // a search over a stopped divider reads empty windows and keeps a wrong band, so the
+                // ring must run again before the search starts over
+                WAIT_DIVIDER:
+                    if (!stopped) begin
                         cycles <= '0;
                         state <= STARTUP;
                     end

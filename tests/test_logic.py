@@ -59,6 +59,9 @@ def test_sequencer_schedule_follows_the_start_code(tmp_path):
         assert int(gear) == (1 if shallow else 0), (kind, start)
         assert [int(value) for value in decisions] == [0 if shallow else limit, limit, limit], (kind, start)
         assert int(state) == 6, (kind, start)
+    stop = re.search(r"^divider stop waited (\d+) wrong (\d+) then state (\d+)$", output, re.MULTILINE)
+    assert stop is not None, output
+    assert stop.groups() == ("40", "0", "1"), output
 
 
 def expected_band(counts):

@@ -5,6 +5,7 @@ module sequencer_tb;
     logic       ref_clk = 1'b0;
     logic       reset_n = 1'b0;
     logic       decision = 1'b1;
+    logic       stopped = 1'b0;
     logic       trim_done = 1'b0;
     logic [7:0] trim_start_code = 8'd128;
     logic [3:0] state;
@@ -26,6 +27,7 @@ module sequencer_tb;
     localparam logic [3:0] SETTLE = 4'd4;
     localparam logic [3:0] ACQUIRE = 4'd5;
     localparam logic [3:0] TRACK = 4'd6;
+    localparam logic [3:0] WAIT_DIVIDER = 4'd9;
 
     logic [7:0] start_codes [0:5] = '{8'd128, 8'd200, 8'd223, 8'd224, 8'd243, 8'd255};
 
@@ -40,7 +42,7 @@ module sequencer_tb;
         .forced_band(4'd7),
         .decision(decision),
         .integral_code(8'd128),
-        .stopped(1'b0),
+        .stopped(stopped),
         .reference_lost(1'b0),
         .search_done(1'b0),
         .search_band(4'd0),
@@ -107,6 +109,26 @@ module sequencer_tb;
             end
             $display("schedule %0s start %0d settle %0d gear %0d decisions %0d %0d %0d state %0d",
                      alternate ? "alternating" : "steady", start_codes[index], settle, first_gear, decisions[0], decisions[1], decisions[2], state);
+        end
+        // the divider stops in tracking: the sequencer waits with the pump off until it runs again
+        begin
+            int waited;
+            int wrong;
+            waited = 0;
+            wrong = 0;
+            #100 stopped = 1'b1;
+            @(posedge ref_clk);
+            repeat (40) begin
+                #100;
+                waited++;
+                wrong += state != WAIT_DIVIDER || !watching || cp_on || tracking;
+                @(posedge ref_clk);
+            end
+            #100 stopped = 1'b0;
+            @(posedge ref_clk);
+            @(posedge ref_clk);
+            #100;
+            $display("divider stop waited %0d wrong %0d then state %0d", waited, wrong, state);
         end
         $display("sequencer_tb done");
         $finish;
