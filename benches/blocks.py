@@ -392,9 +392,9 @@ def model_rows(parameters, folder, budget, every_phase=False):
                  f"{case.count_low} {case.count_high} start {case.start} pump {case.pump} noise x{case.noise_scale:g} "
                  f"alpha {case.alpha:.4f} {case.bandwidth / 1e6:.3f} MHz {case.peaking:.3f} dB", budget)
     if worst.failed:
-        first = worst.failed[0]
+        shown = worst.failed[0]
         failures.append(f"{len(worst.failed)} of {len(worst.cases)} sweep cases never lock, first at "
-                        f"{first.fref / 1e6:g} MHz band {first.band} counts {first.count_low} {first.count_high}")
+                        f"{shown.fref / 1e6:g} MHz band {shown.band} counts {shown.count_low} {shown.count_high}")
     else:
         figures["model_bandwidth_min_mhz"] = worst.low / 1e6
         figures["model_bandwidth_max_mhz"] = worst.high / 1e6

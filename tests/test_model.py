@@ -663,6 +663,15 @@ def test_worst_case_bandwidth_picks_the_extremes():
     assert higher.low > result.low
 
 
+@pytest.mark.parametrize("pump", [0, 4, 7])
+def test_bandwidth_and_peaking_fall_with_the_noise(pump):
+    # the bang-bang gain goes as 1 / sigma, so the ends of the noise range bound everything between
+    parameters = example(noise=1.2 * PS)
+    loops = [model.closed_loop(parameters, 8, 128.3, pump, noise=scale * 1.2 * PS) for scale in np.linspace(0.5, 1, 6)]
+    assert np.all(np.diff([loop.bandwidth for loop in loops]) < 0)
+    assert np.all(np.diff([loop.peaking for loop in loops]) < 0)
+
+
 def test_worst_case_takes_each_case_at_its_own_pump():
     parameters = example(noise=1.2 * PS)
     result = model.worst_case_bandwidth(parameters, 56, references=[250e6], noise_scales=(1.0,))
