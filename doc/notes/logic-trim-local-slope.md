@@ -6,4 +6,4 @@ The trim now multiplies the count difference by an entry of a fixed slope table,
 
 The range check now acts on the scaled difference. Its limits lie 1.12^7 either side of the centre, where pump code 7 or pump code 0 leaves the bandwidth at 250 MHz at 4 or 8 MHz, so the trim fails only a loop that no pump code can hold. The difference of 52 counts at the slow crossing with low passives is now inside the range at every start code below 200.
 
-The model picks bands as rtl/band_search.sv does, with each window reading the floor of its count or one more, ties kept by the faster band, and the rows take the worst over every reference, every band so picked, the trim's four readings and the oscillator noise at half and at its whole budget share. On the sets in tests/cases the rows read 4.62 to 6.67 MHz at tt, 4.73 to 7.44 MHz at ss and 4.36 to 6.44 MHz at ff (build/model_rows_tt, build/model_rows_ss and build/model_rows_ff, `python3 benches/blocks.py --model`). Peaking reaches 1.55, 1.16 and 1.77 dB, all at half the noise, where the bang-bang gain is twice as strong.
+The model picks bands as rtl/band_search.sv does, with each window reading the floor of its count or one more, ties kept by the faster band, and the rows take the worst over every reference, every band so picked, the trim's four readings and the oscillator noise at half and at its whole budget share. On the sets in tests/cases the rows read 4.62 to 6.67 MHz at tt, 4.73 to 7.44 MHz at ss and 4.36 to 6.44 MHz at ff (build/model_head_tt, build/model_head_ss and build/model_head_ff, `python3 benches/blocks.py --corner tt --model tests/cases/model_tt.json` and likewise). Peaking reaches 1.55, 1.16 and 1.77 dB, all at half the noise, where the bang-bang gain is twice as strong.
