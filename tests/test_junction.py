@@ -93,8 +93,6 @@ def test_netlist_starts_with_the_rule_once(signoff, tmp_path, monkeypatch):
 
 def drain_capacitance(tmp_path, areas):
     """Drain capacitance of one 10-fin device at 1 GHz, drain at 0.35 V, with or without its junction areas."""
-    monkeypatch_free = {"SIGNOFF_NETLIST", "SIGNOFF_HEADER"}
-    assert not monkeypatch_free & set(spice.os.environ), "a signoff environment would change the deck"
     written = " ".join(f"{name}={value}" for name, value in junction.areas(10).items()) if areas else ""
     deck = "\n".join(["one device drain", spice.header(), spice.netlist([]),
                       "vdrain drain 0 dc 0.35 ac 1", "vgate gate 0 0",
@@ -107,6 +105,8 @@ def drain_capacitance(tmp_path, areas):
 
 
 def test_areas_add_the_junction_capacitance(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("ELDRING_CORNER", "tt")
     bare = drain_capacitance(tmp_path, False)
     full = drain_capacitance(tmp_path, True)
