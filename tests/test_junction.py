@@ -113,6 +113,6 @@ def test_areas_add_the_junction_capacitance(tmp_path, monkeypatch):
     area = 10 * 27e-9 * 34e-9
     perimeter = 2 * (10 * 27e-9 + 34e-9)
     at_zero_bias = BOTTOM * area + SIDEWALL * perimeter
-    # reverse bias of 0.35 V takes a graded junction to 0.6 to 0.9 of its zero-bias value
+    # a reverse bias of 0.35 V leaves a graded junction between 0.6 and 1 of its zero-bias value
     assert 0.6 * at_zero_bias < full - bare < 1.0 * at_zero_bias
     assert math.isfinite(bare) and bare > 0
