@@ -207,7 +207,8 @@ module sequencer (
                     end
                 end
 
-                // a code at an end hops one band towards it and trims again
+                // a code at an end searches again rather than taking the next band, because near
+                // the bottom of the dac the next band's lock code can fall where the trim fails
                 TRACK:
                     if (at_end) begin
                         cp_on <= 1'b0;
@@ -215,9 +216,8 @@ module sequencer (
                             cal_fail <= 1'b1;
                             state <= FAILED;
                         end else begin
-                            band <= integral_code == 8'd255 ? band - 4'd1 : band + 4'd1;
-                            trim_start <= 1'b1;
-                            state <= TRIM;
+                            cycles <= '0;
+                            state <= STARTUP;
                         end
                     end else if (stopped) begin
                         cp_on <= 1'b0;

@@ -67,6 +67,21 @@ def nearest_band(parameters, fref):
     return order[0], order[1]
 
 
+def trim_accepts(parameters, band, code):
+    """Whether the model's trim accepts every count pair it can read with the lock code of band at code."""
+    fref = parameters.table[band, code] / parameters.ratio
+    return all(not model.calibration_fails(low, high) for low, high in model.trim_readings(parameters, band, fref))
+
+
+def trim_reach(parameters, band, top, margin=2):
+    """Lock code nearest the top or bottom of the dac that the trim accepts in band, moved in by margin."""
+    codes = range(model.CODES - 1, -1, -1) if top else range(model.CODES)
+    for code in codes:
+        if trim_accepts(parameters, band, code):
+            return code - margin if top else code + margin
+    raise ValueError(f"the trim accepts no lock code of band {band}")
+
+
 async def acquire(loop, check, limit=LOCK_LIMIT, label="lock"):
     """Run from the last release until lock rises; check the time and that the error had settled."""
     cycles = await loop.until_lock(round(limit * loop.fref) + 1)
@@ -103,10 +118,10 @@ def check_trim(dut, check, centre):
         return
     pump = int(dut.trim_pump.value)
     start = int(dut.trim_start_code.value)
-    check(pump == model.pump_code_for(difference, centre),
-          f"trim chose pump {pump}, the rule gives {model.pump_code_for(difference, centre)} for {difference}")
-    check(start == model.start_code(low, difference),
-          f"trim chose start code {start}, the rule gives {model.start_code(low, difference)}")
+    rule_start = model.start_code(low, difference)
+    rule_pump = model.pump_code_for(difference, centre, start=rule_start)
+    check(pump == rule_pump, f"trim chose pump {pump}, the rule gives {rule_pump} for {difference} at code {rule_start}")
+    check(start == rule_start, f"trim chose start code {start}, the rule gives {rule_start}")
 
 
 async def locked_loop(dut, check, job, corner="tt", fref=250e6, phase=0.0, seed=1, parameters=None):
@@ -532,10 +547,18 @@ async def locked_ss_noise(dut, check, job):
 
 @case("acquisition_code_end")
 async def acquisition_code_end(dut, check, job):
-    """Forced to a band that locks near code 16; once the trim is done the reference falls below code 0."""
+    """Forced to a band that locks near code 16; once the trim is done the reference falls below code 0.
+
+    Only the fastest bands have a trim that accepts a lock code this low, so the band is the nearest
+    one faster than the search's pick whose trim does.
+    """
     parameters = parameters_for(job, "tt")
     band, _ = nearest_band(parameters, 250e6)
-    forced = band - 1
+    usable = [other for other in range(band - 1, -1, -1) if trim_accepts(parameters, other, model.TRIM_LOW_CODE)]
+    if not check(usable, "no band faster than the search's pick has a trim that accepts a lock code of 16"):
+        return
+    forced = usable[0]
+    check.figures["band"] = forced
     fref = parameters.table[forced, model.TRIM_LOW_CODE] / parameters.ratio
     loop = Loop(dut, parameters, fref)
     await loop.start()
@@ -570,22 +593,23 @@ async def acquisition_code_end(dut, check, job):
     check(status & 0x80, f"status reads {status:#04x} without cal_fail")
 
 
-# band hop, reset, forcing and the register port
+# band hop, forced bands the trim fails, reset, forcing and the register port
 
 def band_hop_case(top, ramp=True):
-    """Forced to a band where the lock code is near one end; released, then moved past its reach.
+    """Forced to a band at the lock code nearest one end that its trim accepts; released, then moved past its reach.
 
-    Warming that slows the ring runs the code to the top and the band hops one faster, and cooling
-    runs it to the bottom and the band hops one slower. A ramp at half the tracking gear's slew
-    keeps the loop in lock until the code reaches its end, where lock falls. A step leaves the
-    decisions one-sided, so lock falls on the run first and the band hops when the code arrives.
+    Warming that slows the ring runs the code to the top, and cooling runs it to the bottom. A ramp at
+    half the tracking gear's slew keeps the loop in lock until the code reaches its end, where lock
+    falls. A step leaves the decisions one-sided, so lock falls on the run first and the search runs
+    when the code arrives. Either way the search then picks a band for the new temperature.
     """
     async def run(dut, check, job):
         parameters = parameters_for(job, "tt")
         band, _ = nearest_band(parameters, 250e6)
-        forced, code, hop = (band + 1, 244, band) if top else (band - 1, 12, band)
+        forced = band + 1 if top else band - 1
+        code = trim_reach(parameters, forced, top)
         fref = parameters.table[forced, code] / parameters.ratio
-        check.figures["fref_mhz"] = round(fref / 1e6, 3)
+        check.figures.update(fref_mhz=round(fref / 1e6, 3), forced_code=code)
         loop = Loop(dut, parameters, fref)
         await loop.start()
         await loop.run(2)
@@ -610,7 +634,7 @@ def band_hop_case(top, ramp=True):
             periods = math.ceil(1.5 * abs(end - code) * 1024) + 2 * RUN_LIMIT
             loop.temperature = start + max(40.0, 1.5 * abs(reach)) * np.sign(reach)
             check.figures["step_k"] = round(loop.temperature - start, 1)
-        fell = hopped = None
+        fell = searched = hopped = None
         previous = integral(dut)
         jump = 0
         reached = False
@@ -618,7 +642,7 @@ def band_hop_case(top, ramp=True):
             if ramp and fell is None:
                 loop.temperature = start + np.sign(reach) * per_period * index
             value = integral(dut)
-            reached = reached or value >> 12 == end
+            reached = reached or (searched is None and value >> 12 == end)
             outputs = await loop.cycle()
             if fell is None and not outputs.lock:
                 fell = index
@@ -627,7 +651,9 @@ def band_hop_case(top, ramp=True):
             if fell is None:
                 jump = max(jump, abs(value - previous))
                 previous = value
-            if fell is not None and outputs.band == hop:
+            if fell is not None and searched is None and state(dut) == SEARCH:
+                searched = index
+            if searched is not None and state(dut) == TRIM:
                 hopped = index
                 break
         check(jump <= 2048, f"the integral code jumped by {jump / 4096:.2f} LSB in one cycle in lock")
@@ -637,15 +663,20 @@ def band_hop_case(top, ramp=True):
             check(check.figures["end_code"] == end, f"lock fell at code {check.figures['end_code']}")
         else:
             check(fell <= RUN_LIMIT + SLIP_LATENCY + 16, f"lock fell {fell} periods after the step")
-            check.figures["hop_period"] = hopped
-        if not check(hopped is not None, f"band stayed at {loop.read().band} after lock fell"):
+            check.figures["search_period"] = searched
+        if not check(hopped is not None, f"no new search ended after lock fell (state {state(dut)})"):
             return
-        check(reached, f"the band hopped before the code reached {end}")
+        check(reached, f"the search ran before the code reached {end}")
         check(not int(dut.cal_fail.value), "cal_fail set by the band hop")
+        chosen = int(dut.band.value)
+        picks = model.search_picks(parameters, fref, loop.plant.temperature)
+        check.figures["hop_band"] = chosen
+        check(chosen != forced and chosen in picks,
+              f"the search after the hop chose band {chosen}, the model's search picks {picks} and the band was {forced}")
         loop.released = loop.now
         seconds = await acquire(loop, check, label="lock after hop")
         if seconds is not None:
-            check(int(dut.band.value) == hop, f"relocked on band {int(dut.band.value)}, not {hop}")
+            check(int(dut.band.value) == chosen, f"relocked on band {int(dut.band.value)}, not {chosen}")
             await stays_locked(loop, check, label="lock after hop")
     return run
 
@@ -653,6 +684,49 @@ def band_hop_case(top, ramp=True):
 case("band_hop_top")(band_hop_case(True))
 case("band_hop_bottom")(band_hop_case(False))
 case("band_hop_after_run")(band_hop_case(True, ramp=False))
+
+
+def forced_out_of_trim(top):
+    """Forced to a band whose lock code is at 244 or 12, where no pump code holds the bandwidth.
+
+    The trim fails such a band as it fails any other, so cal_fail rises from the trim and lock never does.
+    """
+    async def run(dut, check, job):
+        parameters = parameters_for(job, "tt")
+        band, _ = nearest_band(parameters, 250e6)
+        forced, code = (band + 1, 244) if top else (band - 1, 12)
+        fref = parameters.table[forced, code] / parameters.ratio
+        check.figures["fref_mhz"] = round(fref / 1e6, 3)
+        loop = Loop(dut, parameters, fref)
+        await loop.start()
+        await loop.run(2)
+        await loop.write(BAND, forced)
+        await loop.write(CONTROL, FORCE_BAND)
+        previous = state(dut)
+        failed_from = None
+        rose = 0
+        for _ in range(round(LOCK_LIMIT * fref)):
+            outputs = await loop.cycle()
+            rose += outputs.lock
+            if state(dut) == FAILED and failed_from is None:
+                failed_from = previous
+            previous = state(dut)
+        check(rose == 0, f"lock was high in {rose} periods")
+        low, high = int(dut.trim.count_low.value), int(dut.trim.count_high.value)
+        check.figures.update(count_low=low, count_high=high)
+        check(model.calibration_fails(low, high),
+              f"the model's trim accepts counts {low} and {high}, so the case does not test the range")
+        if not check(failed_from is not None, f"sequencer in state {state(dut)}, not failed"):
+            return
+        check(failed_from == TRIM, f"the sequencer failed from state {failed_from}, not from the trim")
+        check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
+        status = await loop.read_register(STATUS)
+        check(status & 0x80, f"status reads {status:#04x} without cal_fail")
+    return run
+
+
+case("forced_top_out_of_trim")(forced_out_of_trim(True))
+case("forced_bottom_out_of_trim")(forced_out_of_trim(False))
 
 
 @case("reset_during_search")
