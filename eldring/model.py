@@ -35,6 +35,7 @@ SLOPE_BITS = 8
 OFFSET_BITS = 6
 TRIM_LIMITS = (-7, 7)
 SEARCH_TARGET = 64
+RUN_LIMIT = 512
 # square root of 1.12 to eight digits, for pump bounds midway between steps
 HALF_STEP = (10583005, 10000000)
 BANG_BANG_GAIN = math.sqrt(2 / math.pi)
@@ -968,6 +969,34 @@ def step_response(parameters, band, code_value, residue, pump, fref, cycles, ste
     return StepResponse(np.array(errors), np.array(used), np.array(decisions))
 
 
+class LockWatch:
+    """The lock detector's rules in tracking, fed one Plant cycle at a time.
+
+    A slip is a period whose count of divided edges between falling reference edges is other than
+    one, and a run is RUN_LIMIT decisions of one sign. Either clears lock in rtl/lock_detector.sv.
+    """
+
+    def __init__(self):
+        self.carried = None
+        self.last = None
+        self.run = 0
+        self.longest = 0
+        self.slips = 0
+
+    def add(self, cycle, period):
+        early = sum(moment < period / 2 for moment in cycle.div16_edges)
+        if self.carried is not None and self.carried + early != 1:
+            self.slips += 1
+        self.carried = len(cycle.div16_edges) - early
+        self.run = self.run + 1 if cycle.late == self.last else 1
+        self.last = cycle.late
+        self.longest = max(self.longest, self.run)
+
+    @property
+    def dropped(self):
+        return self.slips > 0 or self.longest >= RUN_LIMIT
+
+
 class Ramp(NamedTuple):
     held: bool
     worst_error: float
@@ -976,14 +1005,18 @@ class Ramp(NamedTuple):
     band: int
     pump: int
     start_code: float
+    longest_run: int = 0
+    slips: int = 0
 
 
 def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0, end=100.0, seed=1,
                      limit=None, trim_centre=TRIM_CENTRE):
     """Lock at start, ramp the temperature to end and back over cycles each way, tracking gear.
 
-    Lock is held when the code never reaches 0 or 255 and the phase error stays within limit (a
-    quarter of the reference period unless given). band defaults to the search's pick at start.
+    Lock is held when the lock detector's rules never clear it (no slip and no run of RUN_LIMIT
+    decisions of one sign), the code never reaches 0 or 255, where the sequencer leaves tracking, and
+    the phase error stays within limit (a quarter of the reference period unless given). band defaults
+    to the search's pick at start.
     """
     fref = parameters.fref if fref is None else float(fref)
     limit = 0.25 / fref if limit is None else float(limit)
@@ -999,18 +1032,20 @@ def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0,
     plant = Plant(parameters, fref=fref, seed=seed, start_phase=-parameters.bbpd_offset * target,
                   temperature=start)
     accumulator = Accumulator(code)
+    watch = LockWatch()
     temperatures = np.concatenate([np.linspace(start, end, cycles), np.linspace(end, start, cycles)])
     worst, lowest, highest = 0.0, accumulator.code, accumulator.code
     for temperature in temperatures:
         cycle = plant.step(band, accumulator.code, pump, temperature=temperature,
                            after=lambda late: accumulator.update(late, TRACKING_GEAR))
+        watch.add(cycle, plant.period)
         worst = max(worst, abs(cycle.error))
         lowest = min(lowest, accumulator.code)
         highest = max(highest, accumulator.code)
-        if lowest == 0 or highest == CODES - 1 or worst > limit:
+        if lowest == 0 or highest == CODES - 1 or worst > limit or watch.dropped:
             break
-    held = lowest > 0 and highest < CODES - 1 and worst <= limit
-    return Ramp(held, worst, lowest, highest, band, pump, code)
+    held = lowest > 0 and highest < CODES - 1 and worst <= limit and not watch.dropped
+    return Ramp(held, worst, lowest, highest, band, pump, code, watch.longest, watch.slips)
 
 
 # jitter

@@ -770,6 +770,39 @@ def test_temperature_ramp_both_ways():
     assert not fast.held
 
 
+def test_temperature_ramp_drops_lock_on_a_run():
+    # near the tracking slew the code keeps up, but the decisions run one-sided past the detector's limit
+    parameters = example(drift_per_kelvin=5e-4)
+    ramp = model.temperature_ramp(parameters, cycles=60000, start=0.0, end=100.0, trim_centre=56)
+    assert not ramp.held
+    assert ramp.longest_run == model.RUN_LIMIT and ramp.slips == 0
+    assert 0 < ramp.lowest_code and ramp.highest_code < 255 and ramp.worst_error < 0.05 / parameters.fref
+
+
+def test_lock_watch_counts_edges_between_falling_edges():
+    period = 4e-9
+
+    def cycle(late, *edges):
+        return model.Cycle(0.0, late, [], list(edges), 4e9)
+
+    watch = model.LockWatch()
+    for late in (True, False, True):
+        watch.add(cycle(late, 0.1e-9), period)
+    assert not watch.dropped
+
+    # an edge moving from just before to just after the falling edge is one window without an edge
+    watch.add(cycle(False, 2.1e-9), period)
+    watch.add(cycle(True, 2.2e-9), period)
+    assert watch.slips == 1 and watch.dropped
+
+    watch = model.LockWatch()
+    for _ in range(model.RUN_LIMIT - 1):
+        watch.add(cycle(True, 1.9e-9), period)
+    assert not watch.dropped
+    watch.add(cycle(True, 1.9e-9), period)
+    assert watch.longest == model.RUN_LIMIT and watch.slips == 0 and watch.dropped
+
+
 # jitter
 
 def test_integrated_jitter_over_every_frequency_is_sigma():
