@@ -17,9 +17,12 @@ PUMP_CODES = 8
 RATIO = 16
 FRACTION_BITS = cosim.FRACTION_BITS
 FULL_SCALE = cosim.FULL_SCALE
-GEAR_STEPS = (2048, 256, 32, 4)
-TRACKING_GEAR = 3
-TRIM_CENTRE = 78
+GEAR_STEPS = (2048, 256, 32, 4, 2, 1)
+ENTRY_TRACKING_GEAR = 3
+ENTRY_TRACKING_CYCLES = 256
+TRACKING_GEAR = 4
+LOW_PUMP_TRACKING_GEAR = 5
+TRIM_CENTRE = 82
 TRIM_LOW_CODE = 16
 TRIM_HIGH_CODE = 240
 TRIM_CYCLES = 128
@@ -365,8 +368,7 @@ class Accumulator:
         return min(total >> FRACTION_BITS, CODES - 1)
 
     def update(self, late, gear, hold=False):
-        if gear not in (0, 1, 2, 3):
-            raise ValueError(f"gear {gear} is not 0 to 3")
+        check_gear(gear)
         if not hold:
             step = GEAR_STEPS[gear]
             self.value = min(self.value + step, FULL_SCALE) if late else max(self.value - step, 0)
@@ -381,6 +383,23 @@ class Accumulator:
         twin = Accumulator.__new__(Accumulator)
         twin.value, twin.residue, twin.code = self.value, self.residue, self.code
         return twin
+
+
+def check_gear(gear):
+    if gear not in range(len(GEAR_STEPS)):
+        raise ValueError(f"gear {gear} is not 0 to {len(GEAR_STEPS) - 1}")
+
+
+def tracking_gear(pump):
+    """Gear that the sequencer tracks in after the trim chose pump, once ENTRY_TRACKING_CYCLES have
+    passed in ENTRY_TRACKING_GEAR.
+
+    The integral gain follows the dac's gain per LSB, which is highest where the trim chose pump code 0,
+    so that code tracks in steps of 2^-12 LSB and every other in steps of 2^-11.
+    """
+    if not 0 <= pump < PUMP_CODES:
+        raise ValueError(f"pump code {pump} is out of range")
+    return LOW_PUMP_TRACKING_GEAR if pump == 0 else TRACKING_GEAR
 
 
 def replay(preset, decisions, gear, first_gear=None, first_decisions=0, residue=0.0):
@@ -710,12 +729,13 @@ def rms_error(operating, tolerance=1e-6, iterations=400):
     raise RuntimeError(f"rms phase error did not converge in {iterations} iterations")
 
 
-def operating_point(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noise=None, fraction=None):
+def operating_point(parameters, band, code, pump, fref=None, gear=None, noise=None, fraction=None):
+    """Linearised loop at a fractional code, in the tracking gear that pump takes unless gear is given."""
     fref = parameters.fref if fref is None else float(fref)
     if not 0 <= code <= CODES - 1:
         raise ValueError(f"code {code} is out of range")
-    if gear not in (0, 1, 2, 3):
-        raise ValueError(f"gear {gear} is not 0 to 3")
+    gear = tracking_gear(pump) if gear is None else gear
+    check_gear(gear)
     frequency = frequency_at(parameters, band, code)
     carry = min(int(code), CODES - 2)
     if fraction is None:
@@ -741,7 +761,7 @@ def analyse(operating):
     return Loop(bandwidth(system), peaking(system), operating.sigma)
 
 
-def closed_loop(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noise=None, fraction=None):
+def closed_loop(parameters, band, code, pump, fref=None, gear=None, noise=None, fraction=None):
     """Bandwidth (Hz), peaking (dB) and rms phase error (s) of the locked loop at a fractional code."""
     return analyse(operating_point(parameters, band, code, pump, fref, gear, noise, fraction))
 
@@ -886,7 +906,7 @@ class WorstCase(NamedTuple):
 
 
 def worst_case_bandwidth(parameters, trim_centre=TRIM_CENTRE, references=None, noise_scales=NOISE_SCALES,
-                         gear=TRACKING_GEAR):
+                         gear=None):
     """Lowest and highest bandwidth and highest peaking over the references (the whole range in steps
     of REFERENCE_STEP unless given), every band that the search can pick, the trim's count readings
     and the oscillator noise scaled by each of noise_scales.
@@ -1011,7 +1031,8 @@ class Ramp(NamedTuple):
 
 def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0, end=100.0, seed=1,
                      limit=None, trim_centre=TRIM_CENTRE):
-    """Lock at start, ramp the temperature to end and back over cycles each way, tracking gear.
+    """Lock at start, ramp the temperature to end and back over cycles each way, in the gears that
+    tracking takes.
 
     Lock is held when the lock detector's rules never clear it (no slip and no run of RUN_LIMIT
     decisions of one sign), the code never reaches 0 or 255, where the sequencer leaves tracking, and
@@ -1028,6 +1049,7 @@ def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0,
     if code is None or calibration_fails(low, high, trim_centre):
         return Ramp(False, math.inf, 0, 0, band, None, math.nan if code is None else code)
     pump = pump_code_for(high - low, trim_centre, start=start_code(low, high - low))
+    gear = tracking_gear(pump)
 
     plant = Plant(parameters, fref=fref, seed=seed, start_phase=-parameters.bbpd_offset * target,
                   temperature=start)
@@ -1035,9 +1057,10 @@ def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0,
     watch = LockWatch()
     temperatures = np.concatenate([np.linspace(start, end, cycles), np.linspace(end, start, cycles)])
     worst, lowest, highest = 0.0, accumulator.code, accumulator.code
-    for temperature in temperatures:
+    for index, temperature in enumerate(temperatures):
+        taken = ENTRY_TRACKING_GEAR if index < ENTRY_TRACKING_CYCLES else gear
         cycle = plant.step(band, accumulator.code, pump, temperature=temperature,
-                           after=lambda late: accumulator.update(late, TRACKING_GEAR))
+                           after=lambda late: accumulator.update(late, taken))
         watch.add(cycle, plant.period)
         worst = max(worst, abs(cycle.error))
         lowest = min(lowest, accumulator.code)
@@ -1063,7 +1086,7 @@ def worst_fraction(operating, denominator):
     return int(np.argmax(variances)) + 1
 
 
-def integrated_jitter(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, fraction=None, low=10e3,
+def integrated_jitter(parameters, band, code, pump, fref=None, gear=None, fraction=None, low=10e3,
                       high=100e6, points=4000):
     """rms jitter of the divider edge, hence of the clock, from low to high (Hz), an estimate.
 

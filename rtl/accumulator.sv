@@ -7,7 +7,7 @@ module accumulator #(
     input  logic        ref_clk,
     input  logic        reset_n,
     input  logic        hold,
-    input  logic [1:0]  gear,
+    input  logic [2:0]  gear,
     input  logic        late,
     input  logic        load,
     input  logic [19:0] load_value,
@@ -32,10 +32,12 @@ module accumulator #(
     // step per decision in units of 2^-12 code LSB
     always_comb begin
         case (gear)
-            2'd0:    step = 20'd2048;
-            2'd1:    step = 20'd256;
-            2'd2:    step = 20'd32;
-            default: step = 20'd4;
+            3'd0:    step = 20'd2048;
+            3'd1:    step = 20'd256;
+            3'd2:    step = 20'd32;
+            3'd3:    step = 20'd4;
+            3'd4:    step = 20'd2;
+            default: step = 20'd1;
         endcase
     end
 

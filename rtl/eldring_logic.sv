@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module eldring_logic #(
-    parameter int TRIM_CENTRE = 78
+    parameter int TRIM_CENTRE = 82
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
@@ -46,7 +46,7 @@ module eldring_logic #(
     logic       load;
     logic [7:0] load_code;
     logic       hold;
-    logic [1:0] gear;
+    logic [2:0] gear;
     logic       searching;
     logic       watching;
     logic       tracking;

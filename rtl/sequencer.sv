@@ -27,7 +27,7 @@ module sequencer (
     output logic       load,
     output logic [7:0] load_code,
     output logic       hold,
-    output logic [1:0] gear,
+    output logic [2:0] gear,
     output logic       searching,
     output logic       watching,
     output logic       tracking,
@@ -58,6 +58,7 @@ module sequencer (
     logic       shallow;
     logic       settled;
     logic       gear_over;
+    logic [2:0] tracking_gear;
 
     assign at_end = integral_code == 8'd0 || integral_code == 8'd255;
 
@@ -68,6 +69,11 @@ module sequencer (
     assign settled = cycles == (shallow ? 8'd63 : 8'd15);
     assign gear_over = cycles == (shallow ? 8'd255 : 8'd63)
                        || (reversals == 3'd3 && !first_decision && decision != last_decision);
+
+    // the dac's gain per LSB, and with it the integral gain, is highest where the trim chose pump
+    // code 0, so tracking there steps 2^-12 LSB and elsewhere 2^-11. The first 256 tracking cycles
+    // step 2^-10, because the finer steps take too long to work off what acquisition leaves.
+    assign tracking_gear = pump == 3'd0 ? 3'd5 : 3'd4;
 
     // accumulator control
     always_comb begin
@@ -110,7 +116,7 @@ module sequencer (
             band <= 4'd8;
             pump <= 3'd4;
             cp_on <= 1'b0;
-            gear <= 2'd0;
+            gear <= 3'd0;
             cal_fail <= 1'b0;
         end else begin
             search_start <= 1'b0;
@@ -176,7 +182,7 @@ module sequencer (
                     fresh <= 1'b0;
                     cycles <= cycles + 8'd1;
                     if (settled) begin
-                        gear <= shallow ? 2'd1 : 2'd0;
+                        gear <= shallow ? 3'd1 : 3'd0;
                         cycles <= '0;
                         reversals <= '0;
                         first_decision <= 1'b1;
@@ -201,8 +207,8 @@ module sequencer (
                         cycles <= '0;
                         reversals <= '0;
                         first_decision <= 1'b1;
-                        gear <= gear + 2'd1;
-                        if (gear == 2'd2)
+                        gear <= gear + 3'd1;
+                        if (gear == 3'd2)
                             state <= TRACK;
                     end
                 end
@@ -222,6 +228,10 @@ module sequencer (
                     end else if (stopped) begin
                         cp_on <= 1'b0;
                         state <= WAIT_DIVIDER;
+                    end else if (gear == 3'd3) begin
+                        cycles <= cycles + 8'd1;
+                        if (cycles == 8'd255)
+                            gear <= tracking_gear;
                     end
 
                 // a search over a stopped divider reads empty windows and keeps a wrong band, so the

@@ -50,9 +50,11 @@ def test_sequencer_schedule_follows_the_start_code(tmp_path):
     output = simulate(tmp_path, "sequencer_tb", [RTL / "sequencer.sv", BENCHES / "sequencer_tb.sv"])
     assert "sequencer_tb done" in output, output
     lines = re.findall(r"^schedule (steady|alternating) start (\d+) settle (\d+) gear (\d+) decisions (\d+) (\d+) (\d+) "
-                       r"state (\d+)$", output, re.MULTILINE)
+                       r"state (\d+) pump (\d+) entry (\d+) tracking (\d+)$", output, re.MULTILINE)
     assert len(lines) == 12, output
-    for kind, start, settle, gear, *decisions, state in lines:
+    for kind, start, settle, gear, *decisions, state, pump, entry, tracking in lines:
+        assert int(entry) == model.ENTRY_TRACKING_GEAR, (kind, start)
+        assert int(tracking) == model.tracking_gear(int(pump)), (kind, start, pump)
         shallow = int(start) >= 224
         limit = 5 if kind == "alternating" else (256 if shallow else 64)
         assert int(settle) == (64 if shallow else 16), (kind, start)

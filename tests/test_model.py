@@ -281,7 +281,8 @@ def test_sigma_of_noise_alone():
     loop = model.analyse(point)
     expected = 3 * PS / math.sqrt(2 * point.alpha - point.alpha ** 2)
     assert loop.sigma == pytest.approx(expected, rel=0.02, abs=0)
-    integral = point.seconds_per_lsb * 4 / 4096 * math.sqrt(2 / math.pi) / loop.sigma
+    step = model.GEAR_STEPS[model.tracking_gear(4)]
+    integral = point.seconds_per_lsb * step / 4096 * math.sqrt(2 / math.pi) / loop.sigma
     assert point.integral == pytest.approx(integral, abs=0)
 
 
@@ -341,7 +342,7 @@ def test_accumulator_saturates_and_holds():
     assert [accumulator.update(True, 0, hold=True) for _ in range(4)] == [101, 100, 101, 100]
     assert accumulator.value == 100 * 4096 + 2048
     with pytest.raises(ValueError):
-        accumulator.update(True, 4)
+        accumulator.update(True, len(model.GEAR_STEPS))
 
 
 def test_accumulator_raises_on_late():
@@ -700,7 +701,8 @@ def test_worst_case_keeps_cases_that_never_lock():
 @pytest.mark.parametrize("steep", [7, 8])
 def test_worst_case_follows_the_band_in_either_order(steep, flat_slope):
     # bands 7 and 8 are both within reach of the search at 250 MHz; the steep one trims to pump 0
-    # and keeps a high alpha, the other trims to mid code
+    # and keeps a high alpha, though its quarter tracking step takes some of its bandwidth, and the
+    # other trims to mid code
     table = example().table.copy()
     codes = np.arange(256)
     for band, count in ((7, 65.1), (8, 63.4)):
@@ -711,7 +713,7 @@ def test_worst_case_follows_the_band_in_either_order(steep, flat_slope):
     other = 15 - steep
     assert result.high_case.band == steep and result.high_case.pump == 0
     assert result.low_case.band == other and result.low_case.pump in (3, 4, 5)
-    assert result.high > 1.15 * result.low
+    assert result.high > 1.1 * result.low
 
 
 def test_step_response_of_proportional_loop():
@@ -759,21 +761,21 @@ def test_anchored_table_locks_at_the_code_given():
 
 def test_temperature_ramp_both_ways():
     parameters = example(drift_per_kelvin=5e-4)
-    rising = model.temperature_ramp(parameters, cycles=100000, start=0.0, end=100.0, trim_centre=56)
-    falling = model.temperature_ramp(parameters, cycles=100000, start=100.0, end=0.0, trim_centre=56)
+    rising = model.temperature_ramp(parameters, cycles=200000, start=0.0, end=100.0, trim_centre=56)
+    falling = model.temperature_ramp(parameters, cycles=200000, start=100.0, end=0.0, trim_centre=56)
     assert rising.held and falling.held
     assert rising.lowest_code < rising.start_code - 40
     assert falling.highest_code > falling.start_code + 40
 
     # too fast a ramp outruns the tracking step and runs the code off
-    fast = model.temperature_ramp(parameters, cycles=5000, start=0.0, end=100.0, trim_centre=56)
+    fast = model.temperature_ramp(parameters, cycles=10000, start=0.0, end=100.0, trim_centre=56)
     assert not fast.held
 
 
 def test_temperature_ramp_drops_lock_on_a_run():
     # near the tracking slew the code keeps up, but the decisions run one-sided past the detector's limit
     parameters = example(drift_per_kelvin=5e-4)
-    ramp = model.temperature_ramp(parameters, cycles=60000, start=0.0, end=100.0, trim_centre=56)
+    ramp = model.temperature_ramp(parameters, cycles=120000, start=0.0, end=100.0, trim_centre=56)
     assert not ramp.held
     assert ramp.longest_run == model.RUN_LIMIT and ramp.slips == 0
     assert 0 < ramp.lowest_code and ramp.highest_code < 255 and ramp.worst_error < 0.05 / parameters.fref

@@ -51,6 +51,11 @@ def state(dut):
     return int(dut.state.value)
 
 
+def tracking_periods(dut):
+    """Periods that the tracking gear of the pump in use takes to move the code by one LSB."""
+    return (1 << model.FRACTION_BITS) // model.GEAR_STEPS[model.tracking_gear(int(dut.pump.value))]
+
+
 def integral(dut):
     return int(dut.integral.value)
 
@@ -373,7 +378,8 @@ async def hold(dut, check, job):
     check(moved == 0, f"integral code moved by {moved} counts in hold")
     check(await loop.read_register(CODE) == code, "code register changed in hold")
     await loop.write(CONTROL, RUN)
-    await loop.run(1500)
+    # long enough for the tracking gear to move the code by 1.5 LSB
+    await loop.run(round(1.5 * tracking_periods(dut)))
     check.figures["moved_after_hold_lsb"] = round((integral(dut) - frozen) / 4096, 3)
     check(integral(dut) - frozen >= 1024, "the integral code did not follow the step after hold")
 
@@ -506,12 +512,12 @@ async def hold_temperature_step(dut, check, job):
     check(fell <= RUN_LIMIT + SLIP_LATENCY + 16, f"lock fell {fell} periods after the step in hold")
     check(rose is None, f"lock rose again {rose} periods after the step, still in hold")
 
-    # back in run, the tracking gear takes the code to the new balance at 2^-10 LSB a period
+    # back in run, the tracking gear takes the code to the new balance at its own step a period
     await loop.write(CONTROL, RUN)
     expected = model.lock_code(loop.parameters, band, loop.fref * loop.parameters.ratio, loop.temperature)
     if not check(expected is not None, "the step takes the code out of the band's reach"):
         return
-    slew = abs(expected - code) * 1024 / loop.fref
+    slew = abs(expected - code) * tracking_periods(dut) / loop.fref
     check.figures["code_step_lsb"] = round(expected - code, 2)
     await relocks(loop, check, fell_at, limit=2 * slew + LOCK_LIMIT)
 
@@ -625,13 +631,14 @@ def band_hop_case(top, ramp=True):
         drift = parameters.drift_per_kelvin
         reach = (parameters.table[forced, code] / parameters.table[forced, end] - 1) / drift
         start = loop.plant.temperature
+        slew = tracking_periods(dut)
         if ramp:
             steps = np.abs(np.diff(parameters.table[forced, min(code, end):max(code, end) + 1]))
-            per_period = 0.5 * steps.min() / 1024 / (parameters.table[forced, code] * abs(drift))
+            per_period = 0.5 * steps.min() / slew / (parameters.table[forced, code] * abs(drift))
             periods = math.ceil(1.5 * abs(reach) / per_period)
             check.figures["ramp_mk_per_period"] = round(1e3 * per_period, 4)
         else:
-            periods = math.ceil(1.5 * abs(end - code) * 1024) + 2 * RUN_LIMIT
+            periods = math.ceil(1.5 * abs(end - code) * slew) + 2 * RUN_LIMIT
             loop.temperature = start + max(40.0, 1.5 * abs(reach)) * np.sign(reach)
             check.figures["step_k"] = round(loop.temperature - start, 1)
         fell = searched = hopped = None
@@ -799,7 +806,7 @@ async def unused_address(dut, check, job):
 
 @case("temperature_ramp")
 async def temperature_ramp(dut, check, job):
-    """5 K up and back over 5000 periods, within the tracking gear's slew."""
+    """5 K up and back over 5 periods per tracking step, within the tracking gear's slew."""
     loop, seconds = await locked_loop(dut, check, job)
     if seconds is None:
         return
@@ -808,8 +815,9 @@ async def temperature_ramp(dut, check, job):
     dropped = 0
     worst = 0.0
     extreme = 0
-    for index in range(5000):
-        loop.temperature = start + 5 * (1 - abs(index - 2500) / 2500)
+    half = 5 * tracking_periods(dut) // 2
+    for index in range(2 * half):
+        loop.temperature = start + 5 * (1 - abs(index - half) / half)
         outputs = await loop.cycle()
         dropped += not outputs.lock
         worst = max(worst, abs(loop.step.error or 0.0))

@@ -5,7 +5,7 @@ module accumulator_tb;
     logic        ref_clk = 1'b0;
     logic        reset_n = 1'b1;
     logic        hold = 1'b0;
-    logic [1:0]  gear = 2'd0;
+    logic [2:0]  gear = 3'd0;
     logic        late = 1'b0;
     logic        load = 1'b0;
     logic [19:0] load_value = '0;
@@ -47,7 +47,7 @@ module accumulator_tb;
     longint expected;
     longint total;
     logic [19:0] held;
-    int steps [0:3] = '{2048, 256, 32, 4};
+    int steps [0:5] = '{2048, 256, 32, 4, 2, 1};
 
     initial begin
         // reset to mid code
@@ -58,8 +58,8 @@ module accumulator_tb;
         reset_n = 1'b1;
 
         // step size of every gear, both signs
-        for (int g = 0; g < 4; g++) begin
-            gear = 2'(g);
+        for (int g = 0; g < 6; g++) begin
+            gear = 3'(g);
             preset(20'd409600, 12'd0);
             decide(1'b1);
             check($sformatf("gear %0d raise", g), value, 409600 + steps[g]);
@@ -69,7 +69,7 @@ module accumulator_tb;
         end
 
         // late raises the code
-        gear = 2'd1;
+        gear = 3'd1;
         preset(20'd409600, 12'd0);
         repeat (64) decide(1'b1);
         check("code after 64 late decisions", code, 104);
@@ -77,7 +77,7 @@ module accumulator_tb;
         check("code after 128 early decisions", code, 96);
 
         // saturation at the top
-        gear = 2'd0;
+        gear = 3'd0;
         preset(20'hfff00, 12'd0);
         repeat (4) begin
             decide(1'b1);

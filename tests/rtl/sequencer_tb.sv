@@ -18,7 +18,7 @@ module sequencer_tb;
     logic       load;
     logic [7:0] load_code;
     logic       hold;
-    logic [1:0] gear;
+    logic [2:0] gear;
     logic       searching;
     logic       watching;
     logic       tracking;
@@ -29,6 +29,7 @@ module sequencer_tb;
     localparam logic [3:0] TRACK = 4'd6;
     localparam logic [3:0] WAIT_DIVIDER = 4'd9;
 
+    logic [2:0] trim_pump = 3'd4;
     logic [7:0] start_codes [0:5] = '{8'd128, 8'd200, 8'd223, 8'd224, 8'd243, 8'd255};
 
     always #2000 ref_clk = ~ref_clk;
@@ -48,7 +49,7 @@ module sequencer_tb;
         .search_band(4'd0),
         .trim_done(trim_done),
         .trim_out_of_range(1'b0),
-        .trim_pump(3'd4),
+        .trim_pump(trim_pump),
         .trim_start_code(trim_start_code),
         .trim_code(8'd16),
         .state(state),
@@ -71,6 +72,7 @@ module sequencer_tb;
     initial begin
         int settle;
         int first_gear;
+        int entry;
         int decisions [0:3];
         int limit;
 
@@ -79,6 +81,7 @@ module sequencer_tb;
             reset_n = 1'b0;
             decision = 1'b1;
             trim_start_code = start_codes[index];
+            trim_pump = index == 0 ? 3'd0 : 3'd4;
             repeat (2) @(posedge ref_clk);
             #100 reset_n = 1'b1;
 
@@ -107,8 +110,12 @@ module sequencer_tb;
                 if (alternate)
                     decision = !decision;
             end
-            $display("schedule %0s start %0d settle %0d gear %0d decisions %0d %0d %0d state %0d",
-                     alternate ? "alternating" : "steady", start_codes[index], settle, first_gear, decisions[0], decisions[1], decisions[2], state);
+            entry = gear;
+            repeat (256) @(posedge ref_clk);
+            #100;
+            $display("schedule %0s start %0d settle %0d gear %0d decisions %0d %0d %0d state %0d pump %0d entry %0d tracking %0d",
+                     alternate ? "alternating" : "steady", start_codes[index], settle, first_gear, decisions[0], decisions[1],
+                     decisions[2], state, trim_pump, entry, gear);
         end
         // the divider stops in tracking: the sequencer waits with the pump off until it runs again
         begin
