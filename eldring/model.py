@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from eldring import cosim
-from eldring.trim_tables import OFFSET as START_OFFSET, RATIO as SLOPE_RATIO
+from eldring.trim_tables import CENTRE as TRIM_CENTRE, OFFSET as START_OFFSET, RATIO as SLOPE_RATIO
 
 BANDS = 16
 CODES = 256
@@ -22,7 +22,6 @@ ENTRY_TRACKING_GEAR = 3
 ENTRY_TRACKING_CYCLES = 256
 TRACKING_GEAR = 4
 LOW_PUMP_TRACKING_GEAR = 5
-TRIM_CENTRE = 82
 TRIM_LOW_CODE = 16
 TRIM_HIGH_CODE = 240
 TRIM_CYCLES = 128
@@ -906,16 +905,18 @@ class WorstCase(NamedTuple):
 
 
 def worst_case_bandwidth(parameters, trim_centre=TRIM_CENTRE, references=None, noise_scales=NOISE_SCALES,
-                         gear=None):
+                         gear=None, loops=None):
     """Lowest and highest bandwidth and highest peaking over the references (the whole range in steps
     of REFERENCE_STEP unless given), every band that the search can pick, the trim's count readings
     and the oscillator noise scaled by each of noise_scales.
 
-    A case whose target lies outside its band's reach has no lock code, and a case that the trim fails
-    has calibrates False. Both are kept in cases without a bandwidth, for the caller to report.
+    Each case tracks in the gear that its pump code takes unless gear is given. A case whose target lies
+    outside its band's reach has no lock code, and a case that the trim fails has calibrates False. Both
+    are kept in cases without a bandwidth, for the caller to report. loops, when given, keeps the loop
+    figures of each reference, band, pump and noise scale between calls on the same parameters and gear.
     """
     references = reference_sweep() if references is None else [float(fref) for fref in references]
-    loops = {}
+    loops = {} if loops is None else loops
     cases = []
     for fref in references:
         target = fref * parameters.ratio

@@ -436,6 +436,18 @@ def test_trim_tables_are_the_same_in_the_logic_and_the_model():
     assert tuple(ratios[index] for index in range(32)) == model.SLOPE_RATIO
     assert all(0 < value < 1 << model.SLOPE_BITS for value in model.SLOPE_RATIO)
     assert all(-32 <= value < 32 for value in model.START_OFFSET)
+    for path in trim_fit.CENTRE_DEFAULTS:
+        assert [int(value) for _, value in trim_fit.CENTRE_PARAMETER.findall(path.read_text())] == [model.TRIM_CENTRE]
+
+
+def test_trim_fit_rewrites_each_centre_default_once(tmp_path):
+    first, second = tmp_path / "first.sv", tmp_path / "second.sv"
+    first.write_text("module a #(\n    parameter int TRIM_CENTRE = 78\n) ();\nendmodule\n")
+    second.write_text("module b #(parameter int TRIM_CENTRE = 9, parameter int TRIM_CENTRE = 9) ();\nendmodule\n")
+    trim_fit.write_centre_defaults(83, [first])
+    assert "parameter int TRIM_CENTRE = 83\n" in first.read_text()
+    with pytest.raises(ValueError):
+        trim_fit.write_centre_defaults(83, [second])
 
 
 def test_trim_fit_of_a_straight_chord():
