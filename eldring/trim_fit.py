@@ -215,6 +215,8 @@ def main(argv=None):
     parser.add_argument("--centre", type=int, help="keep this centre instead of fitting one")
     parser.add_argument("--verilog", default=str(VERILOG.relative_to(ROOT)))
     parser.add_argument("--python", default=str(PYTHON.relative_to(ROOT)))
+    parser.add_argument("--defaults", nargs="*", default=[str(path.relative_to(ROOT)) for path in CENTRE_DEFAULTS],
+                        help="SystemVerilog files whose TRIM_CENTRE default takes the centre")
     args = parser.parse_args(argv)
     parameters = model.Parameters.from_json(ROOT / args.parameters)
     offsets, ratios = fit(parameters)
@@ -240,9 +242,9 @@ def main(argv=None):
     command = " ".join(["python3 -m eldring.trim_fit", *(sys.argv[1:] if argv is None else argv)])
     (ROOT / args.verilog).write_text(verilog(offsets, ratios, command))
     (ROOT / args.python).write_text(python(centre, offsets, ratios, command))
-    write_centre_defaults(centre)
+    write_centre_defaults(centre, [ROOT / path for path in args.defaults])
     print(f"trim centre {centre} written to {args.python} and the TRIM_CENTRE defaults of "
-          + ", ".join(str(path.relative_to(ROOT)) for path in CENTRE_DEFAULTS))
+          + ", ".join(args.defaults))
     return 0
 
 
