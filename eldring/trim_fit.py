@@ -31,9 +31,10 @@ BANDWIDTH_LIMITS = (4e6, 8e6)
 PEAKING_LIMIT = 1.0
 CENTRE_SPAN = 10
 # ss at 100 C and 0.665 V with the passives at 0.8 gave a difference of 52 counts, which the trim must
-# accept at every start code below 200
+# accept at every start code below 200, and at mid code it must accept a 4:1 spread of differences
 SLOW_DIFFERENCE = 52
 SLOW_STARTS = range(0, 200)
+MID_DIFFERENCES = range(40, 160)
 ENTRIES = model.CODES >> model.TABLE_INDEX_SHIFT
 INDEX_BITS = ENTRIES.bit_length() - 1
 POINTS_PER_CODE = 4
@@ -132,7 +133,8 @@ def centre_margin(sets, centre, caches):
 
 
 def accepts_slow_difference(centre):
-    return all(model.trim_in_range(SLOW_DIFFERENCE, centre, start=start) for start in SLOW_STARTS)
+    return (all(model.trim_in_range(SLOW_DIFFERENCE, centre, start=start) for start in SLOW_STARTS)
+            and all(model.trim_in_range(difference, centre, start=model.SEARCH_CODE) for difference in MID_DIFFERENCES))
 
 
 def fit_centre(sets, start=None, span=CENTRE_SPAN):
@@ -147,7 +149,7 @@ def fit_centre(sets, start=None, span=CENTRE_SPAN):
         margin, peaking, figures = centre_margin(sets, centre, caches)
         tried.append(CentreFit(centre, margin, peaking, figures))
     if not tried:
-        raise ValueError(f"no centre within {span} of {start} accepts a difference of {SLOW_DIFFERENCE} counts")
+        raise ValueError(f"no centre within {span} of {start} accepts the slow and mid-code differences")
     meeting = [fit for fit in tried if fit.peaking <= PEAKING_LIMIT and fit.margin > 0] or tried
     return max(meeting, key=lambda fit: (round(fit.margin, 4), -abs(fit.centre - start)))
 

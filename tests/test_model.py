@@ -567,6 +567,7 @@ def test_trim_accepts_the_slow_crossings_difference():
     # holds wherever the start code is not in the dac's top fifth
     assert all(model.trim_in_range(52, start=start) for start in range(0, 200))
     assert all(model.trim_in_range(difference, start=128) for difference in range(40, 160))
+    assert trim_fit.accepts_slow_difference(model.TRIM_CENTRE)
 
 
 def test_trim_counts_truncate():
