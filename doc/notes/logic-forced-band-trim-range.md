@@ -21,3 +21,5 @@ acquisition_code_end needs a start code within the 2^-1 gear's reach of code 0. 
 ## Results
 
 In build/logic/hop (model with the logic) the six cases pass. band_hop_top locks on band 7 in 2.26 µs, lock falls at code 255 and the search picks band 5, which locks in 2.05 µs. band_hop_bottom locks in 2.39 µs, lock falls at code 0 and band 10 locks in 2.42 µs. band_hop_after_run drops lock 515 periods after the step and relocks on band 5 in 2.70 µs. The forced cases read counts of 166 and 255 and of 260 and 396, and both fail from the trim. The whole bench then passes its 33 cases with 0 unknown outputs after reset (build/logic/task1, 99 s of CPU time).
+
+After the tracking-step change of doc/notes/model-peaking.md, with the centre at 79, the bench again passes all 33 cases with 0 unknown outputs (build/logic/final79, 257 s of CPU time). The hop cases then force lock codes 231 and 46, and relock after the hop on bands 5 and 10 in 2.28 and 2.37 µs.

@@ -20,7 +20,9 @@ Attempt 1 halves the integral gain everywhere and meets the limit at tt and ss. 
 
 ## Design
 
-Pump code 0 serves scaled differences from about 14760 up with a centre of 82, so the logic takes the quarter step wherever the trim chose pump code 0 and the half step for every other code. The sequencer already holds the trim's pump code, so no new signal leaves the trim. The centre is 82 rather than 83 so that the 52-count difference of the slow crossing stays inside the trim's range at every start code below 200.
+The logic takes the quarter step wherever the trim chose pump code 0 and the half step for every other code, which follows attempt 3 closely because pump code 0 starts at a scaled difference of 15035 at the fitted centre of 79 (15606 at 82). The sequencer already holds the trim's pump code, so no new signal leaves the trim.
+
+The centre was first set to 82, the highest that keeps the slow crossing's difference of 52 counts inside the trim's range at every start code below 200. That centre rejects differences of 40 and 41 counts at mid code, where the trim is meant to accept a 4:1 spread from 40 to 160. `python3 -m eldring.trim_fit` now fits the centre under both conditions (doc/notes/logic-trim-refit.md) and gives 79. With 82 the rows read 4.36 to 6.44 MHz, 4.74 to 7.42 MHz and 4.08 to 6.23 MHz with the same peaking (build/model_final_tt, build/model_final_ss and build/model_final_ff).
 
 The finer steps alone lengthened the lock time at ff to 5.99 µs (build/model_peak_ff). Acquisition leaves a residual code error that a 2^-12 step works off four times slower than a 2^-10 step, and lock rises only once a window balances. Tracking therefore starts with 256 cycles at 2^-10 LSB and then takes the trim's step.
 
@@ -32,14 +34,14 @@ The finer steps alone lengthened the lock time at ff to 5.99 µs (build/model_pe
 
 ## Results
 
-The blocks bench's model rows on the sets in tests/cases, with the logic as changed (model, `python3 benches/blocks.py --corner tt --model tests/cases/model_tt.json` and likewise):
+The blocks bench's model rows on the sets in tests/cases, with the logic as changed and the centre at 79 (model, `python3 benches/blocks.py --corner tt --model tests/cases/model_tt.json` and likewise):
 
 | set | bandwidth (MHz) | peaking (dB) | lock time (µs) | drift ramps | run folder |
 |---|---|---|---|---|---|
-| tt | 4.36 to 6.44 | 0.88 | 3.95 | held | build/model_entry_tt |
-| ss | 4.74 to 7.42 | 0.65 | 4.15 | held | build/model_entry_ss |
-| ff | 4.08 to 6.23 | 0.91 | 3.78 | held | build/model_entry_ff |
+| tt | 4.36 to 6.20 | 0.88 | 3.87 | held | build/model_final79_tt |
+| ss | 4.72 to 7.12 | 0.65 | 4.15 | held | build/model_final79_ss |
+| ff | 4.04 to 6.22 | 0.91 | 3.78 | held | build/model_final79_ff |
 
-Before the change the same rows read 4.62 to 6.67 MHz, 1.55 dB and 3.82 µs at tt, 4.73 to 7.44 MHz, 1.16 dB and 4.15 µs at ss, and 4.36 to 6.44 MHz, 1.77 dB and 3.81 µs at ff (build/model_rows_tt and likewise). The lowest bandwidth at ff, 4.08 MHz at 230 MHz on band 15 with pump code 0 and the whole noise, is now the tightest margin of the three rows.
+Before the change the same rows read 4.62 to 6.67 MHz, 1.55 dB and 3.82 µs at tt, 4.73 to 7.44 MHz, 1.16 dB and 4.15 µs at ss, and 4.36 to 6.44 MHz, 1.77 dB and 3.81 µs at ff (build/model_rows_tt and likewise). The lowest bandwidth at ff, 4.04 MHz at 230.5 MHz on band 15 with pump code 0 and the whole noise, is now the tightest margin of the three rows.
 
 The halved and quartered steps also halve or quarter the slew with which tracking follows temperature, down to 2^-12 LSB a period at pump code 0. The drift ramps of 100 K in 200 000 periods still hold lock at every set, and the logic bench's ramp and hold cases now size their ramps and waits from the tracking step in use.
