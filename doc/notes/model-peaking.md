@@ -44,4 +44,4 @@ The blocks bench's model rows on the sets in tests/cases, with the logic as chan
 
 Before the change the same rows read 4.62 to 6.67 MHz, 1.55 dB and 3.82 µs at tt, 4.73 to 7.44 MHz, 1.16 dB and 4.15 µs at ss, and 4.36 to 6.44 MHz, 1.77 dB and 3.81 µs at ff (build/model_rows_tt and likewise). The lowest bandwidth at ff, 4.04 MHz at 230.5 MHz on band 15 with pump code 0 and the whole noise, is now the tightest margin of the three rows.
 
-The halved and quartered steps also halve or quarter the slew with which tracking follows temperature, down to 2^-12 LSB a period at pump code 0. The drift ramps of 100 K in 200 000 periods still hold lock at every set, and the logic bench's ramp and hold cases now size their ramps and waits from the tracking step in use.
+The halved and quartered steps also halve or quarter the slew with which tracking follows temperature, down to 2^-12 LSB a period at pump code 0. The drift ramps of 100 K in 200 000 periods still hold lock at every set, with longest runs of 92 decisions at tt, 168 at ss and 88 at ff and no slip (build/ramps79_tt.log and likewise). None of those ramps trims to pump code 0, so the quarter step's slew is not covered by them. At ss no sweep case takes pump code 0, and at tt the ramp moves the code 24 codes in 200 000 periods, half the quarter step's slew. The logic bench's ramp and hold cases now size their ramps and waits from the tracking step in use.
