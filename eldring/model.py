@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from eldring import cosim
-from eldring.trim_tables import OFFSET as START_OFFSET, RATIO as SLOPE_RATIO
+from eldring.trim_tables import CENTRE as TRIM_CENTRE, OFFSET as START_OFFSET, RATIO as SLOPE_RATIO
 
 BANDS = 16
 CODES = 256
@@ -17,9 +17,11 @@ PUMP_CODES = 8
 RATIO = 16
 FRACTION_BITS = cosim.FRACTION_BITS
 FULL_SCALE = cosim.FULL_SCALE
-GEAR_STEPS = (2048, 256, 32, 4)
-TRACKING_GEAR = 3
-TRIM_CENTRE = 78
+GEAR_STEPS = (2048, 256, 32, 4, 2, 1)
+ENTRY_TRACKING_GEAR = 3
+ENTRY_TRACKING_CYCLES = 256
+TRACKING_GEAR = 4
+LOW_PUMP_TRACKING_GEAR = 5
 TRIM_LOW_CODE = 16
 TRIM_HIGH_CODE = 240
 TRIM_CYCLES = 128
@@ -35,6 +37,7 @@ SLOPE_BITS = 8
 OFFSET_BITS = 6
 TRIM_LIMITS = (-7, 7)
 SEARCH_TARGET = 64
+RUN_LIMIT = 512
 # square root of 1.12 to eight digits, for pump bounds midway between steps
 HALF_STEP = (10583005, 10000000)
 BANG_BANG_GAIN = math.sqrt(2 / math.pi)
@@ -364,8 +367,7 @@ class Accumulator:
         return min(total >> FRACTION_BITS, CODES - 1)
 
     def update(self, late, gear, hold=False):
-        if gear not in (0, 1, 2, 3):
-            raise ValueError(f"gear {gear} is not 0 to 3")
+        check_gear(gear)
         if not hold:
             step = GEAR_STEPS[gear]
             self.value = min(self.value + step, FULL_SCALE) if late else max(self.value - step, 0)
@@ -380,6 +382,23 @@ class Accumulator:
         twin = Accumulator.__new__(Accumulator)
         twin.value, twin.residue, twin.code = self.value, self.residue, self.code
         return twin
+
+
+def check_gear(gear):
+    if gear not in range(len(GEAR_STEPS)):
+        raise ValueError(f"gear {gear} is not 0 to {len(GEAR_STEPS) - 1}")
+
+
+def tracking_gear(pump):
+    """Gear that the sequencer tracks in after the trim chose pump, once ENTRY_TRACKING_CYCLES have
+    passed in ENTRY_TRACKING_GEAR.
+
+    The integral gain follows the dac's gain per LSB, which is highest where the trim chose pump code 0,
+    so that code tracks in steps of 2^-12 LSB and every other in steps of 2^-11.
+    """
+    if not 0 <= pump < PUMP_CODES:
+        raise ValueError(f"pump code {pump} is out of range")
+    return LOW_PUMP_TRACKING_GEAR if pump == 0 else TRACKING_GEAR
 
 
 def replay(preset, decisions, gear, first_gear=None, first_decisions=0, residue=0.0):
@@ -709,12 +728,13 @@ def rms_error(operating, tolerance=1e-6, iterations=400):
     raise RuntimeError(f"rms phase error did not converge in {iterations} iterations")
 
 
-def operating_point(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noise=None, fraction=None):
+def operating_point(parameters, band, code, pump, fref=None, gear=None, noise=None, fraction=None):
+    """Linearised loop at a fractional code, in the tracking gear that pump takes unless gear is given."""
     fref = parameters.fref if fref is None else float(fref)
     if not 0 <= code <= CODES - 1:
         raise ValueError(f"code {code} is out of range")
-    if gear not in (0, 1, 2, 3):
-        raise ValueError(f"gear {gear} is not 0 to 3")
+    gear = tracking_gear(pump) if gear is None else gear
+    check_gear(gear)
     frequency = frequency_at(parameters, band, code)
     carry = min(int(code), CODES - 2)
     if fraction is None:
@@ -740,7 +760,7 @@ def analyse(operating):
     return Loop(bandwidth(system), peaking(system), operating.sigma)
 
 
-def closed_loop(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, noise=None, fraction=None):
+def closed_loop(parameters, band, code, pump, fref=None, gear=None, noise=None, fraction=None):
     """Bandwidth (Hz), peaking (dB) and rms phase error (s) of the locked loop at a fractional code."""
     return analyse(operating_point(parameters, band, code, pump, fref, gear, noise, fraction))
 
@@ -885,16 +905,18 @@ class WorstCase(NamedTuple):
 
 
 def worst_case_bandwidth(parameters, trim_centre=TRIM_CENTRE, references=None, noise_scales=NOISE_SCALES,
-                         gear=TRACKING_GEAR):
+                         gear=None, loops=None):
     """Lowest and highest bandwidth and highest peaking over the references (the whole range in steps
     of REFERENCE_STEP unless given), every band that the search can pick, the trim's count readings
     and the oscillator noise scaled by each of noise_scales.
 
-    A case whose target lies outside its band's reach has no lock code, and a case that the trim fails
-    has calibrates False. Both are kept in cases without a bandwidth, for the caller to report.
+    Each case tracks in the gear that its pump code takes unless gear is given. A case whose target lies
+    outside its band's reach has no lock code, and a case that the trim fails has calibrates False. Both
+    are kept in cases without a bandwidth, for the caller to report. loops, when given, keeps the loop
+    figures of each reference, band, pump and noise scale between calls on the same parameters and gear.
     """
     references = reference_sweep() if references is None else [float(fref) for fref in references]
-    loops = {}
+    loops = {} if loops is None else loops
     cases = []
     for fref in references:
         target = fref * parameters.ratio
@@ -968,6 +990,34 @@ def step_response(parameters, band, code_value, residue, pump, fref, cycles, ste
     return StepResponse(np.array(errors), np.array(used), np.array(decisions))
 
 
+class LockWatch:
+    """The lock detector's rules in tracking, fed one Plant cycle at a time.
+
+    A slip is a period whose count of divided edges between falling reference edges is other than
+    one, and a run is RUN_LIMIT decisions of one sign. Either clears lock in rtl/lock_detector.sv.
+    """
+
+    def __init__(self):
+        self.carried = None
+        self.last = None
+        self.run = 0
+        self.longest = 0
+        self.slips = 0
+
+    def add(self, cycle, period):
+        early = sum(moment < period / 2 for moment in cycle.div16_edges)
+        if self.carried is not None and self.carried + early != 1:
+            self.slips += 1
+        self.carried = len(cycle.div16_edges) - early
+        self.run = self.run + 1 if cycle.late == self.last else 1
+        self.last = cycle.late
+        self.longest = max(self.longest, self.run)
+
+    @property
+    def dropped(self):
+        return self.slips > 0 or self.longest >= RUN_LIMIT
+
+
 class Ramp(NamedTuple):
     held: bool
     worst_error: float
@@ -976,14 +1026,19 @@ class Ramp(NamedTuple):
     band: int
     pump: int
     start_code: float
+    longest_run: int = 0
+    slips: int = 0
 
 
 def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0, end=100.0, seed=1,
                      limit=None, trim_centre=TRIM_CENTRE):
-    """Lock at start, ramp the temperature to end and back over cycles each way, tracking gear.
+    """Lock at start, ramp the temperature to end and back over cycles each way, in the gears that
+    tracking takes.
 
-    Lock is held when the code never reaches 0 or 255 and the phase error stays within limit (a
-    quarter of the reference period unless given). band defaults to the search's pick at start.
+    Lock is held when the lock detector's rules never clear it (no slip and no run of RUN_LIMIT
+    decisions of one sign), the code never reaches 0 or 255, where the sequencer leaves tracking, and
+    the phase error stays within limit (a quarter of the reference period unless given). band defaults
+    to the search's pick at start.
     """
     fref = parameters.fref if fref is None else float(fref)
     limit = 0.25 / fref if limit is None else float(limit)
@@ -995,22 +1050,26 @@ def temperature_ramp(parameters, fref=None, band=None, cycles=200000, start=0.0,
     if code is None or calibration_fails(low, high, trim_centre):
         return Ramp(False, math.inf, 0, 0, band, None, math.nan if code is None else code)
     pump = pump_code_for(high - low, trim_centre, start=start_code(low, high - low))
+    gear = tracking_gear(pump)
 
     plant = Plant(parameters, fref=fref, seed=seed, start_phase=-parameters.bbpd_offset * target,
                   temperature=start)
     accumulator = Accumulator(code)
+    watch = LockWatch()
     temperatures = np.concatenate([np.linspace(start, end, cycles), np.linspace(end, start, cycles)])
     worst, lowest, highest = 0.0, accumulator.code, accumulator.code
-    for temperature in temperatures:
+    for index, temperature in enumerate(temperatures):
+        taken = ENTRY_TRACKING_GEAR if index < ENTRY_TRACKING_CYCLES else gear
         cycle = plant.step(band, accumulator.code, pump, temperature=temperature,
-                           after=lambda late: accumulator.update(late, TRACKING_GEAR))
+                           after=lambda late: accumulator.update(late, taken))
+        watch.add(cycle, plant.period)
         worst = max(worst, abs(cycle.error))
         lowest = min(lowest, accumulator.code)
         highest = max(highest, accumulator.code)
-        if lowest == 0 or highest == CODES - 1 or worst > limit:
+        if lowest == 0 or highest == CODES - 1 or worst > limit or watch.dropped:
             break
-    held = lowest > 0 and highest < CODES - 1 and worst <= limit
-    return Ramp(held, worst, lowest, highest, band, pump, code)
+    held = lowest > 0 and highest < CODES - 1 and worst <= limit and not watch.dropped
+    return Ramp(held, worst, lowest, highest, band, pump, code, watch.longest, watch.slips)
 
 
 # jitter
@@ -1028,7 +1087,7 @@ def worst_fraction(operating, denominator):
     return int(np.argmax(variances)) + 1
 
 
-def integrated_jitter(parameters, band, code, pump, fref=None, gear=TRACKING_GEAR, fraction=None, low=10e3,
+def integrated_jitter(parameters, band, code, pump, fref=None, gear=None, fraction=None, low=10e3,
                       high=100e6, points=4000):
     """rms jitter of the divider edge, hence of the clock, from low to high (Hz), an estimate.
 
