@@ -108,18 +108,39 @@ def window_mean(time, value, first, last):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (last - first))
 
 
+def rising_edges(time, value, level):
+    """Rising crossings of level, and none in a segment too short to hold one."""
+    sign = np.sign(value - level)
+    sign = sign[sign != 0]
+    if not np.any((sign[:-1] < 0) & (sign[1:] > 0)):
+        return np.empty(0)
+    return measure.crossings(time, value, level, "rising")
+
+
 class ShortWindow(RuntimeError):
     def __init__(self, message, rough=None):
         super().__init__(message)
         self.rough = rough or {}
 
 
-def oscillator_run(folder, segments, estimates, startup, temperature=None):
+@dataclasses.dataclass
+class Readings:
+    """Figures of each segment of one oscillator run, None for a segment too short to read."""
+
+    results: list
+    startup: float
+    periods: float
+    rough: dict
+    short: dict
+    late: bool
+
+
+def segment_readings(folder, segments, estimates, startup, temperature=None):
     """One run from power-down through segments of (band, code), and the figures of each segment.
 
     estimates holds the (low, high) frequency expected in each segment: the low one sizes the
-    segment, the high one the time step. Returns the results by segment, the start-up time in the
-    first segment and the periods simulated.
+    segment, the high one the time step. A segment too short to read is left out with its reason,
+    and the others keep their figures, since each is read only from its own settled periods.
     """
     settles = segment_settles(segments, startup)
     lengths = [settle + SEGMENT_PERIODS / low for settle, (low, _) in zip(settles, estimates)]
@@ -132,25 +153,29 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
     level = spice.parameter("vdd") / 2
 
     insides = [(time >= begin) & (time <= end) for begin, end in zip([0.0] + ends[:-1], ends)]
-    first_phase = [measure.crossings(time[inside], waves["v(phase0)"][inside], level, "rising") for inside in insides]
+    first_phase = [rising_edges(time[inside], waves["v(phase0)"][inside], level) for inside in insides]
 
     # rough frequency of every segment from its last two edges, to size a rerun's windows
     rough = {segment: 1 / float(last[-1] - last[-2]) for segment, last in zip(segments, first_phase) if last.size >= 2}
 
-    results = []
+    results, short = [], {}
     for index, ((band, code), end) in enumerate(zip(segments, ends)):
         begin = ends[index - 1] if index else 0.0
         inside = insides[index]
-        edges = [first_phase[index]] + [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising")
-                                        for k in range(1, 8)]
-        if edges[0].size < MEASURE_PERIODS + 1:
-            raise ShortWindow(f"band {band} code {code}: {edges[0].size} edges of phase0", rough)
+        if first_phase[index].size < MEASURE_PERIODS + 1:
+            short[index] = f"band {band} code {code}: {first_phase[index].size} edges of phase0"
+            results.append(None)
+            continue
 
         # the last periods of the segment, clear of the change by the settling time
-        window = edges[0][-(MEASURE_PERIODS + 1):]
+        window = first_phase[index][-(MEASURE_PERIODS + 1):]
         period = float(np.mean(np.diff(window)))
         if index and window[0] < begin + settles[index]:
-            raise ShortWindow(f"band {band} code {code}: no settled period in the segment", rough)
+            short[index] = f"band {band} code {code}: no settled period in the segment"
+            results.append(None)
+            continue
+        edges = [first_phase[index]] + [measure.crossings(time[inside], waves[f"v(phase{k})"][inside], level, "rising")
+                                        for k in range(1, 8)]
         tail = [group[group >= window[0] - period / 2] for group in edges]
         _, spacing = measure.spacing_errors(tail, period)
         results.append({"frequency": 1 / period, "spacing": spacing,
@@ -158,20 +183,37 @@ def oscillator_run(folder, segments, estimates, startup, temperature=None):
                         "tail": window_mean(time, waves["v(xoscillator.tail)"], window[0], window[-1]),
                         "tail_max": float(np.max(waves["v(xoscillator.tail)"][inside]))})
 
+    # a short segment is counted at its highest frequency, so its periods are not undercounted
+    frequencies = [result["frequency"] if result else max(high, rough.get(segment, 0.0))
+                   for result, segment, (_, high) in zip(results, segments, estimates)]
+    periods = sum((end - (ends[index - 1] if index else 0.0)) * frequency
+                  for index, (frequency, end) in enumerate(zip(frequencies, ends)))
+    periods += lost * frequencies[0]
+
     # start-up from every node at 0 V: eight phases in order within a tenth of their spacing
-    first = time <= ends[0]
-    period = 1 / results[0]["frequency"]
-    edges = [measure.crossings(time[first], waves[f"v(phase{k})"][first], level, "rising") for k in range(8)]
-    try:
-        started = measure.start_time(edges, period, 0.1 * period / 8, cycles=MEASURE_PERIODS)
-    except ValueError as error:
-        raise ShortWindow(f"band {segments[0][0]}: {error}") from error
-    if started > edges[0][-(MEASURE_PERIODS + 1)]:
-        raise ShortWindow(f"band {segments[0][0]}: the phases settle after the measured periods")
-    periods = sum((end - (ends[index - 1] if index else 0.0)) * result["frequency"]
-                  for index, (result, end) in enumerate(zip(results, ends)))
-    periods += lost * results[0]["frequency"]
-    return results, started - PD_RELEASE, periods
+    started, late = None, False
+    if results[0]:
+        first = time <= ends[0]
+        period = 1 / results[0]["frequency"]
+        edges = [measure.crossings(time[first], waves[f"v(phase{k})"][first], level, "rising") for k in range(8)]
+        try:
+            started = measure.start_time(edges, period, 0.1 * period / 8, cycles=MEASURE_PERIODS)
+            if started > edges[0][-(MEASURE_PERIODS + 1)]:
+                short[0] = f"band {segments[0][0]}: the phases settle after the measured periods"
+        except ValueError as error:
+            short[0] = f"band {segments[0][0]}: {error}"
+        if 0 in short:
+            results[0], started, late = None, None, True
+    startup = None if started is None else started - PD_RELEASE
+    return Readings(results, startup, periods, rough, dict(sorted(short.items())), late)
+
+
+def oscillator_run(folder, segments, estimates, startup, temperature=None):
+    """Results by segment, start-up time and periods of one run, or ShortWindow for a segment too short to read."""
+    readings = segment_readings(folder, segments, estimates, startup, temperature)
+    if readings.short:
+        raise ShortWindow(next(iter(readings.short.values())), readings.rough)
+    return readings.results, readings.startup, readings.periods
 
 
 def segment_settles(segments, startup):
@@ -214,35 +256,53 @@ def group_segments(group):
 
 
 def group_run(folder, budget, group, estimates, allowance, slowest=None):
-    """One group of bands from power-down, run again with longer windows while a segment is too short.
+    """One group of bands from power-down, then again for the segments that were too short to read.
 
-    Returns the results by segment and the group's start-up time.
+    Only those segments run again, in a run of their own from power-down, so a band that runs slower than
+    planned costs its own segments and not its whole group. Returns the results by segment and the group's
+    start-up time.
     """
     segments = group_segments(group)
+    estimates = list(estimates)
     name = f"bands{group[0]}"
+    results, startup = [None] * len(segments), None
+    pending = list(range(len(segments)))
     for attempt in range(3):
-        try:
-            results, startup, periods = oscillator_run(folder / name, segments, estimates, allowance)
-            budget.add(name, periods)
+        run = segment_readings(folder / (f"{name}_again{attempt}" if attempt else name),
+                               [segments[index] for index in pending], [estimates[index] for index in pending],
+                               allowance)
+        budget.add(name, run.periods)
+        for index, result in zip(pending, run.results):
+            results[index] = result
+        if pending[0] == 0 and run.results[0]:
+            startup = run.startup
+        missing = [index for index in pending if results[index] is None]
+        if not missing:
             break
-        except ShortWindow as error:
-            # an upper bound, since the run that was too short is counted at its highest frequency
-            budget.add(name, sum((settle + SEGMENT_PERIODS / low) * high for settle, (low, high)
-                                 in zip(segment_settles(segments, allowance), estimates)))
-            if attempt == 2:
-                raise
-            # a segment that gave no edges pair is sized for band 15, since with every bank capacitor on
-            # no band runs slower at the same code
-            if slowest:
-                progress(f"bands {group[0]} to {group[-1]}: {error}; run again with windows from this run's "
-                         "own periods", budget)
-                estimates = [(0.85 * error.rough[segment], max(high, 1.15 * error.rough[segment]))
-                             if segment in error.rough else (min(low, slowest[segment[1]]), high)
-                             for (low, high), segment in zip(estimates, segments)]
-            else:
-                progress(f"bands {group[0]} to {group[-1]}: {error}; run again with twice the windows", budget)
-                estimates = [(low / 2, high) for low, high in estimates]
+        reason = next(iter(run.short.values()))
+        if attempt == 2:
+            raise ShortWindow(f"bands {group[0]} to {group[-1]}: {reason}", run.rough)
+
+        # a short segment is sized from its own last periods, and one that gave no two edges for band 15,
+        # since with every bank capacitor on no band runs slower at the same code
+        if slowest:
+            progress(f"bands {group[0]} to {group[-1]}: {len(missing)} of {len(pending)} segments too short "
+                     f"({reason}); run them again with windows from their own periods", budget)
+            for index in missing:
+                segment, (low, high) = segments[index], estimates[index]
+                estimates[index] = ((0.85 * run.rough[segment], 1.15 * run.rough[segment]) if segment in run.rough
+                                    else (min(low, slowest[segment[1]]), high))
+        else:
+            progress(f"bands {group[0]} to {group[-1]}: {len(missing)} of {len(pending)} segments too short "
+                     f"({reason}); run them again with twice the windows", budget)
+            for index in missing:
+                estimates[index] = (estimates[index][0] / 2, estimates[index][1])
+
+        # a late start, or a first segment without two edges, may come from the start-up allowance
+        first = segments[pending[0]]
+        if run.late or (pending[0] in missing and first not in run.rough):
             allowance *= 2
+        pending = missing
 
     measured = {}
     for (band, code), result in zip(segments, results):

@@ -49,9 +49,9 @@ def fake_bands(monkeypatch, frequency=synthetic_frequency):
         for (band, code), (low, high) in zip(segments, estimates):
             assert low <= frequency(band, code) <= high
         results = [{"frequency": frequency(band, code)} for band, code in segments]
-        return results, 2e-9 + 1e-11 * segments[0][0], 10.0 * len(segments)
+        return blocks.Readings(results, 2e-9 + 1e-11 * segments[0][0], 10.0 * len(segments), {}, {}, False)
 
-    monkeypatch.setattr(blocks, "oscillator_run", fake_run)
+    monkeypatch.setattr(blocks, "segment_readings", fake_run)
     monkeypatch.setattr(blocks, "pilot_run", lambda folder, budget: budget.add("pilot", 30.0) or frequency(0, 255))
     return calls
 
@@ -97,6 +97,118 @@ def test_pilot_estimate_holds_both_ends():
             low, high = blocks.pilot_estimate(slowest, pilot, band, code)
             assert low == pytest.approx(0.9 * synthetic_frequency(band, code))
             assert high == pytest.approx(1.15 * synthetic_frequency(band, code))
+
+
+# segments too short to read
+
+def scrambled_frequency(band, code):
+    """Bands 7 and 5 run as slowly as bands 14 and 12, as with two band bits exchanged."""
+    return synthetic_frequency({7: 14, 5: 12}.get(band, band), code)
+
+
+def fake_ring(monkeypatch, frequency, start=1.0e-9, step=1e-12):
+    """Eight phases of a ring that starts at time start and runs each segment at frequency(band, code)."""
+    runs = []
+
+    def run_oscillator(folder, bands, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9, temperature=None):
+        runs.append({"folder": folder.name, "segments": list(zip(bands, codes)), "changes": list(changes),
+                     "stop": stop, "step": max_step})
+        time = np.arange(0.0, stop + step / 2, step)
+        rates = np.array([frequency(band, code) for band, code in zip(bands, codes)])
+        rate = rates[np.searchsorted(np.asarray(changes), time, side="right")]
+        cycles = np.cumsum(np.where(time > start, rate, 0.0)) * step
+        waves = {"time": time, "i(vring_ground)": np.full(time.size, -1e-4),
+                 "v(xoscillator.tail)": np.full(time.size, 0.4)}
+        for k in range(8):
+            waves[f"v(phase{k})"] = np.where(time > start, 0.35 - 0.35 * np.cos(2 * np.pi * (cycles - k / 8)), 0.0)
+        return waves, 0.0
+
+    monkeypatch.setattr(blocks.core, "run_oscillator", run_oscillator)
+    monkeypatch.setattr(blocks.spice, "parameter", lambda name: 0.7)
+    return runs
+
+
+def planned(group, frequency=synthetic_frequency):
+    slowest = {code: frequency(15, code) for code in blocks.CODES}
+    estimates = [blocks.pilot_estimate(slowest, frequency(0, 255), band, code)
+                 for band, code in blocks.group_segments(group)]
+    return estimates, slowest
+
+
+def test_short_segments_are_left_out_and_the_rest_read(tmp_path, monkeypatch):
+    fake_ring(monkeypatch, scrambled_frequency)
+    segments = blocks.group_segments((7, 6))
+    estimates, _ = planned((7, 6))
+    run = blocks.segment_readings(tmp_path, segments, estimates, 1.5e-9)
+    assert sorted(run.short) == [3, 4]
+    assert all("band 7" in reason for reason in run.short.values())
+    for index, (segment, result) in enumerate(zip(segments, run.results)):
+        if index in run.short:
+            assert result is None
+            assert run.rough[segment] == pytest.approx(scrambled_frequency(*segment), rel=0.2)
+        else:
+            assert result["frequency"] == pytest.approx(scrambled_frequency(*segment), rel=1e-4)
+    assert run.startup is not None and not run.late
+    with pytest.raises(blocks.ShortWindow):
+        blocks.oscillator_run(tmp_path, segments, estimates, 1.5e-9)
+
+
+def test_segments_that_fit_read_as_before(tmp_path, monkeypatch):
+    fake_ring(monkeypatch, synthetic_frequency)
+    segments = blocks.group_segments((7, 6))
+    estimates, _ = planned((7, 6))
+    run = blocks.segment_readings(tmp_path, segments, estimates, 1.5e-9)
+    assert run.short == {} and None not in run.results
+    results, startup, periods = blocks.oscillator_run(tmp_path, segments, estimates, 1.5e-9)
+    assert [result["frequency"] for result in results] == [result["frequency"] for result in run.results]
+    assert (startup, periods) == (run.startup, run.periods)
+    assert startup == pytest.approx(1.0e-9 - blocks.PD_RELEASE, abs=0.3e-9)
+
+
+def test_only_the_short_segments_run_again(tmp_path, monkeypatch):
+    group = (7, 6, 5, 4)
+    estimates, slowest = planned(group)
+    plans = []
+    for frequency in (synthetic_frequency, scrambled_frequency):
+        runs = fake_ring(monkeypatch, frequency)
+        budget = blocks.Budget()
+        results, startup = blocks.group_run(tmp_path, budget, group, estimates, 1.5e-9, slowest)
+        segments = blocks.group_segments(group)
+        assert [result["frequency"] for result in results] == pytest.approx(
+            [frequency(band, code) for band, code in segments], rel=1e-4)
+        assert startup == pytest.approx(1.0e-9 - blocks.PD_RELEASE, abs=0.3e-9)
+        plans.append(runs)
+
+    # the first run keeps its plan, and the rerun holds only band 7 and band 5 segments, in group order
+    assert len(plans[0]) == 1 and len(plans[1]) == 2
+    assert plans[1][0] == plans[0][0]
+    again = plans[1][1]
+    assert again["folder"] == "bands7_again1"
+    assert again["segments"] and all(band in (7, 5) for band, _ in again["segments"])
+    assert again["segments"] == [segment for segment in segments if segment in again["segments"]]
+    assert again["stop"] < plans[0][0]["stop"]
+
+
+def test_late_start_doubles_the_allowance(tmp_path, monkeypatch):
+    fake_ring(monkeypatch, synthetic_frequency, start=5e-9)
+    segments = blocks.group_segments((7, 6))
+    estimates, slowest = planned((7, 6))
+    run = blocks.segment_readings(tmp_path, segments, estimates, 1.5e-9)
+    assert 0 in run.short and run.results[0] is None and run.startup is None
+
+    calls = []
+    real = blocks.segment_readings
+
+    def counted(folder, segments, estimates, startup, temperature=None):
+        calls.append((segments, startup))
+        return real(folder, segments, estimates, startup, temperature)
+
+    monkeypatch.setattr(blocks, "segment_readings", counted)
+    results, startup = blocks.group_run(tmp_path, blocks.Budget(), (7, 6), estimates, 1.5e-9, slowest)
+    assert calls[0] == (segments, 1.5e-9)
+    assert calls[1][0][0] == segments[0] and calls[1][1] > 1.5e-9
+    assert startup == pytest.approx(5e-9 - blocks.PD_RELEASE, abs=0.3e-9)
+    assert None not in results
 
 
 # period budget
