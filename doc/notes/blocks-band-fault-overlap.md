@@ -23,6 +23,6 @@ The runs below were made at tt after the junction areas were added, one blocks b
 | patched, whole groups again | build/runs/fault_base_j | 867 | 1505 | 739.076 | −73.0708 |
 | patched, short segments again | build/runs/fault_new_j | 728 | 1226 | 597.153 | −73.033 |
 
-The two unpatched runs printed the same value of every figure except the bench's own CPU time, wrote the same characterisation record apart from that figure, and ran the same oscillator decks apart from the tree's path. In the patched run, 4 of the 12 segments of group 7 to 4 and 5 of group 3 to 0 ran again, in runs of 17.0 and 17.8 ns at a 3 ps step, where the whole groups had run again for 32.6 ns at 3 ps and 29.2 ns at 2.5 ps. The patched run now takes 10% more CPU time than the unpatched one, against 39% before. Its period count holds each short segment at its highest expected frequency, so it overstates the periods simulated. A pair of runs before the junction areas, build/runs/fault_base_tt and build/runs/fault_new_tt, took 1286 and 941 CPU s.
+The two unpatched runs printed the same value of every figure except the bench's own CPU time, wrote the same characterisation record apart from that figure, and ran the same oscillator decks apart from the tree's path. In the patched run, 4 of the 12 segments of group 7 to 4 and 5 of group 3 to 0 ran again, in runs of 17.0 and 17.8 ns at a 3 ps step, where the whole groups had run again for 32.6 ns at 3 ps and 29.2 ns at 2.5 ps. The patched run now takes 10% more CPU time than the unpatched one, against 39% before. Its period count holds each short segment at its highest expected frequency, so it overstates the periods simulated. A pair of runs before the junction areas, build/runs/fault_base_tt and build/runs/fault_new_tt, took 1286 and 941 CPU s. After the wider model rows were taken in, an unpatched and a patched run (build/runs/plain_new_m and build/runs/fault_new_m) gave the same band readings and block figures as the runs above and took 1046 and 1244 CPU s.
 
 With the bands out of order, a band change at a fixed code can be a step of several bank units, while the 0.4 ns settling time was set for steps of one unit. Band 5 at code 0, entered from band 6 (six units to twelve under the patch), read 1.8743 GHz in the group's first run against 1.8814 GHz when the whole group ran again with longer windows, and its spacing error was 2.17 ps against 0.78 ps. Groups 14 to 12 and 11 to 8 never ran again, so they carry the same kind of error before and after this change. The overlap figure catches the fault by a wide margin either way. A settling time taken from the measured frequency step, or a check that the two measured periods agree, would make those readings exact.
