@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SETUP := build/setup.done
 
-.PHONY: setup loop blocks logic test unit signoff clean
+.PHONY: setup loop blocks logic crossings test unit signoff clean
 
 setup: $(SETUP)
 
@@ -18,6 +18,9 @@ blocks: $(SETUP)
 
 logic: $(SETUP)
 	$(PYTHON) benches/logic.py
+
+crossings: $(SETUP)
+	$(PYTHON) benches/crossings.py $(CROSSINGS)
 
 test: unit signoff
 

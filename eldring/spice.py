@@ -10,6 +10,7 @@ from eldring import slots
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eldring.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 KIT_NETLIST = PDK / "netlist"
@@ -26,9 +27,21 @@ class SimulationError(RuntimeError):
 
 
 def corners():
-    """Corner table of the locked limits, by name."""
+    """Corner table of the locked limits, by name, with the project's crossings of those corners.
+
+    A crossing is its base corner with some of the temperature, supply and parameters replaced. Only a
+    name given outside signoff (ELDRING_CORNER) can pick one, since signoff names its own corners.
+    """
     data = tomllib.loads(LIMITS.read_text())
-    return {one["name"]: one for one in data["corner"]}
+    table = {one["name"]: one for one in data["corner"]}
+    for crossing in tomllib.loads(CROSSINGS.read_text())["crossing"]:
+        if crossing["name"] in table:
+            raise ValueError(f"the crossing {crossing['name']} has the name of a corner")
+        base = table[crossing["corner"]]
+        table[crossing["name"]] = dict(base, name=crossing["name"], crossing=crossing["corner"],
+                                       temp=crossing.get("temp", base["temp"]), vdd=crossing.get("vdd", base["vdd"]),
+                                       params=dict(base["params"], **crossing.get("params", {})))
+    return table
 
 
 def corner_name():
