@@ -199,7 +199,9 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
     the wrong value. The pump takes feed, the current that the bias gives it (bias_point).
     """
     times = [PUMP_START + code * PUMP_DWELL for code in range(PUMP_CODES)]
-    body = ["xfilter vctl_filter vmid vdd vss loop_filter",
+    # the filter only sets vmid here, since every copy's vctl is held; its own vctl left on R and Cs alone
+    # stopped the ss run at 0 C with a time step too small on that node
+    body = ["xfilter vmid vmid vdd vss loop_filter",
             "vcp_on cp_on 0 {vdd}"]
     for bit in range(3):
         body += _bit_source(f"pump{bit}", f"pump{bit}", ["{vdd}" if code >> bit & 1 else "0"
