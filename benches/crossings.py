@@ -3,8 +3,8 @@
 
     python3 benches/crossings.py [ss_cold ...] [--folder build/crossings]
 
-Crossings run one after another. Within a crossing the block benches run side by side after the
-blocks bench, each through the simulation slots.
+Crossings run one after another. Within a crossing every bench runs side by side, each taking its
+simulations' slots as they come free.
 """
 
 import argparse
@@ -41,27 +41,25 @@ def run(command, folder, name):
 
 
 def crossing(name, folder):
-    results = [run([sys.executable, "benches/blocks.py", "--corner", name, "--folder", str(folder / "blocks")],
-                   folder, "blocks")]
-    print(f"{name}: blocks exit {results[0][1]} in {results[0][2]:.0f} s", flush=True)
-
+    """Every bench of one crossing side by side; the names of those that failed."""
+    commands = {"blocks": [sys.executable, "benches/blocks.py", "--corner", name, "--folder", str(folder / "blocks")]}
+    for bench in BLOCK_BENCHES:
+        commands[bench] = [sys.executable, "-m", "eldring.sim", f"benches/cells/{bench}.sp", "--corner", name,
+                           "--folder", str(folder / bench)]
     found = {}
 
-    def cell(bench):
-        found[bench] = run([sys.executable, "-m", "eldring.sim", f"benches/cells/{bench}.sp", "--corner", name,
-                            "--folder", str(folder / bench)], folder, bench)
+    def job(bench):
+        found[bench] = run(commands[bench], folder, bench)
+        print(f"{name}: {bench} exit {found[bench][1]} in {found[bench][2]:.0f} s", flush=True)
 
-    threads = [threading.Thread(target=cell, args=(bench,)) for bench in BLOCK_BENCHES]
+    threads = [threading.Thread(target=job, args=(bench,)) for bench in commands]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    results += [found[bench] for bench in BLOCK_BENCHES]
-    for bench in BLOCK_BENCHES:
-        print(f"{name}: {bench} exit {found[bench][1]} in {found[bench][2]:.0f} s", flush=True)
     (folder / "summary.txt").write_text(
-        "".join(f"{bench} {status} {seconds:.0f}\n" for bench, status, seconds in results))
-    return [bench for bench, status, _ in results if status]
+        "".join(f"{bench} {found[bench][1]} {found[bench][2]:.0f}\n" for bench in commands))
+    return [bench for bench in commands if found[bench][1]]
 
 
 def main(argv=None):
