@@ -20,7 +20,7 @@ PUMP_START = 0.2e-9
 PUMP_DWELL = 2e-9
 PUMP_SETTLE = 1e-9
 PUMP_PULSE = 0.3e-9
-PUMP_STEP = 4e-12
+PUMP_STEPS = (4e-12, 3e-12, 2e-12)
 DAC_PART = 64
 
 
@@ -200,9 +200,7 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
     the wrong value. The pump takes feed, the current that the bias gives it (bias_point).
     """
     times = [PUMP_START + code * PUMP_DWELL for code in range(PUMP_CODES)]
-    # the filter only sets vmid here, since every copy's vctl is held; its own vctl left on R and Cs alone
-    # stopped the ss run at 0 C with a time step too small on that node
-    body = ["xfilter vmid vmid vdd vss loop_filter",
+    body = ["xfilter vctl_filter vmid vdd vss loop_filter",
             "vcp_on cp_on 0 {vdd}"]
     for bit in range(3):
         body += _bit_source(f"pump{bit}", f"pump{bit}", ["{vdd}" if code >> bit & 1 else "0"
@@ -224,12 +222,23 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
                  f"vcontrol{index} vctl{index} vmid {offset:.6g}",
                  f"xpump{index} up upb dn dnb pump0 pump1 pump2 cp_on ib_cp{index} vctl{index} vdd vss charge_pump"]
     stop = times[-1] + PUMP_DWELL
-    body += ["", ".option method=trap klu", f".tran 1p {stop:.6g} 0 {PUMP_STEP:.6g}", ".control", "run",
-             "set wr_singlescale", "set wr_vecnames",
-             "wrdata waves.txt " + " ".join(f"i(vcontrol{index})" for index in range(len(offsets))), ".endc"]
     lines = ["eldring charge pump currents", header or spice.header(), spice.netlist(["loop_filter", "charge_pump"]),
-             "", "vsupply vdd 0 {vdd}", "vground vss 0 0"] + body + [".end"]
-    spice.run("\n".join(lines) + "\n", Path(folder) / "pump_currents", "pump_currents")
+             "", "vsupply vdd 0 {vdd}", "vground vss 0 0"] + body
+
+    # At ss and 0 C the deck collapsed where all three pump bits change at once, naming vctl_filter and then
+    # vmid, and ran through at 3 ps, so a collapsed run is repeated at finer steps; trap stays, since the
+    # pulse means rely on it.
+    for attempt, step in enumerate(PUMP_STEPS):
+        tail = ["", ".option method=trap klu", f".tran 1p {stop:.6g} 0 {step:.6g}", ".control", "run",
+                "set wr_singlescale", "set wr_vecnames",
+                "wrdata waves.txt " + " ".join(f"i(vcontrol{index})" for index in range(len(offsets))), ".endc",
+                ".end"]
+        try:
+            spice.run("\n".join(lines + tail) + "\n", Path(folder) / "pump_currents", f"pump_currents_{attempt}")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(PUMP_STEPS) - 1:
+                raise
     waves = spice.read_table(Path(folder) / "pump_currents" / "waves.txt")
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError("the pump run stopped early")

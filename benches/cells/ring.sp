@@ -135,9 +135,10 @@ foreach mode 1 0
       alterparam latch = 1
     end
     reset
-    tran 1p 5n 0 1p
+    * 6 ns, so that band 15 at ss and 0 C (1.5 GHz) still has a whole period after 4 ns
+    tran 1p 6n 0 1p
     set fromnow = 4n
-    meas tran vt avg v(tail) from=3n to=5n
+    meas tran vt avg v(tail) from=3n to=6n
     let half = vt/2
     set halfnow = "$&half"
     let swing = abs(v(p0) - v(p4))
