@@ -52,7 +52,7 @@ At ss_low_passives the target band's tail sits at 0.566 V at code 128 and reache
 
 Gain tracking misses at ss (−10.1%), at ss_low_passives (−20.3%), at ff_hot_low_supply (−5.7%) and at ff_high_passives (−7.7%). The DAC's full scale over ib_dac now varies by about 1% between tt and ss at a 0.496 V tail, so the row now shows gm·I_cp·R itself against the bias current. At ss the product over the DAC unit is 76.8 against 85.5 for the typical corner's decks at the same tail (build/after/ss). At ss_low_passives the bias current rises only 1.29 times for resistors 1.5 times lower than at ss, so I_cp·R falls with the passives. The old DAC's unit, 16% low against ib_dac at ss, had turned the same deficit into +12.8%.
 
-At ff_hot_low_supply the largest DAC step is 1.35 LSB, at the last slice of every group (codes 14 to 15, 30 to 31 and so on), with 0.68 LSB at the carry into 240. That is the pattern of a dump sitting above the tail, where the last slice to leave it takes more than its share. The dump's level copy was matched to the follower at ss and tt and has not been checked at ff and 100 °C.
+At ff_hot_low_supply the largest DAC step is 1.35 LSB, at the last slice of every group (codes 14 to 15, 30 to 31 and so on), with 0.68 LSB at the carry into 240. That is the pattern of a dump sitting above the tail, where the last slice to leave it takes more than its share. The dump's level copy was matched to the follower at ss and tt and has not been checked at ff and 100 °C. The DAC's own bench shows the same at both fast crossings: its largest step is 1.32 LSB at a 0.496 V tail and 1.42 LSB at 0.544 V at ff_hot_low_supply, and 1.19 and 1.49 LSB (at 0.565 V) at ff_high_passives, against 1.13 to 1.24 LSB at the two slow crossings (build/crossings/NAME/dac).
 
 At ff_high_passives the lowest bandwidth is 3.91 MHz. gm·I_cp·R over the DAC unit is 7.7% low against tt there (gain tracking), and the trim, which sees only the DAC unit, cannot correct it.
 
