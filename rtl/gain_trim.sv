@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module gain_trim #(
-    parameter int TRIM_CENTRE = 79
+    parameter int TRIM_CENTRE = 82
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
