@@ -224,7 +224,7 @@ plan was then reviewed once more against the specification and those figures.
        blocks bench measures drift_pct at 0 and 100 °C and dac_reach_pct over
        band-midpoint targets with the count error.
      - dac_reach row at every corner, drift_lock row (model temperature ramp)
-     - met at tt (+6.5%) and ff (+10.9%); open at ss (−2.1%, drift 6.4%), runs BLOCKS2; drift_lock met at every corner
+     - met with the reworked DAC: +10.7, +4.2 and +10.8% at tt, ss and ff (drift 1.7, 0.5 and 1.1%, runs FINAL); drift_lock met at every corner; missed at the low-passives crossing (doc/crossings.md)
    * - 17
      - The trim cannot see I_cp·R or gm against the DAC unit, and the DAC's full
        scale did not follow the bias, so α was 14% low at ff.
@@ -234,7 +234,7 @@ plan was then reviewed once more against the specification and those figures.
        225, 250 and 275 MHz, every band the search can pick, pump rounding and a
        trim count error of one either way.
      - gain_tracking row, bandwidth_low and bandwidth_high rows
-     - bandwidth rows met at every corner (4.7 to 6.7 MHz, runs BLOCKS2); gain_tracking met at ff (−1.6%), open at ss (+12.8%)
+     - bandwidth rows met over the reference sweep (see 29); gain_tracking met at ff (−4.8%), open at ss (−10.1%, runs FINAL), since the DAC unit now follows ib_dac and the row shows gm·I_cp·R falling against the bias
    * - 18
      - The DAC stepped by up to 3 LSB at its unary carries, which makes a ΣΔ tone
        that takes the jitter budget from 2.7 to 4.25 ps.
@@ -243,7 +243,7 @@ plan was then reviewed once more against the specification and those figures.
        split cell's sixteen slices, so a cell gives the same current split or
        whole. The model takes the measured code-to-frequency table.
      - dac_step row at every corner, jitter row (next work)
-     - fixed: largest step 1.06, 1.04 and 1.07 LSB at tt, ss and ff
+     - met: largest step 1.21, 1.29 and 1.17 LSB at tt, ss and ff with the reworked DAC (runs FINAL); 1.35 LSB at the fast, hot, low-supply crossing (doc/crossings.md)
    * - 19
      - The two-run scheme was thought to save nothing, from a cost per period
        measured at the wrong time step.
@@ -288,7 +288,7 @@ rows and faults once they had run.
        cycles, starts acquisition in the 2^-4 gear and allows 256 decisions a
        gear. Start codes below 224, which every band search gives, run as before.
      - logic bench band_hop_top case, sequencer schedule test
-     - fixed: the forced lock takes 2.99 µs (logic bench, 25 cases, 0 failures)
+     - superseded: a forced lock code past the trim's range now sets cal_fail at the trim (forced_top_out_of_trim case), and the band-hop cases start from the last code the trim accepts
    * - 22
      - The band_bits_swapped fault was not caught. The overlap figure took band
        n+1's top against band n's bottom, which stays positive when a band runs
@@ -362,3 +362,190 @@ rows and faults once they had run.
        in a recursion fitted to the runs and balances fewer cases.
      - loop_settled row at every corner
      - fixed: balanced at cycles 50, 50 and 51 at tt, ss and ff (runs LOOP3)
+
+Review of the trim, the lock detector and the crossings
+-------------------------------------------------------
+
+The logic, the model and the corner runs were read again by reviewers who had no
+part in them, with the revised plan, and the blocks bench was run at four
+crossings of the specification's ranges. Runs FINAL-tt, FINAL-ss and FINAL-ff are
+blocks bench runs of the merged tree at each corner (build/final/tt, ss and ff),
+which wrote the parameter sets in tests/cases/; the trim's tables and centre were
+then refitted on those sets (``python3 -m eldring.trim_fit``) and the model rows run
+again on them (build/final/model_tt, model_ss and model_ff, model). Findings 34 to 36
+and 40 concern the mismatch bench, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 15 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 29
+     - The bandwidth rows were taken at 225, 250 and 275 MHz only. Swept in
+       0.5 MHz steps with the band that the logic picks, ss reached 8.64 MHz,
+       because α falls about 2:1 along a band while the trim sees the chord
+       between codes 16 and 240, and the pump bounds truncated.
+     - serious
+     - The trim scales its count difference by a fixed table of the local to
+       mean slope, indexed by the start code, and rounds the pump code to the
+       nearest step. The rows are the worst over 225 to 275 MHz in 0.5 MHz
+       steps, every band the search can pick, every count reading and half to
+       whole oscillator noise.
+     - bandwidth_low, bandwidth_high, peaking and lock_time rows
+     - met: bandwidth 4.34 to 6.21, 4.10 to 6.22 and 4.14 to 5.84 MHz, lock
+       time 3.90, 3.74 and 4.12 µs at tt, ss and ff (model, build/final/model_*)
+   * - 30
+     - The model's band candidates missed bands that the logic picks, since the
+       logic compares truncated counts and gives a tie to the faster band.
+     - serious
+     - The model runs the search's own steps on floor and floor+1 of every
+       window's count.
+     - Icarus test of rtl/band_search.sv against the model on 55 count tables
+       and 200 random window sequences (tests/test_logic.py)
+     - fixed
+   * - 31
+     - The rows were taken at the budget's oscillator noise, their best case,
+       since the bang-bang gain goes as 1/σ.
+     - moderate
+     - The rows take the worst over half to whole oscillator noise.
+     - peaking and bandwidth_high rows
+     - bandwidth met; peaking (stretch) 1.12 dB at ss (signoff/pending); the
+       impulse-sensitivity estimate is not built
+   * - 32
+     - Lock stayed high through a cycle slip and through a standing 250 ps
+       error in hold.
+     - serious
+     - In tracking any period without exactly one divided edge between falling
+       reference edges is a slip, and a run of 512 same-sign decisions clears
+       lock, in hold too.
+     - logic bench slip_after_lock, slip_whole_cycle and hold_temperature_step
+       cases, detector test in Icarus
+     - fixed: lock falls 4 periods after the slip and 515 after the hold step
+   * - 33
+     - The transistor run cannot show lock or its own static error, and its
+       count of 16 ring periods a cycle is held by no row.
+     - serious
+     - Static error from a settled run with the transistor divider, lock judged
+       over 8 decisions, rows on the periods and the step correction.
+     - loop bench rows
+     - open: a rework failed at ss and was not taken
+       (doc/notes/loop-two-run-rework.md, signoff/pending)
+   * - 37
+     - A detector that falls on a one-sided 64-cycle window drops lock in a
+       healthy loop, 13 to 16% of whose windows at ss lie outside 16 to 48.
+     - serious
+     - Lock falls on a slip, a run of 512, a code at an end or loss of
+       reference, never on one window.
+     - logic bench locked_ss_noise case (20 000 periods at ss with the model's
+       noise)
+     - fixed: no fall, longest run 75
+   * - 38
+     - None of the local-trim variants first proposed held the rows.
+     - serious
+     - The two count windows stay, with the slope table and a start-code offset
+       table, both fitted at tt by eldring.trim_fit.
+     - bandwidth rows over the sweep
+     - met (see 29)
+   * - 39
+     - CI cannot reach 40 minutes as structured, because the fault check reran
+       whole band groups under band_bits_swapped and the loop's two long runs
+       went in series.
+     - serious
+     - The blocks bench reruns only the segments that are too short, sized from
+       their own periods.
+     - .ci/run's printed time
+     - partly fixed: patched blocks run at tt 1226 against 1116 CPU s unpatched
+       (1505 against 1085 before); the loop runs still go in series
+   * - 41
+     - No junction capacitance was simulated, since no device gave ASEJ, ADEJ,
+       PSEJ or PDEJ.
+     - serious
+     - Every device takes its areas and perimeters from one rule of fin pitch and
+       contacted source and drain length (netlists/junction.sp), which
+       spice.netlist() puts ahead of every netlist.
+     - tests/test_junction.py; every blocks row
+     - fixed: top band at ss 5.20 GHz, overlap 36.6% (run FINAL-ss)
+   * - 42
+     - At ss with the passives low the trim's count difference fell under the
+       range and calibration failed in every case, because the DAC's top codes
+       were compressed, and the blocks bench stopped at ss and 0 °C.
+     - serious
+     - DAC cells with no common-gate device, copying a reference held at the
+       tail. The trim's range is set on the scaled difference. The pump deck
+       repeats finer after a collapse. make crossings runs every block bench at
+       the four crossings.
+     - doc/crossings.md; calibration_low_passives row
+     - partly fixed: every bench runs to its end at every crossing and the reach
+       at ss is met (4.15%), but gain tracking (−10.1% at ss) and the
+       low-passives crossing still miss (signoff/pending)
+
+The work itself found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 15 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 43
+     - After a whole-cycle slip, lock rose 71 periods later while the phase error
+       in the window before had reached 159 ps.
+     - serious
+     - After a slip or a run the first balanced window is spent on the recovery,
+       and lock rises at the end of the next.
+     - logic bench slip_whole_cycle case, detector test
+     - fixed
+   * - 44
+     - With the slope table alone, 3 of 404 start-ups at tt never locked, since
+       the start code missed the lock code by 20 to 30 codes and the loop
+       settled in a false balance.
+     - serious
+     - A fixed start-code offset table, fitted with the slope table, moves the
+       interpolated start code.
+     - lock_time row with every start phase (blocks --every-phase)
+     - fixed on the sets before the DAC rework: 404 of 404 lock at every corner
+   * - 45
+     - A band hop from the bottom of a band trimmed the next slower band, whose
+       lock code there sits near code 25, where the trim fails, so the loop set
+       cal_fail on a good reference. After a divider stop the search counted
+       empty windows and kept a wrong band.
+     - serious
+     - A code at an end after lock returns to start-up and searches again, and
+       the sequencer waits for divided edges before it searches.
+     - logic bench band_hop_bottom and reference-loss cases
+     - fixed
+   * - 46
+     - Peaking reached 1.55, 1.16 and 1.77 dB at low pump codes, where the
+       integral gain follows the DAC's high gain per LSB and the trimmed pump
+       does not.
+     - moderate (stretch row)
+     - Tracking steps of 2^-12 LSB at pump code 0 and 2^-11 elsewhere, after 256
+       cycles at 2^-10.
+     - peaking row
+     - open: 0.84, 1.12 and 0.98 dB after the DAC rework (model,
+       build/final/model_*)
+   * - 47
+     - The model's drift ramp judged lock without the detector's slip and run
+       rules.
+     - moderate
+     - The ramp applies both rules.
+     - drift_lock row
+     - fixed: held at every corner (model)
+   * - 48
+     - A loop run in a folder with capitals ran with its code held at the preset,
+       because ngspice lowers the case of the d_cosim image's path and nothing
+       reported it.
+     - serious
+     - Core runs refuse such a path and fail when the co-simulator did not
+       start.
+     - tests/test_cosim.py
+     - fixed

@@ -269,8 +269,31 @@ def _with_retry(make, folder, name, max_step, run=spice.run):
     raise failure
 
 
+COSIM_IMAGE = re.compile(r'sim_args=\["([^"]+)"\]')
+COSIM_FAILURE = re.compile(r"(?i)unable to open input file|mismatched xspice/co-simulator")
+
+
+def _check_accumulator(setup):
+    """The d_cosim image of the accumulator must sit on a path in lower case.
+
+    ngspice lowers the case of a .model line, quoted strings included, so an image under a folder
+    with capitals is not found, and the run goes on with the code stuck at its preset.
+    """
+    for line in setup.accumulator:
+        for image in COSIM_IMAGE.findall(line):
+            if image != image.lower():
+                raise spice.SimulationError(f"the accumulator image {image} has capitals in its path, which "
+                                            "ngspice lowers; run the bench in a folder named in lower case")
+
+
+def _check_cosim(setup, log):
+    if setup.accumulator and (found := COSIM_FAILURE.search(log)):
+        raise spice.SimulationError(f"the accumulator did not start in the run: {found.group(0)}")
+
+
 def simulate(setup, folder, name="core", retry=True):
     """Run a core deck; with retry False a time-step collapse raises instead of running finer."""
+    _check_accumulator(setup)
     def make(step, collapses=()):
         if not collapses:
             return deck(replace(setup, max_step=step))
@@ -284,6 +307,7 @@ def simulate(setup, folder, name="core", retry=True):
         figures, log = _with_retry(make, folder, name, setup.max_step, runner)
     else:
         figures, log = runner(make(setup.max_step), folder, name)
+    _check_cosim(setup, log)
     waves = spice.read_table(spice.Path(folder) / "waves.txt")
     return waves, figures, log
 

@@ -159,3 +159,20 @@ def test_deck_carries_the_stop_condition():
     assert "stop when" not in plain
     lines = stopped.splitlines()
     assert lines.index("stop when v(acc_settled) > 0.35") == lines.index(".control") + 1
+
+
+def test_accumulator_image_under_capitals_is_refused():
+    from eldring import core, spice
+    line = '.model acc_logic d_cosim simulation="ivlng" sim_args=["/work/Build/loop/accumulator.vvp"]'
+    with pytest.raises(spice.SimulationError, match="capitals"):
+        core._check_accumulator(core.Setup(band=0, accumulator=[line]))
+    core._check_accumulator(core.Setup(band=0, accumulator=[line.replace("Build", "build")]))
+
+
+def test_cosim_that_did_not_start_fails():
+    from eldring import core, spice
+    setup = core.Setup(band=0, accumulator=["x"])
+    with pytest.raises(spice.SimulationError, match="did not start"):
+        core._check_cosim(setup, "d_cosim: unable to open input file accumulator.vvp")
+    core._check_cosim(setup, "no trouble")
+    core._check_cosim(core.Setup(band=0), "unable to open input file")

@@ -78,6 +78,12 @@ def trim_accepts(parameters, band, code):
     return all(not model.calibration_fails(low, high) for low, high in model.trim_readings(parameters, band, fref))
 
 
+def trim_rejects(parameters, band, code):
+    """Whether the model's trim fails every count pair it can read with the lock code of band at code."""
+    fref = parameters.table[band, code] / parameters.ratio
+    return all(model.calibration_fails(low, high) for low, high in model.trim_readings(parameters, band, fref))
+
+
 def trim_reach(parameters, band, top, margin=2):
     """Lock code nearest the top or bottom of the dac that the trim accepts in band, moved in by margin."""
     codes = range(model.CODES - 1, -1, -1) if top else range(model.CODES)
@@ -556,14 +562,19 @@ async def acquisition_code_end(dut, check, job):
     """Forced to a band that locks near code 16; once the trim is done the reference falls below code 0.
 
     Only the fastest bands have a trim that accepts a lock code this low, so the band is the nearest
-    one faster than the search's pick whose trim does.
+    one faster than the search's pick whose trim does, on the first parameter set that has one.
     """
-    parameters = parameters_for(job, "tt")
-    band, _ = nearest_band(parameters, 250e6)
-    usable = [other for other in range(band - 1, -1, -1) if trim_accepts(parameters, other, model.TRIM_LOW_CODE)]
-    if not check(usable, "no band faster than the search's pick has a trim that accepts a lock code of 16"):
+    usable = []
+    for corner in ("tt", "ss", "ff"):
+        parameters = parameters_for(job, corner)
+        band, _ = nearest_band(parameters, 250e6)
+        usable = [other for other in range(band - 1, -1, -1) if trim_accepts(parameters, other, model.TRIM_LOW_CODE)]
+        if usable:
+            break
+    if not check(usable, "no set has a band faster than the search's pick whose trim accepts a lock code of 16"):
         return
     forced = usable[0]
+    check.figures["corner"] = corner
     check.figures["band"] = forced
     fref = parameters.table[forced, model.TRIM_LOW_CODE] / parameters.ratio
     loop = Loop(dut, parameters, fref)
@@ -589,6 +600,7 @@ async def acquisition_code_end(dut, check, job):
             failed_from = previous
             check.figures["end_code"] = integral(dut) >> 12
         previous = state(dut)
+    check.figures["last_code"] = integral(dut) >> model.FRACTION_BITS
     check(rose == 0, f"lock was high in {rose} periods")
     if not check(failed_from is not None, f"sequencer in state {state(dut)}, not failed"):
         return
@@ -694,14 +706,26 @@ case("band_hop_after_run")(band_hop_case(True, ramp=False))
 
 
 def forced_out_of_trim(top):
-    """Forced to a band whose lock code is at 244 or 12, where no pump code holds the bandwidth.
+    """Forced to a band whose lock code lies just past the trim's range near the top or bottom of the dac.
 
-    The trim fails such a band as it fails any other, so cal_fail rises from the trim and lock never does.
+    No pump code holds the bandwidth there, so the trim fails such a band as it fails any other, cal_fail
+    rises from the trim and lock never does. The code is the one nearest mid code whose every count
+    reading the model's trim fails, on the first parameter set that has one (the top of the reworked
+    dac is held by the trim at tt and ff).
     """
     async def run(dut, check, job):
-        parameters = parameters_for(job, "tt")
-        band, _ = nearest_band(parameters, 250e6)
-        forced, code = (band + 1, 244) if top else (band - 1, 12)
+        codes = range(model.SEARCH_CODE, model.CODES) if top else range(model.SEARCH_CODE, -1, -1)
+        for corner in ("tt", "ss", "ff"):
+            parameters = parameters_for(job, corner)
+            band, _ = nearest_band(parameters, 250e6)
+            forced = band + 1 if top else band - 1
+            code = next((code for code in codes if trim_rejects(parameters, forced, code)), None)
+            if code is not None:
+                break
+        if not check(code is not None, "on no parameter set does the model's trim fail a lock code on that side"):
+            return
+        check.figures["corner"] = corner
+        check.figures["forced_code"] = code
         fref = parameters.table[forced, code] / parameters.ratio
         check.figures["fref_mhz"] = round(fref / 1e6, 3)
         loop = Loop(dut, parameters, fref)
@@ -812,6 +836,10 @@ async def temperature_ramp(dut, check, job):
         return
     start = loop.plant.temperature
     code = integral(dut)
+    band = int(dut.band.value)
+    lsb = model.hz_per_lsb(loop.parameters, band, code >> model.FRACTION_BITS)
+    frequency = model.frequency_at(loop.parameters, band, code >> model.FRACTION_BITS)
+    expected = abs(loop.parameters.drift(start + 5) - loop.parameters.drift(start)) * frequency / lsb
     dropped = 0
     worst = 0.0
     extreme = 0
@@ -825,7 +853,9 @@ async def temperature_ramp(dut, check, job):
     check(dropped == 0, f"lock fell in {dropped} periods of the ramp")
     check(worst <= SETTLED, f"phase error reached {worst * 1e12:.1f} ps in the ramp")
     check.figures["code_swing_lsb"] = round(extreme / 4096, 2)
-    check(extreme >= 2048, "the integral code did not follow the ramp")
+    check.figures["drift_swing_lsb"] = round(expected, 2)
+    check(extreme / 4096 >= 0.6 * expected, f"the integral code moved {extreme / 4096:.2f} LSB, "
+          f"under 0.6 of the {expected:.2f} LSB that the drift asks for")
 
 
 # runner

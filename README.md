@@ -20,26 +20,26 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 ## Results
 
-Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
+Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models, and every device carries the junction areas and perimeters of one geometry rule (netlists/junction.sp). Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The block and model figures below come from blocks bench runs of the code of commit 0332ae7, one at each corner, in folders build/blocks2/tt3, build/blocks2/ss and build/blocks2/ff (runs BLOCKS2-tt, BLOCKS2-ss and BLOCKS2-ff). The loop figures come from loop bench runs of the code of commit 490c55c in build/loop3/tt_2, build/loop3/ss_2 and build/loop3/ff_2 (runs LOOP3-tt, LOOP3-ss and LOOP3-ff). The logic figures come from the logic bench on the sequencer of commit 4679d05. Rows that miss their limit are in signoff/pending with the reason. A whole `.ci/run` of commit b7a7394 on a fresh clone with an empty HOME (run CI-3) printed every figure of these six runs again, apart from the benches' CPU times (blocks 852, 934 and 891 s, loop 1763, 1711 and 2099 s at tt, ss and ff), caught all three faults, ended SIGNOFF OPEN and took 3671 s.
+The block figures below come from blocks bench runs of the merged tree of commit dd21289, one at each corner, in build/final/tt, build/final/ss and build/final/ff (runs FINAL-tt, FINAL-ss and FINAL-ff). Those runs wrote the parameter sets in tests/cases/, on which the trim's tables and centre were refitted (`python3 -m eldring.trim_fit`), and the model figures come from the model rows run again on those sets with the refitted trim (build/final/model_tt, model_ss and model_ff). The loop figures are still those of loop bench runs of the code of commit 490c55c in build/loop3/tt_2, ss_2 and ff_2 (runs LOOP3-tt, LOOP3-ss and LOOP3-ff), made before the junction areas and the DAC rework, so they do not describe this tree; run CI-4 repeats them on it. Rows that miss their limit are in signoff/pending with the reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.73 | 1.24 | 2.58 | BLOCKS2, schematic |
-| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 8.18 | 5.80 | 10.69 | BLOCKS2, schematic |
-| worst overlap of adjacent bands (%) | ≥ 3 | 37.2 | 22.3 | 42.3 | BLOCKS2, schematic |
-| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.39 | 0.54 | 0.32 | BLOCKS2, schematic |
-| start-up from power-down, every node at 0 V, worst of bands 15, 14, 11, 7 and 3 (ns) | ≤ 100 | 2.11 | 2.48 | 1.55 | BLOCKS2, schematic |
-| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 6.48 | **−2.13** | 10.85 | BLOCKS2, schematic |
-| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.06 | 1.04 | 1.07 | BLOCKS2, schematic |
-| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **+12.8** | −1.6 | BLOCKS2, schematic |
-| simulated oscillator periods of the blocks bench | ≤ 600 | 491 | 424 | 583 | BLOCKS2 |
-| lock time, reset release to lock (µs) | ≤ 5 | 3.74 | 3.64 | 3.78 | BLOCKS2, model with the logic |
-| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.83 | 4.66 | 5.36 | BLOCKS2, model |
-| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.74 | 5.97 | 6.72 | BLOCKS2, model |
-| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.90 | 0.71 | 0.86 | BLOCKS2, model |
-| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | BLOCKS2, model |
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | FINAL, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 5.20 | 9.05 | FINAL, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 36.6 | 55.4 | FINAL, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.39 | 0.55 | 0.33 | FINAL, schematic |
+| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 3.41 | 1.79 | 1.87 | FINAL, schematic |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.68 | 4.15 | 10.84 | FINAL, schematic |
+| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | FINAL, schematic |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | FINAL, schematic |
+| simulated oscillator periods of the blocks bench | ≤ 600 | 506 | 393 | 557 | FINAL |
+| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.90 | 3.74 | 4.12 | FINAL, model with the logic |
+| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.34 | 4.10 | 4.14 | FINAL, model |
+| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.21 | 6.22 | 5.84 | FINAL, model |
+| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.84 | **1.12** | 0.98 | FINAL, model |
+| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | FINAL, model |
 | largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 11.8 | 10.8 | LOOP3, settling run, schematic with a behavioural ring and divider |
 | BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | 0 | 4 | LOOP3, settling run, schematic with a behavioural ring and divider |
 | integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 1.02 | 1.00 | LOOP3, settling run, schematic with a behavioural ring and divider |
@@ -50,34 +50,32 @@ The block and model figures below come from blocks bench runs of the code of com
 | model against transistors over the 16 cycles after the step (% of the step) | ≤ 20 | 14.6 | 11.1 | 12.0 | LOOP3, transistor run (schematic) and model |
 | supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | LOOP3, transistor run, schematic |
 | CPU time of the loop bench (s) | 1800 | **1849** | 1711 | **2109** | LOOP3 |
-| logic bench failures, of 25 cases | 0 | 0 | | | logic bench (4679d05), model with the logic |
-| outputs unknown after reset | 0 | 0 | | | logic bench (4679d05), Icarus |
+| logic bench failures, of 33 cases | 0 | 0 | | | logic bench (build/final/logic3), model with the logic |
+| outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Figures in bold miss their limit. At ff both BBPD imbalances stand at their limit of 4. The model agreement row of the specification names 40 cycles after the step, and the transistor run gives 16 (see signoff/pending). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
-
-The blocks bench fits the loop model from its own runs. Its figures at each corner, from runs BLOCKS2, are from the schematic, except the σ and the oscillator noise, which are the model's:
+Figures in bold miss their limit. The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| target band, lock code | 7, 143.0 | 3, 165.1 | 13, 118.3 |
-| DAC span near the target band (% of frequency) | 45.1 | 33.8 | 48.6 |
-| DAC step near the target band (MHz per LSB) | 6.91 | 5.09 | 7.76 |
-| DAC LSB, full scale (µA) | 2.80, 714 | 2.07, 527 | 3.72, 947 |
-| drift of a fixed band and code, 0 to 100 °C (%) | 3.63 | 6.39 | 1.48 |
-| transconductor gain into the tail (mS) | 1.89 | 1.54 | 2.41 |
-| pump current, codes 0 and 7 (µA) | 13.1, 28.0 | 12.0, 23.2 | 16.4, 36.7 |
-| worst pump up/down mismatch over vmid ± 150 mV (%) | 10.3 | 15.4 | 6.2 |
-| α at mid pump code, target band | 0.131 | 0.100 | 0.164 |
-| trim count difference, codes 16 and 240 | 101 | 74 | 113 |
-| BBPD decision point after ref_clk (ps) | −0.77 | −1.27 | −1.28 |
-| PFD reset pulse (ps) | 36.3 | 48.6 | 29.2 |
-| σ of the phase error at which the BBPD is linearised (ps) | 2.98 | 2.54 | 3.11 |
-| oscillator noise in the model, budget share (ps per cycle) | 1.21 | 1.06 | 1.34 |
-| CPU time of the bench (s) | 813 | 983 | 856 |
+| target band, lock code | 5, 122.3 | 2, 156.4 | 12, 135.2 |
+| DAC span near the target band (% of frequency) | 50.6 | 40.8 | 52.3 |
+| DAC step near the target band (MHz per LSB) | 8.04 | 6.15 | 8.11 |
+| DAC LSB, full scale (µA) | 2.84, 725 | 2.52, 642 | 3.89, 993 |
+| drift of a fixed band and code, 0 to 100 °C (%) | 1.71 | 0.45 | 1.08 |
+| transconductor gain into the tail (mS) | 1.89 | 1.52 | 2.41 |
+| pump current, codes 0 and 7 (µA) | 13.0, 27.7 | 11.9, 23.0 | 16.3, 36.3 |
+| worst pump up/down mismatch over vmid ± 150 mV (%) | 10.1 | 15.4 | 5.9 |
+| α at mid pump code, target band | 0.164 | 0.103 | 0.143 |
+| trim count difference, codes 16 and 240 | 117 | 90 | 119 |
+| BBPD decision point after ref_clk (ps) | 1.23 | 2.23 | −0.28 |
+| PFD reset pulse (ps) | 51.1 | 70.2 | 39.8 |
+| σ of the phase error at which the BBPD is linearised (ps, model) | 3.29 | 2.80 | 3.56 |
+| oscillator noise in the model, budget share (ps per cycle) | 1.34 | 1.08 | 1.26 |
+| CPU time of the bench (s) | 857 | 830 | 917 |
 
-The band table is read with the ring settled. Each group of bands runs at code 255, then at 128, then at 0, and the measured periods start 2.5 ns after the step to code 128, 3.5 ns after the step to code 0 and 0.4 ns after a band change, since a step of 127 codes takes 2.3 to 3.2 ns to settle within 0.02% (doc/notes/blocks-band-settling.md). The logic bench's parameter sets in tests/cases/ were written by the blocks bench before this change, and each names its command.
+The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.45% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
 
-The DAC now spans 34 to 49% of frequency near the target band, because the reach rule of the specification (a band-midpoint target with the search's count error must keep the measured drift in DAC reach) binds at ss. Its step near the target band is therefore 5 to 8 MHz per LSB. At ss the DAC's current follows its headroom more than the bias, so a fixed band and code drifts 6.4% over temperature there, and the reach and gain-tracking rows miss at ss (doc/notes/dac-lsb-tracking.md).
+The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there.
 
 The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 50 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 60 at the latest. It gives the lock error, the BBPD balance and the integral correction over those 20 cycles. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It gives the pre-step balance and drift, the static phase error (mean over the 6 locked cycles before the step), the power, the fitted α and the step response that the model is compared with over the 16 cycles after the step. The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
 
@@ -87,7 +85,9 @@ The lock transient at tt (doc/plots/lock_transient.png) is from the whole transi
 
 ## Logic
 
-The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 10-bit counter on div8 and a watchdog on div16. After reset it searches the band with the DAC at mid code, counts div8 over 128 reference cycles at codes 16 and 240, picks the pump code from the difference (the trim centre is 90 counts) and starts the accumulator at the code interpolated in the square of the counts. The proportional path settles for 16 cycles, and the integral path runs through gears of 2^-1, 2^-4 and 2^-7 LSB, each ending on 4 reversals or 64 decisions, and then tracks at 2^-10 LSB. When the start code lies in the top 32 codes, where the ring's gain per LSB is a quarter to three fifths of the mean slope that sets the pump, the proportional path settles for 64 cycles and acquisition starts in the 2^-4 gear with up to 256 decisions a gear. Only a forced band or a band hop can start there. Lock rises after 64 tracking cycles with early and late decisions within 32 of each other and equal reference and div16 counts.
+The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 10-bit counter on div8 and a watchdog on div16. After reset it searches the band with the DAC at mid code and counts div8 over 128 reference cycles at codes 16 and 240. The start code is interpolated in the square of the counts and moved by a fixed offset table. The count difference is scaled by a fixed table of the local to mean tuning slope, indexed by the start code, and the pump code is the step nearest the scaled difference against the trim centre of 82 counts. Both tables and the centre are generated by `python3 -m eldring.trim_fit` from the parameter sets in tests/cases/ (rtl/trim_tables.sv and eldring/trim_tables.py name it). The trim fails when the scaled difference lies more than seven pump steps from the centre, where no pump code holds 4 to 8 MHz.
+
+The proportional path settles for 16 cycles, and the integral path runs through gears of 2^-1, 2^-4 and 2^-7 LSB, each ending on 4 reversals or 64 decisions. Tracking starts at 2^-10 LSB and after 256 cycles steps down to 2^-11 LSB, or 2^-12 LSB where the trim chose pump code 0, so that the integral gain follows the DAC's gain as the pump does. Lock rises after 64 tracking cycles with early and late decisions within 32 of each other and equal reference and div16 counts. In tracking, lock falls on any period whose count of divided edges between falling reference edges is other than one, on a run of 512 same-sign decisions (in hold too), on a code at an end or on loss of reference. After a slip or a run the first balanced window is spent on the recovery, and lock rises at the end of the next. A code at an end after lock sends the sequencer back to start-up to search again, and after a divider stop it waits for divided edges before it searches.
 
 | address | write | read |
 |---|---|---|
@@ -98,7 +98,7 @@ The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 
 | 4, 5 | none | last div8 count, bits 7:0 and 9:8 |
 | 6 | none | cal_fail, lock, reference lost, 0, state[3:0] |
 
-The logic bench (benches/logic.py) runs an Icarus reset test and 25 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Every case passes (logic bench run of commit 4679d05, 25 cases, 0 failures, 0 unknown outputs after reset). The forced band whose lock code sits at 244 locks in 2.99 us.
+The logic bench (benches/logic.py) runs an Icarus reset test and 33 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Every case passes on this tree (build/final/logic3, 33 cases, 0 failures, 0 unknown outputs after reset). A forced band whose lock code lies past the trim's range sets cal_fail at the trim, and the band-hop cases start from the last code that the trim accepts.
 
 ## Use
 
@@ -110,7 +110,7 @@ The second runs the unit tests and then the project's sign-off:
 
     make test
 
-`make blocks CORNER=ss` runs the blocks bench at one corner, `make logic` the logic bench, and `make bench-ring CORNER=ff` one block's own testbench. Long runs print their progress (cycle or period reached) on standard error.
+`make blocks CORNER=ss` runs the blocks bench at one corner, `make logic` the logic bench, and `make bench-ring CORNER=ff` one block's own testbench, and `make crossings` the blocks bench and each block's shortest bench at the four crossings of benches/crossings.toml. Long runs print their progress (cycle or period reached) on standard error.
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the tt, ss and ff corners and holds every figure to the limits in signoff/eldring.limits.toml. Only a verdict of SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run.
 

@@ -57,3 +57,7 @@ At ff_hot_low_supply the largest DAC step is 1.35 LSB, at the last slice of ever
 At ff_high_passives the lowest bandwidth is 3.91 MHz. gm·I_cp·R over the DAC unit is 7.7% low against tt there (gain tracking), and the trim, which sees only the DAC unit, cannot correct it.
 
 The peaking stretch row exceeds 1 dB at ss, ff and two crossings. The DAC's step near the target band is larger than before at ss and ff, so the integral path's gain is higher and its damping lower.
+
+## After the trim's refit
+
+The trim's tables and centre were refitted on the corner sets of runs FINAL (README) and its range was set on the scaled count difference. The blocks bench was then run once more at ss_low_passives on that tree (build/final/ss_low_passives, run FINAL-ss_low_passives). Its trim count difference is 58, and the trim now accepts every one of the 992 cases of the bandwidth sweep, so the calibration_low_passives row is met. The loop is still not good there: the lowest bandwidth is 2.24 MHz (the pump's top code cannot make up the low DAC gain at the top codes), the reach margin is −6.4%, a fixed band and code drifts 8.2% over temperature, the drift ramp drops lock, peaking is 1.30 dB, and not every model start-up locks, so no lock time is printed. The other crossings were not run again after the refit.
