@@ -52,7 +52,7 @@ SETTLING_FREE = 2.5e-9
 SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
 SETTLING_AFTER = 30
-SETTLING_MOST = 40
+SETTLING_MOST = 50
 SETTLING_DECISIONS = 18
 FINE_GEAR = 2
 # the stop waits past the code sample that loop_figures takes a quarter period after the falling edge
@@ -71,7 +71,7 @@ WHOLE_PRESTEP_FROM = 14
 TRANSISTOR_GEAR = 1
 
 # reference source to ref_clk before the settling run has measured it
-BUFFER_DELAY = 15e-12
+BUFFER_DELAY = 22e-12
 
 # Both long ff loop runs stopped on a time-step collapse at 3 ps on their first reference edge, and the repeats
 # held finer over -10 to +40 ps stopped again 46 ps after a later rising edge and 7 ps after a falling
@@ -288,7 +288,8 @@ def settling_run(folder, fit, band, preset, target):
     reference = core.clock_edges(SETTLING_FIRST_EDGE, period, count, SETTLING_BEFORE, STEP)
 
     # The divider's first edge is put a little after ref_clk, so that every decision of the acquisition is
-    # late. The buffer's delay reaches 22 ps at ss, and each early decision there costs 1/8 LSB.
+    # late. The buffer's delay reaches 27 ps at ss with the junction areas, and each early decision there
+    # costs 1/8 LSB.
     meet = SETTLING_FIRST_EDGE + BUFFER_DELAY + SETTLING_LATE_START
     phase = -math.fmod(target * meet, TARGET_RATIO)
     probes = ["ref_clk", "div16", "late", "xcore.vctl", "xcore.vmid", "xcore.tail"] + \
