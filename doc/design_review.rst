@@ -362,3 +362,52 @@ rows and faults once they had run.
        in a recursion fitted to the runs and balances fewer cases.
      - loop_settled row at every corner
      - fixed: balanced at cycles 50, 50 and 51 at tt, ss and ff (runs LOOP3)
+
+Review of the lock detector
+---------------------------
+
+The lock detector was read again with the model's noisy tracking loop. The
+logic bench run of commit 9e285ac (build/logic/landing, 31 cases) covers each
+fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 15 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 32
+     - After lock, a reference 13.5% fast for 14 cycles slipped one cycle, the
+       slip counter settled at an offset of −1 and lock stayed high for 614
+       cycles. In hold after a 20 K step the decisions read late 62 of 62 with
+       250 ps of error, and lock stayed high.
+     - serious
+     - In tracking any period without exactly one divided edge between falling
+       reference edges is a slip, and a run of 512 same-sign decisions clears
+       lock, in hold too.
+     - logic bench slip_after_lock, slip_whole_cycle and hold_temperature_step
+       cases, detector test in Icarus
+     - fixed: lock falls 4 periods after the slip and 515 periods after the
+       hold step
+   * - 37
+     - A detector that falls on a one-sided 64-cycle window drops lock in a
+       healthy loop, since 13 to 16% of the windows at ss lie outside 16 to 48
+       late.
+     - serious
+     - Lock falls on a slip, a run of 512, a code at an end or loss of
+       reference, never on one window.
+     - logic bench locked_ss_noise case (20 000 periods at ss with the model's
+       noise)
+     - fixed: no fall, longest run 75, 13.1% of windows outside 16 to 48
+   * - 43
+     - With one window after a whole-cycle slip, lock rose 71 periods later
+       while the phase error in the window before had reached 159 ps.
+     - serious
+     - After a slip or a run the first balanced window is spent on the
+       recovery, and lock rises at the end of the next.
+     - logic bench slip_whole_cycle case, detector test
+     - fixed: relock 0.77 µs after the slip, settled

@@ -20,7 +20,7 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 ## Results
 
-Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
+Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models. The cells give no junction areas or perimeters yet, so no device has junction capacitance and every schematic figure is optimistic (signoff/pending, junction_areas). Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
 The block and model figures below come from blocks bench runs of the code of commit 0332ae7, one at each corner, in folders build/blocks2/tt3, build/blocks2/ss and build/blocks2/ff (runs BLOCKS2-tt, BLOCKS2-ss and BLOCKS2-ff). The loop figures come from loop bench runs of the code of commit 490c55c in build/loop3/tt_2, build/loop3/ss_2 and build/loop3/ff_2 (runs LOOP3-tt, LOOP3-ss and LOOP3-ff). The logic figures come from the logic bench on the sequencer of commit 4679d05. Rows that miss their limit are in signoff/pending with the reason. A whole `.ci/run` of commit b7a7394 on a fresh clone with an empty HOME (run CI-3) printed every figure of these six runs again, apart from the benches' CPU times (blocks 852, 934 and 891 s, loop 1763, 1711 and 2099 s at tt, ss and ff), caught all three faults, ended SIGNOFF OPEN and took 3671 s.
 
@@ -50,8 +50,8 @@ The block and model figures below come from blocks bench runs of the code of com
 | model against transistors over the 16 cycles after the step (% of the step) | ≤ 20 | 14.6 | 11.1 | 12.0 | LOOP3, transistor run (schematic) and model |
 | supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | LOOP3, transistor run, schematic |
 | CPU time of the loop bench (s) | 1800 | **1849** | 1711 | **2109** | LOOP3 |
-| logic bench failures, of 25 cases | 0 | 0 | | | logic bench (4679d05), model with the logic |
-| outputs unknown after reset | 0 | 0 | | | logic bench (4679d05), Icarus |
+| logic bench failures, of 31 cases | 0 | 0 | | | logic bench (9e285ac, build/logic/landing), model with the logic |
+| outputs unknown after reset | 0 | 0 | | | logic bench (9e285ac), Icarus |
 
 Figures in bold miss their limit. At ff both BBPD imbalances stand at their limit of 4. The model agreement row of the specification names 40 cycles after the step, and the transistor run gives 16 (see signoff/pending). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
@@ -87,7 +87,7 @@ The lock transient at tt (doc/plots/lock_transient.png) is from the whole transi
 
 ## Logic
 
-The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 10-bit counter on div8 and a watchdog on div16. After reset it searches the band with the DAC at mid code, counts div8 over 128 reference cycles at codes 16 and 240, picks the pump code from the difference (the trim centre is 90 counts) and starts the accumulator at the code interpolated in the square of the counts. The proportional path settles for 16 cycles, and the integral path runs through gears of 2^-1, 2^-4 and 2^-7 LSB, each ending on 4 reversals or 64 decisions, and then tracks at 2^-10 LSB. When the start code lies in the top 32 codes, where the ring's gain per LSB is a quarter to three fifths of the mean slope that sets the pump, the proportional path settles for 64 cycles and acquisition starts in the 2^-4 gear with up to 256 decisions a gear. Only a forced band or a band hop can start there. Lock rises after 64 tracking cycles with early and late decisions within 32 of each other and equal reference and div16 counts.
+The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 10-bit counter on div8 and a watchdog on div16. After reset it searches the band with the DAC at mid code, counts div8 over 128 reference cycles at codes 16 and 240, picks the pump code from the difference (the trim centre is 90 counts) and starts the accumulator at the code interpolated in the square of the counts. The proportional path settles for 16 cycles, and the integral path runs through gears of 2^-1, 2^-4 and 2^-7 LSB, each ending on 4 reversals or 64 decisions, and then tracks at 2^-10 LSB. When the start code lies in the top 32 codes, where the ring's gain per LSB is a quarter to three fifths of the mean slope that sets the pump, the proportional path settles for 64 cycles and acquisition starts in the 2^-4 gear with up to 256 decisions a gear. Only a forced band or a band hop can start there. Lock rises after 64 tracking cycles with early and late decisions within 32 of each other and equal reference and div16 counts. In tracking, lock falls on any period whose count of divided edges between falling reference edges is other than one, on a run of 512 same-sign decisions (in hold too), on a code at an end or on loss of reference. After a slip or a run the first balanced window is spent on the recovery, and lock rises at the end of the next.
 
 | address | write | read |
 |---|---|---|
@@ -98,7 +98,7 @@ The logic (rtl/, top module eldring_logic) runs on ref_clk, except a saturating 
 | 4, 5 | none | last div8 count, bits 7:0 and 9:8 |
 | 6 | none | cal_fail, lock, reference lost, 0, state[3:0] |
 
-The logic bench (benches/logic.py) runs an Icarus reset test and 25 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Every case passes (logic bench run of commit 4679d05, 25 cases, 0 failures, 0 unknown outputs after reset). The forced band whose lock code sits at 244 locks in 2.99 us.
+The logic bench (benches/logic.py) runs an Icarus reset test and 31 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Among them are a slip after lock (the reference 13.5% fast for 14 periods), a whole-cycle slip, a 20 K step in hold, 20 000 locked periods at ss with the model's noise and a code end during acquisition. Every case passes (logic bench run of commit 9e285ac in build/logic/landing, 31 cases, 0 failures, 0 unknown outputs after reset). The forced band whose lock code sits at 244 locks in 2.99 us.
 
 ## Use
 
