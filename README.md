@@ -130,7 +130,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 Every ngspice run takes one of 8 slots, each an exclusive lock on a file in the system's temporary folder, which are shared by every bench process on the machine (eldring/slots.py). A bench process holds one slot for its whole run and runs its independent decks side by side only on slots that are free at once, so a whole sign-off run keeps at most 8 simulations going and no bench waits on another bench's extra decks. The blocks bench simulates at most 600 oscillator periods a corner and prints its count.
 
-A whole `.ci/run` of commit a22df41 on a fresh clone with an empty HOME (run CI-6) took 2172 s on 8 cores, within the 40-minute budget: its spec check took 1263 s and its fault check 891 s, and it ended SIGNOFF OPEN with every fault caught. Run CI-3 of the tree before the lock detector's repair took 3671 s, and runs CI-1 and CI-2 took 4137 s and 4307 s. Its spec check took 2056 s, set by the loop bench at ff (2099 CPU s, whose settling and transistor runs must follow each other), and its fault check 1591 s. signoff gives each of the three faults two jobs, and two of them rerun the blocks bench at all three corners in two waves. Under the band_bits_swapped patch the blocks bench takes 1390 to 1587 CPU s, because its bands run out of order and its windows are rerun (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
+A whole `.ci/run` of commit a22df41 on a fresh clone with an empty HOME (run CI-6) took 2172 s on 8 cores, within the 40-minute budget: its spec check took 1263 s and its fault check 891 s, and it ended SIGNOFF OPEN with every fault caught. Run CI-3 of the tree before the lock detector's repair took 3671 s, and runs CI-1 and CI-2 took 4137 s and 4307 s. The spec check of run CI-3 took 2056 s, set by the loop bench at ff (2099 CPU s, whose settling and transistor runs must follow each other), and its fault check 1591 s. signoff gives each of the three faults two jobs, and two of them rerun the blocks bench at all three corners in two waves. Under the band_bits_swapped patch the blocks bench takes 1390 to 1587 CPU s, because its bands run out of order and its windows are rerun (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
 
 ## Tools
 
