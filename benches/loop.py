@@ -10,6 +10,7 @@ import math
 import resource
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,7 @@ TRACKING_GEAR = 1
 PRESET_OFFSET = -1.0
 BALANCE_LIMIT = 4
 DRIFT_LIMIT = 2e-12
+STATIC_LIMIT = 15e-12
 # the solver stays at the maximum step for 98% of a loop run at tt and ss, so this sets the CPU time
 MAX_STEP = 3e-12
 
@@ -51,7 +53,7 @@ SETTLING_FIRST_EDGE = 3e-9
 SETTLING_FREE = 2.5e-9
 SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
-SETTLING_AFTER = 30
+SETTLING_AFTER = 40
 SETTLING_MOST = 50
 SETTLING_DECISIONS = 18
 FINE_GEAR = 2
@@ -62,13 +64,23 @@ SETTLE_DELAY = 1.5e-9
 ALIGN_AFTER = 3e-9
 # a little over one divided period, because the ff run at 2 ps collapsed at 1.1 periods
 ALIGN_PERIODS = 1.05
-BEFORE = 8
+# The transistor run starts at the settling run's static error, while its own detectors with the transistor
+# divider decide a few ps later. At ff its early decisions over the first 8 cycles took the code half an LSB
+# low and the next 8 were all late, so it is judged over the 8 decisions from cycle 16.
+BEFORE = 24
 AFTER = 16
-PRESTEP_FROM = 2
+PRESTEP_FROM = 16
 WHOLE_BEFORE = 20
 WHOLE_AFTER = 35
-WHOLE_PRESTEP_FROM = 14
+WHOLE_PRESTEP_FROM = 12
 TRANSISTOR_GEAR = 1
+
+# correction over the first cycles after the step, against the model's from the same state
+# A proportional gain of half or twice the model's alpha gives 0.51 to 0.53 or 1.78 to 1.90 of the model's
+# correction over 2 cycles for any alpha from 0.10 to 0.20, so the row's bounds of 0.75 and 1.4 fail both.
+# Over 4 cycles the integral path's share, which does not scale with the pump, narrows that gap.
+CORRECTION_CYCLES = 2
+SETTLING_COMPARED = 40
 
 # reference source to ref_clk before the settling run has measured it
 BUFFER_DELAY = 22e-12
@@ -502,11 +514,17 @@ def main(argv=None):
     code, hertz_per_lsb, balance_runs = balances[run["step"]]
     step_cycle = run["step_cycle"]
     prestep_imbalance, drift, locked_errors = prestep(run, prestep_from)
-    in_lock = prestep_imbalance <= BALANCE_LIMIT and drift <= DRIFT_LIMIT
 
     # alpha from the run's own cycles, and the model's from this bench's block figures
     parameters = model_parameters(model_table(fit, near, currents), band, dac, gm, pump_current, resistor, offset)
     alpha_model = model.alpha(parameters, band, code, PUMP)
+
+    # A drift d a cycle under a proportional gain alpha still has d / alpha of error to take up, so the run
+    # counts as in lock only while that error fits within the static limit's margin.
+    static = measure.static_error(run["errors"], WINDOW) if args.whole else float(np.mean(locked_errors))
+    held = drift / alpha_model
+    drift_bound = alpha_model * max(STATIC_LIMIT - abs(static), 0.0)
+    in_lock = prestep_imbalance <= BALANCE_LIMIT and drift <= DRIFT_LIMIT and drift <= drift_bound
     try:
         fitted = loop_fit.fit_alpha(run["errors"][prestep_from:], run["codes"][prestep_from:],
                                     step_cycle - prestep_from, STEP, previous=run["codes"][prestep_from - 1])
@@ -527,6 +545,25 @@ def main(argv=None):
                                    start_error=run["errors"][step_cycle - 1], accumulator=state)
     after_step = run["errors"][step_cycle:]
     model_error = measure.response_difference(after_step, response.errors[1:], after_step.size, STEP)
+    correction = run["errors"][step_cycle + CORRECTION_CYCLES] - run["errors"][step_cycle]
+    model_correction = response.errors[1 + CORRECTION_CYCLES] - response.errors[1]
+
+    # model step against the settling run's own step
+    # Its ring is the model's table, so the model is anchored at the code where that run settled and decides
+    # at its static error, both from its last window.
+    settling_model_error = None
+    if settled and not args.whole:
+        settling_step = settling["step_cycle"]
+        state, replayed = model.replay(preset, settling["decisions"][:settling_step - 1], FINE_GEAR, TRACKING_GEAR,
+                                       SETTLING_DECISIONS)
+        if replayed != [int(value) for value in settling["codes"][:settling_step - 1]]:
+            raise RuntimeError("the accumulator replayed from the settling run's decisions does not give its codes")
+        decided = replace(model.anchored(parameters, band, settled_code, target),
+                          bbpd_offset=measure.static_error(errors, WINDOW))
+        settling_response = model.step_response(decided, band, None, None, PUMP, fref, SETTLING_COMPARED + 1, 1, STEP,
+                                                FINE_GEAR, start_error=errors[settling_step - 1], accumulator=state)
+        settling_model_error = measure.response_difference(errors[settling_step:], settling_response.errors[1:],
+                                                           SETTLING_COMPARED, STEP)
 
     # figures, each named with its run
     if args.whole:
@@ -534,7 +571,7 @@ def main(argv=None):
         print(f"whole transistor run: {run['errors'].size} cycles from one LSB low, 2^-4 gear for "
               f"{SETTLING_DECISIONS} decisions then 2^-7, step at cycle {step_cycle}")
         final = run
-        correction = float(np.mean(run["codes"][-WINDOW:])) - (code + PRESET_OFFSET)
+        integral = float(np.mean(run["codes"][-WINDOW:])) - (code + PRESET_OFFSET)
     else:
         print("scheme: two runs, a settling run with behavioural ring and divider, then a transistor run preset "
               "from it")
@@ -543,12 +580,12 @@ def main(argv=None):
               f"{SETTLING_BEFORE + SETTLING_AFTER} (at most {SETTLING_BEFORE + SETTLING_MOST}); gives lock_error_ps, "
               "bbpd_imbalance and integral_correction_lsb")
         final = settling
-        correction = settled_code - preset
+        integral = settled_code - preset
     imbalance = abs(measure.balance(final["decisions"], WINDOW))
     print(f"bbpd_imbalance = {imbalance}")
     if imbalance <= BALANCE_LIMIT:
         print(f"lock_error_ps = {measure.peak_error(final['errors'], WINDOW) * 1e12:.3f}")
-        print(f"integral_correction_lsb = {correction:.3f}")
+        print(f"integral_correction_lsb = {integral:.3f}")
     else:
         kind = "whole transistor run" if args.whole else "settling run"
         withheld = "lock error or integral correction" if args.whole else \
@@ -574,23 +611,34 @@ def main(argv=None):
     print(f"dac_mhz_per_lsb = {hertz_per_lsb / 1e6:.4f}")
     print(f"prestep_imbalance = {prestep_imbalance}")
     print(f"prestep_drift_ps_per_cycle = {drift * 1e12:.3f}")
+    print(f"prestep_drift_bound_ps_per_cycle = {drift_bound * 1e12:.3f}")
+    print(f"static_error_bound_ps = {(abs(static) + held) * 1e12:.3f}")
     print(f"prestep_error_ps = {np.max(np.abs(locked_errors)) * 1e12:.3f}")
     print(f"ring_periods_per_cycle_min = {run['counts'].min()}")
     print(f"ring_periods_per_cycle_max = {run['counts'].max()}")
     print(f"alpha_model = {alpha_model:.4f}")
     if in_lock:
-        print(f"step_correction_ps = {(run['errors'][step_cycle + 4] - run['errors'][step_cycle]) * 1e12:.3f}")
-        static = measure.static_error(run["errors"], WINDOW) if args.whole else float(np.mean(locked_errors))
+        print(f"step_correction_ps = {correction * 1e12:.3f}")
+        print(f"step_correction_ratio = {correction / model_correction:.4f}")
         print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
         print(f"power_mw = {run['power'] * 1e3:.4f}")
         if fitted is not None:
             print(f"alpha_fit = {fitted.alpha:.4f}")
             print(f"alpha_ratio = {fitted.alpha / alpha_model:.4f}")
             print(f"alpha_fit_residual_ps = {fitted.residual * 1e12:.3f}")
-        print(f"model_error_pct = {model_error:.2f}")
+        print(f"model_error_transistor_pct = {model_error:.2f}")
+        if settling_model_error is not None:
+            print(f"model_error_settling_pct = {settling_model_error:.2f}")
+            print(f"model_error_pct = {max(model_error, settling_model_error):.2f}")
+        elif not args.whole:
+            print(f"the settling run did not settle, so the model is not compared over its {SETTLING_COMPARED} "
+                  "cycles after the step and model_error_pct is not given", file=sys.stderr)
+        else:
+            print(f"model_error_pct = {model_error:.2f}")
     else:
         print(f"the transistor run was not in lock at its step (imbalance {prestep_imbalance}, drift "
-              f"{drift * 1e12:.2f} ps a cycle), so it gives no step response, static error or power", file=sys.stderr)
+              f"{drift * 1e12:.2f} ps a cycle against {DRIFT_LIMIT * 1e12:g} and a bound of "
+              f"{drift_bound * 1e12:.2f}), so it gives no step response, static error or power", file=sys.stderr)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
@@ -602,6 +650,13 @@ def main(argv=None):
                np.column_stack([np.arange(run["errors"].size), run["errors"] * 1e12, run["codes"], model_errors * 1e12]),
                delimiter=",", header="cycle,phase_error_ps,code,model_error_ps", comments="",
                fmt=["%d", "%.4f", "%d", "%.4f"])
+    if settling_model_error is not None:
+        compared = np.full(errors.size, np.nan)
+        compared[settling_step - 1:settling_step + SETTLING_COMPARED] = settling_response.errors
+        np.savetxt(run_folder / "settling_errors.csv",
+                   np.column_stack([np.arange(errors.size), errors * 1e12, settling["codes"], compared * 1e12]),
+                   delimiter=",", header="cycle,phase_error_ps,code,model_error_ps", comments="",
+                   fmt=["%d", "%.4f", "%d", "%.4f"])
     if args.plot:
         plot(args.plot, run["errors"], run["codes"], model_errors, step_cycle, corner, args.whole)
     return 0
