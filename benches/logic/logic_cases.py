@@ -557,6 +557,65 @@ async def locked_ss_noise(dut, check, job):
     check(worst <= SETTLED, f"phase error reached {worst * 1e12:.1f} ps while locked")
 
 
+async def trimmed_forced(dut, check, parameters, forced, code, pump=None):
+    """Loop forced to a band at the reference of its lock code at code, run until the trim is done."""
+    fref = parameters.table[forced, code] / parameters.ratio
+    loop = Loop(dut, parameters, fref)
+    await loop.start()
+    await loop.run(2)
+    await loop.write(BAND, forced)
+    control = FORCE_BAND
+    if pump is not None:
+        await loop.write(PUMP, pump)
+        control |= FORCE_PUMP
+    await loop.write(CONTROL, control)
+    while state(dut) != SETTLE and loop.cycles < 2000:
+        await loop.cycle()
+    if not check(state(dut) == SETTLE, "the trim did not finish"):
+        return None
+    check.figures["start_code"] = int(dut.trim_start_code.value)
+    return loop
+
+
+async def fails_below_band(dut, check, loop, forced):
+    """Reference 2% below the forced band's code 0; acquisition must run the code to 0 and fail."""
+    parameters = loop.parameters
+    loop.set_reference(parameters.table[forced, 0] / parameters.ratio * 0.98)
+    previous = state(dut)
+    failed_from = None
+    rose = 0
+    moved = 0
+    for _ in range(2000):
+        outputs = await loop.cycle()
+        rose += outputs.lock
+        moved += outputs.band != forced
+        if state(dut) == FAILED and failed_from is None:
+            failed_from = previous
+            check.figures["end_code"] = integral(dut) >> 12
+        previous = state(dut)
+    check.figures["last_code"] = integral(dut) >> model.FRACTION_BITS
+    check(moved == 0, f"the band left the forced band {forced} in {moved} periods")
+    check(rose == 0, f"lock was high in {rose} periods")
+    if not check(failed_from is not None, f"sequencer in state {state(dut)}, not failed"):
+        return
+    check(failed_from == ACQUIRE, f"the sequencer failed from state {failed_from}, not from acquisition")
+    check(check.figures["end_code"] == 0, f"failed at code {check.figures['end_code']}")
+    check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
+    status = await loop.read_register(STATUS)
+    check(status & 0x80, f"status reads {status:#04x} without cal_fail")
+
+
+def step_over_alpha(parameters, band, code, pump, fref):
+    """Frequency step from code to the reference, over the proportional path's alpha at that code.
+
+    The pfd settles a step at this fraction of a period. Past a half the bbpd compares with the next
+    divided edge, so the integral path moves the code the wrong way and the loop false-locks with dn
+    held for the whole period.
+    """
+    step = parameters.table[band, code] / (fref * parameters.ratio) - 1
+    return step / model.alpha(parameters, band, code, pump)
+
+
 @case("acquisition_code_end")
 async def acquisition_code_end(dut, check, job):
     """Forced to a band that locks near code 16; once the trim is done the reference falls below code 0.
@@ -576,39 +635,35 @@ async def acquisition_code_end(dut, check, job):
     forced = usable[0]
     check.figures["corner"] = corner
     check.figures["band"] = forced
-    fref = parameters.table[forced, model.TRIM_LOW_CODE] / parameters.ratio
-    loop = Loop(dut, parameters, fref)
-    await loop.start()
-    await loop.run(2)
-    await loop.write(BAND, forced)
-    await loop.write(CONTROL, FORCE_BAND)
-    while state(dut) != SETTLE and loop.cycles < 2000:
-        await loop.cycle()
-    if not check(state(dut) == SETTLE, "the trim did not finish"):
+    loop = await trimmed_forced(dut, check, parameters, forced, model.TRIM_LOW_CODE)
+    if loop is None:
         return
-    start = int(dut.trim_start_code.value)
-    check.figures["start_code"] = start
+    start = check.figures["start_code"]
     check(start <= 32, f"start code {start} leaves code 0 beyond the first gear's reach")
-    loop.set_reference(parameters.table[forced, 0] / parameters.ratio * 0.98)
-    previous = state(dut)
-    failed_from = None
-    rose = 0
-    for _ in range(2000):
-        outputs = await loop.cycle()
-        rose += outputs.lock
-        if state(dut) == FAILED and failed_from is None:
-            failed_from = previous
-            check.figures["end_code"] = integral(dut) >> 12
-        previous = state(dut)
-    check.figures["last_code"] = integral(dut) >> model.FRACTION_BITS
-    check(rose == 0, f"lock was high in {rose} periods")
-    if not check(failed_from is not None, f"sequencer in state {state(dut)}, not failed"):
+    await fails_below_band(dut, check, loop, forced)
+
+
+@case("acquisition_below_band")
+async def acquisition_below_band(dut, check, job):
+    """Band 0 at tt forced near the lowest lock code its trim accepts; after the trim the reference falls below code 0.
+
+    With the trim's pump code 0 the step is 0.55 to 0.7 of alpha over those codes, so the pump is forced
+    to code 7, which brings it to about a third.
+    """
+    parameters = parameters_for(job, "tt")
+    forced, pump = 0, model.PUMP_CODES - 1
+    code = trim_reach(parameters, forced, top=False)
+    check.figures.update(band=forced, forced_code=code, pump=pump)
+    loop = await trimmed_forced(dut, check, parameters, forced, code, pump)
+    if loop is None:
         return
-    check(failed_from == ACQUIRE, f"the sequencer failed from state {failed_from}, not from acquisition")
-    check(check.figures["end_code"] == 0, f"failed at code {check.figures['end_code']}")
-    check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
-    status = await loop.read_register(STATUS)
-    check(status & 0x80, f"status reads {status:#04x} without cal_fail")
+    start = check.figures["start_code"]
+    target = parameters.table[forced, 0] / parameters.ratio * 0.98
+    ratio = step_over_alpha(parameters, forced, start, pump, target)
+    check.figures["step_over_alpha"] = round(ratio, 3)
+    if not check(ratio <= 0.4, f"the step is {ratio:.2f} of alpha, too near half a period to test the code end"):
+        return
+    await fails_below_band(dut, check, loop, forced)
 
 
 # band hop, forced bands the trim fails, reset, forcing and the register port
