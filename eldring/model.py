@@ -205,6 +205,17 @@ def alpha(parameters, band, code, pump):
     return gain * parameters.vtoi_gm * current * parameters.resistor / frequency_at(parameters, band, code)
 
 
+def proportional_lag(parameters, band, code, pump, fref):
+    """Divided edge against the reference edge, in divider periods, where the proportional path alone holds code.
+
+    The pfd pairs edges over a whole period but the bbpd takes the nearest divided edge, so past half
+    a period the bbpd's decisions take the wrong sign and the integral path runs the code away. The
+    loop then false-locks where the pump holds dn or up for the whole period.
+    """
+    step = frequency_at(parameters, band, code) / (fref * parameters.ratio) - 1
+    return -step / alpha(parameters, band, code, pump)
+
+
 def anchored(parameters, band, code, frequency):
     """Parameters with every band's frequencies scaled so that band runs at frequency at the fractional code."""
     return replace(parameters, table=parameters.table * (frequency / frequency_at(parameters, band, code)))

@@ -190,6 +190,35 @@ def test_constant_frequency_error_is_held_by_alpha():
     assert errors[-1] < 0
 
 
+@pytest.mark.parametrize("lag, late", [(0.4, False), (0.6, True), (-0.4, True), (-0.6, False)])
+def test_bbpd_turns_past_half_a_period_of_held_step(lag, late):
+    # a fast ring is held with the divided edge lag periods early, and past a half the bbpd sees the next edge
+    parameters = example(noise=0.0)
+    gain = model.alpha(parameters, 8, 128, 4)
+    fref = parameters.table[8, 128] / (16 * (1 + lag * gain))
+    assert model.proportional_lag(parameters, 8, 128, 4, fref) == pytest.approx(-lag, rel=1e-9)
+    plant = model.Plant(parameters, fref=fref)
+    cycles = [plant.step(8, 128, 4) for _ in range(300)]
+    assert cycles[-1].error * parameters.table[8, 128] / 16 == pytest.approx(-lag, rel=1e-3)
+    assert all(cycle.late is late for cycle in cycles[-50:])
+
+
+def test_trim_start_holds_every_set_within_half_a_period():
+    worst = 0.0
+    for corner in ("tt", "ss", "ff"):
+        parameters = model.Parameters.from_json(Path(__file__).parent / "cases" / f"model_{corner}.json")
+        for fref in model.reference_sweep():
+            for band in model.search_picks(parameters, fref):
+                for low, high in model.trim_readings(parameters, band, fref):
+                    if model.calibration_fails(low, high):
+                        continue
+                    start = model.start_code(low, high - low)
+                    pump = model.pump_code_for(high - low, start=start)
+                    lag = model.proportional_lag(parameters, band, start, pump, fref)
+                    worst = max(worst, abs(lag))
+    assert 0.0 < worst < 0.5
+
+
 def test_dividers_count_edges():
     parameters = example(noise=0.0)
     frequency = parameters.table[8, 128]

@@ -558,7 +558,7 @@ async def locked_ss_noise(dut, check, job):
 
 
 async def trimmed_forced(dut, check, parameters, forced, code, pump=None):
-    """Loop forced to a band at the reference of its lock code at code, run until the trim is done."""
+    """Loop forced to band with the reference at that band's frequency at code, run until the trim is done."""
     fref = parameters.table[forced, code] / parameters.ratio
     loop = Loop(dut, parameters, fref)
     await loop.start()
@@ -580,7 +580,12 @@ async def trimmed_forced(dut, check, parameters, forced, code, pump=None):
 async def fails_below_band(dut, check, loop, forced):
     """Reference 2% below the forced band's code 0; acquisition must run the code to 0 and fail."""
     parameters = loop.parameters
-    loop.set_reference(parameters.table[forced, 0] / parameters.ratio * 0.98)
+    target = parameters.table[forced, 0] / parameters.ratio * 0.98
+    lag = model.proportional_lag(parameters, forced, check.figures["start_code"], int(dut.pump.value), target)
+    check.figures["proportional_lag"] = round(lag, 3)
+    if not check(abs(lag) < 0.5, f"the step is held at {lag:.2f} of a period, where the bbpd takes the next edge"):
+        return
+    loop.set_reference(target)
     previous = state(dut)
     failed_from = None
     rose = 0
@@ -603,17 +608,6 @@ async def fails_below_band(dut, check, loop, forced):
     check(int(dut.cal_fail.value) == 1, "cal_fail is not set")
     status = await loop.read_register(STATUS)
     check(status & 0x80, f"status reads {status:#04x} without cal_fail")
-
-
-def step_over_alpha(parameters, band, code, pump, fref):
-    """Frequency step from code to the reference, over the proportional path's alpha at that code.
-
-    The pfd settles a step at this fraction of a period. Past a half the bbpd compares with the next
-    divided edge, so the integral path moves the code the wrong way and the loop false-locks with dn
-    held for the whole period.
-    """
-    step = parameters.table[band, code] / (fref * parameters.ratio) - 1
-    return step / model.alpha(parameters, band, code, pump)
 
 
 @case("acquisition_code_end")
@@ -647,8 +641,9 @@ async def acquisition_code_end(dut, check, job):
 async def acquisition_below_band(dut, check, job):
     """Band 0 at tt forced near the lowest lock code its trim accepts; after the trim the reference falls below code 0.
 
-    With the trim's pump code 0 the step is 0.55 to 0.7 of alpha over those codes, so the pump is forced
-    to code 7, which brings it to about a third.
+    With the trim's pump code 0 the proportional path would hold that step at 0.55 to 0.7 of a divider
+    period, where the bbpd takes the next edge and the loop false-locks, so the pump is forced to code 7,
+    which brings it to about a third.
     """
     parameters = parameters_for(job, "tt")
     forced, pump = 0, model.PUMP_CODES - 1
@@ -656,12 +651,6 @@ async def acquisition_below_band(dut, check, job):
     check.figures.update(band=forced, forced_code=code, pump=pump)
     loop = await trimmed_forced(dut, check, parameters, forced, code, pump)
     if loop is None:
-        return
-    start = check.figures["start_code"]
-    target = parameters.table[forced, 0] / parameters.ratio * 0.98
-    ratio = step_over_alpha(parameters, forced, start, pump, target)
-    check.figures["step_over_alpha"] = round(ratio, 3)
-    if not check(ratio <= 0.4, f"the step is {ratio:.2f} of alpha, too near half a period to test the code end"):
         return
     await fails_below_band(dut, check, loop, forced)
 
