@@ -65,11 +65,12 @@ ALIGN_AFTER = 3e-9
 # a little over one divided period, because the ff run at 2 ps collapsed at 1.1 periods
 ALIGN_PERIODS = 1.05
 # The transistor run starts at the settling run's static error, while its own detectors with the transistor
-# divider decide a few ps later. At ff its early decisions over the first 8 cycles took the code half an LSB
-# low and the next 8 were all late, so it is judged over the 8 decisions from cycle 16.
-BEFORE = 24
+# divider decide a few ps later, and its 2^-4 gear then holds a limit cycle of about 15 cycles and 5 ps.
+# It is judged over 16 decisions, a whole limit cycle and twice 1/alpha, so the window's mean no longer
+# reads the preset back and its drift is not one slope of the cycle.
+BEFORE = 16
 AFTER = 16
-PRESTEP_FROM = 16
+PRESTEP_FROM = 0
 WHOLE_BEFORE = 20
 WHOLE_AFTER = 35
 WHOLE_PRESTEP_FROM = 12
@@ -525,9 +526,11 @@ def main(argv=None):
     held = drift / alpha_model
     drift_bound = alpha_model * max(STATIC_LIMIT - abs(static), 0.0)
     in_lock = prestep_imbalance <= BALANCE_LIMIT and drift <= DRIFT_LIMIT and drift <= drift_bound
+    start = code + PRESET_OFFSET if args.whole else code
+    previous = run["codes"][prestep_from - 1] if prestep_from else model.Accumulator(start).code
     try:
         fitted = loop_fit.fit_alpha(run["errors"][prestep_from:], run["codes"][prestep_from:],
-                                    step_cycle - prestep_from, STEP, previous=run["codes"][prestep_from - 1])
+                                    step_cycle - prestep_from, STEP, previous=previous)
     except ValueError as error:
         fitted = None
         print(f"the alpha fit failed: {error}", file=sys.stderr)
@@ -536,7 +539,6 @@ def main(argv=None):
     # The accumulator is replayed from the preset through the run's decisions, and the model's table is
     # scaled to run at the target at the balance code, so that both loops start the same distance from lock.
     first_gear, first_decisions = (TRACKING_GEAR, SETTLING_DECISIONS) if args.whole else (None, 0)
-    start = code + PRESET_OFFSET if args.whole else code
     state, replayed = model.replay(start, run["decisions"][:step_cycle - 1], gear, first_gear, first_decisions)
     if replayed != [int(value) for value in run["codes"][:step_cycle - 1]]:
         raise RuntimeError("the accumulator replayed from the run's decisions does not give the run's codes")
@@ -609,6 +611,8 @@ def main(argv=None):
     print(f"cycles = {run['errors'].size}")
     print(f"balance_code = {code:.3f}")
     print(f"dac_mhz_per_lsb = {hertz_per_lsb / 1e6:.4f}")
+    low = int(code)
+    print(f"model_mhz_per_lsb = {(parameters.table[band][low + 1] - parameters.table[band][low]) / 1e6:.4f}")
     print(f"prestep_imbalance = {prestep_imbalance}")
     print(f"prestep_drift_ps_per_cycle = {drift * 1e12:.3f}")
     print(f"prestep_drift_bound_ps_per_cycle = {drift_bound * 1e12:.3f}")
