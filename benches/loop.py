@@ -65,10 +65,9 @@ ALIGN_AFTER = 3e-9
 # a little over one divided period, because the ff run at 2 ps collapsed at 1.1 periods
 ALIGN_PERIODS = 1.05
 # The transistor run starts at the settling run's static error, while its own detectors with the transistor
-# divider decide a few ps later, and its 2^-4 gear then holds a limit cycle of about 15 cycles and 5 ps.
-# It is judged over 16 decisions, a whole limit cycle and twice 1/alpha, so the window's mean no longer
-# reads the preset back and its drift is not one slope of the cycle.
-BEFORE = 16
+# divider decide a few ps later. Over 8 cycles, about 1/alpha, its mean still leans on that preset, so it
+# counts as in lock only while the mean plus the drift over alpha stays within the static limit.
+BEFORE = 8
 AFTER = 16
 PRESTEP_FROM = 0
 WHOLE_BEFORE = 20
