@@ -372,7 +372,9 @@ crossings of the specification's ranges. Runs FINAL-tt, FINAL-ss and FINAL-ff ar
 blocks bench runs of the merged tree at each corner (build/final/tt, ss and ff),
 which wrote the parameter sets in tests/cases/; the trim's tables and centre were
 then refitted on those sets (``python3 -m eldring.trim_fit``) and the model rows run
-again on them (build/final/model_tt, model_ss and model_ff, model). Findings 34 to 36
+again on them (build/final/model_tt, model_ss and model_ff, model). Runs LOOPJ8
+are loop bench runs of commit ce9fc35 with the transistor run's step at cycle 8,
+as committed in b9a77bb (build/check8/tt, ss and ff, schematic). Findings 34 to 36
 and 40 concern the mismatch bench, which is not built yet.
 
 .. list-table::
@@ -430,11 +432,19 @@ and 40 concern the mismatch bench, which is not built yet.
      - The transistor run cannot show lock or its own static error, and its
        count of 16 ring periods a cycle is held by no row.
      - serious
-     - Static error from a settled run with the transistor divider, lock judged
-       over 8 decisions, rows on the periods and the step correction.
-     - loop bench rows
-     - open: a rework failed at ss and was not taken
-       (doc/notes/loop-two-run-rework.md, signoff/pending)
+     - The transistor run is judged over all 8 decisions before its step and
+       counts as in lock only while its mean error plus its drift over α stays
+       within the 15 ps static limit. Rows hold its ring periods at 16 and its
+       correction over the two cycles after the step at 0.75 to 1.4 of the
+       model's, and the model is also compared over the 40 cycles after the
+       settling run's own step.
+     - prestep_imbalance, static_error_bound, ring_periods_low and _high,
+       step_correction and model_agreement rows
+     - fixed: in lock at every corner, static bound 9.7, 14.6 and 12.8 ps,
+       model 6.9, 18.7 and 13.8% at tt, ss and ff (runs LOOPJ8). The static
+       error still comes from the transistor run's preset window, not from a
+       run settled with the transistor divider, and the ss comparison depends
+       on the step's cycle (50)
    * - 37
      - A detector that falls on a one-sided 64-cycle window drops lock in a
        healthy loop, 13 to 16% of whose windows at ss lie outside 16 to 48.
@@ -549,3 +559,26 @@ The work itself found these faults.
        start.
      - tests/test_cosim.py
      - fixed
+   * - 49
+     - A reference stepped after the trim so far below a forced band's start
+       code that the proportional path holds it past half a divider period
+       makes the BBPD take the next edge, and the loop false-locks with the pump
+       on for the whole period (band 0 at tt, code 25, reference 2% below code 0).
+     - moderate
+     - None in the logic, which cannot see the PFD's pulse. The trim's start
+       code keeps normal acquisition within 0.06, 0.22 and 0.16 of a period at
+       tt, ss and ff (model), and the code-end cases refuse a step held at half
+       a period or more.
+     - logic bench acquisition_below_band and acquisition_code_end cases,
+       tests/test_model.py
+     - held by margin, not detected
+   * - 50
+     - The transistor run's 2^-4 gear holds a limit cycle of about 15 cycles and
+       ±5 to 8 ps, and at ss the transistor loop takes up the first two cycles
+       of the 40 ps step 21 to 41% faster than the model. The ss comparison read
+       18.7, 22.3 and 35.1% with the step at cycles 8, 16 and 24.
+     - moderate
+     - None yet. The model's proportional gain is small-signal, and its
+       settling-run comparison at ss, with a behavioural ring, stays at 9.4%.
+     - model_agreement row
+     - open (signoff/pending, model_agreement_ss)

@@ -22,7 +22,7 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models, and every device carries the junction areas and perimeters of one geometry rule (netlists/junction.sp). Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The block figures below come from blocks bench runs of the merged tree of commit dd21289, one at each corner, in build/final/tt, build/final/ss and build/final/ff (runs FINAL-tt, FINAL-ss and FINAL-ff). Those runs wrote the parameter sets in tests/cases/, on which the trim's tables and centre were refitted (`python3 -m eldring.trim_fit`), and the model figures come from the model rows run again on those sets with the refitted trim (build/final/model_tt, model_ss and model_ff). The loop figures are still those of loop bench runs of the code of commit 490c55c in build/loop3/tt_2, ss_2 and ff_2 (runs LOOP3-tt, LOOP3-ss and LOOP3-ff), made before the junction areas and the DAC rework, so they do not describe this tree; run CI-4 repeats them on it. Rows that miss their limit are in signoff/pending with the reason.
+The block figures below come from blocks bench runs of the merged tree of commit dd21289, one at each corner, in build/final/tt, build/final/ss and build/final/ff (runs FINAL-tt, FINAL-ss and FINAL-ff). Those runs wrote the parameter sets in tests/cases/, on which the trim's tables and centre were refitted (`python3 -m eldring.trim_fit`), and the model figures come from the model rows run again on those sets with the refitted trim (build/final/model_tt, model_ss and model_ff). The loop figures come from loop bench runs of commit ce9fc35 with the transistor run's step at cycle 8, as committed in b9a77bb, one at each corner in build/check8/tt, ss and ff (runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff). Rows that miss their limit are in signoff/pending with the reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -40,17 +40,21 @@ The block figures below come from blocks bench runs of the merged tree of commit
 | highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.21 | 6.22 | 5.84 | FINAL, model |
 | jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.84 | **1.12** | 0.98 | FINAL, model |
 | lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | FINAL, model |
-| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 10.5 | 11.8 | 10.8 | LOOP3, settling run, schematic with a behavioural ring and divider |
-| BBPD imbalance over the last 20 cycles | ≤ 4 | 2 | 0 | 4 | LOOP3, settling run, schematic with a behavioural ring and divider |
-| integral correction from one LSB low (LSB) | ≥ 0.5 | 1.03 | 1.02 | 1.00 | LOOP3, settling run, schematic with a behavioural ring and divider |
-| BBPD imbalance before the step | ≤ 4 | 0 | 0 | 4 | LOOP3, transistor run, schematic |
-| phase drift before the step (ps a cycle) | ≤ 2 | 1.17 | 1.32 | 0.91 | LOOP3, transistor run, schematic |
-| static phase error, mean of the locked cycles before the step (ps) | ≤ 15 | 0.96 | 1.86 | 1.64 | LOOP3, transistor run, schematic |
-| fitted α over the model's α | 0.8 to 1.25 | 0.90 | 0.90 | 0.93 | LOOP3, transistor run, schematic |
-| model against transistors over the 16 cycles after the step (% of the step) | ≤ 20 | 14.6 | 11.1 | 12.0 | LOOP3, transistor run (schematic) and model |
-| supply power in lock (mW) | ≤ 20 (tt) | 1.60 | | | LOOP3, transistor run, schematic |
-| CPU time of the loop bench (s) | 1800 | **1849** | 1711 | **2109** | LOOP3 |
-| logic bench failures, of 33 cases | 0 | 0 | | | logic bench (build/final/logic3), model with the logic |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 4.40 | 3.59 | 4.54 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 4 | 4 | 4 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 0.93 | 0.84 | 1.07 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the 8 cycles before the step | ≤ 4 | 4 | 2 | 4 | LOOPJ8, transistor run, schematic |
+| phase drift before the step (ps a cycle) | ≤ 2 | 1.27 | 1.28 | 1.42 | LOOPJ8, transistor run, schematic |
+| static phase error, mean of the 8 cycles before the step (ps) | ≤ 15 | 0.96 | 5.25 | 1.52 | LOOPJ8, transistor run, schematic |
+| static error plus drift over α (ps) | ≤ 15 | 9.71 | 14.64 | 12.81 | LOOPJ8, transistor run, schematic |
+| ring periods in each divided cycle, fewest and most | 16 | 16, 16 | 16, 16 | 16, 16 | LOOPJ8, transistor run, schematic |
+| correction over the 2 cycles after the step, over the model's | 0.75 to 1.4 | 0.90 | 1.21 | 0.93 | LOOPJ8, transistor run, schematic and model |
+| fitted α over the model's α | 0.8 to 1.25 | 0.91 | 0.85 | 0.91 | LOOPJ8, transistor run, schematic |
+| model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 6.9 | 18.7 | 13.8 | LOOPJ8, transistor run, schematic and model |
+| model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 6.4 | 9.4 | 13.7 | LOOPJ8, settling run, schematic with a behavioural ring and divider and model |
+| supply power in lock (mW) | ≤ 20 (tt) | 1.38 | | | LOOPJ8, transistor run, schematic |
+| CPU time of the loop bench (s) | 1800 | 1084 | 1093 | 1241 | LOOPJ8 |
+| logic bench failures, of 34 cases | 0 | 0 | | | logic bench (build/logic_below_band_final, commit 17e2b93), model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
 Figures in bold miss their limit. The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
@@ -77,7 +81,7 @@ The DAC's cells have no common-gate device, since the slow supply leaves the cel
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there.
 
-The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 50 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 70 at the latest. It gives the lock error, the BBPD balance and the integral correction over those 20 cycles. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It gives the pre-step balance and drift, the static phase error (mean over the 6 locked cycles before the step), the power, the fitted α and the step response that the model is compared with over the 16 cycles after the step. The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
+The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 70 at the latest. It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
 
 The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 
@@ -98,7 +102,7 @@ The proportional path settles for 16 cycles, and the integral path runs through 
 | 4, 5 | none | last div8 count, bits 7:0 and 9:8 |
 | 6 | none | cal_fail, lock, reference lost, 0, state[3:0] |
 
-The logic bench (benches/logic.py) runs an Icarus reset test and 33 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Every case passes on this tree (build/final/logic3, 33 cases, 0 failures, 0 unknown outputs after reset). A forced band whose lock code lies past the trim's range sets cal_fail at the trim, and the band-hop cases start from the last code that the trim accepts.
+The logic bench (benches/logic.py) runs an Icarus reset test and 34 self-checking cocotb cases around the model, on parameter sets that the blocks bench wrote at tt, ss and ff (tests/cases/model_*.json, each naming its command). Every case passes on the logic of commit 17e2b93 (build/logic_below_band_final, 34 cases, 0 failures, 0 unknown outputs after reset). A reference below a forced band fails in acquisition only while the proportional path holds the step within half a divider period, so the tt case acquisition_below_band forces pump code 7. Past half a period the BBPD takes the next divided edge and the loop can false-lock with the pump on for the whole period, which the logic cannot see; the trim's start code keeps every normal acquisition within 0.22 of a period (model). A forced band whose lock code lies past the trim's range sets cal_fail at the trim, and the band-hop cases start from the last code that the trim accepts.
 
 ## Use
 
@@ -130,7 +134,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 Every ngspice run takes one of 8 slots, each an exclusive lock on a file in the system's temporary folder, which are shared by every bench process on the machine (eldring/slots.py). A bench process holds one slot for its whole run and runs its independent decks side by side only on slots that are free at once, so a whole sign-off run keeps at most 8 simulations going and no bench waits on another bench's extra decks. The blocks bench simulates at most 600 oscillator periods a corner and prints its count.
 
-Run CI-3 took 3671 s (61 minutes) on 8 cores, over the 40-minute budget, as did runs CI-1 (4137 s) and CI-2 (4307 s). Its spec check took 2056 s, set by the loop bench at ff (2099 CPU s, whose settling and transistor runs must follow each other), and its fault check 1591 s. signoff gives each of the three faults two jobs, and two of them rerun the blocks bench at all three corners in two waves. Under the band_bits_swapped patch the blocks bench takes 1390 to 1587 CPU s, because its bands run out of order and its windows are rerun (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
+A whole `.ci/run` of commit a22df41 on a fresh clone with an empty HOME (run CI-6) took 2172 s on 8 cores, within the 40-minute budget: its spec check took 1263 s and its fault check 891 s, and it ended SIGNOFF OPEN with every fault caught. Run CI-3 of the tree before the lock detector's repair took 3671 s, and runs CI-1 and CI-2 took 4137 s and 4307 s. The spec check of run CI-3 took 2056 s, set by the loop bench at ff (2099 CPU s, whose settling and transistor runs must follow each other), and its fault check 1591 s. signoff gives each of the three faults two jobs, and two of them rerun the blocks bench at all three corners in two waves. Under the band_bits_swapped patch the blocks bench takes 1390 to 1587 CPU s, because its bands run out of order and its windows are rerun (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
 
 ## Tools
 
