@@ -469,8 +469,8 @@ and 40 concern the mismatch bench, which is not built yet.
      - The blocks bench reruns only the segments that are too short, sized from
        their own periods.
      - .ci/run's printed time
-     - partly fixed: patched blocks run at tt 1226 against 1116 CPU s unpatched
-       (1505 against 1085 before); the loop runs still go in series
+     - met: run CI-7 took 1898 s (spec 1192 s, faults 682 s); the loop runs
+       of a corner still go in series
    * - 41
      - No junction capacitance was simulated, since no device gave ASEJ, ADEJ,
        PSEJ or PDEJ.

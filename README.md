@@ -53,7 +53,7 @@ The block figures below come from blocks bench runs of the merged tree of commit
 | model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 6.9 | 18.7 | 13.8 | LOOPJ8, transistor run, schematic and model |
 | model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 6.4 | 9.4 | 13.7 | LOOPJ8, settling run, schematic with a behavioural ring and divider and model |
 | supply power in lock (mW) | ≤ 20 (tt) | 1.38 | | | LOOPJ8, transistor run, schematic |
-| CPU time of the loop bench (s) | 1800 | 1084 | 1093 | 1241 | LOOPJ8 |
+| CPU time of the loop bench (s) | 1800 | 1043 | 1047 | 1187 | CI-7 |
 | logic bench failures, of 34 cases | 0 | 0 | | | logic bench (build/logic_below_band_final, commit 17e2b93), model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
@@ -134,7 +134,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 Every ngspice run takes one of 8 slots, each an exclusive lock on a file in the system's temporary folder, which are shared by every bench process on the machine (eldring/slots.py). A bench process holds one slot for its whole run and runs its independent decks side by side only on slots that are free at once, so a whole sign-off run keeps at most 8 simulations going and no bench waits on another bench's extra decks. The blocks bench simulates at most 600 oscillator periods a corner and prints its count.
 
-A whole `.ci/run` of commit a22df41 on a fresh clone with an empty HOME (run CI-6) took 2172 s on 8 cores, within the 40-minute budget: its spec check took 1263 s and its fault check 891 s, and it ended SIGNOFF OPEN with every fault caught. Run CI-3 of the tree before the lock detector's repair took 3671 s, and runs CI-1 and CI-2 took 4137 s and 4307 s. The spec check of run CI-3 took 2056 s, set by the loop bench at ff (2099 CPU s, whose settling and transistor runs must follow each other), and its fault check 1591 s. signoff gives each of the three faults two jobs, and two of them rerun the blocks bench at all three corners in two waves. Under the band_bits_swapped patch the blocks bench takes 1390 to 1587 CPU s, because its bands run out of order and its windows are rerun (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
+A whole `.ci/run` of commit c8b9ffa on a fresh clone with an empty HOME (run CI-7) took 1898 s on 8 cores, within the 40-minute aim. Its spec check took 1192 s and its fault check 682 s, and it ended SIGNOFF OPEN with every fault caught: the logic bench failed 28 of 34 cases under accumulator_sign, the worst band overlap read −97 to −31% under band_bits_swapped and the highest bandwidth 10.7 to 11.6 MHz under pump_mirror_ratio. Its loop figures equal those of runs LOOPJ8, with 1043, 1047 and 1187 CPU s at tt, ss and ff, and its blocks bench took 440 to 504 CPU s a corner. The two loop runs of a corner still follow each other, since the transistor run is preset from the settling run's offset and static error. Run CI-6 of the tree before the junction areas took 2172 s, and runs CI-1 to CI-3 took 4137, 4307 and 3671 s (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
 
 ## Tools
 
