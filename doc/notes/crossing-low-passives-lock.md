@@ -15,7 +15,7 @@ In all 20 the sequencer ends in TRACK, cal_fail is low and the code never reache
 
 Twelve of the 20 ran away, as at 228.5 MHz. The trim starts the code 31 codes above the lock code with pump code 7, which gives α = 0.052. The proportional path alone would hold the divided edge 0.40 of a reference period early there, and its 16 settling cycles brought the error from 0.69 only to 0.54 of a period. Past half a period the BBPD samples the next divided edge and reads late while the PFD sees the divider early, so all 64 decisions of the 2^-1 gear were late and raised the code to 208, and the finer gears took it to 211. The loop then sits where the PFD holds dn for most of each period and the ring runs about 1% fast. A divided edge slips about every 90 periods, which clears lock and restarts the window, and a balanced window right after a slip is spent on the recovery.
 
-The other eight settled near the lock code but too slowly, as at 231 MHz. The 2^-1 gear ended on its 64 decisions at 156.9, past the lock code. The 2^-4 gear reversed once early and then rose to 159.4 by the end of its 64 decisions, and the 2^-7 gear added 0.5 LSB, so TRACK began 1.3 LSB low. The proportional path held a steady error of 66 ps there and every decision was late. The run of 512 kept the window in reset while the 2^-10 and 2^-11 steps worked off the 1.3 LSB, which takes about 2500 periods, and the run ended at 12 µs with the code at 161.0.
+The other eight entered TRACK 1.3 to 3.8 LSB from the lock code and settled too slowly, as at 231 MHz. The 2^-1 gear ended on its 64 decisions at 156.9, past the lock code. The 2^-4 gear reversed once early and then rose to 159.4 by the end of its 64 decisions, and the 2^-7 gear added 0.5 LSB, so TRACK began 1.3 LSB low. The proportional path held a steady error of 66 ps there and every decision was late. The run of 512 kept the window in reset while the 2^-10 and 2^-11 steps worked off the 1.3 LSB, which takes about 2500 periods, and the run ended at 12 µs with the code at 161.0.
 
 ## Lock raised away from the lock code
 
