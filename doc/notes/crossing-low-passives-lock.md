@@ -36,7 +36,7 @@ The figures are over the lock-time start-ups of each set (model). At this crossi
 
 ## Trials
 
-Each trial changed a copy of the tree under build/ and ran the same model rows at this crossing (model). A start-up is counted as locked only when lock rose within 10 codes of its lock code.
+Each trial ran the same model rows at this crossing (model), on a copy of the tree under build/ with the change, or for the pump on a copy of the parameter set with every pump current 1.25 times higher (build/model_slp_gain125.json). A start-up is counted as locked only when lock rose within 10 codes of its lock code.
 
 | trial | folder | locked | slowest | lock far from the lock code | never, run away | never, near the lock code |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -48,8 +48,8 @@ Each trial changed a copy of the tree under build/ and ran the same model rows a
 | 64 settling cycles at pump code 7 | build/exp_settle/build/run | 66 | 11.63 µs | 31 | 2 | 14 |
 | 64 settling cycles and the gear rule | build/exp_settle_gear/build/run | 80 | 5.36 µs | 9 | 24 | 0 |
 
-In the gear rule a gear does not end on its decision count while its last 32 decisions have had one sign. It keeps its step and starts its count again, and it still ends on reversals as before. This removes the slow settling after the gears, and with a start code near the lock code every start-up locks. The same rule at tt, ss and ff (build/gear_tt, gear_ss and gear_ff, model) left the slowest lock at 3.90 µs at tt, moved it from 3.74 to 3.77 µs at ss and from 4.12 to 4.10 µs at ff. The logic bench with the gear rule (build/exp_gear/build/logic_gear) passed its 34 cases, as the committed logic did (build/logic_base), and only lock_ff_225 changed, from 3.77 to 3.80 µs. Neither logic rule makes every start-up lock here, because of the 33 start-ups beyond half a period, so the RTL is unchanged.
+In the gear rule a gear does not end on its decision count while its last 32 decisions have had one sign. It keeps its step and starts its count again, and it still ends on reversals as before. This removes the slow settling after the gears, and with a start code near the lock code every start-up locks. The same rule at tt, ss and ff (build/gear_tt, gear_ss and gear_ff, model) left the slowest lock at 3.90 µs at tt, moved it from 3.74 to 3.77 µs at ss and from 4.12 to 4.10 µs at ff. The logic bench with the gear rule (build/exp_gear/build/logic_gear) passed its 34 cases, as the committed logic did (build/logic_base), and only lock_ff_225 changed, from 3.77 to 3.80 µs. Neither logic rule makes every start-up lock here. With both, 33 start-ups still fail, 32 of them among the 33 whose lag at the start code is beyond half a period, so the RTL is unchanged.
 
 ## What would fix it
 
-Lock at this crossing needs a start code within about α/2 of the lock frequency or more proportional gain at the top pump code. The first needs a trim that follows the bend of the tuning curve, for instance a third count at the interpolated start code. The second is the circuit's gain tracking. With either, the gear rule is still needed for lock within about 5 µs.
+Lock at this crossing needs a start code whose frequency lies within about α/2 of the target, or more proportional gain at the top pump code. The first needs a trim that follows the bend of the tuning curve, for instance a third count at the interpolated start code. The second is the circuit's gain tracking. With either, the gear rule is still needed to bring the slowest lock near 5 µs.
