@@ -582,3 +582,19 @@ The work itself found these faults.
        settling-run comparison at ss, with a behavioural ring, stays at 9.4%.
      - model_agreement row
      - open (signoff/pending, model_agreement_ss)
+   * - 51
+     - At ss with the passives low, 20 of 113 model start-ups never raised lock
+       and 38 raised it 62 to 70 codes above the lock code. The trim's start
+       code lies 24 to 39 codes above the lock code and the top pump code gives
+       α of 0.041 to 0.073, so the proportional path holds the divided edge
+       0.32 to 0.57 of a period early, beyond half in 33 start-ups (the false
+       lock of finding 49). Eight more entered tracking 1.3 to 3.8 LSB off
+       because a gear ended on its count with one-sided decisions.
+     - serious (crossing)
+     - None taken. A start code 32 codes lower with a gear that keeps its step
+       while its last 32 decisions are one-sided locks all 113 (slowest
+       5.11 µs, model), and the gear rule alone leaves 42 that never lock. The
+       start code needs a trim that follows the bend of the tuning curve, or
+       more gain at the top pump code.
+     - model rows at ss_low_passives (blocks --model)
+     - open (signoff/pending, crossings_run)

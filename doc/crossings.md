@@ -60,4 +60,4 @@ The peaking stretch row exceeds 1 dB at ss, ff and two crossings. The DAC's step
 
 ## After the trim's refit
 
-The trim's tables and centre were refitted on the corner sets of runs FINAL (README) and its range was set on the scaled count difference. The blocks bench was then run once more at ss_low_passives on that tree (build/final/ss_low_passives, run FINAL-ss_low_passives). Its trim count difference is 58, and the trim now accepts every one of the 992 cases of the bandwidth sweep, so the calibration_low_passives row is met. The loop is still not good there: the lowest bandwidth is 2.24 MHz (the pump's top code cannot make up the low DAC gain at the top codes), the reach margin is −6.4%, a fixed band and code drifts 8.2% over temperature, the drift ramp drops lock, peaking is 1.30 dB, and not every model start-up locks, so no lock time is printed. The other crossings were not run again after the refit.
+The trim's tables and centre were refitted on the corner sets of runs FINAL (README) and its range was set on the scaled count difference. The blocks bench was then run once more at ss_low_passives on that tree (build/final/ss_low_passives, run FINAL-ss_low_passives). Its trim count difference is 58, and the trim now accepts every one of the 992 cases of the bandwidth sweep, so the calibration_low_passives row is met. The loop is still not good there: the lowest bandwidth is 2.24 MHz (the pump's top code cannot make up the low DAC gain at the top codes), the reach margin is −6.4%, a fixed band and code drifts 8.2% over temperature, the drift ramp drops lock, peaking is 1.30 dB, and not every model start-up locks, so no lock time is printed. Of its 113 start-ups 20 never raise lock and 38 raise it in a false lock 62 to 70 codes above the lock code, because the trim's start code lies 24 to 39 codes high and the top pump code leaves α at 0.041 to 0.073 (doc/notes/crossing-low-passives-lock.md, model). The other crossings were not run again after the refit.
