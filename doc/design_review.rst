@@ -443,8 +443,10 @@ and 40 concern the mismatch bench, which is not built yet.
      - fixed: in lock at every corner, static bound 9.7, 14.6 and 12.8 ps,
        model 6.9, 18.7 and 13.8% at tt, ss and ff (runs LOOPJ8). The static
        error still comes from the transistor run's preset window, not from a
-       run settled with the transistor divider, and the ss comparison depends
-       on the step's cycle (50)
+       run settled with the transistor divider (a settling run through the
+       transistor divider did not settle at ss,
+       doc/notes/loop-settling-transistor-divider.md), and the ss comparison
+       depends on the step's cycle (50)
    * - 37
      - A detector that falls on a one-sided 64-cycle window drops lock in a
        healthy loop, 13 to 16% of whose windows at ss lie outside 16 to 48.
