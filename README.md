@@ -59,6 +59,7 @@ The block figures below come from blocks bench runs of the merged tree of commit
 
 Figures in bold miss their limit. The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
+The blocks bench fits the loop model from its own runs. Its figures below come from runs FINAL-tt, FINAL-ss and FINAL-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Run CI-7 repeated every one of its rows on this tree, with 440 to 504 CPU s a corner against the 830 to 917 s of runs FINAL.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | target band, lock code | 5, 122.3 | 2, 156.4 | 12, 135.2 |
