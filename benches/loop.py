@@ -56,6 +56,7 @@ SETTLING_BEFORE = 20
 SETTLING_AFTER = 40
 SETTLING_MOST = 50
 SETTLING_DECISIONS = 18
+SETTLING_COMPARED = 40
 FINE_GEAR = 2
 # the stop waits past the code sample that loop_figures takes a quarter period after the falling edge
 SETTLE_DELAY = 1.5e-9
@@ -80,7 +81,6 @@ TRANSISTOR_GEAR = 1
 # correction over 2 cycles for any alpha from 0.10 to 0.20, so the row's bounds of 0.75 and 1.4 fail both.
 # Over 4 cycles the integral path's share, which does not scale with the pump, narrows that gap.
 CORRECTION_CYCLES = 2
-SETTLING_COMPARED = 40
 
 # reference source to ref_clk before the settling run has measured it
 BUFFER_DELAY = 22e-12
@@ -439,6 +439,29 @@ def model_parameters(row, band, dac, gm, pump_current, resistor, offset):
                             generated_by="benches/loop.py, one band measured, drift not measured")
 
 
+def model_comparison(parameters, band, run, preset, gear, cycles, first_gear=None, first_decisions=0):
+    """Model's step response from a run's own state at the edge before its step, and its largest difference
+    from the run over cycles, in percent of the step.
+
+    The accumulator is replayed from the preset through the run's decisions, so both loops start the same
+    distance from lock.
+    """
+    step_cycle = run["step_cycle"]
+    state, replayed = model.replay(preset, run["decisions"][:step_cycle - 1], gear, first_gear, first_decisions)
+    if replayed != [int(value) for value in run["codes"][:step_cycle - 1]]:
+        raise RuntimeError("the accumulator replayed from the run's decisions does not give the run's codes")
+    response = model.step_response(parameters, band, None, None, PUMP, spice.parameter("fref"), cycles + 1, 1,
+                                   STEP, gear, start_error=run["errors"][step_cycle - 1], accumulator=state)
+    difference = measure.response_difference(run["errors"][step_cycle:], response.errors[1:], cycles, STEP)
+    return response, difference
+
+
+def write_errors(path, errors, codes, model_errors):
+    np.savetxt(path, np.column_stack([np.arange(errors.size), errors * 1e12, codes, model_errors * 1e12]),
+               delimiter=",", header="cycle,phase_error_ps,code,model_error_ps", comments="",
+               fmt=["%d", "%.4f", "%d", "%.4f"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
@@ -534,18 +557,10 @@ def main(argv=None):
         fitted = None
         print(f"the alpha fit failed: {error}", file=sys.stderr)
 
-    # model step from the run's own state at the edge before the step
-    # The accumulator is replayed from the preset through the run's decisions, and the model's table is
-    # scaled to run at the target at the balance code, so that both loops start the same distance from lock.
+    # model step from the run's own state, its table scaled to run at the target at the balance code
     first_gear, first_decisions = (TRACKING_GEAR, SETTLING_DECISIONS) if args.whole else (None, 0)
-    state, replayed = model.replay(start, run["decisions"][:step_cycle - 1], gear, first_gear, first_decisions)
-    if replayed != [int(value) for value in run["codes"][:step_cycle - 1]]:
-        raise RuntimeError("the accumulator replayed from the run's decisions does not give the run's codes")
-    response = model.step_response(model.anchored(parameters, band, code, target), band, None, None, PUMP, fref,
-                                   run["errors"].size - step_cycle + 1, 1, STEP, gear,
-                                   start_error=run["errors"][step_cycle - 1], accumulator=state)
-    after_step = run["errors"][step_cycle:]
-    model_error = measure.response_difference(after_step, response.errors[1:], after_step.size, STEP)
+    response, model_error = model_comparison(model.anchored(parameters, band, code, target), band, run, start, gear,
+                                             run["errors"].size - step_cycle, first_gear, first_decisions)
     correction = run["errors"][step_cycle + CORRECTION_CYCLES] - run["errors"][step_cycle]
     model_correction = response.errors[1 + CORRECTION_CYCLES] - response.errors[1]
 
@@ -554,17 +569,11 @@ def main(argv=None):
     # at its static error, both from its last window.
     settling_model_error = None
     if settled and not args.whole:
-        settling_step = settling["step_cycle"]
-        state, replayed = model.replay(preset, settling["decisions"][:settling_step - 1], FINE_GEAR, TRACKING_GEAR,
-                                       SETTLING_DECISIONS)
-        if replayed != [int(value) for value in settling["codes"][:settling_step - 1]]:
-            raise RuntimeError("the accumulator replayed from the settling run's decisions does not give its codes")
         decided = replace(model.anchored(parameters, band, settled_code, target),
                           bbpd_offset=measure.static_error(errors, WINDOW))
-        settling_response = model.step_response(decided, band, None, None, PUMP, fref, SETTLING_COMPARED + 1, 1, STEP,
-                                                FINE_GEAR, start_error=errors[settling_step - 1], accumulator=state)
-        settling_model_error = measure.response_difference(errors[settling_step:], settling_response.errors[1:],
-                                                           SETTLING_COMPARED, STEP)
+        settling_response, settling_model_error = model_comparison(decided, band, settling, preset, FINE_GEAR,
+                                                                   SETTLING_COMPARED, TRACKING_GEAR,
+                                                                   SETTLING_DECISIONS)
 
     # figures, each named with its run
     if args.whole:
@@ -649,17 +658,12 @@ def main(argv=None):
 
     model_errors = np.full(run["errors"].size, np.nan)
     model_errors[step_cycle - 1:] = response.errors
-    np.savetxt(run_folder / "phase_errors.csv",
-               np.column_stack([np.arange(run["errors"].size), run["errors"] * 1e12, run["codes"], model_errors * 1e12]),
-               delimiter=",", header="cycle,phase_error_ps,code,model_error_ps", comments="",
-               fmt=["%d", "%.4f", "%d", "%.4f"])
+    write_errors(run_folder / "phase_errors.csv", run["errors"], run["codes"], model_errors)
     if settling_model_error is not None:
         compared = np.full(errors.size, np.nan)
+        settling_step = settling["step_cycle"]
         compared[settling_step - 1:settling_step + SETTLING_COMPARED] = settling_response.errors
-        np.savetxt(run_folder / "settling_errors.csv",
-                   np.column_stack([np.arange(errors.size), errors * 1e12, settling["codes"], compared * 1e12]),
-                   delimiter=",", header="cycle,phase_error_ps,code,model_error_ps", comments="",
-                   fmt=["%d", "%.4f", "%d", "%.4f"])
+        write_errors(run_folder / "settling_errors.csv", errors, settling["codes"], compared)
     if args.plot:
         plot(args.plot, run["errors"], run["codes"], model_errors, step_cycle, corner, args.whole)
     return 0

@@ -596,7 +596,7 @@ async def fails_below_band(dut, check, loop, forced):
         moved += outputs.band != forced
         if state(dut) == FAILED and failed_from is None:
             failed_from = previous
-            check.figures["end_code"] = integral(dut) >> 12
+            check.figures["end_code"] = integral(dut) >> model.FRACTION_BITS
         previous = state(dut)
     check.figures["last_code"] = integral(dut) >> model.FRACTION_BITS
     check(moved == 0, f"the band left the forced band {forced} in {moved} periods")
@@ -705,12 +705,12 @@ def band_hop_case(top, ramp=True):
             if ramp and fell is None:
                 loop.temperature = start + np.sign(reach) * per_period * index
             value = integral(dut)
-            reached = reached or (searched is None and value >> 12 == end)
+            reached = reached or (searched is None and value >> model.FRACTION_BITS == end)
             outputs = await loop.cycle()
             if fell is None and not outputs.lock:
                 fell = index
                 check.figures["fell_period"] = index
-                check.figures["end_code"] = previous >> 12
+                check.figures["end_code"] = previous >> model.FRACTION_BITS
             if fell is None:
                 jump = max(jump, abs(value - previous))
                 previous = value
