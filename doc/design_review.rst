@@ -471,8 +471,9 @@ and 40 concern the mismatch bench, which is not built yet.
      - The blocks bench reruns only the segments that are too short, sized from
        their own periods.
      - .ci/run's printed time
-     - met: run CI-7 took 1898 s (spec 1192 s, faults 682 s); the loop runs
-       of a corner still go in series
+     - partly fixed: run CI-7 took 1898 s (spec 1192 s, faults 682 s) and run
+       CI-8 of the same work 2419 s, over the aim; the loop runs of a corner
+       still go in series (signoff/pending, ci_time)
    * - 41
      - No junction capacitance was simulated, since no device gave ASEJ, ADEJ,
        PSEJ or PDEJ.
