@@ -70,3 +70,22 @@ def test_refuses_a_missing_cell_an_unused_cell_and_a_second_offset():
                        seed=1, sigma=0.012, cells=("top",))
     with pytest.raises(mismatch.MismatchError):
         mismatch.apply(NETLIST, seed=1, sigma=0.0, cells=("pair",))
+
+
+def test_every_own_cell_is_matched_by_default_and_kit_cells_are_not():
+    kit = NETLIST.replace("xother n1 0 other", "xother n1 0 other\nxgate 0 n1 n2 n3 INVx1_ASAP7_75t_R").replace(
+        ".subckt other a vss", ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nNMkit Y A VSS VSS nmos_rvt l=20n nfin=1\n.ends\n"
+        ".subckt other a vss")
+    text, offsets = mismatch.apply(kit, seed=2, sigma=0.012)
+    assert {device for _, device, _ in offsets} == {"Nleft", "Nright", "Nalone", "Nother"}
+    assert "xgate 0 n1 n2 n3 INVx1_ASAP7_75t_R" in text
+
+
+def test_a_device_keeps_its_offset_in_another_wrapper():
+    _, alone = mismatch.apply(NETLIST, seed=4, sigma=0.012, cells=("pair",))
+    wrapped = NETLIST.replace("xtop n1 n2 n3 0 top", "xbench n1 n2 n3 0 bench").replace(
+        ".subckt other a vss", ".subckt bench a b c vss\nxtop a b c vss top\n.ends\n.subckt other a vss")
+    _, inside = mismatch.apply(wrapped, seed=4, sigma=0.012, cells=("pair",))
+    assert [value for _, _, value in alone] == [value for _, _, value in inside]
+    assert [path for path, _, _ in inside][0] == "xbench.xtop.xfirst"
+    assert mismatch.offset(4, "pair", "xfirst", "Nleft", 0.012) == alone[0][2]
