@@ -2,7 +2,9 @@
 
 Every block is fed from the bias cell, directly or with the current that the bias gives it in
 bias_point, so the currents move with the corner as they do in the core. Each function
-runs its deck at the corner in force, or at the corner whose header is given.
+runs its deck at the corner in force, or at the corner whose header is given. A prepare
+callable, where a function takes one, turns each deck's text into the text that runs, and the
+decks use the core's instance names, so that a mismatch sample is one part in all of them.
 """
 
 import re
@@ -56,6 +58,10 @@ def _deck(title, cells, body, header):
     return "\n".join(lines) + "\n"
 
 
+def _run(text, folder, name, prepare=None):
+    return spice.run(prepare(text) if prepare else text, folder, name)
+
+
 def _values(log, prefix, count, name):
     found = {int(index): float(value) for index, value in
              re.findall(rf"^{prefix}_(\d+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
@@ -76,7 +82,7 @@ def _figure(log, name, deck):
     return float(match.group(1))
 
 
-def bias_point(folder, tail_voltage, header=None):
+def bias_point(folder, tail_voltage, header=None, prepare=None):
     """Operating points of the bias with the DAC, transconductor and pump as its loads.
 
     Returns the bias output currents (A) and the voltages of the DAC's and pump's reference lines at
@@ -86,13 +92,13 @@ def bias_point(folder, tail_voltage, header=None):
     body += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     body += ["vsense_dac ib_dac_line ib_dac 0",
              "xdac " + " ".join(f"code{bit}" for bit in range(8)) + " ib_dac_line tail vdd vss dac",
-             "vsense_vtoi ib_vtoi_line ib_vtoi 0", "xfilter vctl vmid vdd vss loop_filter",
+             "vsense_vtoi ib_vtoi_line ib_vtoi 0", "xloop_filter vctl vmid vdd vss loop_filter",
              "xvtoi vctl vmid ib_vtoi_line tail vdd vss vtoi",
              "vsense_cp ib_cp_line ib_cp 0",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "vpump0 pump0 0 0", "vpump1 pump1 0 0", "vpump2 pump2 0 {vdd}", "vcp_on cp_on 0 {vdd}",
              "vpump_out pump_out vmid 0",
-             "xpump up upb dn dnb pump0 pump1 pump2 cp_on ib_cp_line pump_out vdd vss charge_pump", "",
+             "xcharge_pump up upb dn dnb pump0 pump1 pump2 cp_on ib_cp_line pump_out vdd vss charge_pump", "",
              ".control", "op"]
     for name in ("dac", "vtoi", "cp"):
         body += [f"let current = vsense_{name}#branch", f"echo \"bias_current_{name} = $&current\""]
@@ -101,8 +107,8 @@ def bias_point(folder, tail_voltage, header=None):
              "let line = v(ib_cp_line)", "echo \"line_cp = $&line\""]
     body += [f"alter vcode{bit} dc = $&supply" for bit in range(8)]
     body += ["op", "let current = vtail#branch", "echo \"tail_current_255 = $&current\"", ".endc"]
-    _, log = spice.run(_deck("eldring bias operating point", ["bias", "dac", "loop_filter", "vtoi", "charge_pump"],
-                             body, header), Path(folder) / "bias_point", "bias_point")
+    _, log = _run(_deck("eldring bias operating point", ["bias", "dac", "loop_filter", "vtoi", "charge_pump"],
+                        body, header), Path(folder) / "bias_point", "bias_point", prepare)
     point = {name: _figure(log, name, "bias point") for name in
              ("bias_current_dac", "bias_current_vtoi", "bias_current_cp", "line_dac", "line_cp",
               "tail_current_0", "tail_current_255")}
@@ -141,7 +147,7 @@ def _segment_means(time, value, starts, stops):
     return np.array(means)
 
 
-def dac_table(folder, tail_voltage, reference, header=None, codes=None):
+def dac_table(folder, tail_voltage, reference, header=None, codes=None, prepare=None):
     """DAC output current at every code (or at codes), A, into a tail held at tail_voltage, one operating
     point a code.
 
@@ -159,12 +165,12 @@ def dac_table(folder, tail_voltage, reference, header=None, codes=None):
         folders = [Path(folder) / "dac_table"]
     else:
         folders = [Path(folder) / "dac_table" / f"part{index}" for index in range(len(parts))]
-    values = slots.map(lambda job: _dac_codes(job[0], tail_voltage, reference, header, job[1]),
+    values = slots.map(lambda job: _dac_codes(job[0], tail_voltage, reference, header, job[1], prepare),
                        list(zip(folders, parts)))
     return np.concatenate(values)
 
 
-def _dac_codes(folder, tail_voltage, reference, header, codes):
+def _dac_codes(folder, tail_voltage, reference, header, codes, prepare=None):
     body = [f"vtail tail 0 {tail_voltage:.6g}", f"vreference ib_dac 0 {reference:.6g}", ".csparam supply={vdd}"]
     body += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     body += ["xdac " + " ".join(f"code{bit}" for bit in range(8)) + " ib_dac tail vdd vss dac", ""]
@@ -184,15 +190,15 @@ def _dac_codes(folder, tail_voltage, reference, header, codes):
     # are then taken again with ngspice's own fallbacks.
     quick = "\n".join(lines).replace(".control", ".option gminsteps=0 noopiter\n.control", 1) + "\n"
     try:
-        _, log = spice.run(quick, folder, "dac_table")
+        _, log = _run(quick, folder, "dac_table", prepare)
     except spice.SimulationError:
-        _, log = spice.run("\n".join(lines) + "\n", folder, "dac_table_stepped")
+        _, log = _run("\n".join(lines) + "\n", folder, "dac_table_stepped", prepare)
 
     # current into the tail enters the tail source at its positive node
     return _values(log, "dac_current", len(codes), "dac table")
 
 
-def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
+def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15), prepare=None):
     """Charge-pump up and down currents, A, at every pump code, with vctl held at vmid plus each offset.
 
     Returns arrays of shape (offsets, 8). The pump runs as in the loop, with short up and down
@@ -200,7 +206,7 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
     the wrong value. The pump takes feed, the current that the bias gives it (bias_point).
     """
     times = [PUMP_START + code * PUMP_DWELL for code in range(PUMP_CODES)]
-    body = ["xfilter vctl_filter vmid vdd vss loop_filter",
+    body = ["xloop_filter vctl_filter vmid vdd vss loop_filter",
             "vcp_on cp_on 0 {vdd}"]
     for bit in range(3):
         body += _bit_source(f"pump{bit}", f"pump{bit}", ["{vdd}" if code >> bit & 1 else "0"
@@ -220,7 +226,8 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
     for index, offset in enumerate(offsets):
         body += [f"ifeed{index} ib_cp{index} vss {feed:.6g}", f"cwire_ib_cp{index} ib_cp{index} vss {{cwire}}",
                  f"vcontrol{index} vctl{index} vmid {offset:.6g}",
-                 f"xpump{index} up upb dn dnb pump0 pump1 pump2 cp_on ib_cp{index} vctl{index} vdd vss charge_pump"]
+                 f"{pump_name(index, len(offsets))} up upb dn dnb pump0 pump1 pump2 cp_on ib_cp{index} vctl{index} "
+                 "vdd vss charge_pump"]
     stop = times[-1] + PUMP_DWELL
     lines = ["eldring charge pump currents", header or spice.header(), spice.netlist(["loop_filter", "charge_pump"]),
              "", "vsupply vdd 0 {vdd}", "vground vss 0 0"] + body
@@ -234,7 +241,7 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
                 "wrdata waves.txt " + " ".join(f"i(vcontrol{index})" for index in range(len(offsets))), ".endc",
                 ".end"]
         try:
-            spice.run("\n".join(lines + tail) + "\n", Path(folder) / "pump_currents", f"pump_currents_{attempt}")
+            _run("\n".join(lines + tail) + "\n", Path(folder) / "pump_currents", f"pump_currents_{attempt}", prepare)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(PUMP_STEPS) - 1:
@@ -257,17 +264,22 @@ def pump_currents(folder, feed, header=None, offsets=(-0.15, 0.0, 0.15)):
     return up_currents, down_currents
 
 
-def vtoi_gain(folder, tail_voltage, header=None):
+def pump_name(index, count):
+    """The core's name for a lone pump, numbered names for several copies side by side."""
+    return "xcharge_pump" if count == 1 else f"xcharge_pump{index}"
+
+
+def vtoi_gain(folder, tail_voltage, header=None, prepare=None):
     """Transconductor gain into the tail at rest (vctl at vmid), A/V, from a central difference."""
     body = [f"vtail tail 0 {tail_voltage:.6g}", "vcontrol vctl vmid 0",
-            "xfilter vctl vmid vdd vss loop_filter",
+            "xloop_filter vctl vmid vdd vss loop_filter",
             "xvtoi vctl vmid ib_vtoi tail vdd vss vtoi", "", ".control"]
     for index, offset in enumerate((-GAIN_STEP, 0.0, GAIN_STEP)):
         body += [f"alter vcontrol dc = {offset:g}", "op", "let current = vtail#branch",
                  f"echo \"vtoi_current_{index} = $&current\""]
     body += [".endc"]
-    _, log = spice.run(_deck("eldring transconductor gain", ["bias", "loop_filter", "vtoi"], body, header),
-                       Path(folder) / "vtoi_gain", "vtoi_gain")
+    _, log = _run(_deck("eldring transconductor gain", ["bias", "loop_filter", "vtoi"], body, header),
+                  Path(folder) / "vtoi_gain", "vtoi_gain", prepare)
     low, rest, high = _values(log, "vtoi_current", 3, "transconductor")
     if not low < rest < high:
         raise spice.SimulationError("the transconductor's tail current does not rise with vctl")
@@ -276,7 +288,7 @@ def vtoi_gain(folder, tail_voltage, header=None):
 
 def resistor(folder, header=None):
     """Loop resistor from vctl to vmid, ohm, from a probe current into vctl."""
-    body = ["xfilter vctl vmid vdd vss loop_filter", f"iprobe 0 vctl {PROBE_CURRENT:g}", "", ".control", "op",
+    body = ["xloop_filter vctl vmid vdd vss loop_filter", f"iprobe 0 vctl {PROBE_CURRENT:g}", "", ".control", "op",
             f"let resistance = (v(vctl) - v(vmid))/{PROBE_CURRENT:g}", "echo \"loop_resistor = $&resistance\"",
             ".endc"]
     _, log = spice.run(_deck("eldring loop resistor", ["bias", "loop_filter"], body, header),

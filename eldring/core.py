@@ -362,17 +362,20 @@ def oscillator_deck(band, codes, stop, changes=(), max_step=3e-12, pd_release=0.
     return "\n".join(lines) + "\n"
 
 
-def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9, temperature=None):
+def run_oscillator(folder, band, codes, stop, changes=(), max_step=3e-12, pd_release=0.2e-9, temperature=None,
+                   prepare=None):
     """Waveforms of one oscillator run, and the simulated time lost in runs that collapsed.
 
     A run that stops on a time-step collapse is repeated at three quarters of the step, at most twice.
     The collapse comes from the solver at the kit inverters' parasitic nodes, not from the circuit.
+    prepare, when given, turns the deck's text into the text that runs (the mismatch bench's offsets).
     """
     lost, step = 0.0, max_step
     for attempt in range(3):
         name = "oscillator" if attempt == 0 else f"oscillator_{attempt}"
         try:
-            spice.run(oscillator_deck(band, codes, stop, changes, step, pd_release, temperature), folder, name)
+            text = oscillator_deck(band, codes, stop, changes, step, pd_release, temperature)
+            spice.run(prepare(text) if prepare else text, folder, name)
             return spice.read_table(spice.Path(folder) / "waves.txt"), lost
         except spice.SimulationError as error:
             reached = collapse_time(error)
