@@ -308,35 +308,39 @@ def nominal_run(folder, budget):
         parameters, noise=model.budget_noise(model.alpha(parameters, band, lock, blocks.PUMP_MID)))
     parameters.to_json(folder / "parameters.json")
     steps = dac_steps(dac, lsb(dac))
-    low, high, _ = bandwidths(parameters)
+    low, high, _, failure = bandwidths(parameters)
     code = int(np.argmin(np.abs(table[band] - target)))
     figures = {"nominal_band": band, "nominal_code": code, "nominal_tail_v": tail_voltage,
                "nominal_spacing_error_ps": max(measured[band][one]["spacing"] for one in blocks.CODES) * 1e12,
                "nominal_dac_lsb_ua": lsb(dac) * 1e6, "nominal_dac_min_step_lsb": float(np.min(steps)),
                "nominal_dac_max_step_lsb": float(np.max(steps)), "nominal_vtoi_gm_us": gm * 1e6,
                "nominal_pump_current_ua": parameters.pump_current[blocks.PUMP_MID] * 1e6}
-    if low is not None:
+    if failure is None:
         figures.update({"nominal_bandwidth_low_mhz": low / 1e6, "nominal_bandwidth_high_mhz": high / 1e6})
+    else:
+        progress(f"nominal model: {failure}", budget)
     allowance = STARTUP_FACTOR * startups[group_of(band)[0]] + 2 / measured[band][255]["frequency"]
     progress(f"nominal: band {band} code {code}, tail {tail_voltage:.4f} V, lsb {lsb(dac) * 1e6:.3f} uA", budget)
     return Nominal(band, code, table, dac, allowance, parameters, figures)
 
 
 def bandwidths(parameters):
-    """Lowest and highest model bandwidth over the reference sweep with the RTL's band choice, or None and
-    the reason when a case never locks."""
+    """Lowest and highest model bandwidth over the reference sweep with the RTL's band choice, the cases that
+    never lock, and the reason when there are any (the bandwidths are then those of the cases that lock)."""
     from eldring import model
 
     first, last = (spice.parameter(name) for name in (blocks.REFERENCES[0], blocks.REFERENCES[-1]))
     try:
         result = model.worst_case_bandwidth(parameters, references=model.reference_sweep(first, last))
     except ValueError as error:
-        return None, None, str(error)
-    if result.failed:
-        shown = result.failed[0]
-        return None, None, (f"{len(result.failed)} of {len(result.cases)} cases never lock, first at "
-                            f"{shown.fref / 1e6:g} MHz band {shown.band}")
-    return result.low, result.high, None
+        return None, None, None, str(error)
+    if not result.failed:
+        return result.low, result.high, 0, None
+    shown = result.failed[0]
+    cause = "the trim fails" if not shown.calibrates else "the target is out of the band's reach"
+    return result.low, result.high, len(result.failed), (
+        f"{len(result.failed)} of {len(result.cases)} cases never lock, first at {shown.fref / 1e6:g} MHz band "
+        f"{shown.band} counts {shown.count_low} {shown.count_high}, where {cause}")
 
 
 def run_sample(seed, nominal, folder, budget, sigma):
@@ -379,7 +383,7 @@ def run_sample(seed, nominal, folder, budget, sigma):
     # spacing and duty at the release code and at both ends of its band
     readings = second.results + ([] if band != nominal.band else first.results[1:])
     parameters = sample_parameters(nominal.parameters, table, model_dac, gm, up[0], down[0], seed)
-    low, high, failure = bandwidths(parameters)
+    low, high, never, failure = bandwidths(parameters)
     (where / "offsets.txt").write_text(part.table())
     parameters.to_json(where / "parameters.json")
     sample = {"seed": seed, "band": band, "code": code, "frequency_ghz": second.results[0]["frequency"] / 1e9,
@@ -389,8 +393,11 @@ def run_sample(seed, nominal, folder, budget, sigma):
               "dac_min_step_lsb": float(np.min(steps)), "dac_max_step_lsb": float(np.max(steps)),
               "dac_pooled_codes": pooled_codes, "pump_up_ua": up[0][blocks.PUMP_MID] * 1e6,
               "pump_down_ua": down[0][blocks.PUMP_MID] * 1e6, "vtoi_gm_us": gm * 1e6, "tail_v": tail_voltage,
-              "bandwidth_low_mhz": None if low is None else low / 1e6,
-              "bandwidth_high_mhz": None if high is None else high / 1e6, "model_failure": failure,
+              "bandwidth_low_mhz": None if failure else low / 1e6,
+              "bandwidth_high_mhz": None if failure else high / 1e6,
+              "locked_low_mhz": None if low is None else low / 1e6,
+              "locked_high_mhz": None if high is None else high / 1e6,
+              "cases_never_lock": never, "model_failure": failure,
               "devices": len(part.offsets)}
     progress(f"seed {seed}: band {band} code {code} {sample['frequency_ghz']:.4f} GHz, spacing "
              f"{sample['spacing_error_ps']:.2f} ps, duty {sample['duty_error_pct']:.2f} %, dac steps "
@@ -403,8 +410,10 @@ def run_sample(seed, nominal, folder, budget, sigma):
 def sample_line(sample):
     if "error" in sample:
         return f"seed {sample['seed']:2d}: failed, {sample['error']}"
-    bandwidth = ("model " + sample["model_failure"] if sample["model_failure"] else
-                 f"{sample['bandwidth_low_mhz']:5.2f} {sample['bandwidth_high_mhz']:5.2f} MHz")
+    bandwidth = f"{sample['locked_low_mhz']:5.2f} {sample['locked_high_mhz']:5.2f} MHz" \
+        if sample["locked_low_mhz"] is not None else "no case locks"
+    if sample["model_failure"]:
+        bandwidth += f" where it locks, {sample['cases_never_lock']} cases never lock"
     return (f"seed {sample['seed']:2d}: band {sample['band']:2d} code {sample['code']:3d} "
             f"{sample['frequency_ghz']:.4f} GHz  start {sample['startup_ns']:.3f} ns  spacing "
             f"{sample['spacing_error_ps']:.3f} ps  duty {sample['duty_error_pct']:.3f} %  dac "
@@ -442,6 +451,7 @@ def main(argv=None):
     figures.update(nominal.figures)
     figures["vt_sigma_mv"] = sigma * 1e3
     figures["offset_devices"] = max((sample["devices"] for sample in finished), default=0)
+    figures["model_samples_never_lock"] = sum(1 for sample in finished if sample["model_failure"])
     figures["samples"] = len(finished)
     figures["oscillator_periods"] = budget.periods
     figures["cpu_s"] = budget.used()
@@ -451,7 +461,7 @@ def main(argv=None):
         if name in figures:
             print(f"worst {name}: seed {seed}")
     print("sample table: the ring rows measured in a sample, and every other band's nominal frequencies at codes "
-          + ", ".join(str(code) for code in blocks.CODES) + " times the nearest measured band's ratio to its "
+          + ", ".join(str(code) for code in sorted(blocks.CODES)) + " times the nearest measured band's ratio to its "
           "nominal frequency at the same code, joined along the sample's dac current")
     for sample in samples:
         print(sample_line(sample))
