@@ -75,7 +75,8 @@ First review
      - Budget of 0.6 ps rms for the ring and 0.4 ps rms for the buffers, devices
        that must average written as repeated instances.
      - phase_spacing and duty_cycle rows (mismatch bench)
-     - open
+     - open: spacing 4.15 ps, duty 2.56% worst of 20 samples at ss (run
+       MISMATCH-ss); see 35
    * - 7
      - One LSB of preset error is held as about 22 ps of phase error and takes
        1024 cycles to remove in tracking, so a loop run cannot settle.
@@ -374,8 +375,10 @@ which wrote the parameter sets in tests/cases/; the trim's tables and centre wer
 then refitted on those sets (``python3 -m eldring.trim_fit``) and the model rows run
 again on them (build/final/model_tt, model_ss and model_ff, model). Runs LOOPJ8
 are loop bench runs of commit ce9fc35 with the transistor run's step at cycle 8,
-as committed in b9a77bb (build/check8/tt, ss and ff, schematic). Findings 34 to 36
-and 40 concern the mismatch bench, which is not built yet.
+as committed in b9a77bb (build/check8/tt, ss and ff, schematic). Run MISMATCH-ss
+is the mismatch bench's run of commit 4fa9da4 at ss with seeds 1 to 20
+(build/mismatch_ss, schematic, bandwidth from the model), which findings 34 to 36
+and 40 cite.
 
 .. list-table::
    :header-rows: 1
@@ -447,6 +450,43 @@ and 40 concern the mismatch bench, which is not built yet.
        transistor divider did not settle at ss,
        doc/notes/loop-settling-transistor-divider.md), and the ss comparison
        depends on the step's cycle (50)
+   * - 34
+     - Under 12 mV offsets at ss the DAC steps back by up to 0.89 LSB, in 8 of
+       20 samples. The dump follower's single devices put the dump up to 71 mV
+       from the tail, which reverses the first slice of a group or a carry, and
+       three cells change switch and level device at 64, 128 and 192.
+     - serious
+     - Each unary cell gets its own switches and level devices, so a carry
+       changes only switches, and the dump follower is written as repeated
+       copies.
+     - dac_monotonic row (mismatch bench)
+     - open: −0.89 LSB (run MISMATCH-ss). A trial DC table with that fix gave
+       0.54 LSB worst over the same seeds but took the DAC from 312 to 770
+       devices and the blocks bench's CPU time up by about 75%
+   * - 35
+     - Every ring device is one 18 to 32-fin instance and each buffer's first
+       stage one fin, so the worst of 20 samples at ss reaches 4.15 ps of
+       spacing error. Runs with offsets on one cell at a time show the buffers'
+       first stages setting most of it.
+     - serious
+     - Ring devices as repeated instances of a few fins with their own junction
+       areas, buffer first stages as repeated pairs, node loads kept.
+     - phase_spacing and duty_cycle rows (mismatch bench)
+     - open: 4.15 ps (run MISMATCH-ss). A trial with 2 to 4-fin ring instances
+       and six first-stage pairs gave 1.29 ps and 1.56% but raised the blocks
+       bench's CPU time by about 55%
+   * - 36
+     - The pump's cascaded single-instance mirrors, the transconductor's diodes
+       and the bias outputs draw one offset each, and the trim cannot see
+       gm·I_cp·R. In 20 samples at ss the pump current at code 4 spans 6.0 to
+       29.1 µA and the trim fails in 11.
+     - serious
+     - Those mirrors as repeated instances, or a trim step that sees
+       gm·I_cp·R.
+     - mismatch_bandwidth_low and _high project rows (mismatch bench)
+     - open: not printed (run MISMATCH-ss). Repeated units cut the spread of
+       gm·I_cp·R over the DAC's feed from 40.7 to 9.5% rms in a trial, still
+       short of the window, and moved the ff lock time to 5.27 µs
    * - 37
      - A detector that falls on a one-sided 64-cycle window drops lock in a
        healthy loop, 13 to 16% of whose windows at ss lie outside 16 to 48.
@@ -474,6 +514,17 @@ and 40 concern the mismatch bench, which is not built yet.
      - partly fixed: run CI-7 took 1898 s (spec 1192 s, faults 682 s) and run
        CI-8 of the same work 2419 s, over the aim; the loop runs of a corner
        still go in series (signoff/pending, ci_time)
+   * - 40
+     - The mismatch bench as planned does not fit its CPU time, and signoff
+       refuses a mismatch run on this kit.
+     - serious
+     - The bench writes each device's delvtrand itself from the seed, cell,
+       instance and device, takes the DAC at DC, releases each part once at
+       its own band and code after one probe run, and is held to 3000
+       simulated oscillator periods.
+     - mismatch_periods project row; the bench's printed CPU time
+     - met: 1952 periods and 2762 CPU s for the nominal characterisation and
+       20 samples at ss (run MISMATCH-ss)
    * - 41
      - No junction capacitance was simulated, since no device gave ASEJ, ADEJ,
        PSEJ or PDEJ.

@@ -57,7 +57,7 @@ The block figures below come from blocks bench runs of the merged tree of commit
 | logic bench failures, of 34 cases | 0 | 0 | | | logic bench (build/logic_below_band_final, commit 17e2b93), model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Figures in bold miss their limit. The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, mismatch, spur and flow rows are not built yet. All of these are listed in signoff/pending.
+Figures in bold miss their limit. The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
 The blocks bench fits the loop model from its own runs. Its figures below come from runs FINAL-tt, FINAL-ss and FINAL-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Run CI-7 repeated every one of its rows on this tree, with 440 to 504 CPU s a corner against the 830 to 917 s of runs FINAL.
 | figure | tt | ss | ff |
@@ -79,6 +79,18 @@ The blocks bench fits the loop model from its own runs. Its figures below come f
 | CPU time of the bench (s) | 857 | 830 | 917 |
 
 The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.45% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
+
+The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 578 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCH-ss (commit 4fa9da4, run folder build/mismatch_ss, schematic, bandwidth from the model) gave the figures below on the present cells. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time.
+
+| figure, worst of 20 samples at ss | limit | figure | sample |
+|---|---|---|---|
+| adjacent-phase spacing error (ps) | ≤ 3 | **4.15** | 13 |
+| duty cycle's distance from 50% (%) | ≤ 3 | 2.56 | 12 |
+| smallest DAC step (LSB) | ≥ 0.1 | **−0.89** | 10 |
+| start-up from power-down (ns) | ≤ 100 | 2.81 | 10 |
+| bandwidth after trim (MHz) | 4 to 8 | **not printed**, the trim fails in 11 samples | |
+| samples | ≥ 20 | 20 | |
+| simulated oscillator periods, CPU time (s) | ≤ 3000 | 1952, 2762 | |
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 
