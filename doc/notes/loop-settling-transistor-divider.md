@@ -1,6 +1,6 @@
 # Settling run through the transistor divider
 
-The transistor run takes its reference placement from the settling run's static error, and that run has a behavioural divider, so the transistor run starts a few ps from its own decision point (loop-transistor-judgement.md). The settling run was therefore rebuilt with the behavioural ring driving the transistor divider's input, the phase buffers left out, and its reference aligned to the divider's first edge after 3 ns by a run of the same deck without the reference, as the transistor run is aligned (branch divset, commit f5bd07a). Its static error is then that of a loop with the transistor divider and detectors. The bench ran once at each corner (build/div/tt, ss and ff in that branch's worktree, schematic).
+The transistor run takes its reference placement from the settling run's static error, and that run has a behavioural divider, so the transistor run starts a few ps from its own decision point (loop-transistor-judgement.md). The settling run was therefore rebuilt with the behavioural ring driving the transistor divider's input, the phase buffers left out, and its reference aligned to the divider's first edge after 3 ns by a run of the same deck without the reference, as the transistor run is aligned. That trial changed only the settling deck of benches/loop.py and was not landed. Its static error is then that of a loop with the transistor divider and detectors. The bench ran once at each corner (runs DIV-tt, DIV-ss and DIV-ff, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|

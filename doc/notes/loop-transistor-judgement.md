@@ -4,7 +4,7 @@ A whole CI run of commit af69634 (run CI-5) ended with the ff transistor run six
 
 ## Cause
 
-The transistor run is preset with its reference at the settling run's static error, and the settling run has a behavioural divider. With the transistor divider the BBPD decides 2 to 4 ps later in the error that the bench measures. At ff the preset sat at −4.8 ps, seven early decisions took the 2^-4 gear half an LSB low, and the error then climbed to +9 ps. A run with the settling waves of CI-5 and its step moved to cycle 24 (build/exp/ff_24 in the ffjudge worktree) showed what follows: the 2^-4 gear holds a limit cycle of about 15 cycles and ±5 to 8 ps, with the DAC code dithering between two codes.
+The transistor run is preset with its reference at the settling run's static error, and the settling run has a behavioural divider. With the transistor divider the BBPD decides 2 to 4 ps later in the error that the bench measures. At ff the preset sat at −4.8 ps, seven early decisions took the 2^-4 gear half an LSB low, and the error then climbed to +9 ps. A rerun of the ff transistor run from the settling waves of CI-5 with its step moved to cycle 24 (not landed; the step cycle is the only change) showed what follows: the 2^-4 gear holds a limit cycle of about 15 cycles and ±5 to 8 ps, with the DAC code dithering between two codes.
 
 ## What was tried
 
