@@ -60,15 +60,6 @@ def annotate(text):
     return "".join(out)
 
 
-KIT_SUBCKT = re.compile(r"^(\.subckt\s+\S*_ASAP7_75t_\S*.*?^\.ends\b)", re.I | re.M | re.S)
-
-
-def annotate_kit_cells(text):
-    """The text with the rule's areas on every device of the kit's standard cells, which the kit writes
-    without any. The project's own cells are left as written, so a missing area there still shows."""
-    return KIT_SUBCKT.sub(lambda match: annotate(match.group(1)), text)
-
-
 def main(paths):
     for one in paths:
         path = Path(one)

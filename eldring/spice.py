@@ -111,7 +111,7 @@ def _kit_cells(names):
             body = re.sub(r"\s[Ww]=\S+", "", body)
             text_out += parts + [body]
             found.add(one)
-    return junction.annotate_kit_cells("\n".join(text_out))
+    return "\n".join(text_out)
 
 
 INSTANCE = re.compile(r"^x\S*\s+(.*)$", re.I | re.M)
@@ -138,7 +138,7 @@ def netlist(cells=None, deck=""):
     rule = junction.RULE.read_text()
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
-        return rule + junction.annotate_kit_cells(Path(given).read_text())
+        return rule + Path(given).read_text()
     names = used_cells(deck) if cells is None else cells
     own = "\n".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
     used = set(re.findall(r"\b(\w+_ASAP7_75t_(?:R|L|SL))\b", own))

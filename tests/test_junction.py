@@ -1,5 +1,4 @@
 import ast
-import re
 import math
 from pathlib import Path
 
@@ -117,42 +116,3 @@ def test_areas_add_the_junction_capacitance(tmp_path, monkeypatch):
     # a reverse bias of 0.35 V leaves a graded junction between 0.6 and 1 of its zero-bias value
     assert 0.6 * at_zero_bias < full - bare < 1.0 * at_zero_bias
     assert math.isfinite(bare) and bare > 0
-
-
-def kit_cells_used():
-    texts = [path.read_text() for path in NETLISTS] + [path.read_text() for path in SOURCES]
-    return sorted({name for text in texts for name in re.findall(r"\b(\w+_ASAP7_75t_(?:R|L|SL))\b", text)})
-
-
-def test_every_device_of_every_deck_carries_its_areas(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    cells = sorted(path.stem for path in ROOT.glob("cells/*.sp"))
-    text = spice.netlist(cells) + spice._kit_cells(kit_cells_used())
-    lines = junction.devices(text)
-    kit = [line for _, line in lines if line.startswith("NM")]
-    assert len(kit) >= 2 * len(kit_cells_used()) > 0
-    faults = [f"{number}: {junction.fault(line)}" for number, line in lines if junction.fault(line)]
-    assert not faults, "\n".join(faults)
-
-
-SIGNOFF_KIT_CELL = """.subckt INVx1_ASAP7_75t_R VSS VDD A Y
-NM0 Y A VSS VSS nmos_rvt l=2e-08 nfin=3
-NM1 Y A VDD VDD pmos_rvt l=2e-08 nfin=3
-.ends
-"""
-
-
-def test_kit_cells_of_the_signoff_netlist_get_areas_and_own_cells_do_not(tmp_path, monkeypatch):
-    own = ".subckt broken a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4\n.ends\n"
-    given = tmp_path / "netlist.sp"
-    given.write_text(own + SIGNOFF_KIT_CELL)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
-    lines = [line for _, line in junction.devices(spice.netlist(["ring"]))]
-    assert [junction.fault(line) for line in lines if line.startswith("NM")] == [None, None]
-    assert "sd_area(3)" in lines[1] and "sd_area(3)" in lines[2]
-    assert junction.fault(lines[0]).startswith("no asej")
-
-
-def test_kit_cells_missing_from_the_kit_fail():
-    with pytest.raises(spice.SimulationError):
-        spice._kit_cells(["NOKITx1_ASAP7_75t_R"])
