@@ -652,3 +652,166 @@ The work itself found these faults.
        more gain at the top pump code.
      - model rows at ss_low_passives (blocks --model)
      - open (signoff/pending, crossings_run)
+
+Review of the junction-area, trim, lock and mismatch work
+---------------------------------------------------------
+
+The landed junction areas, trim, lock detector and mismatch bench were read by reviewers who had no
+part in them. Findings 52 to 65 came with the mismatch bench's first run (run MISMATCH-ss), and 66 to 69
+with a review of the revised trim. The matching trials for 56 to 65 were made on commit 43c80ed and
+are described in doc/notes/matching-integration.md and the notes it names. They did not land, because
+the loop bench's settling run at ss failed on the merged trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 15 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 52
+     - The bandwidth and peaking rows sample the lock code's fraction on a 0.5
+       MHz grid. With the fraction free the worst case reaches 6.49, 6.55 and
+       6.29 MHz and 1.08, 1.22 and 1.24 dB at tt, ss and ff.
+     - moderate
+     - Each case taken at its worst fraction.
+     - model test, bandwidth and peaking rows
+     - open (the gain trim that measures α comes first)
+   * - 53
+     - The highest bandwidth crosses 8 MHz at about 0.16 times the budget's
+       oscillator noise, because the bang-bang gain goes as 1/σ.
+     - serious until the jitter estimate exists
+     - Rows over half to the whole of the impulse-sensitivity estimate.
+     - jitter work's model rows
+     - open (signoff/pending, jitter)
+   * - 54
+     - α falls 4 to 5 times along a band as β falls, and the start-code table
+       is a fit of the nominal curve.
+     - serious under mismatch
+     - The trim measures α near the lock code.
+     - mismatch bandwidth rows
+     - open (signoff/pending)
+   * - 55
+     - The trim cannot see a part's proportional gain. Over 20 samples at ss
+       gm·I_cp·R over the DAC unit runs from 0.29 to 1.69 of nominal and the
+       trim fails in 11.
+     - serious
+     - A held-pump count window at the start code, on a proportional path that
+       can be held.
+     - mismatch bandwidth rows
+     - open (signoff/pending, mismatch_bandwidth_low)
+   * - 56
+     - The transconductor's single-instance loads, turn mirror and diodes put
+       −261 to +298 µA of rest current into the tail at ss.
+     - moderate
+     - Those devices as repeated units, the sinks and pair too.
+     - feed bench runs FEED-ss-0 and FEED-ss-2
+       (doc/notes/tail-feed-matching.md)
+     - trial: rest current σ 154 to 50 µA over seeds 1 to 20 at ss
+   * - 57
+     - The DAC bench's highest tail is 0.544 V at ss while the crossings reach
+       0.593 V, where the steps run 0.68 to 1.34 LSB.
+     - moderate
+     - A second DAC table at the blocks bench's highest tail, held by the step
+       row.
+     - dac_step row (blocks bench)
+     - trial: largest step 1.05, 1.06 and 1.17 LSB at the highest tail at ss,
+       tt and ff with the trial DAC (runs BLOCKS-ss-DACv4a, BLOCKS-tt-DACv4a and BLOCKS-ff-DACv4a); not landed
+       (doc/notes/matching-integration.md)
+   * - 58
+     - The kit's standard cells carry no junction areas.
+     - minor
+     - The rule's areas written onto every kit cell device, with a test over
+       every device of every deck.
+     - tests/test_junction.py
+     - open: written and taken back out until a loop run at ss is made with it
+       (signoff/pending, kit_junction_areas)
+   * - 59
+     - The pending list and notes cited a worktree and branches that are not in
+       the repository.
+     - moderate
+     - Runs named by name and commit, trials described precisely enough to
+       redo.
+     - signoff/pending and doc/notes
+     - fixed
+   * - 60
+     - The pump_mirror_ratio patch said that the pump current doubles at every
+       code.
+     - minor
+     - The patch says what it does, as measured.
+     - tests/faults/pump_mirror_ratio.patch
+     - fixed: up 1.67 to 1.94 times, down 1.43 to 1.88 times, up and down up to
+       27% apart at vmid (tt, ss, ff)
+   * - 61
+     - At ss with the passives low the model raises lock in 38 of 113 start-ups
+       in a false lock.
+     - serious at that crossing
+     - A start code nearer the lock code, and a lock detector that sees the
+       pump still on at the falling reference edge.
+     - calibration_low_passives, a logic case
+     - open (signoff/pending, crossings_run)
+   * - 62
+     - The mismatch bench reads its first segment 2.6 ns after power-down, 5 to
+       8% fast, because the bias's start-up overshoot holds ogate 25 mV high
+       for several ns.
+     - serious
+     - Readings only after the ring has settled, each judged by its drift.
+     - run TAILSETTLE-ss (doc/notes/mismatch-tail-settling.md), trial bench run
+       MISMATCH2-ss
+     - open: the settled bench took 4226 of 3000 periods and did not land
+       (signoff/pending, mismatch_settling)
+   * - 63
+     - The phase buffers carry most of the spacing error, and the ring's main
+       devices nearly as much.
+     - serious
+     - Buffer first stages as four 1-fin pairs, drivers as 1-fin units, ring
+       main devices as four units and cross-coupled devices as two.
+     - phase_spacing and duty_cycle rows; trial runs RB-T0 to RB-T3
+       (doc/notes/ring-buffer-matching.md)
+     - trial: 2.09 ps and 2.36% worst inside the range over seeds 1 to 20 at
+       ss, against 3.87 ps; not landed
+   * - 64
+     - The samples whose trim fails have a high fixed feed into the tail, from
+       single-instance tail source and transconductor devices.
+     - serious
+     - Those devices as repeated units.
+     - feed bench runs FEED-ss-0 to FEED-ss-2
+     - trial: total feed at code 0 σ 168 to 77 µA at ss, the rest now set by
+       the bias core
+   * - 65
+     - The DAC steps backwards in 8 of 20 samples, from the dump follower's
+       single devices and the shared level devices.
+     - serious
+     - Per-cell switches and a bank of sixteen 1-fin levels for each cell, four
+       follower units.
+     - dac_monotonic row; trial run DAC-v4a
+     - trial: 0.27 LSB worst of seeds 1 to 20 at ss at DC; not landed
+   * - 66
+     - The held pump does not measure the loop's α, because vmid is a 10 kΩ
+       source and the pump's matching amplifier rails.
+     - serious
+     - A low-impedance vmid, a pump that holds, a held-window bench.
+     - held-window project row
+     - open
+   * - 67
+     - The held window is not paid for in lock time.
+     - serious
+     - Faster divided clock in the trim's windows, reuse of the search's count.
+     - lock_time row
+     - open
+   * - 68
+     - At ss with the passives low an honest α trim fails, since gm·I_cp·R is
+       −20.3% there.
+     - serious at that crossing
+     - Pump current of the form V/R through R's resistor type.
+     - calibration_low_passives
+     - open
+   * - 69
+     - The plan quoted stale numbers for R, Cs, I_cp·R and α.
+     - moderate
+     - Plan corrected, held window at pump code 5 or below.
+     - held-window row
+     - open
