@@ -20,10 +20,10 @@ The settled bench found two more faults. It took 4226 oscillator periods at ss o
 
 ## Cause
 
-The loop rows at ss stand within a few percent of their limits (review findings 33 and 50), so any change to the blocks in the settling run can move them. The settling run at ss has the transistor DAC, bias, transconductor, pump and detectors in it, and of the four trials only the tail feed leaves the nominal DC figures unchanged to four digits. The trials were not run through the loop bench one at a time, so the change that moved the ss run is not known.
+The loop rows at ss stand within a few percent of their limits (review findings 33 and 50), so any change to the blocks in the settling run can move them. The settling run at ss has the transistor DAC, bias, transconductor, pump and detectors in it, and of the four trials only the tail feed leaves the nominal DC figures unchanged to four digits. The tail-feed trial alone, merged on the same commit with the behavioural copy taking every diode unit, was then run through the loop bench at ss (run LOOPFEED-ss, schematic): its settling run ended at cycle 69, 6 out of balance, as the merged run did. Its transistor run was stopped before its end. So even a change that leaves every DC figure of the blocks bench as it was moves the ss settling run out of its bound, which says more about how little margin that row has than about the tail feed.
 
-The bias of seed 17 oscillates at about 0.95 GHz with 22 mV on its PMOS gate line. In a bias deck of its own with every tail feed as its load (run BIASOSC-ss, 25 ns from power-down, peak to peak of pgate over 12 to 25 ns), seed 17 reads 22.3 mV and the other 19 seeds and the nominal part below 0.001 mV. Raising the gate line's capacitor from 10 to 50 fF takes seed 17 to 0.42 mV, but leaves every other seed still settling by 0.4 to 3.6 mV over the same window, and 100 fF does worse, so a larger capacitor alone is not the fix.
+The bias of seed 17 oscillates at about 0.95 GHz with 22 mV on its PMOS gate line. In a bias deck of its own with every tail feed of the merged trial cells as its load (run BIASOSC-ss, 25 ns from power-down, peak to peak of pgate over 12 to 25 ns), seed 17 reads 22.3 mV and the other 19 seeds and the nominal part below 0.001 mV. Raising the gate line's capacitor from 10 to 50 fF takes seed 17 to 0.42 mV, but leaves every other seed still settling by 0.4 to 3.6 mV over the same window, and 100 fF does worse, so a larger capacitor alone is not the fix.
 
 ## Fix
 
-The cell trials are not in the repository, and each note gives the cells precisely enough to build again. The next step runs the loop bench at ss on each trial alone, starting with the tail feed, whose blocks figures at tt, ss and ff equal those of the cells before, and then on the kit cells' junction areas. The settled bench needs one run per part, placed from its DC decks, to fit 3000 periods, and the bias needs a start-up and core loop that stays stable over the seeded parts, with a bias bench row on its settling.
+The cell trials are not in the repository, and each note gives the cells precisely enough to build again. The ss settling run needs margin of its own before any of these cells can land: its imbalance is at the bound of 4 on main and 6 with the tail-feed trial. The trials then go through the loop bench at ss one at a time. The settled bench needs fewer runs a part to fit 3000 periods, and a placement from the DC decks alone was 2.6 to 15.3% off (mismatch-dc-estimate.md), so a probe run ahead of the coverage run stays, and the bias needs a start-up and core loop that stays stable over the seeded parts, with a bias bench row on its settling.
