@@ -18,11 +18,11 @@ The DC decks between the probe and the release run give the part's DAC table, bi
 
 The bias's start-up overshoots and takes about 6 ns to settle at ss (mismatch-tail-settling.md), so the first segment that is read in a run waits 5.8 ns after the release of power-down. After a code step the next reading waits 2.0 ns, or 3.0 ns when the step is to code 0, and after a band change at a fixed code 0.4 ns. Each segment is read over its last two periods.
 
-Every reading carries its drift, which is the change of the period from one period to the next over those two periods, fitted for each of the eight phases and averaged (measure.period_drift). A reading whose drift exceeds 0.05% a period is not used. That segment runs again in a run of its own from power-down with twice its settling, and a segment that still drifts after the third run fails the part. A failed part leaves every row of the bench unprinted and the bench exits with an error. The release segment is read for its start-up alone, so its drift is printed but not judged.
+Every reading carries its drift, which is the change of the period from one period to the next over those two periods, fitted for each of the eight phases and averaged (a least-squares slope of the period against its index, over each phase, which the trial added to eldring/measure.py). A reading whose drift exceeds 0.05% a period is not used. That segment runs again in a run of its own from power-down with twice its settling, and a segment that still drifts after the third run fails the part. A failed part leaves every row of the bench unprinted and the bench exits with an error. The release segment is read for its start-up alone, so its drift is printed but not judged.
 
 ## Coverage
 
-The spacing and duty rows hold over every band that the logic's search can pick in the part and every code of that band inside 3.6 to 4.4 GHz. The bands are the model's own choice (model.search_picks, floor and floor+1 of every count) over the reference sweep of 225 to 275 MHz in steps of 0.5 MHz, on the part's table. For each such band the bench reads the lowest and highest codes whose frequency lies inside the range, code 0 and code 255 included where they do.
+The spacing and duty rows hold over every band that the logic's search can pick in the part and every code of that band inside 3.6 to 4.4 GHz. The bands are the model's own choice (the band search of eldring/model.py applied to the part's table, floor and floor+1 of every count) over the reference sweep of 225 to 275 MHz in steps of 0.5 MHz, on the part's table. For each such band the bench reads the lowest and highest codes whose frequency lies inside the range, code 0 and code 255 included where they do.
 
 The part's table is first estimated from the probe's row and the nominal table, and the release run reads the ends that the estimate gives. The table is then rebuilt through every reading of the part, and the bands and ends are found again. An end at code 0 or 255 must have been read at that code, and any other end must have a reading of its band within 1.5% of the range's own end (3.6 or 4.4 GHz). The ends that are not met are read in one further run, and a part whose ends are still not met after it fails. The spacing and duty of a part are the worst over every reading of one of its bands that lies inside the range widened by the same 1.5%.
 

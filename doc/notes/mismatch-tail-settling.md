@@ -19,7 +19,7 @@ The tail node's capacitance is not the cause. With 2 pF more on the tail the rin
 | ib_dac preset to 0.394 V | +5.26 | +0.12 | 0.036 |
 | every bias output and core gate preset | +3.72 | +0.10 | 0.035 |
 
-The error is against the frequency of the same run's last periods at 13 to 14 ns. The drift is measure.period_drift over the two periods before the given time, so a reading settles to the bench's limit of 0.05% a period at about 6 ns from the release at codes 128 and 255, and at about 6.5 ns at code 0.
+The error is against the frequency of the same run's last periods at 13 to 14 ns. The drift is the change of the period a period, fitted over the two periods before the given time, so a reading settles to the bench's limit of 0.05% a period at about 6 ns from the release at codes 128 and 255, and at about 6.5 ns at code 0.
 
 The trials are run TAILSETTLE-ss (schematic, ss, nominal devices, band 2, cells of commit 43c80ed). Each deck is core.oscillator_deck for band 2 at one code, 14 ns (10 ns for the presets), 3 ps maximum step, with netlists/oscillator.sp written into the deck, a 0 V source in series with each of the DAC's and the transconductor's outputs into the tail, and the bias's ogate, ngate and pgate, ib_tail, ib_dac, ib_vtoi, vctl and vmid written out. The presets are `.ic` lines with power-down released at 1 ps. A run with the kick device (nkick) left out never started, so the kick is needed.
 

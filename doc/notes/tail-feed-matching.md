@@ -21,7 +21,7 @@ The unit size differs between the two sides of the tail source and of the turn m
 
 The trial feed bench (a Python bench of its own, not landed, with an option that keeps the offsets of one device group alone) holds the tail at 0.5247 V, the nominal tail at code 128 on the target band at ss (run TAILFEED-ss), and applies eldring/mismatch.py with seeds 1 to 20 at 12 mV. Its own deck holds the bias with every tail feed as its load and the ring's tail source cut from cells/ring.sp under the ring's cell and instance names, so that every device carries the offset that it has in the core. The deck reads the ring source, the transconductor and the DAC (code 0) through their own sense sources. The transconductor's gain and rest come from characterise.vtoi_gain, and the DAC's span from characterise.bias_point (codes 0 and 255). Every figure is from the schematic. The nominal part gives the same figures before and after, a ring source of 342.7 µA, a rest current of −14.8 µA, a total feed of 289.5 µA at code 0, a gain of 1517.1 µS and a feed of 0.451 of the DAC's span.
 
-| figure at ss, seeds 1 to 20 | FEED-ss-0, cells of 43c80ed | FEED-ss-1, cells of fb00963 | FEED-ss-2, cells of a307457 |
+| figure at ss, seeds 1 to 20 | FEED-ss-0, cells of 43c80ed | FEED-ss-1, trial cells FEED-1 | FEED-ss-2, trial cells FEED-2 |
 |---|---|---|---|
 | ring tail source (µA) | 252 to 554, σ 87.2 | 253 to 578, σ 82.6 | 253 to 578, σ 82.6 |
 | transconductor rest (µA) | −264 to 409, σ 154.0 | −142 to 57, σ 48.4 | −151 to 64, σ 49.5 |
@@ -35,7 +35,7 @@ Sample 16 reads a rest current of 409 µA here, outside the mismatch bench's ran
 
 ### Share of each group
 
-Each row keeps the offsets of one group and clears all others (`--groups`), as σ over the same 20 seeds. Run FEED-ss-0g ran the trial feed bench on the cells of 43c80ed, and FEED-ss-1g the same bench on its own cells. The renamed units draw new offsets, so each figure also carries the luck of 20 draws (the single Ntail_n drew 8.3 mV rms over these seeds, its four units 6.7 mV rms for their mean).
+Each row keeps the offsets of one group and clears all others, as σ over the same 20 seeds. Run FEED-ss-0g ran the trial feed bench on the cells of 43c80ed, and FEED-ss-1g the same bench on its own cells. The renamed units draw new offsets, so each figure also carries the luck of 20 draws (the single Ntail_n drew 8.3 mV rms over these seeds, its four units 6.7 mV rms for their mean).
 
 | group | into the tail, before (µA) | after (µA) | gain, before (µS) | after (µS) |
 |---|---|---|---|---|
