@@ -54,7 +54,9 @@ SETTLING_FREE = 2.5e-9
 SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
 SETTLING_AFTER = 40
-SETTLING_MOST = 50
+# The step's early decisions take the code about 0.15 LSB low in the 2^-7 gear, and winning it back overshoots,
+# so a window can stay out of balance until about 58 cycles after the step. The run may go on to 80.
+SETTLING_MOST = 80
 SETTLING_DECISIONS = 18
 SETTLING_COMPARED = 40
 FINE_GEAR = 2

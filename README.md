@@ -94,7 +94,7 @@ The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching row
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 
-The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 70 at the latest. It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
+The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 100 at the latest. It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
 
 The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 
