@@ -54,8 +54,8 @@ SETTLING_FREE = 2.5e-9
 SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
 SETTLING_AFTER = 40
-# The step's early decisions take the code about 0.15 LSB low in the 2^-7 gear, and winning it back overshoots,
-# so a window can stay out of balance until about 58 cycles after the step. The run may go on to 80.
+# The step's early decisions take the code about 0.13 LSB low in the 2^-7 gear, and as many late ones win it
+# back, so the first balanced window can come about 50 cycles after the step. The run may go on to 80.
 SETTLING_MOST = 80
 SETTLING_DECISIONS = 18
 SETTLING_COMPARED = 40
@@ -266,12 +266,23 @@ def loop_figures(waves, reference, step_cycle):
         raise RuntimeError(f"{errors.size} cycles paired of {len(reference)}")
     falling = edges(waves, "ref_clk", "falling")
     falling = falling[falling > reference_edges[0]][:errors.size]
-    decisions = sampled_bits(waves, ["late"], falling - 20e-12)[0]
+    # A decision near the BBPD's decision point resolves as late as the falling edge, so the decision is read
+    # there, where the accumulator's bridge reads it, and not before.
+    decisions = sampled_bits(waves, ["late"], falling)[0]
     code_probes = [f"xcore.code{bit}" for bit in range(8)]
     bits = sampled_bits(waves, code_probes, falling + 0.25 / spice.parameter("fref"))
     codes = sum(bit << index for index, bit in enumerate(bits))
     return {"reference": reference_edges, "errors": errors, "decisions": decisions, "codes": codes,
             "step_cycle": step_cycle}
+
+
+def check_decisions(run, preset, gear, first_gear=None, first_decisions=0):
+    """Stop if the decisions read from the waves do not give the codes that the accumulator gave."""
+    _, codes = model.replay(preset, run["decisions"], gear, first_gear, first_decisions)
+    wrong = np.flatnonzero(np.asarray(codes) != run["codes"])
+    if wrong.size:
+        raise RuntimeError(f"the decisions read at the falling edges do not give the accumulator's code at cycle "
+                           f"{wrong[0]}")
 
 
 def held_windows(reference):
@@ -318,6 +329,7 @@ def settling_run(folder, fit, band, preset, target):
     if len(reference) < settle.minimum:
         raise RuntimeError(f"the settling run ended after {len(reference)} cycles, before its first window")
     run = loop_figures(waves, reference, SETTLING_BEFORE)
+    check_decisions(run, preset, FINE_GEAR, TRACKING_GEAR, SETTLING_DECISIONS)
     last = run["reference"][-WINDOW - 1:]
     run["vctl"] = behavioural.window_mean(waves["time"], waves["v(xcore.vctl)"], last[0], last[-1])
     run["offset"] = behavioural.window_mean(waves["time"], waves["v(xcore.vctl)"] - waves["v(xcore.vmid)"], last[0],
@@ -402,6 +414,7 @@ def transistor_run(folder, band, balance, before, after, shift, gear, first_gear
                   "reference edges and the collapse",
                   file=sys.stderr)
     run = loop_figures(waves, reference, before)
+    check_decisions(run, preset, gear, first_gear, first_decisions)
     run["preset"], run["step"] = preset, step
 
     # ring periods in each divided cycle
