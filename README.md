@@ -80,7 +80,7 @@ The blocks bench fits the loop model from its own runs. Its figures below come f
 
 The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.45% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
 
-The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 578 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCH-ss (commit 4fa9da4, run folder build/mismatch_ss, schematic, bandwidth from the model) gave the figures below on the present cells. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land, because the loop bench's settling run at ss ended 6 out of balance with them, and the settled bench took 4226 oscillator periods and found a part (seed 17) whose bias holds a limit cycle.
+The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 578 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCH-ss (commit 4fa9da4, run folder build/mismatch_ss, schematic, bandwidth from the model) gave the figures below on the present cells. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land, because the loop bench's settling run at ss ended 6 out of balance with them, and the settled bench took 4226 oscillator periods and found a part (seed 17) whose bias holds a limit cycle. The bias's start-up kick is now sensed on its output mirror's gate, which ends that limit cycle and the overshoot of the bias outputs after power-down (doc/notes/bias-startup-kick.md).
 
 | figure, worst of 20 samples at ss | limit | figure | sample |
 |---|---|---|---|
