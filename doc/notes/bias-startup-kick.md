@@ -79,29 +79,29 @@ A follower from vdd to ngate, gated by the kick node, was also tried beside the 
 
 ## Effect on the blocks bench
 
-The ring now starts later at ss, because the tail current is still 63% low 1 ns after the release and 7% low at 2.6 ns. The bench's readings are taken later in turn, and they are closer to settled. A run of band 2 at code 157 from power-down at ss (run DRIFTCHECK-ss, 20 ns) reads −1.06% against its settled frequency at 4 ns, −0.07% at 6 ns and −0.003% at 8 ns, where the cell of main reads +1.87%, +0.23% and +0.03%. The drift run at 100 °C of the blocks bench on main read band 2 at code 156 as 4.0149 GHz, while the same part settles at 3.9998 GHz at code 157, one LSB (6.2 MHz) higher, so that reading was about 0.5% fast and the drift of 0.45% at ss was understated. With the fix the same reading is 3.9988 GHz against 3.9990 GHz settled.
+The ring now starts later at ss (it starts sooner at tt and ff), because the tail current is still 63% low 1 ns after the release and 7% low at 2.6 ns. The bench's readings are taken later in turn, and they are closer to settled. A run of band 2 at code 157 from power-down at ss (run DRIFTCHECK-ss, 20 ns) reads −1.06% against its settled frequency at 4 ns, −0.07% at 6 ns and −0.003% at 8 ns, where the cell of main reads +1.87%, +0.23% and +0.03%. The drift run at 100 °C of the blocks bench on main read band 2 at code 156 as 4.0149 GHz, while the same part settles at 3.9998 GHz at code 157, one LSB (6.2 MHz) higher, so that reading was about 0.5% fast and the drift of 0.45% at ss was understated. With the fix the same reading is 3.9988 GHz against 3.9990 GHz settled.
 
-| figure | limit | BLOCKSMAIN-ss | BLOCKS-ss | FINAL-ff | BLOCKS-ff |
-|---|---|---|---|---|---|
-| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.159 | 1.158 | 2.29 | 2.286 |
-| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 5.200 | 5.195 | 9.05 | 9.047 |
-| worst overlap of adjacent bands (%) | ≥ 3 | 36.63 | 36.44 | 55.4 | 55.44 |
-| worst adjacent-phase spacing error (ps) | ≤ 3 | 0.549 | 0.535 | 0.33 | 0.327 |
-| start-up from power-down (ns) | ≤ 100 | 1.79 | 4.10 | 1.87 | 1.31 |
-| drift of a fixed band and code, 0 to 100 °C (%) | | 0.45 | 0.78 | 1.08 | 0.94 |
-| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 4.15 | 3.80 | 10.84 | 10.82 |
-| largest DAC step (LSB) | ≤ 1.3 | 1.292 | 1.292 | 1.17 | 1.168 |
-| DAC step near the target band (MHz per LSB) | | 6.153 | 6.099 | 8.11 | 8.105 |
-| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | −10.15 | −10.13 | −4.8 | −4.80 |
-| lowest and highest bandwidth after trim (MHz) | 4 to 8 | 4.10, 6.22 | 4.30, 6.22 | 4.14, 5.84 | 4.14, 5.86 |
-| jitter-transfer peaking (dB) | ≤ 1 | 1.12 | 0.87 | 0.98 | 0.99 |
-| lock time, worst over the sweep (µs) | ≤ 5 | 3.74 | 4.19 | 4.12 | 4.15 |
-| simulated oscillator periods | ≤ 600 | 393 | 453 | 557 | 532 |
-| bias overshoot (mV) | ≤ 5 | 112.7 | 0.0 | | 0.0 |
-| bias outputs settled to 0.1% (ns) | ≤ 5 | 6.14 | 4.63 | | 1.88 |
-| bias pgate ripple (mV) | ≤ 0.1 | 0.00006 | 0.000001 | | 0.000009 |
+| figure | limit | FINAL-tt | BLOCKS-tt | BLOCKSMAIN-ss | BLOCKS-ss | FINAL-ff | BLOCKS-ff |
+|---|---|---|---|---|---|---|---|
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.568 | 1.159 | 1.158 | 2.29 | 2.286 |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 7.075 | 5.200 | 5.195 | 9.05 | 9.047 |
+| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 51.58 | 36.63 | 36.44 | 55.4 | 55.44 |
+| worst adjacent-phase spacing error (ps) | ≤ 3 | 0.39 | 0.405 | 0.549 | 0.535 | 0.33 | 0.327 |
+| start-up from power-down (ns) | ≤ 100 | 3.41 | 2.29 | 1.79 | 4.10 | 1.87 | 1.31 |
+| drift of a fixed band and code, 0 to 100 °C (%) | | 1.71 | 1.65 | 0.45 | 0.78 | 1.08 | 0.94 |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.68 | 10.67 | 4.15 | 3.80 | 10.84 | 10.82 |
+| largest DAC step (LSB) | ≤ 1.3 | 1.21 | 1.210 | 1.292 | 1.292 | 1.17 | 1.168 |
+| DAC step near the target band (MHz per LSB) | | 8.04 | 8.046 | 6.153 | 6.099 | 8.11 | 8.105 |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | 0 | −10.15 | −10.13 | −4.8 | −4.80 |
+| lowest and highest bandwidth after trim (MHz) | 4 to 8 | 4.34, 6.21 | 4.33, 6.23 | 4.10, 6.22 | 4.30, 6.22 | 4.14, 5.84 | 4.14, 5.86 |
+| jitter-transfer peaking (dB) | ≤ 1 | 0.84 | 0.82 | 1.12 | 0.87 | 0.98 | 0.99 |
+| lock time, worst over the sweep (µs) | ≤ 5 | 3.90 | 3.91 | 3.74 | 4.19 | 4.12 | 4.15 |
+| simulated oscillator periods | ≤ 600 | 506 | 475 | 393 | 453 | 557 | 532 |
+| bias overshoot (mV) | ≤ 5 | | 0.0 | 112.7 | 0.0 | | 0.0 |
+| bias outputs settled to 0.1% (ns) | ≤ 5 | | 3.03 | 6.14 | 4.63 | | 1.88 |
+| bias pgate ripple (mV) | ≤ 0.1 | | 0 | 0.00006 | 0.000001 | | 0.000009 |
 
-BLOCKSMAIN-ss repeats every figure of FINAL-ss that the README gives. The model rows at ss moved because the DAC's step near the target band reads 0.9% lower, which lowers the model's α at mid pump code from 0.1026 to 0.1007 and raises the σ at which the BBPD is linearised from 2.80 to 2.97 ps. The peaking row at ss now passes, but by a margin that a change of 1 or 2% in the gains can take away, so it is not counted as fixed by this change.
+BLOCKSMAIN-ss repeats every figure of FINAL-ss in the README apart from the CPU time. The model rows at ss moved because the DAC's step near the target band reads 0.9% lower, which lowers the model's α at mid pump code from 0.1026 to 0.1007 and raises the σ at which the BBPD is linearised from 2.80 to 2.97 ps. The peaking row at ss now passes, but by a margin that a change of 1 or 2% in the gains can take away, so it is not counted as fixed by this change.
 
 ## Measurement
 
@@ -113,7 +113,7 @@ The release deck is eldring.characterise.bias_release. It holds the bias with it
 | BIASSEEDS-ss | characterise.bias_release at ss, tail 0.5247 V, nominal and seeds 1 to 20 | e5737da | schematic |
 | BIAS-tt, BIAS-ff | characterise.bias_release, tail 0.496 V, nominal | e5737da | schematic |
 | BIASTRIAL | the trials above, with the release deck before it was committed | 1faaeea cells | schematic |
-| BLOCKS-ss, BLOCKS-ff | `python3 benches/blocks.py --corner ss` (and `--corner ff`) | e5737da | schematic, model rows from the model |
+| BLOCKS-tt, BLOCKS-ss, BLOCKS-ff | `python3 benches/blocks.py --corner ss` (and `--corner tt`, `--corner ff`) | e5737da | schematic, model rows from the model |
 | BLOCKSMAIN-ss | the same bench at ss with the bias cell of main in place of the fix | e5737da | schematic, model rows from the model |
 | BIASCELL-ss, BIASCELL-ff | `python3 -m eldring.sim benches/cells/bias.sp --corner ss` (and `--corner ff`), and at ff with the bias cell of main | e5737da | schematic |
 | DRIFTCHECK-ss | core.run_oscillator for band 2 at code 157 from power-down, 20 ns, 3 ps step, with the fix and with the bias cell of main, the frequency over two periods against the mean after 16 ns | e5737da | schematic |
