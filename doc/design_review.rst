@@ -658,9 +658,9 @@ Review of the junction-area, trim, lock and mismatch work
 
 The landed junction areas, trim, lock detector and mismatch bench were read by reviewers who had no
 part in them. Findings 52 to 65 came with the mismatch bench's first run (run MISMATCH-ss), and 66 to 69
-with a review of the revised trim. The matching trials for 56 to 65 were made on commit 43c80ed and
-are described in doc/notes/matching-integration.md and the notes it names. They did not land, because
-the loop bench's settling run at ss failed on the merged trial.
+with a review of the revised trim. The matching trials for 56 to 65 were made on commit 43c80ed and again on commit 1faaeea, and
+are described in doc/notes/matching-integration.md and the notes it names. Of them the bias start-up
+and the loop bench's reading of the decisions landed. Findings 70 to 72 came with the second attempt.
 
 .. list-table::
    :header-rows: 1
@@ -710,7 +710,9 @@ the loop bench's settling run at ss failed on the merged trial.
      - Those devices as repeated units, the sinks and pair too.
      - feed bench runs FEED-ss-0 and FEED-ss-2
        (doc/notes/tail-feed-matching.md)
-     - trial: rest current σ 154 to 50 µA over seeds 1 to 20 at ss
+     - trial: FEED-2 rebuilt on 1faaeea meets every loop row at ss and tt (runs
+       LOOPREAD-ss and LOOPREAD-tt) but takes the ff transistor run out of
+       lock, 15.41 ps against 15 (doc/notes/loop-ff-tail-feed.md); not landed
    * - 57
      - The DAC bench's highest tail is 0.544 V at ss while the crossings reach
        0.593 V, where the steps run 0.68 to 1.34 LSB.
@@ -718,16 +720,16 @@ the loop bench's settling run at ss failed on the merged trial.
      - A second DAC table at the blocks bench's highest tail, held by the step
        row.
      - dac_step row (blocks bench)
-     - trial: largest step 1.05, 1.06 and 1.17 LSB at the highest tail at ss,
-       tt and ff with the trial DAC (runs BLOCKS-ss-DACv4a, BLOCKS-tt-DACv4a and BLOCKS-ff-DACv4a); not landed
-       (doc/notes/matching-integration.md)
+     - trial: the held-pair trial DAC holds 1.05 to 1.08 LSB at the highest
+       tail at tt, ss and ff in the merged trial M2
+       (doc/notes/matching-integration.md); not landed with that DAC
    * - 58
      - The kit's standard cells carry no junction areas.
      - minor
      - The rule's areas written onto every kit cell device, with a test over
        every device of every deck.
      - tests/test_junction.py
-     - open: written and taken back out until a loop run at ss is made with it
+     - open: part of the merged trial M2, whose loop runs did not finish
        (signoff/pending, kit_junction_areas)
    * - 59
      - The pending list and notes cited a worktree and branches that are not in
@@ -761,8 +763,11 @@ the loop bench's settling run at ss failed on the merged trial.
      - Readings only after the ring has settled, each judged by its drift.
      - run TAILSETTLE-ss (doc/notes/mismatch-tail-settling.md), trial bench run
        MISMATCH2-ss
-     - open: the settled bench took 4226 of 3000 periods and did not land
-       (signoff/pending, mismatch_settling)
+     - partly fixed: the bias start-up no longer overshoots (112.7 to 0.0 mV at
+       ss, blocks rows bias_overshoot, bias_settle and bias_ripple,
+       doc/notes/bias-startup-kick.md); the settled bench took 3189 periods on
+       the old cells and about 3540 on the merged trial against 3000, so the
+       bench did not land (signoff/pending, mismatch_settling)
    * - 63
      - The phase buffers carry most of the spacing error, and the ring's main
        devices nearly as much.
@@ -771,8 +776,9 @@ the loop bench's settling run at ss failed on the merged trial.
        main devices as four units and cross-coupled devices as two.
      - phase_spacing and duty_cycle rows; trial runs RB-T0 to RB-T3
        (doc/notes/ring-buffer-matching.md)
-     - trial: 2.09 ps and 2.36% worst inside the range over seeds 1 to 20 at
-       ss, against 3.87 ps; not landed
+     - trial: rebuilt on 1faaeea with every blocks row met at tt, ss and ff
+       (runs RB-BLOCKS-tt-2, -ss-2, -ff-2); in the merged trial M2 seeds 1 to 7
+       read 0.73 to 2.18 ps from settled readings; not landed
    * - 64
      - The samples whose trim fails have a high fixed feed into the tail, from
        single-instance tail source and transconductor devices.
@@ -780,7 +786,7 @@ the loop bench's settling run at ss failed on the merged trial.
      - Those devices as repeated units.
      - feed bench runs FEED-ss-0 to FEED-ss-2
      - trial: total feed at code 0 σ 168 to 77 µA at ss, the rest now set by
-       the bias core
+       the bias core; not landed (row 56)
    * - 65
      - The DAC steps backwards in 8 of 20 samples, from the dump follower's
        single devices and the shared level devices.
@@ -788,7 +794,10 @@ the loop bench's settling run at ss failed on the merged trial.
      - Per-cell switches and a bank of sixteen 1-fin levels for each cell, four
        follower units.
      - dac_monotonic row; trial run DAC-v4a
-     - trial: 0.27 LSB worst of seeds 1 to 20 at ss at DC; not landed
+     - trial: held pairs keep the carries at 0.81 to 0.83 LSB and converge at
+       ff (run BLOCKS-ff-held), M2 seeds 1 to 7 step no less than 0.45 LSB, but
+       the loop bench's ff transients crawl with that DAC under KLU (run
+       KLUCHECK-ff, doc/notes/dac-ff-operating-point.md); not landed
    * - 66
      - The held pump does not measure the loop's α, because vmid is a 10 kΩ
        source and the pump's matching amplifier rails.
@@ -815,3 +824,30 @@ the loop bench's settling run at ss failed on the merged trial.
      - Plan corrected, held window at pump code 5 or below.
      - held-window row
      - open
+   * - 70
+     - The loop bench read each decision 20 ps before the falling edge of
+       ref_clk, where the accumulator reads it at the edge, and so counted a
+       settling run 6 out of balance that the accumulator had stopped at 4.
+     - serious
+     - Decisions read at the edge, and the accumulator replayed through them
+       against the sampled codes.
+     - loop bench, runs LOOPREADMAIN-ss and LOOPREADMAIN-ff
+       (doc/notes/loop-settling-decision-read.md)
+     - fixed
+   * - 71
+     - With seed 17's offsets the bias's start-up branch stays on at the
+       operating point and closes a second loop through pgate, which
+       oscillates.
+     - serious
+     - Start-up sensed on ogate by an 8-fin slvt device, slow kick.
+     - bias rows of the blocks bench, run BIASSEEDS-ss
+       (doc/notes/bias-startup-kick.md)
+     - fixed; the PTAT core's own spread is open (signoff/pending,
+       bias_stability)
+   * - 72
+     - The loop bench's transients at ff crawl under KLU with the held-pair
+       trial DAC.
+     - serious
+     - Not found yet.
+     - run KLUCHECK-ff (doc/notes/dac-ff-operating-point.md)
+     - open (signoff/pending, dac_monotonic)

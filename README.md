@@ -22,24 +22,27 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models, and every device carries the junction areas and perimeters of one geometry rule (netlists/junction.sp). Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The block figures below come from blocks bench runs of the merged tree of commit dd21289, one at each corner, in build/final/tt, build/final/ss and build/final/ff (runs FINAL-tt, FINAL-ss and FINAL-ff). Those runs wrote the parameter sets in tests/cases/, on which the trim's tables and centre were refitted (`python3 -m eldring.trim_fit`), and the model figures come from the model rows run again on those sets with the refitted trim (build/final/model_tt, model_ss and model_ff). The loop figures come from loop bench runs of commit ce9fc35 with the transistor run's step at cycle 8, as committed in b9a77bb, one at each corner in build/check8/tt, ss and ff (runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff). Rows that miss their limit are in signoff/pending with the reason.
+The block figures below come from blocks bench runs of commit e5737da, one at each corner (runs BLOCKS-tt, BLOCKS-ss and BLOCKS-ff, doc/notes/bias-startup-kick.md), whose bias start-up no longer overshoots. The trim's tables and centre were refitted (`python3 -m eldring.trim_fit`) on the parameter sets in tests/cases/, which runs FINAL-tt, FINAL-ss and FINAL-ff of commit dd21289 wrote before that change. The bias moved every nominal output current by less than 0.1%, so those sets were kept. The loop figures come from loop bench runs of commit ce9fc35 with the transistor run's step at cycle 8, as committed in b9a77bb, one at each corner in build/check8/tt, ss and ff (runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff). Rows that miss their limit are in signoff/pending with the reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | FINAL, schematic |
-| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 5.20 | 9.05 | FINAL, schematic |
-| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 36.6 | 55.4 | FINAL, schematic |
-| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.39 | 0.55 | 0.33 | FINAL, schematic |
-| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 3.41 | 1.79 | 1.87 | FINAL, schematic |
-| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.68 | 4.15 | 10.84 | FINAL, schematic |
-| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | FINAL, schematic |
-| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | FINAL, schematic |
-| simulated oscillator periods of the blocks bench | ≤ 600 | 506 | 393 | 557 | FINAL |
-| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.90 | 3.74 | 4.12 | FINAL, model with the logic |
-| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.34 | 4.10 | 4.14 | FINAL, model |
-| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.21 | 6.22 | 5.84 | FINAL, model |
-| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.84 | **1.12** | 0.98 | FINAL, model |
-| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | FINAL, model |
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | BLOCKS, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.07 | 5.20 | 9.05 | BLOCKS, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 36.4 | 55.4 | BLOCKS, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.41 | 0.53 | 0.33 | BLOCKS, schematic |
+| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 2.29 | 4.10 | 1.31 | BLOCKS, schematic |
+| bias gate overshoot after the power-down release (mV) | ≤ 5 | 0.0 | 0.0 | 0.0 | BLOCKS, schematic |
+| bias outputs within 0.1% after the release (ns) | ≤ 5 | 3.03 | 4.63 | 1.88 | BLOCKS, schematic |
+| bias core gate ripple, 12 to 25 ns (mV) | ≤ 0.1 | 0.000 | 0.000 | 0.000 | BLOCKS, schematic |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.67 | 3.80 | 10.82 | BLOCKS, schematic |
+| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | BLOCKS, schematic |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | BLOCKS, schematic |
+| simulated oscillator periods of the blocks bench | ≤ 600 | 475 | 453 | 532 | BLOCKS |
+| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.91 | 4.19 | 4.15 | BLOCKS, model with the logic |
+| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.33 | 4.30 | 4.14 | BLOCKS, model |
+| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.23 | 6.22 | 5.86 | BLOCKS, model |
+| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.82 | 0.87 | 0.99 | BLOCKS, model |
+| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | BLOCKS, model |
 | largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 4.40 | 3.59 | 4.54 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
 | BBPD imbalance over the last 20 cycles | ≤ 4 | 4 | 4 | 4 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
 | integral correction from one LSB low (LSB) | ≥ 0.5 | 0.93 | 0.84 | 1.07 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
@@ -59,26 +62,26 @@ The block figures below come from blocks bench runs of the merged tree of commit
 
 Figures in bold miss their limit. The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, spur and flow rows are not built yet. All of these are listed in signoff/pending.
 
-The blocks bench fits the loop model from its own runs. Its figures below come from runs FINAL-tt, FINAL-ss and FINAL-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Run CI-7 repeated every one of its rows on this tree, with 440 to 504 CPU s a corner against the 830 to 917 s of runs FINAL.
+The blocks bench fits the loop model from its own runs. Its figures below come from runs BLOCKS-tt, BLOCKS-ss and BLOCKS-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. The drift at ss rose from the 0.45% of run FINAL-ss to 0.78%, because the old bias had not settled when the drift was read at 100 °C and so read it about 0.5% fast (doc/notes/bias-startup-kick.md).
 | figure | tt | ss | ff |
 |---|---|---|---|
-| target band, lock code | 5, 122.3 | 2, 156.4 | 12, 135.2 |
-| DAC span near the target band (% of frequency) | 50.6 | 40.8 | 52.3 |
-| DAC step near the target band (MHz per LSB) | 8.04 | 6.15 | 8.11 |
+| target band, lock code | 5, 122.3 | 2, 156.9 | 12, 135.3 |
+| DAC span near the target band (% of frequency) | 50.6 | 40.4 | 52.3 |
+| DAC step near the target band (MHz per LSB) | 8.05 | 6.10 | 8.11 |
 | DAC LSB, full scale (µA) | 2.84, 725 | 2.52, 642 | 3.89, 993 |
-| drift of a fixed band and code, 0 to 100 °C (%) | 1.71 | 0.45 | 1.08 |
+| drift of a fixed band and code, 0 to 100 °C (%) | 1.65 | 0.78 | 0.94 |
 | transconductor gain into the tail (mS) | 1.89 | 1.52 | 2.41 |
 | pump current, codes 0 and 7 (µA) | 13.0, 27.7 | 11.9, 23.0 | 16.3, 36.3 |
 | worst pump up/down mismatch over vmid ± 150 mV (%) | 10.1 | 15.4 | 5.9 |
-| α at mid pump code, target band | 0.164 | 0.103 | 0.143 |
-| trim count difference, codes 16 and 240 | 117 | 90 | 119 |
+| α at mid pump code, target band | 0.164 | 0.101 | 0.143 |
+| trim count difference, codes 16 and 240 | 117 | 89 | 119 |
 | BBPD decision point after ref_clk (ps) | 1.23 | 2.23 | −0.28 |
 | PFD reset pulse (ps) | 51.1 | 70.2 | 39.8 |
-| σ of the phase error at which the BBPD is linearised (ps, model) | 3.29 | 2.80 | 3.56 |
-| oscillator noise in the model, budget share (ps per cycle) | 1.34 | 1.08 | 1.26 |
-| CPU time of the bench (s) | 857 | 830 | 917 |
+| σ of the phase error at which the BBPD is linearised (ps, model) | 3.30 | 2.97 | 3.59 |
+| oscillator noise in the model, budget share (ps per cycle) | 1.34 | 1.07 | 1.26 |
+| CPU time of the bench (s) | 566 | 687 | 532 |
 
-The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.45% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
+The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.78% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
 
 The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 578 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCH-ss (commit 4fa9da4, run folder build/mismatch_ss, schematic, bandwidth from the model) gave the figures below on the present cells. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land, because the loop bench's settling run at ss ended 6 out of balance with them, and the settled bench took 4226 oscillator periods and found a part (seed 17) whose bias holds a limit cycle. The bias's start-up kick is now sensed on its output mirror's gate, which ends that limit cycle and the overshoot of the bias outputs after power-down (doc/notes/bias-startup-kick.md).
 
@@ -94,7 +97,7 @@ The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching row
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 
-The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 100 at the latest. It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
+The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 100 at the latest. The bench reads each decision at the falling edge of ref_clk, where the accumulator reads it, and replays the accumulator through those decisions against the codes sampled in the run, so that the bench and the accumulator cannot count different decisions unnoticed (doc/notes/loop-settling-decision-read.md). It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
 
 The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 

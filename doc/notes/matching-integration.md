@@ -27,3 +27,31 @@ The bias of seed 17 oscillates at about 0.95 GHz with 22 mV on its PMOS gate lin
 ## Fix
 
 The cell trials are not in the repository, and each note gives the cells precisely enough to build again. The ss settling run needs margin of its own before any of these cells can land: its imbalance is at the bound of 4 on main and 6 with the tail-feed trial. The trials then go through the loop bench at ss one at a time. The settled bench needs fewer runs a part to fit 3000 periods, and a placement from the DC decks alone was 2.6 to 15.3% off (mismatch-dc-estimate.md), so a probe run ahead of the coverage run stays, and the bias needs a start-up and core loop that stays stable over the seeded parts, with a bias bench row on its settling.
+
+## Second attempt
+
+The trials were built again on commit 1faaeea, each as described in its note: the matched ring and buffers (ring-buffer-matching.md), the tail feed FEED-2 (tail-feed-matching.md), a DAC whose switch pairs are one gated switch and one device held on (dac-matching.md), the settled bench in one paused run a part (mismatch-settled-bench.md), the kit cells' junction areas of commit 3b8c0fe and the bias start-up of bias-startup-kick.md. Of these only the bias start-up and the loop bench's reading of the decisions landed.
+
+The settling run's imbalance of 6 at ss was not a settling fault. The bench read each decision 20 ps before the falling edge of ref_clk, where the accumulator reads it at the edge, and one late decision was counted where the accumulator had taken an early one (loop-settling-decision-read.md). The bench now reads at the edge and replays the accumulator through the decisions against the sampled codes, and the settling run may go on to cycle 100 (loop-settling-margin.md).
+
+Every trial merged (run M2, schematic, model rows from the run's own parameter sets) gave these blocks figures, with every blocks row met except gain tracking, which is already a listed miss.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lowest and highest frequency (GHz) | 1.54, 7.03 | 1.14, 5.21 | 2.24, 8.93 |
+| band overlap (%), band spacing error (ps) | 53.0, 0.39 | 37.9, 0.54 | 57.4, 0.34 |
+| start-up (ns), reach margin (%) | 2.33, 10.84 | 3.94, 4.24 | 1.35, 11.06 |
+| largest DAC step at the operating and the highest tail (LSB) | 1.21, 1.08 | 1.09, 1.05 | 1.21, 1.07 |
+| gain tracking against tt (%) | 0 | −9.92 | −5.03 |
+| model bandwidth (MHz), peaking (dB), lock time (µs) | 4.33 to 6.12, 0.91, 3.78 | 4.12 to 6.37, 0.98, 3.71 | 4.13 to 6.27, 0.94, 3.94 |
+| oscillator periods, CPU time (s) | 474, 1533 | 450, 1757 | 529, 1548 |
+
+The CPU times were taken with eight benches sharing the machine.
+
+The settled bench on the merged cells read the first seven parts at ss with a worst spacing error of 2.18 ps, a worst duty error of 2.21%, no DAC step below 0.45 LSB and no reading drifting more than 0.036% a period (mismatch-settled-bench.md). At its 158 periods a part it would have taken about 3540 periods against the 3000 of mismatch_periods, so it was stopped.
+
+The loop bench at ff on the merged cells did not get past its settling preset deck in 35 CPU minutes. With the held-pair DAC and KLU the transient crawls (dac-ff-operating-point.md), so the DAC cannot land until the loop's decks run with it at ff. The tail feed alone had already taken the ff transistor run out of lock (15.41 ps against 15, loop-ff-tail-feed.md).
+
+## What is left
+
+The trials need, in this order, a DAC whose transients run under KLU at ff, a settled bench that fits 3000 periods with the merged cells (shorter waits measured on those cells, or fewer nominal bands), and a transistor run whose lock judgement does not turn on where the 2^-4 gear's limit cycle stands at its step, since each cell change so far has moved the ss or ff loop rows across their limits without a fault of its own.
