@@ -659,8 +659,8 @@ Review of the junction-area, trim, lock and mismatch work
 The landed junction areas, trim, lock detector and mismatch bench were read by reviewers who had no
 part in them. Findings 52 to 65 came with the mismatch bench's first run (run MISMATCH-ss), and 66 to 69
 with a review of the revised trim. The matching trials for 56 to 65 were made on commit 43c80ed and again on commit 1faaeea, and
-are described in doc/notes/matching-integration.md and the notes it names. Of them the bias start-up
-and the loop bench's reading of the decisions landed. Findings 70 to 72 came with the second attempt.
+are described in doc/notes/matching-integration.md and the notes it names. Of them only the loop bench's
+reading of the decisions landed. Findings 70 to 72 came with the second attempt.
 
 .. list-table::
    :header-rows: 1
@@ -763,11 +763,11 @@ and the loop bench's reading of the decisions landed. Findings 70 to 72 came wit
      - Readings only after the ring has settled, each judged by its drift.
      - run TAILSETTLE-ss (doc/notes/mismatch-tail-settling.md), trial bench run
        MISMATCH2-ss
-     - partly fixed: the bias start-up no longer overshoots (112.7 to 0.0 mV at
-       ss, blocks rows bias_overshoot, bias_settle and bias_ripple,
-       doc/notes/bias-startup-kick.md); the settled bench took 3189 periods on
-       the old cells and about 3540 on the merged trial against 3000, so the
-       bench did not land (signoff/pending, mismatch_settling)
+     - open: a trial bias start-up removes the overshoot (112.7 to 0.0 mV at
+       ss, doc/notes/bias-startup-kick.md) but moved the ss loop rows past
+       their limits; the settled bench took 3189 periods on the old cells and
+       about 3540 on the merged trial against 3000 (signoff/pending,
+       mismatch_settling)
    * - 63
      - The phase buffers carry most of the spacing error, and the ring's main
        devices nearly as much.
@@ -840,9 +840,10 @@ and the loop bench's reading of the decisions landed. Findings 70 to 72 came wit
        oscillates.
      - serious
      - Start-up sensed on ogate by an 8-fin slvt device, slow kick.
-     - bias rows of the blocks bench, run BIASSEEDS-ss
+     - trial bias BIAS-KICK, run BIASSEEDS-ss
        (doc/notes/bias-startup-kick.md)
-     - fixed; the PTAT core's own spread is open (signoff/pending,
+     - trial: fixes the cycle (run BIASSEEDS-ss) but moved the ss loop rows
+       past their limits (run V1); not landed (signoff/pending,
        bias_stability)
    * - 72
      - The loop bench's transients at ff crawl under KLU with the held-pair

@@ -16,6 +16,8 @@ The slow settling of the nominal part is the core's own loop. Near its operating
 
 ## Fix
 
+The fix below was tried as trial bias BIAS-KICK on commit 1faaeea (cells/bias.sp changed as described, with a release deck characterise.bias_release in eldring/characterise.py, blocks rows bias_overshoot_mv at most 5 mV, bias_settle_ns at most 5 ns and bias_ripple_mv at most 0.1 mV, and a unit test of the deck's reading). It is not in the repository, because the loop bench at ss failed two rows with it (see Loop bench below).
+
 The kick is sensed on ogate instead of ngate, both by the sense device and by the lower pull-up device (nup_b). ogate follows pgate within the output diode's own time constant, while ngate waits for the core's feed device to charge it, so the kick now ends before the core passes its operating point. The sense device is a slvt device of 8 fins, so that the kick ends with ogate well below its settled level at every corner and stays off in seed 17 (its kick node settles at 1.6 mV and nkick draws 23 pA). nkick is an rvt device of 80 nm, so that pgate falls slowly enough at ff for ogate to end the kick before pgate passes its operating point. The filters on pgate and ngate were cut from 10 fF to 5 fF, which shortens the core's own settling. nup_b on ogate also draws less standing current (0.40 µA against 1.40 µA at ss, and the bias bench's supply current at ff and 25 °C falls from 65.3 to 62.8 µA). The bias bench's supply-ramp run completes at ss and ff with its 20 ps step (runs BIASCELL-ss and BIASCELL-ff), so the cut filters do not bring back the abort of bias-powerdown-timestep.md. Its release time to 90% of the settled current is 0.77 ns at ff, against 0.13 ns with the cell of main.
 
 The outputs now approach their settled values from below. Release figures of the nominal part are given in the table below.
@@ -109,13 +111,19 @@ The release deck is eldring.characterise.bias_release. It holds the bias with it
 
 | run | what | commit | source |
 |---|---|---|---|
-| BIASMAIN-tt, BIASMAIN-ss, BIASMAIN-ff | the release deck with the bias cell of main (1faaeea), nominal, and seed 17 at ss | e5737da | schematic |
-| BIASSEEDS-ss | characterise.bias_release at ss, tail 0.5247 V, nominal and seeds 1 to 20 | e5737da | schematic |
-| BIAS-tt, BIAS-ff | characterise.bias_release, tail 0.496 V, nominal | e5737da | schematic |
+| BIASMAIN-tt, BIASMAIN-ss, BIASMAIN-ff | the release deck with the bias cell of main (1faaeea), nominal, and seed 17 at ss | trial BIAS-KICK on 1faaeea | schematic |
+| BIASSEEDS-ss | characterise.bias_release at ss, tail 0.5247 V, nominal and seeds 1 to 20 | trial BIAS-KICK on 1faaeea | schematic |
+| BIAS-tt, BIAS-ff | characterise.bias_release, tail 0.496 V, nominal | trial BIAS-KICK on 1faaeea | schematic |
 | BIASTRIAL | the trials above, with the release deck before it was committed | 1faaeea cells | schematic |
-| BLOCKS-tt, BLOCKS-ss, BLOCKS-ff | `python3 benches/blocks.py --corner ss` (and `--corner tt`, `--corner ff`) | e5737da | schematic, model rows from the model |
-| BLOCKSMAIN-ss | the same bench at ss with the bias cell of main in place of the fix | e5737da | schematic, model rows from the model |
-| BIASCELL-ss, BIASCELL-ff | `python3 -m eldring.sim benches/cells/bias.sp --corner ss` (and `--corner ff`), and at ff with the bias cell of main | e5737da | schematic |
-| DRIFTCHECK-ss | core.run_oscillator for band 2 at code 157 from power-down, 20 ns, 3 ps step, with the fix and with the bias cell of main, the frequency over two periods against the mean after 16 ns | e5737da | schematic |
+| BLOCKS-tt, BLOCKS-ss, BLOCKS-ff | `python3 benches/blocks.py --corner ss` (and `--corner tt`, `--corner ff`) | trial BIAS-KICK on 1faaeea | schematic, model rows from the model |
+| BLOCKSMAIN-ss | the same bench at ss with the bias cell of main in place of the fix | trial BIAS-KICK on 1faaeea | schematic, model rows from the model |
+| BIASCELL-ss, BIASCELL-ff | `python3 -m eldring.sim benches/cells/bias.sp --corner ss` (and `--corner ff`), and at ff with the bias cell of main | trial BIAS-KICK on 1faaeea | schematic |
+| DRIFTCHECK-ss | core.run_oscillator for band 2 at code 157 from power-down, 20 ns, 3 ps step, with the fix and with the bias cell of main, the frequency over two periods against the mean after 16 ns | trial BIAS-KICK on 1faaeea | schematic |
 
 The tail voltages are the nominal tail at code 128 on the target band (0.5247 V at ss, from tail-feed-matching.md, and 0.496 V at tt and ff, from dac-matching.md). The trials before the change to gear integration used trap, and the one trial that was run again with gear moved by 0.005 ns.
+
+## Loop bench
+
+The loop bench on this trial bias, with the loop bench of commit a215115 (run V1, `python3 benches/loop.py --corner X`, schematic), met every loop row at tt, with a model agreement of 10.1%, an imbalance of 4 before the step and a static error plus drift over α of 6.98 ps. At ss its settling run stopped at cycle 72 with an imbalance of 4, but its transistor run's correction over the 2 cycles after the step was 0.686 of the model's (limit 0.75 to 1.4) and its model agreement 24.1% (limit 20), against 1.21 and 18.7% on the bias of 1faaeea (run LOOPJ8-ss). The run at ff was stopped before its end. The ss settling run ended at code 91.30 on band 1 against its preset of 90.47, and its transistor run had a static error of 4.44 ps and a fitted α of 0.817 of the model's. The step response at ss sits on the edge that model_agreement_ss in signoff/pending describes, and which cell change moves it across was not separated.
+
+The old mismatch bench on the same trial (run V1-mismatch-ss) gave a worst spacing error of 4.15 ps (seed 13), a worst duty error of 2.38%, a smallest DAC step of −0.95 LSB and a start-up of up to 7.06 ns (seed 17, whose core sits at a quarter of the nominal current), with 8 samples whose trim fails in some case.

@@ -30,7 +30,7 @@ The cell trials are not in the repository, and each note gives the cells precise
 
 ## Second attempt
 
-The trials were built again on commit 1faaeea, each as described in its note: the matched ring and buffers (ring-buffer-matching.md), the tail feed FEED-2 (tail-feed-matching.md), a DAC whose switch pairs are one gated switch and one device held on (dac-matching.md), the settled bench in one paused run a part (mismatch-settled-bench.md), the kit cells' junction areas of commit 3b8c0fe and the bias start-up of bias-startup-kick.md. Of these only the bias start-up and the loop bench's reading of the decisions landed.
+The trials were built again on commit 1faaeea, each as described in its note: the matched ring and buffers (ring-buffer-matching.md), the tail feed FEED-2 (tail-feed-matching.md), a DAC whose switch pairs are one gated switch and one device held on (dac-matching.md), the settled bench in one paused run a part (mismatch-settled-bench.md), the kit cells' junction areas of commit 3b8c0fe and the bias start-up of bias-startup-kick.md. Of these only the loop bench's reading of the decisions landed.
 
 The settling run's imbalance of 6 at ss was not a settling fault. The bench read each decision 20 ps before the falling edge of ref_clk, where the accumulator reads it at the edge, and one late decision was counted where the accumulator had taken an early one (loop-settling-decision-read.md). The bench now reads at the edge and replays the accumulator through the decisions against the sampled codes, and the settling run may go on to cycle 100 (loop-settling-margin.md).
 
@@ -51,6 +51,8 @@ The CPU times were taken with eight benches sharing the machine.
 The settled bench on the merged cells read the first seven parts at ss with a worst spacing error of 2.18 ps, a worst duty error of 2.21%, no DAC step below 0.45 LSB and no reading drifting more than 0.036% a period (mismatch-settled-bench.md). At its 158 periods a part it would have taken about 3540 periods against the 3000 of mismatch_periods, so it was stopped.
 
 The loop bench at ff on the merged cells did not get past its settling preset deck in 35 CPU minutes. With the held-pair DAC and KLU the transient crawls (dac-ff-operating-point.md), so the DAC cannot land until the loop's decks run with it at ff. The tail feed alone had already taken the ff transistor run out of lock (15.41 ps against 15, loop-ff-tail-feed.md).
+
+The bias start-up alone, with the loop bench as landed, met every loop row at tt but missed the correction ratio (0.686) and the model agreement (24.1%) at ss (run V1, bias-startup-kick.md), so it did not land either.
 
 ## What is left
 
