@@ -53,7 +53,7 @@ The block figures below come from blocks bench runs of the merged tree of commit
 | model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 6.9 | 18.7 | 13.8 | LOOPJ8, transistor run, schematic and model |
 | model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 6.4 | 9.4 | 13.7 | LOOPJ8, settling run, schematic with a behavioural ring and divider and model |
 | supply power in lock (mW) | ≤ 20 (tt) | 1.38 | | | LOOPJ8, transistor run, schematic |
-| CPU time of the loop bench (s) | 1800 | 1043 | 1047 | 1187 | CI-7 |
+| CPU time of the loop bench (s) | 1800 | 1380 | 1406 | 1573 | CI-11 |
 | logic bench failures, of 34 cases | 0 | 0 | | | logic bench (build/logic_below_band_final, commit 17e2b93), model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
@@ -148,6 +148,8 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 Every ngspice run takes one of 8 slots, each an exclusive lock on a file in the system's temporary folder, which are shared by every bench process on the machine (eldring/slots.py). A bench process holds one slot for its whole run and runs its independent decks side by side only on slots that are free at once, so a whole sign-off run keeps at most 8 simulations going and no bench waits on another bench's extra decks. The blocks bench simulates at most 600 oscillator periods a corner and prints its count.
 
 A whole `.ci/run` of commit c8b9ffa on a fresh clone with an empty HOME (run CI-7) took 1898 s on 8 cores, within the 40-minute aim. Its spec check took 1192 s and its fault check 682 s, and it ended SIGNOFF OPEN with every fault caught: the logic bench failed 28 of 34 cases under accumulator_sign, the worst band overlap read −97 to −31% under band_bits_swapped and the highest bandwidth 10.7 to 11.6 MHz under pump_mirror_ratio. Its loop figures equal those of runs LOOPJ8, with 1043, 1047 and 1187 CPU s at tt, ss and ff, and its blocks bench took 440 to 504 CPU s a corner. A second whole run on a fresh clone of commit b7cb1fa, which changes the loop bench's code but not its figures (run CI-8), printed the same figures and took 2419 s, 19 s over the aim, with the spec check at 1630 s and the loop bench at 1423 to 1624 CPU s on the same work. A whole run of commit 03ed9f4 on a fresh clone with an empty HOME (run CI-9), the first with the mismatch bench, took 2539 s, 139 s over the aim, with the spec check at 1621 s and the fault check at 888 s. It ended SIGNOFF OPEN with all three faults caught, and its mismatch bench ran at ss alone in 2811 CPU s beside the loop benches, with the figures of run MISMATCH-ss. A whole run of commit 4baa0b5 on a fresh clone with an empty HOME (run CI-10), whose cells are those of CI-9, took 2112 s, within the aim, with the spec check at 1247 s and the fault check at 841 s, and ended SIGNOFF OPEN with all three faults caught. The two loop runs of a corner still follow each other, since the transistor run is preset from the settling run's offset and static error. Run CI-6 of the tree before the junction areas took 2172 s, and runs CI-1 to CI-3 took 4137, 4307 and 3671 s (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
+
+Run CI-11, the whole `.ci/run` of commit 27e5ce5 on a fresh clone with an empty HOME, took 2282 s (spec check 1544 s, fault check 707 s) and ended SIGNOFF OPEN with every fault caught and every failing row on the pending list. Its loop bench, which reads each decision at the falling edge of ref_clk, printed every loop figure of runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff to the digits of the table above.
 
 ## Tools
 
