@@ -55,7 +55,8 @@ SETTLING_LATE_START = 12e-12
 SETTLING_BEFORE = 20
 SETTLING_AFTER = 40
 # The step's early decisions take the code about 0.13 LSB low in the 2^-7 gear, and as many late ones win it
-# back, so the first balanced window can come about 50 cycles after the step. The run may go on to 80.
+# back, so the first balanced window can come about 50 cycles after the step. The run may go on for 80
+# cycles after the step.
 SETTLING_MOST = 80
 SETTLING_DECISIONS = 18
 SETTLING_COMPARED = 40
