@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SETUP := build/setup.done
 
-.PHONY: setup loop blocks mismatch logic crossings test unit signoff clean
+.PHONY: setup loop blocks powerdown mismatch logic crossings test unit signoff clean
 
 setup: $(SETUP)
 
@@ -15,6 +15,9 @@ loop: $(SETUP)
 
 blocks: $(SETUP)
 	$(PYTHON) benches/blocks.py --corner $(CORNER) --plots doc/plots
+
+powerdown: $(SETUP)
+	$(PYTHON) benches/powerdown.py --corner $(CORNER)
 
 mismatch: $(SETUP)
 	$(PYTHON) benches/mismatch.py --corner ss --folder build/mismatch_ss

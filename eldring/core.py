@@ -22,6 +22,7 @@ class Setup:
     stop: float = 10e-9
     max_step: float = 2e-12
     pd_release: float = 0.2e-9
+    pd_holds: list = field(default_factory=list)
     cp_on_at: float | None = None
     reference: list | None = None
     accumulator: list = field(default_factory=list)
@@ -79,6 +80,19 @@ def reference_pwl(edges, period, vdd, tedge):
     return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
 
 
+def _power_down_source(release, holds):
+    """pd_n released at release, then held low over each (entry, exit) of holds; an exit of None holds it low
+    to the end."""
+    points = [(0.0, "0"), (release, "0"), (release + 5e-12, "{vdd}")]
+    for entry, leave in holds:
+        points += [(entry, "{vdd}"), (entry + 5e-12, "0")]
+        if leave is not None:
+            points += [(leave, "0"), (leave + 5e-12, "{vdd}")]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise ValueError(f"power-down changes out of order: release {release:g}, holds {holds}")
+    return "vpd pd_n 0 pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
 def deck(setup, title="eldring core run"):
     """Whole-core deck. A setup can hold vctl with a source, to ground or against vmid, step the code at
     given times, or put a derived core netlist (setup.netlist, setup.subckt) in place of
@@ -94,7 +108,9 @@ def deck(setup, title="eldring core run"):
     for bit in range(3):
         lines.append(f"vpump{bit} pump_n{bit} 0 {_level(setup.pump >> bit & 1)}")
     lines.append(_step_source("cp_on", "cp_on_n", setup.cp_on_at, "high", "low"))
-    if setup.pd_release:
+    if setup.pd_holds:
+        lines.append(_power_down_source(setup.pd_release, setup.pd_holds))
+    elif setup.pd_release:
         lines.append(_step_source("pd", "pd_n", setup.pd_release, "low", "high"))
     else:
         lines.append("vpd pd_n 0 " + HIGH)

@@ -104,6 +104,37 @@ def crossings(time, value, level, direction="rising"):
     return found
 
 
+def _window(time, start, stop):
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the waveform's {time[0]:g} to {time[-1]:g} s")
+    return (time >= start) & (time <= stop)
+
+
+def rising_count(time, value, level, start, stop):
+    """Rising crossings of level between start and stop, none allowed."""
+    time, value = _waveform(time, value)
+    level = _number(level, "level")
+    inside = _window(time, start, stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+    rising, _ = _both_crossings(time[inside], value[inside], level)
+    return int(rising.size)
+
+
+def rail_distance(time, value, low, high, start, stop):
+    """Largest distance of value from the nearer of the rails low and high between start and stop."""
+    time, value = _waveform(time, value)
+    low, high = _number(low, "low"), _number(high, "high")
+    if high <= low:
+        raise ValueError("the high rail must lie above the low rail")
+    inside = _window(time, start, stop)
+    points = value[inside]
+    if points.size == 0:
+        raise ValueError(f"no sample between {start:g} and {stop:g} s")
+    return float(np.max(np.minimum(np.abs(points - low), np.abs(high - points))))
+
+
 def frequency(time, value, level, skip=0.0):
     """Mean frequency and the periods between rising edges at or after time skip."""
     skip = _number(skip, "skip")

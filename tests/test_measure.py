@@ -347,3 +347,59 @@ def test_start_time_rejects_garbled_input():
         measure.start_time([[], []], 250e-12, 5e-12)
     with pytest.raises(ValueError):
         measure.start_time([[1e-9, float("nan")], [1.1e-9, 1.3e-9]], 250e-12, 5e-12)
+
+
+# edges and rail levels in a window
+
+def test_rising_count_of_square_in_window():
+    time, value = square(0.5)
+    # edges at 3.3 ps + k * 250 ps, so 1 ns to 2 ns holds the four at 1003.3, 1253.3, 1503.3 and 1753.3 ps
+    assert measure.rising_count(time, value, 0.35, 1e-9, 2e-9) == 4
+    assert measure.rising_count(time, value, 0.35, 1e-9, 1.2e-9) == 1
+
+
+def test_rising_count_is_zero_on_a_flat_or_falling_signal():
+    time = np.arange(0, 2e-9, PS)
+    assert measure.rising_count(time, np.full_like(time, 0.2), 0.35, 0.5e-9, 1.5e-9) == 0
+    falling = np.where(time < 1e-9, 0.7, 0.0)
+    assert measure.rising_count(time, falling, 0.35, 0.5e-9, 1.5e-9) == 0
+    assert measure.rising_count(time, falling[::-1], 0.35, 0.5e-9, 1.5e-9) == 1
+
+
+def test_rising_count_counts_a_small_swing_only_across_the_level():
+    time = np.arange(0, 4e-9, 0.5 * PS)
+    ripple = 0.35 + 0.01 * np.sin(2 * np.pi * 2e9 * time)
+    assert measure.rising_count(time, ripple, 0.35, 1.1e-9, 3.1e-9) == 4
+    assert measure.rising_count(time, ripple - 0.1, 0.35, 1e-9, 3e-9) == 0
+
+
+def test_rail_distance_takes_the_nearer_rail():
+    time = np.arange(0, 2e-9, PS)
+    assert measure.rail_distance(time, np.full_like(time, 0.03), 0.0, 0.7, 0.2e-9, 1.8e-9) == pytest.approx(0.03)
+    assert measure.rail_distance(time, np.full_like(time, 0.66), 0.0, 0.7, 0.2e-9, 1.8e-9) == pytest.approx(0.04)
+    assert measure.rail_distance(time, np.full_like(time, 0.2), 0.0, 0.7, 0.2e-9, 1.8e-9) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.25), (0.25, 0.01)])
+def test_rail_distance_is_the_worst_inside_the_window(first, second):
+    time = np.arange(0, 2e-9, PS)
+    value = np.where(time < 1e-9, first, second)
+    assert measure.rail_distance(time, value, 0.0, 0.7, 0.2e-9, 1.8e-9) == pytest.approx(0.25)
+    # a glitch outside the window does not count
+    value[10] = 0.35
+    assert measure.rail_distance(time, value, 0.0, 0.7, 0.2e-9, 1.8e-9) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("call", [
+    lambda time, value: measure.rising_count(time, value, 0.35, 1e-9, 5e-9),
+    lambda time, value: measure.rising_count(time, value, 0.35, 1.5e-9, 1e-9),
+    lambda time, value: measure.rising_count(time, value[:-1], 0.35, 0.5e-9, 1e-9),
+    lambda time, value: measure.rising_count(time, value, float("nan"), 0.5e-9, 1e-9),
+    lambda time, value: measure.rail_distance(time, value, 0.7, 0.0, 0.5e-9, 1e-9),
+    lambda time, value: measure.rail_distance(time, value, 0.0, 0.7, -1e-9, 1e-9),
+    lambda time, value: measure.rail_distance(time, np.where(time > 1e-9, np.nan, value), 0.0, 0.7, 0.5e-9, 1e-9),
+])
+def test_window_measures_reject(call):
+    time = np.arange(0, 2e-9, PS)
+    with pytest.raises(ValueError):
+        call(time, np.full_like(time, 0.1))
