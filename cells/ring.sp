@@ -8,7 +8,7 @@ Nsource tail ib_tail vdd vdd pmos_lvt l=40n nfin=336 asej={sd_area(336)} adej={s
 Npd_n pdb pd vss vss nmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ rvt, 1 fin, static logic only
 Npd_p pdb pd vdd vdd pmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ rvt, 1 fin, static logic only
 Noff ib_tail pdb vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)} $ lvt, 2 fins, holds ib_tail at vdd against the 20 uA sink so nsource is off
-Nclamp tail pd vss vss nmos_slvt l=20n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)} $ slvt, 16 fins, keeps tail below 0.1 V with 300 uA still fed in from vtoi and dac
+Nclamp tail pd vss vss nmos_slvt l=20n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)} $ slvt, 16 fins, holds tail low in power-down, at 81 to 165 mV while the DAC still feeds it 210 to 605 uA
 Nclear0 p0 pd vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ lvt, 1 fin, holds the node at vss and adds little load when off
 Nclear1 p1 pd vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as nclear0
 Nclear2 p2 pd vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as nclear0

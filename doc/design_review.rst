@@ -852,3 +852,10 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
      - Not found yet.
      - run KLUCHECK-ff (doc/notes/dac-ff-operating-point.md)
      - open (signoff/pending, dac_monotonic)
+   * - 73
+     - In power-down the DAC fed the tail 210 to 605 µA and outputs stayed
+       off the rails or kept switching.
+     - serious
+     - Trial: DAC power-down, parked buffers, held divider stages.
+     - runs PD-MAIN, PD-FIX
+     - open, trial moved ss loop rows (PDLOOP-ss)

@@ -92,6 +92,17 @@ The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching row
 | samples | ≥ 20 | 20 | |
 | simulated oscillator periods, CPU time (s) | ≤ 3000 | 1952, 2762 | |
 
+The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. On the present cells power-down stops neither the DAC nor the outputs, and every row but the restart misses somewhere (run PD-MAIN, the bench of commit 7f9ba56, schematic). The DAC has no power-down, so its reference loop keeps its sources on, the AC-coupled phase buffers idle at their trip point, and with the clock stopped the divider's stages count on their own leakage. A trial that switches the DAC off, parks the buffers at vss and holds the divider's stages meets every power-down row (run PD-FIX), but it moved the ss loop bench's model agreement to 26.8%, so it did not land (doc/notes/powerdown-dac-feed.md, signoff/pending).
+
+| figure, held in power-down | limit | tt | ss | ff | ss, 0 °C | ff, 100 °C, 0.665 V | ff, 100 °C, 0.735 V |
+|---|---|---|---|---|---|---|---|
+| output edges from 4 ns to 16 ns | 0 | 0 | **3** | 0 | 0 | **1** | **47** |
+| farthest output from a rail (% of supply) | ≤ 10 | **26.8** | **48.6** | **27.8** | **22.6** | **49.3** | **50.0** |
+| largest current into the ring's tail (µA) | ≤ 20 | **356** | **278** | **519** | **210** | **453** | **605** |
+| tail voltage (mV) | | 118 | 115 | 142 | 81 | 131 | 165 |
+| supply current, held and running (µA) | | 1076, 1801 | 834, 1580 | 1584, 2355 | 648, 1297 | 1358, 2446 | 1709, 2878 |
+| restart after the release (ns) | ≤ 100 | 2.37 | 3.58 | 1.39 | 3.31 | 1.93 | 1.57 |
+
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 
 The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 100 at the latest. The bench reads each decision at the falling edge of ref_clk, where the accumulator reads it, and replays the accumulator through those decisions against the codes sampled in the run, so that the bench and the accumulator cannot count different decisions unnoticed (doc/notes/loop-settling-decision-read.md). It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
@@ -127,7 +138,7 @@ The second runs the unit tests and then the project's sign-off:
 
     make test
 
-`make blocks CORNER=ss` runs the blocks bench at one corner, `make logic` the logic bench, and `make bench-ring CORNER=ff` one block's own testbench, and `make crossings` the blocks bench and each block's shortest bench at the four crossings of benches/crossings.toml. Long runs print their progress (cycle or period reached) on standard error.
+`make blocks CORNER=ss` runs the blocks bench at one corner, `make powerdown CORNER=ff` the power-down bench, `make logic` the logic bench, and `make bench-ring CORNER=ff` one block's own testbench, and `make crossings` the blocks bench and each block's shortest bench at the four crossings of benches/crossings.toml. Long runs print their progress (cycle or period reached) on standard error.
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the tt, ss and ff corners and holds every figure to the limits in signoff/eldring.limits.toml. Only a verdict of SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run.
 
@@ -137,7 +148,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 |---|---|
 | cells/ | one leaf subcircuit per file, with the reason for each device size beside it |
 | netlists/ | the levels above the leaf cells: the core used by the loop bench and the oscillator used by the blocks bench |
-| benches/ | the blocks, loop and logic command benches, the behavioural loop deck and one testbench per block under benches/cells/ |
+| benches/ | the blocks, loop, power-down, mismatch and logic command benches, the behavioural loop deck and one testbench per block under benches/cells/ |
 | rtl/ | the logic in SystemVerilog, one module a file |
 | eldring/ | simulation helpers, block characterisation, the loop model, the d_cosim bridge, the logic harness and the measurement code |
 | tests/ | pytest tests, Icarus testbenches, the model parameter sets of the logic bench (tests/cases/) and the planted faults (tests/faults/) |
