@@ -859,3 +859,10 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
      - Trial: DAC power-down, parked buffers, held divider stages.
      - runs PD-MAIN, PD-FIX
      - open, trial moved ss loop rows (PDLOOP-ss)
+   * - 74
+     - The README gave neither the core inputs' active-low polarity nor what
+       the bandwidth figure computes.
+     - minor
+     - Both stated in the README.
+     - README, Logic and Results
+     - fixed
