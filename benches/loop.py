@@ -33,7 +33,7 @@ STATIC_LIMIT = 15e-12
 MAX_STEP = 3e-12
 
 # oscillator runs
-SEARCH_BANDS = (0, 8)
+SEARCH_BANDS = behavioural.SEARCH_BANDS
 SEARCH_CODE = 128
 SEARCH_STOP = 5e-9
 FIT_CODES = (16, 72, 128, 184, 240)
@@ -115,9 +115,7 @@ def sampled_bits(waves, names, at):
 # oscillator runs
 
 def search_frequency(folder, band):
-    setup = core.Setup(band=band, code=SEARCH_CODE, stop=SEARCH_STOP, max_step=MAX_STEP, probes=["phase0"])
-    waves, _, _ = core.simulate(setup, folder, "search")
-    return behavioural.window_frequency(waves["time"], waves["v(phase0)"], MEASURE_FROM, SEARCH_STOP)
+    return behavioural.search_frequency(folder, band, SEARCH_CODE, SEARCH_STOP, MEASURE_FROM, MAX_STEP)
 
 
 def tuning_run(folder, band, target):
@@ -143,8 +141,7 @@ def tuning_run(folder, band, target):
 def choose_band(folder, target, low, high):
     """Band whose fitted tuning range holds target, from 1/f linear in the band code, given the frequencies
     of the SEARCH_BANDS."""
-    slope = (1 / high - 1 / low) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
-    band = int(min(max(round(SEARCH_BANDS[0] + (1 / target - 1 / low) / slope), 0), 15))
+    band, _ = behavioural.band_guess(target, low, high)
     progress(f"search: band {SEARCH_BANDS[0]} {low / 1e9:.3f} GHz, band {SEARCH_BANDS[1]} {high / 1e9:.3f} GHz, "
              f"trying band {band}")
     tried = {}

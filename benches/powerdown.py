@@ -23,7 +23,7 @@ MAX_STEP = 3e-12
 OUTPUTS = [f"phase{k}" for k in range(8)] + ["div8", "div16"]
 
 # band search at code 128, as the loop bench's
-SEARCH_BANDS = (0, 8)
+SEARCH_BANDS = behavioural.SEARCH_BANDS
 SEARCH_STOP = 5e-9
 SEARCH_FROM = 3.5e-9
 
@@ -42,12 +42,6 @@ def progress(message):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"[powerdown {spice.corner_name()} cpu {used.ru_utime + used.ru_stime:.0f} s] {message}", file=sys.stderr,
           flush=True)
-
-
-def search_frequency(folder, band):
-    setup = core.Setup(band=band, code=CODE, pump=PUMP, stop=SEARCH_STOP, max_step=MAX_STEP, probes=["phase0"])
-    waves, _, _ = core.simulate(setup, folder, "search")
-    return behavioural.window_frequency(waves["time"], waves["v(phase0)"], SEARCH_FROM, SEARCH_STOP)
 
 
 def held_run(folder, band):
@@ -136,10 +130,11 @@ def main(argv=None):
 
     # band nearest the target at code 128, from 1/f linear in the band, then walked on the held runs' own
     # running frequency
-    low, high = slots.together([lambda band=band: search_frequency(folder / f"search_band{band}", band)
-                                for band in SEARCH_BANDS])
-    slope = (1 / high - 1 / low) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
-    band = int(min(max(round(SEARCH_BANDS[0] + (1 / target - 1 / low) / slope), 0), 15))
+    low, high = slots.together([
+        lambda band=band: behavioural.search_frequency(folder / f"search_band{band}", band, CODE, SEARCH_STOP,
+                                                       SEARCH_FROM, MAX_STEP)
+        for band in SEARCH_BANDS])
+    band, slope = behavioural.band_guess(target, low, high)
     progress(f"search: band {SEARCH_BANDS[0]} {low / 1e9:.3f} GHz, band {SEARCH_BANDS[1]} {high / 1e9:.3f} GHz, "
              f"band {band} for {target / 1e9:.3f} GHz")
     tried = {}

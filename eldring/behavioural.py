@@ -12,6 +12,7 @@ MODEL = spice.ROOT / "benches" / "loop_behavioural.sp"
 RING = spice.ROOT / "cells" / "ring.sp"
 SENSE = "vtail_sense xcore.tail xcore.ring_tail 0"
 SENSE_CURRENT = "i(vtail_sense)"
+SEARCH_BANDS = (0, 8)
 
 
 def _core_text():
@@ -180,6 +181,20 @@ def window_frequency(time, value, start, stop):
     if edges.size < 3:
         raise ValueError(f"{edges.size} rising edges between {start:g} and {stop:g} s, three needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def search_frequency(folder, band, code, stop, start, max_step):
+    """Frequency of phase0 between start and stop in a core run released from power-down at one band and code."""
+    setup = core.Setup(band=band, code=code, stop=stop, max_step=max_step, probes=["phase0"])
+    waves, _, _ = core.simulate(setup, folder, "search")
+    return window_frequency(waves["time"], waves["v(phase0)"], start, stop)
+
+
+def band_guess(target, low, high):
+    """Band nearest target, from the frequencies of the two SEARCH_BANDS with 1/f taken as linear in the band,
+    and that slope of 1/f a band."""
+    slope = (1 / high - 1 / low) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
+    return int(min(max(round(SEARCH_BANDS[0] + (1 / target - 1 / low) / slope), 0), 15)), slope
 
 
 def load_parameters(fit):

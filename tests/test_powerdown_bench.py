@@ -107,3 +107,14 @@ def test_missing_or_garbled_waveforms_fail():
     short = data["time"] < powerdown.ENTRY + powerdown.HOLD / 2
     with pytest.raises(ValueError):
         powerdown.held_figures({name: vector[short] for name, vector in data.items()}, VDD)
+
+
+def test_band_guess_follows_the_period_line():
+    from eldring import behavioural
+
+    # periods of 0.125 ns at band 0 and 0.25 ns at band 8, 1/64 ns a band, so 4 GHz lies at band 8
+    band, slope = behavioural.band_guess(4e9, 8e9, 4e9)
+    assert band == 8 and slope == pytest.approx(0.125e-9 / 8)
+    assert behavioural.band_guess(5.3e9, 8e9, 4e9)[0] == 4
+    assert behavioural.band_guess(2e9, 8e9, 4e9)[0] == 15
+    assert behavioural.band_guess(9e9, 8e9, 4e9)[0] == 0
