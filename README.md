@@ -164,6 +164,8 @@ A whole `.ci/run` of commit c8b9ffa on a fresh clone with an empty HOME (run CI-
 
 Run CI-11, the whole `.ci/run` of commit 27e5ce5 on a fresh clone with an empty HOME, took 2282 s (spec check 1544 s, fault check 707 s) and ended SIGNOFF OPEN with every fault caught and every failing row on the pending list. Its loop bench, which reads each decision at the falling edge of ref_clk, printed every loop figure of runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff to the digits of the table above.
 
+Run CI-12, the whole `.ci/run` of commit 234a437 on a fresh clone with an empty HOME, the first with the power-down bench, took 4795 s (spec check 3087 s, fault check 1644 s) and ended SIGNOFF OPEN with every fault caught, every failing row on the pending list and 365 unit tests passed. Its measured figures equal those of runs LOOPJ8, FINAL, MISMATCH-ss and PD-MAIN in the tables above. The machine it ran on took about twice the CPU time of CI-11 for the same work (blocks bench 1155 to 1288 CPU s a corner, loop bench 2683 to 3063, mismatch bench 5834, fault check 1644 s against 707), and the power-down bench took 353 to 667 CPU s at each of its six conditions.
+
 ## Tools
 
 ngspice 45 with the OSDI BSIM-CMG model of the kit, Icarus Verilog 13 (also inside ngspice through d_cosim), Python 3.11 with numpy, scipy, control, cocotb, pytest and matplotlib, and `signoff`.
