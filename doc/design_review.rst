@@ -853,12 +853,12 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
      - run KLUCHECK-ff (doc/notes/dac-ff-operating-point.md)
      - open (signoff/pending, dac_monotonic)
    * - 73
-     - In power-down the DAC fed the tail 210 to 605 µA and outputs stayed
-       off the rails or kept switching.
+     - In power-down the DAC fed the tail 210 to 605 µA; outputs left the
+       rails or switched.
      - serious
-     - Trial: DAC power-down, parked buffers, held divider stages.
-     - runs PD-MAIN, PD-FIX
-     - open, trial moved ss loop rows (PDLOOP-ss)
+     - Three trials: DAC off, buffers parked, divider held.
+     - runs PD-MAIN, PD-FIX, PDT3
+     - open: trials moved loop rows; ss rows flip with solver step
    * - 74
      - The README gave neither the core inputs' active-low polarity nor what
        the bandwidth figure computes.
