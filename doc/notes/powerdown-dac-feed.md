@@ -102,7 +102,7 @@ Every device carries the junction rule's areas and perimeters. The power-down be
 
 The supply current held is 9 to 15 µA below trial PD-FIX's, because no buffer draws vdd over rf.
 
-The ring still moves in run mode. Released from power-down at ss, band 1, the frequency of phase0 from 4 to 7 ns (runs FREQ-ss, the search run of eldring.behavioural) is 4.263148 GHz on main's cells, 4.263434 GHz with the DAC lines alone (+0.007%) and 4.264662 GHz on trial PDT3 (+0.036%) at code 128, and +0.031% at code 255. An 8-fin header and footer gave +0.10%, and the header and footer put between the stage and mid gave +0.20%, so neither was taken further.
+The ring still moves in run mode. Released from power-down at ss, band 1, the frequency of phase0 from 4 to 7 ns (runs FREQ-ss, eldring.behavioural.search_frequency with a 7 ns stop and a 3 ps maximum step) is 4.263148 GHz on main's cells, 4.263434 GHz with the DAC lines alone (+0.007%) and 4.264662 GHz on trial PDT3 (+0.036%) at code 128, and +0.031% at code 255. An 8-fin header and footer gave +0.10%, and the header and footer put between the stage and mid gave +0.20%, so neither was taken further.
 
 - Blocks bench (runs PDT3-BLOCKS-tt, -ss and -ff): lock time 3.90, 3.97 and 4.44 µs, lowest bandwidth 4.29, 4.17 and 4.13 MHz, start-up from power-down 3.37, 1.32 and 1.88 ns, largest DAC step 1.21, 1.29 and 1.17 LSB at tt, ss and ff. These were read from the bench's output, not judged row by row by signoff.
 - Loop bench at ss (run PDT3-LOOP-ss): the settling run ended at code 91.30 (main 91.40). The transistor run was out of lock at its step: its 8 errors before the step climb from 1.0 to 10.2 ps, 1.31 ps a cycle against a bound of 1.27, and the static error with its drift over α reads 15.36 ps against 15 (main 14.64 ps).
