@@ -92,7 +92,7 @@ The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching row
 | samples | ≥ 20 | 20 | |
 | simulated oscillator periods, CPU time (s) | ≤ 3000 | 1952, 2762 | |
 
-The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. On the present cells power-down stops neither the DAC nor the outputs, and every row but the restart misses somewhere (run PD-MAIN, the bench of commit 7f9ba56, schematic). The DAC has no power-down, so its reference loop keeps its sources on, the AC-coupled phase buffers idle at their trip point, and with the clock stopped the divider's stages count on their own leakage. Three trials that switch the DAC off, park the buffers at vss and hold the divider's stages meet every power-down row (runs PD-FIX and PDT3), but each took a loop bench row that main meets past its limit, so none landed. On main's own cells the ss transistor run leaves lock with the loop bench's maximum step at 2.9 ps instead of 3 ps, and its model agreement reads 22.5% at 3.1 ps, so the ss loop rows in the results table are met at 3 ps by the draw and not by margin (runs STEP29-ss and STEP31-ss of commit 0dfb748's bench with only that step changed, doc/notes/powerdown-dac-feed.md, signoff/pending).
+The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. On the present cells power-down stops neither the DAC nor the outputs, and every row but the restart misses somewhere (run PD-MAIN, the bench of commit 7f9ba56, schematic). The DAC has no power-down, so its reference loop keeps its sources on, the AC-coupled phase buffers idle at their trip point, and with the clock stopped the divider's stages count on their own leakage. Trials that switch the DAC off, park the buffers at vss and hold the divider's stages meet every power-down row (runs PD-FIX and PDT3), but each of the three tried took a loop bench row that main meets past its limit, so none landed. On main's own cells the ss transistor run leaves lock with the loop bench's maximum step at 2.9 ps instead of 3 ps, and its model agreement reads 22.5% at 3.1 ps, so the ss loop rows in the results table are met at 3 ps by the draw and not by margin (runs STEP29-ss and STEP31-ss of commit 0dfb748's bench with only that step changed, doc/notes/powerdown-dac-feed.md, signoff/pending).
 
 | figure, held in power-down | limit | tt | ss | ff | ss, 0 °C | ff, 100 °C, 0.665 V | ff, 100 °C, 0.735 V |
 |---|---|---|---|---|---|---|---|

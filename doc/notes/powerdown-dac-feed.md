@@ -22,7 +22,7 @@ The divider's TSPC stages hold their state on floating nodes while the clock is 
 
 ## Fix, tried three times and not landed
 
-Three trials of the fix were built and measured. Each meets every power-down row, and none is in the repository, because each moved a loop bench row that main meets past its limit.
+Three trials of the fix were built. The first and third meet every power-down row, and the second, the first with the ring's Cfix trimmed, went through the blocks and loop benches alone. None is in the repository, because each moved a loop bench row that main meets past its limit.
 
 The first (trial PD-FIX) was built on commit 7f9ba56, and every run of it named in this note is that commit's bench code on the trial's cells.
 
