@@ -1,4 +1,4 @@
-.subckt divider clk div8 div16 div16b vdd vss
+.subckt divider clk pd div8 div16 div16b vdd vss
 * clock input
 Nn01 clock clk vss vss nmos_slvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ slvt, 1 fin so that p0 carries little more load than the other phases
 Np01 clock clk vdd vdd pmos_slvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as nn01
@@ -46,6 +46,15 @@ Nn43 x4 q3 vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} pse
 Np44 q4 n42 vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as np41
 Nn44 q4 q3 y4 vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as np41
 Nn45 y4 n42 vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as np41
+
+* power-down
+* With the clock stopped a TSPC stage's middle node floats and leaks until the stage flips, so the
+* divider would count on by itself. Each hold device keeps a stage's middle node low, so with phase0
+* parked at vss and clock held high every stage output rests high, and div8 and div16 rest at vss.
+Nhold1 n12 pd vss vss nmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ rvt, 1 fin, the least leakage and load on n12
+Nhold2 n22 pd vss vss nmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as nhold1
+Nhold3 n32 pd vss vss nmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as nhold1
+Nhold4 n42 pd vss vss nmos_rvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ as nhold1
 
 * div8 output
 Nn51 div8 q3 vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)} $ lvt, 2 fins drive about 1 fF of logic input

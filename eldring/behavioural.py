@@ -70,9 +70,9 @@ def behavioural_core(folder, fit):
     text = _rename(_core_text(), "eldring_core_behavioural")
     line, nets = _ring_line(text)
     dividers = [one.split() for one in text.splitlines() if re.match(r"^xdivider\s", one, re.I)]
-    if len(dividers) != 1 or len(dividers[0]) != 8:
-        raise RuntimeError(f"{core.CORE} does not hold one divider instance with six ports")
-    outputs = " ".join(dividers[0][2:5])
+    if len(dividers) != 1 or len(dividers[0]) != 9:
+        raise RuntimeError(f"{core.CORE} does not hold one divider instance with seven ports")
+    outputs = " ".join(dividers[0][3:6])
     kept = []
     for one in text.splitlines():
         if one == line:
@@ -223,7 +223,7 @@ def ring_currents(folder, fit, codes, feeds, vctl_offset=0.0):
              "cwire_ib_dac ib_dac vss {cwire}", "cwire_ib_vtoi ib_vtoi vss {cwire}",
              "xfilter vctl vmid vdd vss loop_filter", f"vcontrol vctl vmid {vctl_offset:.6g}",
              "xvtoi vctl vmid ib_vtoi tail vdd vss vtoi",
-             "xdac " + " ".join(f"code{bit}" for bit in range(8)) + " ib_dac tail vdd vss dac",
+             "xdac " + " ".join(f"code{bit}" for bit in range(8)) + " vss ib_dac tail vdd vss dac",
              "vsense tail load 0", f"xload load vss ring_load {parameters}", f".include {MODEL}"]
     for bit in range(8):
         levels = ["{vdd}" if int(code) >> bit & 1 else "0" for code in codes]

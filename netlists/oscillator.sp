@@ -19,7 +19,7 @@ xdrive_code7 vss vdd code_n7 code7 INVx1_ASAP7_75t_R
 * tail feeds, proportional path at rest
 xloop_filter vctl vmid vdd vss loop_filter
 xvtoi vctl vmid ib_vtoi tail vdd vss vtoi
-xdac code0 code1 code2 code3 code4 code5 code6 code7 ib_dac tail vdd vss dac
+xdac code0 code1 code2 code3 code4 code5 code6 code7 pd ib_dac tail vdd vss dac
 xbias pd ib_tail ib_dac ib_vtoi ib_cp vdd vss bias
 * the pump's input diode stands in for the pump, which is off in these runs
 Npump_diode ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
@@ -28,15 +28,15 @@ Npump_diode ib_cp ib_cp vdd vdd pmos_lvt l=40n nfin=4 asej={sd_area(4)} adej={sd
 xring band0 band1 band2 band3 pd ib_tail tail p0 p1 p2 p3 p4 p5 p6 p7 vdd ring_vss ring
 
 * phase outputs and divider
-xphase_buffer0 p0 phase0 vdd vss phase_buffer
-xphase_buffer1 p1 phase1 vdd vss phase_buffer
-xphase_buffer2 p2 phase2 vdd vss phase_buffer
-xphase_buffer3 p3 phase3 vdd vss phase_buffer
-xphase_buffer4 p4 phase4 vdd vss phase_buffer
-xphase_buffer5 p5 phase5 vdd vss phase_buffer
-xphase_buffer6 p6 phase6 vdd vss phase_buffer
-xphase_buffer7 p7 phase7 vdd vss phase_buffer
-xdivider phase0 div8 div16 div16b vdd vss divider
+xphase_buffer0 p0 pd phase0 vdd vss phase_buffer
+xphase_buffer1 p1 pd phase1 vdd vss phase_buffer
+xphase_buffer2 p2 pd phase2 vdd vss phase_buffer
+xphase_buffer3 p3 pd phase3 vdd vss phase_buffer
+xphase_buffer4 p4 pd phase4 vdd vss phase_buffer
+xphase_buffer5 p5 pd phase5 vdd vss phase_buffer
+xphase_buffer6 p6 pd phase6 vdd vss phase_buffer
+xphase_buffer7 p7 pd phase7 vdd vss phase_buffer
+xdivider phase0 pd div8 div16 div16b vdd vss divider
 cdivider_load div16b vss {cwire}
 
 * sampler loads

@@ -34,9 +34,9 @@ vcode6 code6 0 0
 vcode7 code7 0 0
 
 vtail tail 0 {tail_level}
-xoperating code0 code1 code2 code3 code4 code5 code6 code7 ib_dac tail vdd 0 dac
+xoperating code0 code1 code2 code3 code4 code5 code6 code7 0 ib_dac tail vdd 0 dac
 vtail_high tail_high 0 {tail_high}
-xhigh code0 code1 code2 code3 code4 code5 code6 code7 ib_dac_high tail_high vdd 0 dac
+xhigh code0 code1 code2 code3 code4 code5 code6 code7 0 ib_dac_high tail_high vdd 0 dac
 
 .control
 * the bias's own current at code 0, then a current source in its place, because the bias has more

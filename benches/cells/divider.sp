@@ -9,12 +9,12 @@ vdiv vdiv 0 pwl(0 0 {tramp} {vdd})
 vpulse unit 0 pulse(0 1 {period/4} {tedge} {tedge} {period/2-tedge} {period})
 eclock source 0 value={v(unit)*v(vdd)}
 rclock source clk {rsource}
-xdiv clk div8 div16 div16b vdiv 0 divider
+xdiv clk 0 div8 div16 div16b vdiv 0 divider
 
 * second divider, clock held low until tgo
 vhold hold 0 pulse(0 {vdd} {tgo} {tedge} {tedge} {period/2-tedge} {period})
 rhold hold clkhold {rsource}
-xhold clkhold hold8 hold16 hold16b vdd 0 divider
+xhold clkhold 0 hold8 hold16 hold16b vdd 0 divider
 
 * stand-in loads, the devices of INVx1_ASAP7_75t_R
 Nload8n load8 div8 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}

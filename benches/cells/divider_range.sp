@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vpulse unit 0 pulse(0 1 {period/4} {tedge} {tedge} {period/2-tedge} {period})
 eclock source 0 value={v(unit)*v(vdd)}
 rclock source clk {rsource}
-xdiv clk div8 div16 div16b vdd 0 divider
+xdiv clk 0 div8 div16 div16b vdd 0 divider
 
 * loads, the devices of INVx1_ASAP7_75t_R
 Nload8n load8 div8 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}

@@ -24,14 +24,14 @@ r6 s6 p6 {rring}
 r7 s7 p7 {rring}
 
 * buffers and sampler loads
-x0 p0 out0 vbuf 0 phase_buffer
-x1 p1 out1 vbuf 0 phase_buffer
-x2 p2 out2 vbuf 0 phase_buffer
-x3 p3 out3 vbuf 0 phase_buffer
-x4 p4 out4 vbuf 0 phase_buffer
-x5 p5 out5 vbuf 0 phase_buffer
-x6 p6 out6 vbuf 0 phase_buffer
-x7 p7 out7 vbuf 0 phase_buffer
+x0 p0 0 out0 vbuf 0 phase_buffer
+x1 p1 0 out1 vbuf 0 phase_buffer
+x2 p2 0 out2 vbuf 0 phase_buffer
+x3 p3 0 out3 vbuf 0 phase_buffer
+x4 p4 0 out4 vbuf 0 phase_buffer
+x5 p5 0 out5 vbuf 0 phase_buffer
+x6 p6 0 out6 vbuf 0 phase_buffer
+x7 p7 0 out7 vbuf 0 phase_buffer
 c0 out0 0 {csampler+cwire}
 c1 out1 0 {csampler+cwire}
 c2 out2 0 {csampler+cwire}
@@ -42,7 +42,7 @@ c6 out6 0 {csampler+cwire}
 c7 out7 0 {csampler+cwire}
 
 * p0 also clocks the divider
-xdiv out0 div8 div16 div16b vdd 0 divider
+xdiv out0 0 div8 div16 div16b vdd 0 divider
 Nload8n load8 div8 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
 Nload8p load8 div8 vdd vdd pmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}
 Nload16n load16 div16 0 0 nmos_rvt l=20n nfin=3 asej={sd_area(3)} adej={sd_area(3)} psej={sd_perimeter(3)} pdej={sd_perimeter(3)}

@@ -19,14 +19,14 @@ vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 xring band0 band1 band2 band3 pd ib_tail tail p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ring
 
 * phase buffer loads
-xbuffer0 p0 out0 vdd 0 phase_buffer
-xbuffer1 p1 out1 vdd 0 phase_buffer
-xbuffer2 p2 out2 vdd 0 phase_buffer
-xbuffer3 p3 out3 vdd 0 phase_buffer
-xbuffer4 p4 out4 vdd 0 phase_buffer
-xbuffer5 p5 out5 vdd 0 phase_buffer
-xbuffer6 p6 out6 vdd 0 phase_buffer
-xbuffer7 p7 out7 vdd 0 phase_buffer
+xbuffer0 p0 pd out0 vdd 0 phase_buffer
+xbuffer1 p1 pd out1 vdd 0 phase_buffer
+xbuffer2 p2 pd out2 vdd 0 phase_buffer
+xbuffer3 p3 pd out3 vdd 0 phase_buffer
+xbuffer4 p4 pd out4 vdd 0 phase_buffer
+xbuffer5 p5 pd out5 vdd 0 phase_buffer
+xbuffer6 p6 pd out6 vdd 0 phase_buffer
+xbuffer7 p7 pd out7 vdd 0 phase_buffer
 csampler0 out0 0 {csampler+cwire}
 csampler1 out1 0 {csampler+cwire}
 csampler2 out2 0 {csampler+cwire}
