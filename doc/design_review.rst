@@ -635,7 +635,7 @@ The work itself found these faults.
      - None yet. The model's proportional gain is small-signal, and its
        settling-run comparison at ss, with a behavioural ring, stays at 9.4%.
      - model_agreement row
-     - open (signoff/pending, model_agreement_ss)
+     - open (signoff/pending, eldring:spec:model_agreement)
    * - 51
      - At ss with the passives low, 20 of 113 model start-ups never raised lock
        and 38 raised it 62 to 70 codes above the lock code. The trim's start
@@ -856,9 +856,9 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
      - In power-down the DAC fed the tail 210 to 605 µA; outputs left the
        rails or switched.
      - serious
-     - Three trials: DAC off, buffers parked, divider held.
-     - runs PD-MAIN, PD-FIX, PDT3
-     - open: trials moved loop rows; ss rows flip with solver step
+     - DAC off, buffers parted from their rails, divider stages held.
+     - runs PD-MAIN, PDL, LOOPPD
+     - fixed (c22d067); ss, ff loop rows pending
    * - 74
      - The README gave neither the core inputs' active-low polarity nor what
        the bandwidth figure computes.

@@ -22,51 +22,51 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models, and every device carries the junction areas and perimeters of one geometry rule (netlists/junction.sp). Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The block figures below come from blocks bench runs of the merged tree of commit dd21289, one at each corner, in build/final/tt, build/final/ss and build/final/ff (runs FINAL-tt, FINAL-ss and FINAL-ff). Those runs wrote the parameter sets in tests/cases/, on which the trim's tables and centre were refitted (`python3 -m eldring.trim_fit`), and the model figures come from the model rows run again on those sets with the refitted trim (build/final/model_tt, model_ss and model_ff). The loop figures come from loop bench runs of commit ce9fc35 with the transistor run's step at cycle 8, as committed in b9a77bb, one at each corner in build/check8/tt, ss and ff (runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff). Rows that miss their limit are in signoff/pending with the reason.
+The block and model figures below come from blocks bench runs of commit c22d067, the first with the power-down in the DAC, phase buffers and divider, one at each corner (runs BLOCKSPD-tt, BLOCKSPD-ss and BLOCKSPD-ff, the last through `signoff sim`). The trim's tables and centre were refitted (`python3 -m eldring.trim_fit`) on the parameter sets in tests/cases/, which the blocks bench runs of commit dd21289 wrote (runs FINAL-tt, FINAL-ss and FINAL-ff). The loop figures come from loop bench runs of commit c22d067, one at each corner (runs LOOPPD-tt, LOOPPD-ss and LOOPPD-ff). Rows that miss their limit are in signoff/pending with the reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | FINAL, schematic |
-| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 5.20 | 9.05 | FINAL, schematic |
-| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 36.6 | 55.4 | FINAL, schematic |
-| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.39 | 0.55 | 0.33 | FINAL, schematic |
-| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 3.41 | 1.79 | 1.87 | FINAL, schematic |
-| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.68 | 4.15 | 10.84 | FINAL, schematic |
-| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | FINAL, schematic |
-| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | FINAL, schematic |
-| simulated oscillator periods of the blocks bench | ≤ 600 | 506 | 393 | 557 | FINAL |
-| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.90 | 3.74 | 4.12 | FINAL, model with the logic |
-| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.34 | 4.10 | 4.14 | FINAL, model |
-| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.21 | 6.22 | 5.84 | FINAL, model |
-| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.84 | **1.12** | 0.98 | FINAL, model |
-| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | FINAL, model |
-| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 4.40 | 3.59 | 4.54 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
-| BBPD imbalance over the last 20 cycles | ≤ 4 | 4 | 4 | 4 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
-| integral correction from one LSB low (LSB) | ≥ 0.5 | 0.93 | 0.84 | 1.07 | LOOPJ8, settling run, schematic with a behavioural ring and divider |
-| BBPD imbalance over the 8 cycles before the step | ≤ 4 | 4 | 2 | 4 | LOOPJ8, transistor run, schematic |
-| phase drift before the step (ps a cycle) | ≤ 2 | 1.27 | 1.28 | 1.42 | LOOPJ8, transistor run, schematic |
-| static phase error, mean of the 8 cycles before the step (ps) | ≤ 15 | 0.96 | 5.25 | 1.52 | LOOPJ8, transistor run, schematic |
-| static error plus drift over α (ps) | ≤ 15 | 9.71 | 14.64 | 12.81 | LOOPJ8, transistor run, schematic |
-| ring periods in each divided cycle, fewest and most | 16 | 16, 16 | 16, 16 | 16, 16 | LOOPJ8, transistor run, schematic |
-| correction over the 2 cycles after the step, over the model's | 0.75 to 1.4 | 0.90 | 1.21 | 0.93 | LOOPJ8, transistor run, schematic and model |
-| fitted α over the model's α | 0.8 to 1.25 | 0.91 | 0.85 | 0.91 | LOOPJ8, transistor run, schematic |
-| model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 6.9 | 18.7 | 13.8 | LOOPJ8, transistor run, schematic and model |
-| model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 6.4 | 9.4 | 13.7 | LOOPJ8, settling run, schematic with a behavioural ring and divider and model |
-| supply power in lock (mW) | ≤ 20 (tt) | 1.38 | | | LOOPJ8, transistor run, schematic |
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | BLOCKSPD, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 5.20 | 9.05 | BLOCKSPD, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 36.7 | 55.4 | BLOCKSPD, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.40 | 0.59 | 0.34 | BLOCKSPD, schematic |
+| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 3.37 | 1.32 | 1.88 | BLOCKSPD, schematic |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.68 | 4.26 | 10.81 | BLOCKSPD, schematic |
+| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | BLOCKSPD, schematic |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | BLOCKSPD, schematic |
+| simulated oscillator periods of the blocks bench | ≤ 600 | 507 | 381 | 552 | BLOCKSPD |
+| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.90 | 3.97 | 4.44 | BLOCKSPD, model with the logic |
+| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.29 | 4.17 | 4.13 | BLOCKSPD, model |
+| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.18 | 6.30 | 5.85 | BLOCKSPD, model |
+| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.79 | 0.93 | **1.01** | BLOCKSPD, model |
+| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | BLOCKSPD, model |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 5.88 | 6.10 | 5.06 | LOOPPD, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 4 | 4 | 4 | LOOPPD, settling run, schematic with a behavioural ring and divider |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 0.91 | 0.88 | 1.04 | LOOPPD, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the 8 cycles before the step | ≤ 4 | 2 | 2 | 2 | LOOPPD, transistor run, schematic |
+| phase drift before the step (ps a cycle) | ≤ 2 | 0.94 | 1.31 | 0.77 | LOOPPD, transistor run, schematic |
+| static phase error, mean of the 8 cycles before the step (ps) | ≤ 15 | 0.01 | **not in lock** | 1.54 | LOOPPD, transistor run, schematic |
+| static error plus drift over α (ps) | ≤ 15 | 6.50 | **15.36** | 7.66 | LOOPPD, transistor run, schematic |
+| ring periods in each divided cycle, fewest and most | 16 | 16, 16 | 16, 16 | 16, 16 | LOOPPD, transistor run, schematic |
+| correction over the 2 cycles after the step, over the model's | 0.75 to 1.4 | 0.85 | **not in lock** | **0.63** | LOOPPD, transistor run, schematic and model |
+| fitted α over the model's α | 0.8 to 1.25 | 0.90 | **not in lock** | 0.94 | LOOPPD, transistor run, schematic |
+| model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 11.9 | **not in lock** | 14.1 | LOOPPD, transistor run, schematic and model |
+| model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 5.1 | not given | 11.4 | LOOPPD, settling run, schematic with a behavioural ring and divider and model |
+| supply power in lock (mW) | ≤ 20 (tt) | 1.39 | | | LOOPPD, transistor run, schematic |
 | CPU time of the loop bench (s) | 1800 | 1380 | 1406 | 1573 | CI-11 |
 | logic bench failures, of 34 cases | 0 | 0 | | | logic bench (build/logic_below_band_final, commit 17e2b93), model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Figures in bold miss their limit. Bandwidth is the −3 dB point of the model's jitter transfer with both paths, the BBPD linearised at each case's own rms phase error (σ in the blocks table below, for the case of lowest bandwidth). The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (113 to 116 runs). The jitter, spur and flow rows are not built yet. All of these are listed in signoff/pending.
+Figures in bold miss their limit. Bandwidth is the −3 dB point of the model's jitter transfer with both paths, the BBPD linearised at each case's own rms phase error (σ in the blocks table below, for the case of lowest bandwidth). The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 936 to 1056 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (116 runs a corner). The jitter, spur and flow rows are not built yet. At the loop bench's 3 ps step the ss transistor run is not in lock at its step, so it gives no figure after it, and the ff correction ratio misses; the same rows on the cells before the power-down fix crossed their limits as well when only that step moved (see the power-down section below). All of these are listed in signoff/pending.
 
-The blocks bench fits the loop model from its own runs. Its figures below come from runs FINAL-tt, FINAL-ss and FINAL-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Run CI-7 repeated every one of its rows on this tree, with 440 to 504 CPU s a corner against the 830 to 917 s of runs FINAL.
+The blocks bench fits the loop model from its own runs. Its figures below come from runs BLOCKSPD-tt, BLOCKSPD-ss and BLOCKSPD-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Those runs shared the machine's eight simulation slots with other benches, so their CPU time is not that of a quiet run.
 | figure | tt | ss | ff |
 |---|---|---|---|
-| target band, lock code | 5, 122.3 | 2, 156.4 | 12, 135.2 |
-| DAC span near the target band (% of frequency) | 50.6 | 40.8 | 52.3 |
-| DAC step near the target band (MHz per LSB) | 8.04 | 6.15 | 8.11 |
+| target band, lock code | 5, 122.2 | 2, 155.9 | 12, 135.1 |
+| DAC span near the target band (% of frequency) | 50.6 | 40.9 | 52.3 |
+| DAC step near the target band (MHz per LSB) | 8.05 | 6.18 | 8.10 |
 | DAC LSB, full scale (µA) | 2.84, 725 | 2.52, 642 | 3.89, 993 |
-| drift of a fixed band and code, 0 to 100 °C (%) | 1.71 | 0.45 | 1.08 |
+| drift of a fixed band and code, 0 to 100 °C (%) | 1.71 | 0.21 | 1.08 |
 | transconductor gain into the tail (mS) | 1.89 | 1.52 | 2.41 |
 | pump current, codes 0 and 7 (µA) | 13.0, 27.7 | 11.9, 23.0 | 16.3, 36.3 |
 | worst pump up/down mismatch over vmid ± 150 mV (%) | 10.1 | 15.4 | 5.9 |
@@ -74,38 +74,40 @@ The blocks bench fits the loop model from its own runs. Its figures below come f
 | trim count difference, codes 16 and 240 | 117 | 90 | 119 |
 | BBPD decision point after ref_clk (ps) | 1.23 | 2.23 | −0.28 |
 | PFD reset pulse (ps) | 51.1 | 70.2 | 39.8 |
-| σ of the phase error at which the BBPD is linearised (ps, model) | 3.29 | 2.80 | 3.56 |
+| σ of the phase error at which the BBPD is linearised (ps, model) | 3.59 | 2.59 | 3.48 |
 | oscillator noise in the model, budget share (ps per cycle) | 1.34 | 1.08 | 1.26 |
-| CPU time of the bench (s) | 857 | 830 | 917 |
+| CPU time of the bench (s) | 578 | 560 | 613 |
 
-The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.45% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
+The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.21% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
 
-The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 578 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCH-ss (commit 4fa9da4, run folder build/mismatch_ss, schematic, bandwidth from the model) gave the figures below on the present cells. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land. The loop bench's reading of 6 out of balance at ss with them was a misread decision, which the bench no longer makes, but the tail feed takes the ff transistor run out of lock, the trial DAC's transients crawl at ff, the settled bench does not fit 3000 periods, and a trial bias start-up that ends seed 17's limit cycle moved the ss loop rows past their limits (doc/notes/matching-integration.md).
+The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 628 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCHPD-ss (commit c22d067, schematic, bandwidth from the model) gave the figures below on the present cells. The phase buffers' power-down header and footer took the worst spacing from 4.15 ps (run MISMATCH-ss, commit 4fa9da4) to 4.54 ps. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land. The loop bench's reading of 6 out of balance at ss with them was a misread decision, which the bench no longer makes, but the tail feed takes the ff transistor run out of lock, the trial DAC's transients crawl at ff, the settled bench does not fit 3000 periods, and a trial bias start-up that ends seed 17's limit cycle moved the ss loop rows past their limits (doc/notes/matching-integration.md).
 
 | figure, worst of 20 samples at ss | limit | figure | sample |
 |---|---|---|---|
-| adjacent-phase spacing error (ps) | ≤ 3 | **4.15** | 13 |
-| duty cycle's distance from 50% (%) | ≤ 3 | 2.56 | 12 |
-| smallest DAC step (LSB) | ≥ 0.1 | **−0.89** | 10 |
-| start-up from power-down (ns) | ≤ 100 | 2.81 | 10 |
-| bandwidth after trim (MHz) | 4 to 8 | **not printed**, the trim fails in 11 samples | |
+| adjacent-phase spacing error (ps) | ≤ 3 | **4.54** | 13 |
+| duty cycle's distance from 50% (%) | ≤ 3 | 2.36 | 13 |
+| smallest DAC step (LSB) | ≥ 0.1 | **−0.91** | 10 |
+| start-up from power-down (ns) | ≤ 100 | 2.92 | 13 |
+| bandwidth after trim (MHz) | 4 to 8 | **not printed**, the trim fails in 9 samples | |
 | samples | ≥ 20 | 20 | |
-| simulated oscillator periods, CPU time (s) | ≤ 3000 | 1952, 2762 | |
+| simulated oscillator periods, CPU time (s) | ≤ 3000 | 2017, 2838 | |
 
-The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. On the present cells power-down stops neither the DAC nor the outputs, and every row but the restart misses somewhere (run PD-MAIN, the bench of commit 7f9ba56, schematic). The DAC has no power-down, so its reference loop keeps its sources on, the AC-coupled phase buffers idle at their trip point, and with the clock stopped the divider's stages count on their own leakage. Trials that switch the DAC off, park the buffers at vss and hold the divider's stages meet every power-down row (runs PD-FIX and PDT3), but each of the three tried took a loop bench row that main meets past its limit, so none landed. On main's own cells the ss transistor run leaves lock with the loop bench's maximum step at 2.9 ps instead of 3 ps, and its model agreement reads 22.5% at 3.1 ps, so the ss loop rows in the results table are met at 3 ps by the draw and not by margin (runs STEP29-ss and STEP31-ss of commit 0dfb748's bench with only that step changed, doc/notes/powerdown-dac-feed.md, signoff/pending).
+The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. In power-down the DAC pulls ib_dac to vdd, so all its sources are off, each phase buffer's first stage is parted from its rails by a header and a footer with its output held at vss, and each divider stage's middle node is held low, so div8 and div16 rest at vss (doc/notes/powerdown-dac-feed.md). The figures below are from the power-down bench on commit c22d067 (runs PDL and PDL-cold, `signoff sim` of the power-down rows, schematic), which met every row at the eleven distinct conditions it ran.
 
 | figure, held in power-down | limit | tt | ss | ff | ss, 0 °C | ff, 100 °C, 0.665 V | ff, 100 °C, 0.735 V |
 |---|---|---|---|---|---|---|---|
-| output edges from 4 ns to 16 ns | 0 | 0 | **3** | 0 | 0 | **1** | **47** |
-| farthest output from a rail (% of supply) | ≤ 10 | **26.8** | **48.6** | **27.8** | **22.6** | **49.3** | **50.0** |
-| largest current into the ring's tail (µA) | ≤ 20 | **356** | **278** | **519** | **210** | **453** | **605** |
-| tail voltage (mV) | | 118 | 115 | 142 | 81 | 131 | 165 |
-| supply current, held and running (µA) | | 1076, 1801 | 834, 1580 | 1584, 2355 | 648, 1297 | 1358, 2446 | 1709, 2878 |
-| restart after the release (ns) | ≤ 100 | 2.37 | 3.58 | 1.39 | 3.31 | 1.93 | 1.57 |
+| output edges from 4 ns to 16 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| farthest output from a rail (% of supply) | ≤ 10 | 0.001 | 0.013 | 0.0003 | 0.0003 | 0.016 | 0.015 |
+| largest current into the ring's tail (µA) | ≤ 20 | 5.3 | 9.5 | 4.9 | 4.2 | 13.0 | 13.3 |
+| tail voltage (mV) | | 0.47 | 2.84 | 0.33 | 0.40 | 3.11 | 3.09 |
+| supply current, held and running (µA) | | 23, 1802 | 26, 1582 | 30, 2356 | 19, 1298 | 40, 2447 | 42, 2879 |
+| restart after the release (ns) | ≤ 100 | 2.16 | 3.56 | 1.43 | 3.30 | 1.89 | 1.42 |
+
+In run mode the power-down devices act only through their junctions and leakage: the ring at ss, band 1, code 128 runs 0.036% faster than without them (runs FREQ-ss). The loop bench's ss and ff rows after the step turn on the draw: with nothing changed but the bench's maximum step, 2.9, 3 and 3.1 ps, the ss transistor run is out of lock in all three draws on the present cells (16.41, 15.36 and 17.24 ps against 15), and was out of lock at 2.9 ps on the cells before the fix too (17.98 ps), in lock at 14.64 and 11.53 ps but with the model 22.5% off at 3.1 ps. The ff correction ratio reads 0.917, 0.628 and 0.770 on the present cells against 0.913, 0.93 and 0.935 before. The transistor run starts at the settling run's static error while its own detectors with the transistor divider decide several ps later, so where the 2^-4 gear's limit cycle stands at the step follows the draw (doc/notes/powerdown-dac-feed.md, signoff/pending).
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 
-The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 100 at the latest. The bench reads each decision at the falling edge of ref_clk, where the accumulator reads it, and replays the accumulator through those decisions against the codes sampled in the run, so that the bench and the accumulator cannot count different decisions unnoticed (doc/notes/loop-settling-decision-read.md). It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure, 18.7%, rests on where the 2^-4 gear's limit cycle stands at the step: the same bench read 22.3% with the step at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
+The loop bench runs the specification's two-run scheme at every corner, because the whole transistor loop takes about 50 CPU minutes. A settling run with a behavioural ring and divider fitted to the corner's own transistor ring, and every other block in transistors, starts one LSB below the balance and takes the 40 ps step after 20 cycles. From cycle 60 it stops at the first falling reference edge at which its last 20 decisions balance within 4, and at cycle 100 at the latest. The bench reads each decision at the falling edge of ref_clk, where the accumulator reads it, and replays the accumulator through those decisions against the codes sampled in the run, so that the bench and the accumulator cannot count different decisions unnoticed (doc/notes/loop-settling-decision-read.md). It gives the lock error, the BBPD balance and the integral correction over those 20 cycles, and the model is compared with it over the 40 cycles after its step, anchored at the code where it settled and deciding at its static error. A transistor run of 24 cycles, preset from one open-loop transistor run stepped between two neighbouring codes, measured from 6.5 ns after the bias has settled, with vctl held against vmid at the settling run's own offset and with the reference aligned to the divider's first edge, then takes the step after 8 cycles. It is judged over all 8 decisions before the step. Over 8 cycles, about 1/α, its mean error still leans on the preset, so it counts as in lock only while that mean plus its drift over α stays within the 15 ps static limit. In lock it gives the static phase error (the mean over those 8 cycles), the power, the fitted α, the correction over the 2 cycles after the step against the model's, and the step response that the model is compared with over the 16 cycles after the step. The model_agreement figure is the larger of the two comparisons. At ss that figure rests on where the 2^-4 gear's limit cycle stands at the step: on the cells before the power-down fix the same bench read 18.7% with the step at cycle 8 and 22.3% at cycle 16 (doc/notes/loop-transistor-judgement.md, signoff/pending). The model continues from the accumulator state replayed through the run's own decisions, with its code-to-frequency table anchored at the run's balance code. At ff every deck is held to a finer step around each reference edge from its first attempt, because a time-step collapse there would otherwise be rerun at a finer step against balance runs made at the coarser one. A transistor run that is still repeated finer gets balance runs at its own step. A run whose settling run ends more than 4 decisions out of balance prints only its imbalance, and a transistor run that is not in lock at its step prints only its pre-step figures.
 
 The whole transistor loop at tt (`make loop`, commit 8afaa17 with the loop bench as committed there, run folder build/loop/tt) simulated 55 reference cycles after its settling run and took 2533 CPU s, so it cannot serve as the corners' run within the 30-minute budget. It starts one LSB below the transistor balance and takes the step at cycle 20. Its phase error over the last 20 cycles stays within 5.9 ps and the code rose 0.86 LSB towards balance, but its decisions are still 8 out of balance over the last 20 cycles, and before the step it drifts 3.2 ps a cycle while the integral path is still correcting, so by the bench's own rules it gives no static error, power or fitted α. Its lock transient is the one plotted.
 
@@ -160,11 +162,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 Every ngspice run takes one of 8 slots, each an exclusive lock on a file in the system's temporary folder, which are shared by every bench process on the machine (eldring/slots.py). A bench process holds one slot for its whole run and runs its independent decks side by side only on slots that are free at once, so a whole sign-off run keeps at most 8 simulations going and no bench waits on another bench's extra decks. The blocks bench simulates at most 600 oscillator periods a corner and prints its count.
 
-A whole `.ci/run` of commit c8b9ffa on a fresh clone with an empty HOME (run CI-7) took 1898 s on 8 cores, within the 40-minute aim. Its spec check took 1192 s and its fault check 682 s, and it ended SIGNOFF OPEN with every fault caught: the logic bench failed 28 of 34 cases under accumulator_sign, the worst band overlap read −97 to −31% under band_bits_swapped and the highest bandwidth 10.7 to 11.6 MHz under pump_mirror_ratio. Its loop figures equal those of runs LOOPJ8, with 1043, 1047 and 1187 CPU s at tt, ss and ff, and its blocks bench took 440 to 504 CPU s a corner. A second whole run on a fresh clone of commit b7cb1fa, which changes the loop bench's code but not its figures (run CI-8), printed the same figures and took 2419 s, 19 s over the aim, with the spec check at 1630 s and the loop bench at 1423 to 1624 CPU s on the same work. A whole run of commit 03ed9f4 on a fresh clone with an empty HOME (run CI-9), the first with the mismatch bench, took 2539 s, 139 s over the aim, with the spec check at 1621 s and the fault check at 888 s. It ended SIGNOFF OPEN with all three faults caught, and its mismatch bench ran at ss alone in 2811 CPU s beside the loop benches, with the figures of run MISMATCH-ss. A whole run of commit 4baa0b5 on a fresh clone with an empty HOME (run CI-10), whose cells are those of CI-9, took 2112 s, within the aim, with the spec check at 1247 s and the fault check at 841 s, and ended SIGNOFF OPEN with all three faults caught. The two loop runs of a corner still follow each other, since the transistor run is preset from the settling run's offset and static error. Run CI-6 of the tree before the junction areas took 2172 s, and runs CI-1 to CI-3 took 4137, 4307 and 3671 s (doc/notes/ci-time.md). The whole transistor loop at tt takes 2533 CPU s.
-
-Run CI-11, the whole `.ci/run` of commit 27e5ce5 on a fresh clone with an empty HOME, took 2282 s (spec check 1544 s, fault check 707 s) and ended SIGNOFF OPEN with every fault caught and every failing row on the pending list. Its loop bench, which reads each decision at the falling edge of ref_clk, printed every loop figure of runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff to the digits of the table above.
-
-Run CI-12, the whole `.ci/run` of commit 234a437 on a fresh clone with an empty HOME, the first with the power-down bench, took 4795 s (spec check 3087 s, fault check 1644 s) and ended SIGNOFF OPEN with every fault caught, every failing row on the pending list and 365 unit tests passed. Its measured figures equal those of runs LOOPJ8, FINAL, MISMATCH-ss and PD-MAIN in the tables above. The machine it ran on took about twice the CPU time of CI-11 for the same work (blocks bench 1155 to 1288 CPU s a corner, loop bench 2683 to 3063, mismatch bench 5834, fault check 1644 s against 707), and the power-down bench took 353 to 667 CPU s at each of its six conditions.
+CI must end within 40 minutes on 8 cores and never take over 80. The newest whole `.ci/run` recorded here, of commit 6ed1953 (the cells before the power-down fix) on a fresh clone with an empty HOME (run CI-14), took 2537 s (spec check 1524 s, fault check 982 s) and ended SIGNOFF OPEN with all three faults caught, every failing row on the pending list and 365 unit tests passed. The earlier whole runs and what each changed are in doc/notes/ci-time.md. The two loop runs of a corner follow each other, since the transistor run is preset from the settling run's offset and static error, and the whole transistor loop at tt takes 2533 CPU s.
 
 ## Tools
 

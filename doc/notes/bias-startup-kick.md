@@ -124,6 +124,6 @@ The tail voltages are the nominal tail at code 128 on the target band (0.5247 V 
 
 ## Loop bench
 
-The loop bench on this trial bias, with the loop bench of commit a215115 (run V1, `python3 benches/loop.py --corner X`, schematic), met every loop row at tt, with a model agreement of 10.1%, an imbalance of 4 before the step and a static error plus drift over α of 6.98 ps. At ss its settling run stopped at cycle 72 with an imbalance of 4, but its transistor run's correction over the 2 cycles after the step was 0.686 of the model's (limit 0.75 to 1.4) and its model agreement 24.1% (limit 20), against 1.21 and 18.7% on the bias of 1faaeea (run LOOPJ8-ss). The run at ff was stopped before its end. The ss settling run ended at code 91.30 on band 1 against its preset of 90.47, and its transistor run had a static error of 4.44 ps and a fitted α of 0.817 of the model's. The step response at ss sits on the edge that model_agreement_ss in signoff/pending describes, and which cell change moves it across was not separated.
+The loop bench on this trial bias, with the loop bench of commit a215115 (run V1, `python3 benches/loop.py --corner X`, schematic), met every loop row at tt, with a model agreement of 10.1%, an imbalance of 4 before the step and a static error plus drift over α of 6.98 ps. At ss its settling run stopped at cycle 72 with an imbalance of 4, but its transistor run's correction over the 2 cycles after the step was 0.686 of the model's (limit 0.75 to 1.4) and its model agreement 24.1% (limit 20), against 1.21 and 18.7% on the bias of 1faaeea (run LOOPJ8-ss). The run at ff was stopped before its end. The ss settling run ended at code 91.30 on band 1 against its preset of 90.47, and its transistor run had a static error of 4.44 ps and a fitted α of 0.817 of the model's. The step response at ss sits on the edge that eldring:spec:model_agreement in signoff/pending describes, and which cell change moves it across was not separated.
 
 The old mismatch bench on the same trial (run V1-mismatch-ss) gave a worst spacing error of 4.15 ps (seed 13), a worst duty error of 2.38%, a smallest DAC step of −0.95 LSB and a start-up of up to 7.06 ns (seed 17, whose core sits at a quarter of the nominal current), with 8 samples whose trim fails in some case.

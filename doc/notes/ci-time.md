@@ -14,3 +14,13 @@ signoff runs the benches and corners of the spec check side by side, so that che
 The fault check gives each of the three faults two jobs, so the two faults that rerun the blocks bench take two waves of corners each. Under the band_bits_swapped patch the bands run out of order, and the blocks bench's windows, sized from band 15 and a band-0 pilot, miss the scrambled bands and are rerun, so those runs took 1390 to 1587 CPU s against 852 to 934 s without the patch.
 
 Two changes remain that would each take several minutes off. The transistor run could be preset without the settling run, from the pump's own offset and a static error taken from the block figures, so that both long loop runs go side by side. The blocks bench could size the windows of a band that ran out of order from its own first segment instead of rerunning the group.
+
+## Whole runs after CI-3
+
+A whole `.ci/run` of commit c8b9ffa on a fresh clone with an empty HOME (run CI-7) took 1898 s on 8 cores, within the 40-minute aim. Its spec check took 1192 s and its fault check 682 s, and it ended SIGNOFF OPEN with every fault caught: the logic bench failed 28 of 34 cases under accumulator_sign, the worst band overlap read −97 to −31% under band_bits_swapped and the highest bandwidth 10.7 to 11.6 MHz under pump_mirror_ratio. Its loop figures equal those of runs LOOPJ8, with 1043, 1047 and 1187 CPU s at tt, ss and ff, and its blocks bench took 440 to 504 CPU s a corner. A second whole run on a fresh clone of commit b7cb1fa, which changes the loop bench's code but not its figures (run CI-8), printed the same figures and took 2419 s, 19 s over the aim, with the spec check at 1630 s and the loop bench at 1423 to 1624 CPU s on the same work. A whole run of commit 03ed9f4 on a fresh clone with an empty HOME (run CI-9), the first with the mismatch bench, took 2539 s, 139 s over the aim, with the spec check at 1621 s and the fault check at 888 s. It ended SIGNOFF OPEN with all three faults caught, and its mismatch bench ran at ss alone in 2811 CPU s beside the loop benches, with the figures of run MISMATCH-ss. A whole run of commit 4baa0b5 on a fresh clone with an empty HOME (run CI-10), whose cells are those of CI-9, took 2112 s, within the aim, with the spec check at 1247 s and the fault check at 841 s, and ended SIGNOFF OPEN with all three faults caught. The two loop runs of a corner still follow each other, since the transistor run is preset from the settling run's offset and static error. Run CI-6 of the tree before the junction areas took 2172 s, and runs CI-1 to CI-3 took 4137, 4307 and 3671 s (table above). The whole transistor loop at tt takes 2533 CPU s.
+
+Run CI-11, the whole `.ci/run` of commit 27e5ce5 on a fresh clone with an empty HOME, took 2282 s (spec check 1544 s, fault check 707 s) and ended SIGNOFF OPEN with every fault caught and every failing row on the pending list. Its loop bench, which reads each decision at the falling edge of ref_clk, printed every loop figure of runs LOOPJ8-tt, LOOPJ8-ss and LOOPJ8-ff to the digits of the README's table of that time.
+
+Run CI-12, the whole `.ci/run` of commit 234a437 on a fresh clone with an empty HOME, the first with the power-down bench, took 4795 s (spec check 3087 s, fault check 1644 s) and ended SIGNOFF OPEN with every fault caught, every failing row on the pending list and 365 unit tests passed. Its measured figures equal those of runs LOOPJ8, FINAL, MISMATCH-ss and PD-MAIN in the README's tables of that time. The machine it ran on took about twice the CPU time of CI-11 for the same work (blocks bench 1155 to 1288 CPU s a corner, loop bench 2683 to 3063, mismatch bench 5834, fault check 1644 s against 707), and the power-down bench took 353 to 667 CPU s at each of its six conditions.
+
+Runs CI-13 (commit 86178ce) and CI-14 (commit 6ed1953), each on a fresh clone with an empty HOME on a machine about twice as fast as CI-12's, took 2146 s and 2537 s (spec check 1524 s and fault check 982 s in CI-14), and ended SIGNOFF OPEN with all three faults caught and 365 unit tests passed.

@@ -8,7 +8,7 @@ The cells of commit 1faaeea at ff, with the same bench (run LOOPREADMAIN-ff) and
 
 ## Cause
 
-Not found. The tail feed moves the balance code at ff from 136.165 to 136.145 and the settling run's stop from cycle 66 to 65, and the transistor run is preset from both. In the 2^-4 gear the transistor run holds a limit cycle of about 15 cycles (loop-transistor-judgement.md), so where the preset places it decides the drift over the 8 judged cycles, as at ss in model_agreement_ss. This was not separated from a change in the loop's own gain at ff.
+Not found. The tail feed moves the balance code at ff from 136.165 to 136.145 and the settling run's stop from cycle 66 to 65, and the transistor run is preset from both. In the 2^-4 gear the transistor run holds a limit cycle of about 15 cycles (loop-transistor-judgement.md), so where the preset places it decides the drift over the 8 judged cycles, as at ss in eldring:spec:model_agreement. This was not separated from a change in the loop's own gain at ff.
 
 ## Fix
 

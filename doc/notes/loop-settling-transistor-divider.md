@@ -12,4 +12,4 @@ The transistor run takes its reference placement from the settling run's static 
 | model against the settling run, 40 cycles (%) | 9.1 | none | 10.6 |
 | CPU time of the bench (s) | 1355 | 1398 | 1464 |
 
-At tt and ff the transistor run now starts at its own decision point and holds it, with no drift to speak of. At ss the settling run does not balance by cycle 70. After the 40 ps step its error comes back only to −2 to −7 ps in the 2^-7 gear and stays early of the BBPD's decision point, near +4 ps, for about 40 cycles, so its last 20 decisions are 18 early and 2 late. The transistor run's comparison at ss also read 20.1%, over the row's limit, as it did with the step at cycle 16 (model_agreement_ss in signoff/pending). The change was not taken, and the settling run keeps its behavioural divider.
+At tt and ff the transistor run now starts at its own decision point and holds it, with no drift to speak of. At ss the settling run does not balance by cycle 70. After the 40 ps step its error comes back only to −2 to −7 ps in the 2^-7 gear and stays early of the BBPD's decision point, near +4 ps, for about 40 cycles, so its last 20 decisions are 18 early and 2 late. The transistor run's comparison at ss also read 20.1%, over the row's limit, as it did with the step at cycle 16 (eldring:spec:model_agreement in signoff/pending). The change was not taken, and the settling run keeps its behavioural divider.

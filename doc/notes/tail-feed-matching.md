@@ -123,7 +123,7 @@ The loop bench at ss (`python3 benches/loop.py --corner ss`, schematic, model ro
 
 Every loop row at ss is met in LOOPREAD-ss, and the model agreement stays at 18.6%, against 23.0% in run LOOPMERGE-ss of the merged trials. matching-integration.md gives band 2 for LOOPJ8-ss, while the three runs here picked band 1, as LOOPMERGE-ss did, and LOOPREADMAIN-ss still gives every figure of LOOPJ8-ss to the digits shown. On band 1 both sets of cells found the same balance code (90.784), and their transistor runs agree within 0.2 ps in every error, 0.002 in every ratio and 0.1 percentage point in the model agreement, so the tail feed does not move the model agreement at ss.
 
-In LOOPFEED2-ss the misread made the settling run count as unsettled, so the transistor run was preset without the settling run's static error, and it drifted out of lock. LOOPMERGE-ss read its settling run unsettled in the same way, so its transistor run also started without that static error, which moves where the 2^-4 gear's limit cycle stands at the step (model_agreement_ss in signoff/pending). That could account for its 23.0%, but it was not separated from the other merged trials.
+In LOOPFEED2-ss the misread made the settling run count as unsettled, so the transistor run was preset without the settling run's static error, and it drifted out of lock. LOOPMERGE-ss read its settling run unsettled in the same way, so its transistor run also started without that static error, which moves where the 2^-4 gear's limit cycle stands at the step (eldring:spec:model_agreement in signoff/pending). That could account for its 23.0%, but it was not separated from the other merged trials.
 
 ## Loop at tt and ff
 
