@@ -13,7 +13,7 @@ Np1 mid gate head vdd pmos_slvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)}
 * power-down
 * A header and a footer part the first stage from its rails, and npark holds mid at vdd, so out rests at
 * vss and rf takes gate to vdd. Nothing is added on gate, the node that loads the ring through cc.
-Nfoot foot run vss vss nmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)} $ slvt, 4 fins; 8 fins moved the ring's frequency by 0.10% through its junctions, 4 fins by 0.036%
+Nfoot foot run vss vss nmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)} $ slvt, 4 fins; with 8 fins the power-down fix ran the ring 0.10% fast at ss, band 1, with 4 fins 0.036%
 Nhead head pd vdd vdd pmos_slvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)} $ as nfoot
 Npark mid run vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ lvt, 1 fin, holds mid at vdd in power-down, little load on mid
 Nrun_n run pd vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)} $ lvt, 1 fin, a static control

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eldring import core, measure, spice
+from eldring import characterise, core, measure, spice
 
 MODEL = spice.ROOT / "benches" / "loop_behavioural.sp"
 RING = spice.ROOT / "cells" / "ring.sp"
@@ -223,7 +223,7 @@ def ring_currents(folder, fit, codes, feeds, vctl_offset=0.0):
              "cwire_ib_dac ib_dac vss {cwire}", "cwire_ib_vtoi ib_vtoi vss {cwire}",
              "xfilter vctl vmid vdd vss loop_filter", f"vcontrol vctl vmid {vctl_offset:.6g}",
              "xvtoi vctl vmid ib_vtoi tail vdd vss vtoi",
-             "xdac " + " ".join(f"code{bit}" for bit in range(8)) + " vss ib_dac tail vdd vss dac",
+             characterise.dac_instance("ib_dac"),
              "vsense tail load 0", f"xload load vss ring_load {parameters}", f".include {MODEL}"]
     for bit in range(8):
         levels = ["{vdd}" if int(code) >> bit & 1 else "0" for code in codes]

@@ -82,6 +82,11 @@ def _figure(log, name, deck):
     return float(match.group(1))
 
 
+def dac_instance(reference):
+    """The DAC on code0 to code7 and the tail, fed from the reference line, with its power-down held off."""
+    return "xdac " + " ".join(f"code{bit}" for bit in range(8)) + f" vss {reference} tail vdd vss dac"
+
+
 def bias_point(folder, tail_voltage, header=None, prepare=None):
     """Operating points of the bias with the DAC, transconductor and pump as its loads.
 
@@ -91,7 +96,7 @@ def bias_point(folder, tail_voltage, header=None, prepare=None):
     body = [f"vtail tail 0 {tail_voltage:.6g}", ".csparam supply={vdd}"]
     body += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     body += ["vsense_dac ib_dac_line ib_dac 0",
-             "xdac " + " ".join(f"code{bit}" for bit in range(8)) + " vss ib_dac_line tail vdd vss dac",
+             dac_instance("ib_dac_line"),
              "vsense_vtoi ib_vtoi_line ib_vtoi 0", "xloop_filter vctl vmid vdd vss loop_filter",
              "xvtoi vctl vmid ib_vtoi_line tail vdd vss vtoi",
              "vsense_cp ib_cp_line ib_cp 0",
@@ -173,7 +178,7 @@ def dac_table(folder, tail_voltage, reference, header=None, codes=None, prepare=
 def _dac_codes(folder, tail_voltage, reference, header, codes, prepare=None):
     body = [f"vtail tail 0 {tail_voltage:.6g}", f"vreference ib_dac 0 {reference:.6g}", ".csparam supply={vdd}"]
     body += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
-    body += ["xdac " + " ".join(f"code{bit}" for bit in range(8)) + " vss ib_dac tail vdd vss dac", ""]
+    body += [dac_instance("ib_dac"), ""]
 
     body += [".control"]
     for index, code in enumerate(codes):

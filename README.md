@@ -103,7 +103,7 @@ The power-down bench (benches/powerdown.py) releases the whole core at the band 
 | supply current, held and running (µA) | | 23, 1802 | 26, 1582 | 30, 2356 | 19, 1298 | 40, 2447 | 42, 2879 |
 | restart after the release (ns) | ≤ 100 | 2.16 | 3.56 | 1.43 | 3.30 | 1.89 | 1.42 |
 
-In run mode the power-down devices act only through their junctions and leakage: the ring at ss, band 1, code 128 runs 0.036% faster than without them (runs FREQ-ss). The loop bench's ss and ff rows after the step turn on the draw: with nothing changed but the bench's maximum step, 2.9, 3 and 3.1 ps, the ss transistor run is out of lock in all three draws on the present cells (16.41, 15.36 and 17.24 ps against 15), and was out of lock at 2.9 ps on the cells before the fix too (17.98 ps), in lock at 14.64 and 11.53 ps but with the model 22.5% off at 3.1 ps. The ff correction ratio reads 0.917, 0.628 and 0.770 on the present cells against 0.913, 0.93 and 0.935 before. The transistor run starts at the settling run's static error while its own detectors with the transistor divider decide several ps later, so where the 2^-4 gear's limit cycle stands at the step follows the draw (doc/notes/powerdown-dac-feed.md, signoff/pending).
+In run mode the power-down devices act only through their junctions and leakage: the ring at ss, band 1, code 128 runs 0.036% faster than without them (runs FREQPD-ss of commit c22d067 and FREQMAIN-ss of commit 6ed1953, schematic). The loop bench's ss and ff rows after the step turn on the draw: with nothing changed but the bench's maximum step, 2.9, 3 and 3.1 ps, the ss transistor run is out of lock in all three draws on the present cells (16.41, 15.36 and 17.24 ps against 15), and was out of lock at 2.9 ps on the cells before the fix too (17.98 ps), in lock at 14.64 and 11.53 ps but with the model 22.5% off at 3.1 ps. The ff correction ratio reads 0.917, 0.628 and 0.770 on the present cells against 0.913, 0.93 and 0.935 before. The transistor run starts at the settling run's static error while its own detectors with the transistor divider decide several ps later, so where the 2^-4 gear's limit cycle stands at the step follows the draw (doc/notes/powerdown-dac-feed.md, signoff/pending).
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 

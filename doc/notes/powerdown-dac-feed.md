@@ -43,7 +43,7 @@ The power-down bench on commit c22d067 (run PDL, `signoff sim` of the power-down
 
 "Before" is run PD-MAIN (the bench of commit 7f9ba56 on the cells of commit 47950fa). Edges are counted from 4 ns after power-down is entered until the release, the rail distance is the largest over the same window, tail and supply are read over its last nanosecond, and the feed is its largest over the window. The feed left is leakage: an operating point of the bias, DAC and transconductor in power-down at ff, 100 °C and 0.735 V, with the tail held at 3 mV, gives 7.9 µA from the transconductor's 648 fins of slvt source and 2.7 µA from the DAC, whose sources are all off. The supply current held is mostly the vmid divider (17 µA at tt).
 
-In run mode the fix acts only through the junctions and leakage of off devices. Released from power-down at ss, band 1, phase0 from 4 to 7 ns runs at 4.263148 GHz on the cells before and 4.264662 GHz after (+0.036%) at code 128, and +0.031% at code 255, +0.007% of it from the DAC lines (runs FREQ-ss, eldring.behavioural.search_frequency with a 7 ns stop and a 3 ps maximum step, on commit 0dfb748 with these cells as a trial).
+In run mode the fix acts only through the junctions and leakage of off devices. Released from power-down at ss, band 1, phase0 from 4 to 7 ns runs at 4.263148 GHz on the cells before and 4.264662 GHz after (+0.036%) at code 128, and at 4.799557 and 4.801044 GHz (+0.031%) at code 255 (runs FREQMAIN-ss of commit 6ed1953 and FREQPD-ss of commit c22d067: `eldring.behavioural.search_frequency(folder, 1, code, 7e-9, 4e-9, 3e-12)` with ELDRING_CORNER=ss, schematic). The same runs on commit 0dfb748 with the DAC lines alone added gave +0.007% at code 128 (trial run FREQ-ss).
 
 ## Attempts before it
 
