@@ -407,6 +407,47 @@ def run_sample(seed, nominal, folder, budget, sigma):
     return sample
 
 
+def bias_run(seed, tail_voltage, folder, budget, sigma):
+    """One seed's bias released from power-down into its loads with the tail held at tail_voltage, its offsets
+    written by the seed's own Part as in every other deck of the sample."""
+    try:
+        release = characterise.bias_release(folder / f"seed{seed:02d}", tail_voltage,
+                                            prepare=Part(seed, sigma).prepare)
+    except (SampleError, spice.SimulationError, ValueError) as error:
+        progress(f"seed {seed} bias release failed: {error}", budget)
+        return {"error": str(error)}
+    figures = {"cycling": release.cycling, "swings_mv": [swing * 1e3 for swing in release.swings],
+               "drift_mv": release.drift * 1e3, "settle_ns": release.settle * 1e9,
+               "overshoot_mv": release.overshoot * 1e3,
+               "outputs_ua": {name: abs(current) * 1e6 for name, current in release.currents.items()}}
+    progress(f"seed {seed} bias: {bias_text(figures)}", budget)
+    return figures
+
+
+def bias_text(bias):
+    if "error" in bias:
+        return f"bias release failed, {bias['error']}"
+    windows = ", ".join(f"{start * 1e9:g} to {stop * 1e9:g} ns" for start, stop in characterise.LATE_WINDOWS)
+    return (("limit cycle" if bias["cycling"] else "no limit cycle") + ", pgate swing "
+            + " ".join(f"{swing:.5f}" for swing in bias["swings_mv"]) + f" mV over {windows}, drift "
+            f"{bias['drift_mv']:+.5f} mV between them, settled {bias['settle_ns']:.2f} ns, overshoot "
+            f"{bias['overshoot_mv']:.1f} mV, outputs " + " ".join(f"{name} {value:.2f}" for name, value in
+                                                                 bias["outputs_ua"].items()) + " uA")
+
+
+def bias_figures(biases):
+    """Parts whose bias holds a limit cycle, the largest late swing and the lowest tail output, each with
+    its seed; none when a part's release did not finish."""
+    if not biases or any("error" in bias for bias in biases.values()):
+        return {}, {}
+    swing = max(biases, key=lambda seed: biases[seed]["swings_mv"][-1])
+    low = min(biases, key=lambda seed: biases[seed]["outputs_ua"]["tail"])
+    figures = {"bias_cycling_parts": sum(1 for bias in biases.values() if bias["cycling"]),
+               "bias_late_swing_mv": biases[swing]["swings_mv"][-1],
+               "bias_tail_output_low_ua": biases[low]["outputs_ua"]["tail"]}
+    return figures, {"bias_late_swing_mv": swing, "bias_tail_output_low_ua": low}
+
+
 def sample_line(sample):
     if "error" in sample:
         return f"seed {sample['seed']:2d}: failed, {sample['error']}"
@@ -436,8 +477,10 @@ def main(argv=None):
     sigma = spice.parameter("vt_sigma")
 
     nominal = nominal_run(folder / "nominal", budget)
+    biases = {}
 
     def one(seed):
+        biases[seed] = bias_run(seed, nominal.figures["nominal_tail_v"], folder / "bias", budget, sigma)
         try:
             return run_sample(seed, nominal, folder, budget, sigma)
         except (SampleError, spice.SimulationError, ValueError, RuntimeError) as error:
@@ -447,6 +490,9 @@ def main(argv=None):
     samples = slots.map(one, SEEDS[:args.seeds])
     finished = [sample for sample in samples if "error" not in sample]
     figures, seeds = worst(finished)
+    more, more_seeds = bias_figures(biases)
+    figures.update(more)
+    seeds.update(more_seeds)
 
     figures.update(nominal.figures)
     figures["vt_sigma_mv"] = sigma * 1e3
@@ -465,12 +511,20 @@ def main(argv=None):
           "nominal frequency at the same code, joined along the sample's dac current")
     for sample in samples:
         print(sample_line(sample))
+    print("bias released from power-down with the tail held at the nominal tail voltage, each part's swing of pgate "
+          "about a quadratic fit in each late window; a limit cycle keeps over "
+          f"{characterise.CYCLE_FLOOR * 1e3:g} mV and more than {characterise.CYCLE_DECAY:g} of the earlier swing")
+    for seed in SEEDS[:args.seeds]:
+        print(f"seed {seed:2d} bias: {bias_text(biases[seed])}")
 
     # a sample's loop that never locks leaves the bandwidth rows out, as in the blocks bench
     for sample in (one for one in finished if one["model_failure"]):
         print(f"bandwidth rows left out: seed {sample['seed']}: {sample['model_failure']}", file=sys.stderr)
     if len(finished) < len(samples):
         print(f"{len(samples) - len(finished)} of {len(samples)} samples failed", file=sys.stderr)
+        return 1
+    if not more:
+        print("a part's bias release did not finish", file=sys.stderr)
         return 1
     if len({sample["devices"] for sample in finished}) > 1:
         print("the samples offset different numbers of devices", file=sys.stderr)

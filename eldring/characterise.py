@@ -7,12 +7,13 @@ callable, where a function takes one, turns each deck's text into the text that 
 decks use the core's instance names, so that a mismatch sample is one part in all of them.
 """
 
+import dataclasses
 import re
 from pathlib import Path
 
 import numpy as np
 
-from eldring import slots, spice
+from eldring import mismatch, slots, spice
 
 CODES = 256
 PUMP_CODES = 8
@@ -82,9 +83,10 @@ def _figure(log, name, deck):
     return float(match.group(1))
 
 
-def dac_instance(reference):
-    """The DAC on code0 to code7 and the tail, fed from the reference line, with its power-down held off."""
-    return "xdac " + " ".join(f"code{bit}" for bit in range(8)) + f" vss {reference} tail vdd vss dac"
+def dac_instance(reference, pd="vss"):
+    """The DAC on code0 to code7 and the tail, fed from the reference line, with its power-down on pd (held
+    off by default)."""
+    return "xdac " + " ".join(f"code{bit}" for bit in range(8)) + f" {pd} {reference} tail vdd vss dac"
 
 
 def bias_point(folder, tail_voltage, header=None, prepare=None):
@@ -368,3 +370,154 @@ def bbpd_offset(folder, header=None):
     errors, late = _bbpd_round(folder, "bbpd_fine", fine, header)
     early_error, late_error = _switch(errors, late, "fine")
     return float((early_error + late_error) / 2)
+
+
+RELEASE_AT = 0.2e-9
+RELEASE_STOP = 40e-9
+RELEASE_STEP = 5e-12
+LATE_WINDOWS = ((20e-9, 30e-9), (30e-9, 40e-9))
+SETTLE_BAND = 1e-3
+BIAS_OUTPUTS = ("tail", "dac", "vtoi", "cp")
+TAIL_SOURCE_NODES = {"ib_tail", "tail", "pd", "pdb", "vdd", "vss"}
+# a late swing of pgate counts as a limit cycle above this floor, far above the few nV of a settled run
+# and far below the tens of mV of the cycles seen
+CYCLE_FLOOR = 10e-6
+# and when it keeps more than half of the earlier window's swing
+CYCLE_DECAY = 0.5
+
+
+def tail_source_cell(text):
+    """The netlist with the ring cut down to its tail source and power-down devices.
+
+    The stages are left out, so a deck can hold the tail with a source and not run the ring. The cell keeps
+    the name ring and the device names of cells/ring.sp, so a seed gives its tail source the core's offsets.
+    """
+    found = []
+
+    def cut(match):
+        if match.group(1).lower() != "ring":
+            return match.group(0)
+        found.append(match.group(1))
+        kept = []
+        for line in mismatch.joined(match.group(2).splitlines()):
+            words = line.split("$")[0].split()
+            if not words or words[0][:1].lower() not in "nc":
+                continue
+            nodes = words[1:5] if words[0][:1].lower() == "n" else words[1:3]
+            if {node.lower() for node in nodes} <= TAIL_SOURCE_NODES:
+                kept.append(line)
+        return "\n".join([match.group(0).split("\n", 1)[0]] + kept + [".ends"]) + "\n"
+
+    cut_text = mismatch.SUBCKT.sub(cut, text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the netlist holds {len(found)} ring cells, one expected")
+    return cut_text
+
+
+def bias_release_deck(tail_voltage, header=None, code=128, stop=RELEASE_STOP, step=RELEASE_STEP):
+    """The bias and its loads in the core, released from power-down with every node at 0 V.
+
+    The loads are the ring's tail source and power-down devices, the DAC at code with its power-down on pd,
+    the transconductor at rest with the loop filter and the pump's bias at its middle code with up and down
+    off. The tail is held at tail_voltage. The supply rises over core.RAMP with power-down held, which is
+    released at RELEASE_AT.
+    """
+    from eldring import core
+
+    cells = ["bias", "dac", "loop_filter", "vtoi", "charge_pump", "ring"]
+    lines = ["eldring bias release", header or spice.header(), tail_source_cell(spice.netlist(cells)), ""]
+    lines += [f"vsupply vdd 0 {core.HIGH}", "vground vss 0 0", f"vtail tail 0 {tail_voltage:.6g}",
+              f"vpd pd 0 pwl(0 0 {core.RAMP:g} {{vdd}} {RELEASE_AT:g} {{vdd}} {{{RELEASE_AT:g}+tedge}} 0)", ""]
+
+    # loads, each fed through a sense source
+    lines += [f"vcode{bit} code{bit} 0 " + (core.HIGH if code >> bit & 1 else "0") for bit in range(8)]
+    lines += ["vup up 0 0", f"vupb upb 0 {core.HIGH}", "vdn dn 0 0", f"vdnb dnb 0 {core.HIGH}",
+              "vpump0 pump0 0 0", "vpump1 pump1 0 0", f"vpump2 pump2 0 {core.HIGH}", f"vcp_on cp_on 0 {core.HIGH}"]
+    lines += ["xbias pd bias_tail bias_dac bias_vtoi bias_cp vdd vss bias"]
+    lines += [f"vsense_{name} bias_{name} ib_{name} 0" for name in BIAS_OUTPUTS]
+    lines += [f"cwire_ib_{name} ib_{name} vss {{cwire}}" for name in BIAS_OUTPUTS]
+    lines += ["xring band0 band1 band2 band3 pd ib_tail tail p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring",
+              dac_instance("ib_dac", pd="pd"),
+              "xloop_filter vctl vmid vdd vss loop_filter", "xvtoi vctl vmid ib_vtoi tail vdd vss vtoi",
+              "xcharge_pump up upb dn dnb pump0 pump1 pump2 cp_on ib_cp vctl vdd vss charge_pump",
+              "cwire_vctl vctl vss {cwire}", "cwire_vmid vmid vss {cwire}", ""]
+
+    # vmid's 1 pF would otherwise take about 50 ns to charge from 0 V
+    lines += [".ic v(vmid)={vdd/2} v(vctl)={vdd/2}"]
+    vectors = " ".join(["v(xbias.pgate)", "v(xbias.ogate)", "v(xbias.ngate)"] +
+                       [f"i(vsense_{name})" for name in BIAS_OUTPUTS] + ["i(vtail)"])
+    # gear, because trap left the pump line's current alternating by 0.6% from point to point at ff
+    lines += [".option method=gear klu", f".tran 1p {stop:.6g} 0 {step:.6g} uic", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def late_swing(time, value, window):
+    """Peak to peak of value over window about a quadratic fitted to it, so that a slow settling is taken off
+    and a cycle is left."""
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 8:
+        raise spice.SimulationError(f"{np.count_nonzero(inside)} time points from {window[0]:.4g} to "
+                                    f"{window[1]:.4g} s, eight needed")
+    since = (time[inside] - window[0]) / (window[1] - window[0])
+    fit = np.polyval(np.polyfit(since, value[inside], 2), since)
+    return float(np.ptp(value[inside] - fit))
+
+
+@dataclasses.dataclass
+class Release:
+    overshoot: float
+    settle: float
+    ripple: float
+    swings: tuple
+    drift: float
+    currents: dict
+    tail_feed: float
+
+    @property
+    def cycling(self):
+        """A late swing of pgate that does not decay from one window to the next."""
+        earlier, later = self.swings[-2:]
+        return later > CYCLE_FLOOR and later > CYCLE_DECAY * earlier
+
+
+def release_figures(time, pgate, ogate, currents, feed=None, release=RELEASE_AT, windows=LATE_WINDOWS,
+                    band=SETTLE_BAND):
+    """The release of the bias: ogate's overshoot (V), the outputs' settling time after the release (s), the
+    peak to peak of pgate over the late windows (V), pgate's swing about its slow settling in each window (V),
+    the change of pgate's mean from the first window to the last (V), each output's mean current over the
+    late windows (A) and the mean of feed, the current into the held tail, over the same windows (A).
+
+    The final values are the means over the late windows, the last of which must end at the run's end. An
+    output settles when it stays within band of its final current from then to the end.
+    """
+    late = (time >= windows[0][0]) & (time <= windows[-1][1])
+    if np.count_nonzero(late) < 3 or time[-1] < windows[-1][1] * (1 - 1e-6):
+        raise spice.SimulationError("the release run does not cover its late windows")
+    after = time >= release
+    overshoot = float(np.max(ogate[after]) - np.mean(ogate[late]))
+    settle, finals = 0.0, {}
+    for name, current in currents.items():
+        final = finals[name] = float(np.mean(current[late]))
+        if final == 0:
+            raise spice.SimulationError(f"the bias output {name} carries no current")
+        outside = np.flatnonzero(after & (np.abs(current - final) > band * abs(final)))
+        if outside.size:
+            settle = max(settle, float(time[min(outside[-1] + 1, time.size - 1)] - release))
+    means = [np.mean(pgate[(time >= start) & (time <= stop)]) for start, stop in windows]
+    return Release(overshoot, settle, float(np.ptp(pgate[late])),
+                   tuple(late_swing(time, pgate, window) for window in windows), float(means[-1] - means[0]), finals,
+                   float("nan") if feed is None else float(np.mean(feed[late])))
+
+
+def bias_release(folder, tail_voltage, header=None, prepare=None, code=128):
+    """The bias released from power-down into its loads (release_figures).
+
+    prepare, when given, turns the deck's text into the text that runs (a seeded part's offsets).
+    """
+    _run(bias_release_deck(tail_voltage, header, code), Path(folder) / "bias_release", "bias_release", prepare)
+    waves = spice.read_table(Path(folder) / "bias_release" / "waves.txt")
+    currents = {name: waves[f"i(vsense_{name})"] for name in BIAS_OUTPUTS}
+    # current into the tail enters the held tail's source at its positive node
+    return release_figures(waves["time"], waves["v(xbias.pgate)"], waves["v(xbias.ogate)"], currents,
+                           waves["i(vtail)"])

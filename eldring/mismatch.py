@@ -28,7 +28,7 @@ def _cell(line):
     return words[-1] if len(words) > 1 else None
 
 
-def _joined(lines):
+def joined(lines):
     """Lines with their continuations folded in, so that a device's parameters are on one line."""
     joined = []
     for line in lines:
@@ -76,7 +76,7 @@ def apply(text, seed, sigma, cells=None):
             return True
         if name in seen or name not in blocks:
             return False
-        body = _joined(blocks[name].group(2).splitlines())
+        body = joined(blocks[name].group(2).splitlines())
         return any(holds(_cell(line).lower(), seen + (name,)) for line in body
                    if line[:1] in "xX" and _cell(line))
 
@@ -84,7 +84,7 @@ def apply(text, seed, sigma, cells=None):
 
     def rewrite(lines, path, matched, cell="", instance=""):
         out = []
-        for line in _joined(lines):
+        for line in joined(lines):
             kind = line[:1].lower()
             if kind == "x" and _cell(line) and holds(_cell(line).lower()):
                 instance, name = line.split()[0], _cell(line)

@@ -250,3 +250,24 @@ def test_duty_below_half_reads_as_the_same_error(tmp_path, monkeypatch):
     run = bench.segment_readings(tmp_path, [(2, 150)], [(3.3e9, 3.8e9)], 1.0e-9, None)
     assert run.results[0]["duty"] == pytest.approx(3.0, abs=0.02)
     assert run.results[0]["spacing"] == pytest.approx(1e-12, abs=0.05e-12)
+
+
+# the bias's release over the seeds
+
+def bias(cycling, late, tail):
+    return {"cycling": cycling, "swings_mv": [late, late], "drift_mv": 0.0, "settle_ns": 5.0, "overshoot_mv": 100.0,
+            "outputs_ua": {"tail": tail, "dac": tail, "vtoi": tail, "cp": tail}}
+
+
+def test_bias_figures_count_the_cycling_parts_with_their_seeds():
+    figures, seeds = bench.bias_figures({1: bias(False, 0.0, 20.0), 17: bias(True, 23.5, 16.6), 3: bias(False, 0.0, 9.1)})
+    assert figures == {"bias_cycling_parts": 1, "bias_late_swing_mv": 23.5, "bias_tail_output_low_ua": 9.1}
+    assert seeds == {"bias_late_swing_mv": 17, "bias_tail_output_low_ua": 3}
+    assert "limit cycle" in bench.bias_text(bias(True, 23.5, 16.6))
+    assert "no limit cycle" in bench.bias_text(bias(False, 0.0, 20.0))
+
+
+def test_a_bias_release_that_did_not_finish_leaves_every_bias_figure_out():
+    figures, seeds = bench.bias_figures({1: bias(False, 0.0, 20.0), 2: {"error": "timestep too small"}})
+    assert figures == {} and seeds == {}
+    assert bench.bias_figures({}) == ({}, {})
