@@ -532,10 +532,11 @@ def main(argv=None):
 
     # tail feeds
     point = characterise.bias_point(blocks, tail_voltage)
-    dac, (gm, rest), (up, down) = slots.together([
+    dac, (gm, rest), (up, down), release = slots.together([
         announced("dac table", characterise.dac_table, blocks, tail_voltage, point["line_dac"]),
         announced("transconductor", characterise.vtoi_gain, blocks, tail_voltage),
-        announced("pump", characterise.pump_currents, blocks, point["bias_current_cp"])])
+        announced("pump", characterise.pump_currents, blocks, point["bias_current_cp"]),
+        announced("bias release", characterise.bias_release, blocks, tail_voltage)])
     check_ends(dac, rest, point)
 
     # model parameters from this run alone
@@ -596,6 +597,11 @@ def main(argv=None):
         "vtoi_rest_ua": rest * 1e6,
         "resistor_kohm": resistor / 1e3,
         "bias_current_ua": point["bias_current_dac"] * 1e6,
+        "bias_overshoot_mv": release.overshoot * 1e3,
+        "bias_settle_ns": release.settle * 1e9,
+        "bias_ripple_mv": release.ripple * 1e3,
+        "bias_late_swing_mv": release.swings[-1] * 1e3,
+        "bias_late_drift_mv": release.drift * 1e3,
         "bbpd_offset_ps": offset * 1e12,
         "pump_mismatch_pct": float(np.max(spread)),
         "tracking_ratio": ratio,

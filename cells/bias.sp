@@ -40,17 +40,21 @@ Nvtoi_n ib_vtoi ngate vss vss nmos_lvt l=20n nfin=11 asej={sd_area(11)} adej={sd
 * in ratio with rptat, so its gain tracks the degeneration resistor over process and temperature.
 
 * gate filters
-Cpgate pgate vdd {10e-15*cscale}
+Cpgate pgate vdd {5e-15*cscale}
 Cogate ogate vss {10e-15*cscale}
-Cngate ngate vss {10e-15*cscale}
+Cngate ngate vss {5e-15*cscale}
+* 5 fF on the core's gates, so the core settles within a few ns of the release
 Cfold vfold vss {5e-15*cscale}
 
 * start-up
 Nup_a up_a pd vdd vdd pmos_rvt l=40n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
-Nup_b kick ngate up_a vdd pmos_rvt l=40n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
-* rvt double length, nearly off once ngate has risen
-Nsense kick ngate vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
-Nkick pgate kick vss vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
+Nup_b kick ogate up_a vdd pmos_rvt l=40n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
+* rvt double length, nearly off once ogate has risen
+Nsense kick ogate vss vss nmos_slvt l=20n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}
+* slvt 8 fins on ogate, which follows pgate at once, so the kick ends well below the operating point
+* and stays off in a part whose core runs at a quarter of its nominal current
+Nkick pgate kick vss vss nmos_rvt l=80n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
+* rvt 80 nm, a slow pull so that ogate can end the kick before pgate passes its operating point at ff
 
 * power-down
 Ninv_p pdb pd vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
