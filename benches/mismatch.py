@@ -24,9 +24,12 @@ PROBE_CODES = (128, 0, 255)
 ENDS = (0, 255)
 PROBE_WINDOW = (0.85, 1.2)
 RELEASE_WINDOW = (0.9, 1.15)
-# a sample's start-up allowance is twice the nominal start-up of its band group, since the offsets slow
-# some parts' start; a late start doubles it again
-STARTUP_FACTOR = 2.0
+# a sample's start-up allowance is one and a half times the nominal start-up of its band group, since the
+# offsets slow some parts' start; a late start doubles it again. The bias now approaches its operating point
+# from below, so the nominal start-up at ss is 4.01 ns on band 3, and the 20 parts started in 2.49 to 4.29 ns
+# and seed 17 in 7.14 ns, inside 1.5 times with the settling that follows; twice took 3099 periods (run
+# MISMATCHFIX-ss)
+STARTUP_FACTOR = 1.5
 # pooled DAC runs are tilted by this share of an LSB a code, so the model's table still rises with code
 POOL_TILT = 1e-4
 
