@@ -635,7 +635,7 @@ The work itself found these faults.
      - None yet. The model's proportional gain is small-signal, and its
        settling-run comparison at ss, with a behavioural ring, stays at 9.4%.
      - model_agreement row
-     - open (signoff/pending, eldring:spec:model_agreement)
+     - open (signoff/pending, static_error_source)
    * - 51
      - At ss with the passives low, 20 of 113 model start-ups never raised lock
        and 38 raised it 62 to 70 codes above the lock code. The trim's start
@@ -763,9 +763,8 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
      - Readings only after the ring has settled, each judged by its drift.
      - run TAILSETTLE-ss (doc/notes/mismatch-tail-settling.md), trial bench run
        MISMATCH2-ss
-     - open: a trial bias start-up removes the overshoot (112.7 to 0.0 mV at
-       ss, doc/notes/bias-startup-kick.md) but moved the ss loop rows past
-       their limits; the settled bench took 3189 periods on the old cells and
+     - open: the bias start-up of finding 71 removes the overshoot (112.7 to
+       0.0 mV at ss); the settled bench took 3189 periods on the old cells and
        about 3540 on the merged trial against 3000 (signoff/pending,
        mismatch_settling)
    * - 63
@@ -835,16 +834,13 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
        (doc/notes/loop-settling-decision-read.md)
      - fixed
    * - 71
-     - With seed 17's offsets the bias's start-up branch stays on at the
-       operating point and closes a second loop through pgate, which
-       oscillates.
+     - With seed 17's offsets the bias's start-up stays on and closes a
+       second loop through pgate, which oscillates.
      - serious
      - Start-up sensed on ogate by an 8-fin slvt device, slow kick.
-     - trial bias BIAS-KICK, run BIASSEEDS-ss
+     - runs MISMATCHBIAS-ss, MISMATCHFIX2-ss
        (doc/notes/bias-startup-kick.md)
-     - trial: fixes the cycle (run BIASSEEDS-ss) but moved the ss loop rows
-       past their limits (run V1); not landed (signoff/pending,
-       bias_stability)
+     - fixed (88712e7)
    * - 72
      - The loop bench's transients at ff crawl under KLU with the held-pair
        trial DAC.
@@ -858,7 +854,7 @@ reading of the decisions landed. Findings 70 to 72 came with the second attempt.
      - serious
      - DAC off, buffers parted from their rails, divider stages held.
      - runs PD-MAIN, PDL, LOOPPD
-     - fixed (c22d067); ss, ff loop rows pending
+     - fixed (c22d067)
    * - 74
      - The README gave neither the core inputs' active-low polarity nor what
        the bandwidth figure computes.

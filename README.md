@@ -22,88 +22,92 @@ This is a pre-layout design on predictive models. The analog blocks are hand-wri
 
 Every transistor figure is from the schematic (no layout exists), simulated in ngspice 45 with the kit's BSIM-CMG models, and every device carries the junction areas and perimeters of one geometry rule (netlists/junction.sp). Model figures come from the sampled loop model fitted to the same corner's block runs, with the SystemVerilog logic in Icarus for the lock time. The oscillator noise in the model is the jitter budget's oscillator share, not yet an estimate from the impulse sensitivity and .noise.
 
-The block and model figures below come from blocks bench runs of commit c22d067, the first with the power-down in the DAC, phase buffers and divider, one at each corner (runs BLOCKSPD-tt, BLOCKSPD-ss and BLOCKSPD-ff, the last through `signoff sim`). The trim's tables and centre were refitted (`python3 -m eldring.trim_fit`) on the parameter sets in tests/cases/, which the blocks bench runs of commit dd21289 wrote (runs FINAL-tt, FINAL-ss and FINAL-ff). The loop figures come from loop bench runs of commit c22d067, one at each corner (runs LOOPPD-tt, LOOPPD-ss and LOOPPD-ff). Rows that miss their limit are in signoff/pending with the reason.
+The block and model figures below come from blocks bench runs of commit 88712e7, the first with the bias start-up sensed on ogate, one at each corner (runs BLOCKSBIAS-tt, BLOCKSBIAS-ss and BLOCKSBIAS-ff). The trim's tables and centre were refitted (`python3 -m eldring.trim_fit`) on the parameter sets in tests/cases/, which the blocks bench runs of commit dd21289 wrote (runs FINAL-tt, FINAL-ss and FINAL-ff). The loop figures come from loop bench runs of the same commit, one at each corner (runs LOOPBIAS-tt, LOOPBIAS-ss and LOOPBIAS-ff). Rows that miss their limit are in signoff/pending with the reason.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | BLOCKSPD, schematic |
-| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 5.20 | 9.05 | BLOCKSPD, schematic |
-| worst overlap of adjacent bands (%) | ≥ 3 | 51.6 | 36.7 | 55.4 | BLOCKSPD, schematic |
-| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.40 | 0.59 | 0.34 | BLOCKSPD, schematic |
-| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 3.37 | 1.32 | 1.88 | BLOCKSPD, schematic |
-| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.68 | 4.26 | 10.81 | BLOCKSPD, schematic |
-| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | BLOCKSPD, schematic |
-| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | BLOCKSPD, schematic |
-| simulated oscillator periods of the blocks bench | ≤ 600 | 507 | 381 | 552 | BLOCKSPD |
-| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.90 | 3.97 | 4.44 | BLOCKSPD, model with the logic |
-| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.29 | 4.17 | 4.13 | BLOCKSPD, model |
-| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.18 | 6.30 | 5.85 | BLOCKSPD, model |
-| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.79 | 0.93 | **1.01** | BLOCKSPD, model |
-| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | BLOCKSPD, model |
-| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 5.88 | 6.10 | 5.06 | LOOPPD, settling run, schematic with a behavioural ring and divider |
-| BBPD imbalance over the last 20 cycles | ≤ 4 | 4 | 4 | 4 | LOOPPD, settling run, schematic with a behavioural ring and divider |
-| integral correction from one LSB low (LSB) | ≥ 0.5 | 0.91 | 0.88 | 1.04 | LOOPPD, settling run, schematic with a behavioural ring and divider |
-| BBPD imbalance over the 8 cycles before the step | ≤ 4 | 2 | 2 | 2 | LOOPPD, transistor run, schematic |
-| phase drift before the step (ps a cycle) | ≤ 2 | 0.94 | 1.31 | 0.77 | LOOPPD, transistor run, schematic |
-| static phase error, mean of the 8 cycles before the step (ps) | ≤ 15 | 0.01 | **not in lock** | 1.54 | LOOPPD, transistor run, schematic |
-| static error plus drift over α (ps) | ≤ 15 | 6.50 | **15.36** | 7.66 | LOOPPD, transistor run, schematic |
-| ring periods in each divided cycle, fewest and most | 16 | 16, 16 | 16, 16 | 16, 16 | LOOPPD, transistor run, schematic |
-| correction over the 2 cycles after the step, over the model's | 0.75 to 1.4 | 0.85 | **not in lock** | **0.63** | LOOPPD, transistor run, schematic and model |
-| fitted α over the model's α | 0.8 to 1.25 | 0.90 | **not in lock** | 0.94 | LOOPPD, transistor run, schematic |
-| model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 11.9 | **not in lock** | 14.1 | LOOPPD, transistor run, schematic and model |
-| model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 5.1 | not given | 11.4 | LOOPPD, settling run, schematic with a behavioural ring and divider and model |
-| supply power in lock (mW) | ≤ 20 (tt) | 1.39 | | | LOOPPD, transistor run, schematic |
+| lowest frequency, band 15 at code 0 (GHz) | ≤ 3.6 | 1.57 | 1.16 | 2.29 | BLOCKSBIAS, schematic |
+| highest frequency, band 0 at code 255 (GHz) | ≥ 4.4 | 7.08 | 5.20 | 9.05 | BLOCKSBIAS, schematic |
+| worst overlap of adjacent bands (%) | ≥ 3 | 51.5 | 36.4 | 55.4 | BLOCKSBIAS, schematic |
+| worst adjacent-phase spacing error, every band (ps) | ≤ 3 | 0.42 | 0.54 | 0.33 | BLOCKSBIAS, schematic |
+| start-up from power-down, every node at 0 V (ns) | ≤ 100 | 2.38 | 4.03 | 1.34 | BLOCKSBIAS, schematic |
+| bias: rise of ogate above its settled level after the power-down release (mV) | ≤ 5 | 0.0 | 0.0 | 0.0 | BLOCKSBIAS, schematic |
+| bias: outputs settled to 0.1% after the release (ns) | ≤ 5 | 3.03 | 4.63 | 1.88 | BLOCKSBIAS, schematic |
+| bias: pgate peak to peak, 20 to 40 ns after the release (mV) | ≤ 0.1 | 0.000001 | 0.000001 | 0.000000 | BLOCKSBIAS, schematic |
+| DAC reach less the larger of drift and 3% (%) | ≥ 0 | 10.69 | 3.79 | 10.83 | BLOCKSBIAS, schematic |
+| largest DAC step, nominal devices (LSB) | ≤ 1.3 | 1.21 | 1.29 | 1.17 | BLOCKSBIAS, schematic |
+| gm·I_cp·R over the DAC unit, against tt (%) | ±5 | 0 | **−10.1** | −4.8 | BLOCKSBIAS, schematic |
+| simulated oscillator periods of the blocks bench | ≤ 600 | 478 | 453 | 535 | BLOCKSBIAS |
+| lock time, reset release to lock, worst over the sweep (µs) | ≤ 5 | 3.88 | 4.34 | 4.12 | BLOCKSBIAS, model with the logic |
+| lowest closed-loop bandwidth after trim (MHz) | ≥ 4 | 4.30 | 4.26 | 4.14 | BLOCKSBIAS, model |
+| highest closed-loop bandwidth after trim (MHz) | ≤ 8 | 6.18 | 6.25 | 5.94 | BLOCKSBIAS, model |
+| jitter-transfer peaking (dB, stretch) | ≤ 1 | 0.84 | 0.97 | **1.03** | BLOCKSBIAS, model |
+| lock held through a 0 to 100 °C ramp, both ways | 1 | 1 | 1 | 1 | BLOCKSBIAS, model |
+| largest phase error over the last 20 cycles after a 40 ps step (ps) | ≤ 25 | 7.83 | 4.78 | 5.34 | LOOPBIAS, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the last 20 cycles | ≤ 4 | 4 | 4 | 4 | LOOPBIAS, settling run, schematic with a behavioural ring and divider |
+| integral correction from one LSB low (LSB) | ≥ 0.5 | 0.94 | 0.82 | 1.07 | LOOPBIAS, settling run, schematic with a behavioural ring and divider |
+| BBPD imbalance over the 8 cycles before the step | ≤ 4 | 2 | 2 | 0 | LOOPBIAS, transistor run, schematic |
+| phase drift before the step (ps a cycle) | ≤ 2 | 1.14 | 0.69 | 1.57 | LOOPBIAS, transistor run, schematic |
+| static phase error, mean of the 8 cycles before the step (ps) | ≤ 15 | 0.20 | 5.48 | 1.92 | LOOPBIAS, transistor run, schematic |
+| static error plus drift over α (ps) | ≤ 15 | 8.10 | 10.39 | 14.33 | LOOPBIAS, transistor run, schematic |
+| ring periods in each divided cycle, fewest and most | 16 | 16, 16 | 16, 16 | 16, 16 | LOOPBIAS, transistor run, schematic |
+| correction over the 2 cycles after the step, over the model's | 0.75 to 1.4 | 0.85 | 0.90 | 0.78 | LOOPBIAS, transistor run, schematic and model |
+| fitted α over the model's α | 0.8 to 1.25 | 0.88 | 0.85 | 0.86 | LOOPBIAS, transistor run, schematic |
+| model against the transistor run, 16 cycles after its step (% of the step) | ≤ 20 | 11.0 | 7.4 | 16.2 | LOOPBIAS, transistor run, schematic and model |
+| model against the settling run, 40 cycles after its step (% of the step) | ≤ 20 | 13.5 | 7.6 | 10.4 | LOOPBIAS, settling run, schematic with a behavioural ring and divider and model |
+| supply power in lock (mW) | ≤ 20 (tt) | 1.38 | | | LOOPBIAS, transistor run, schematic |
 | CPU time of the loop bench (s) | 1800 | 1380 | 1406 | 1573 | CI-11 |
 | logic bench failures, of 34 cases | 0 | 0 | | | logic bench (build/logic_below_band_final, commit 17e2b93), model with the logic |
 | outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Figures in bold miss their limit. Bandwidth is the −3 dB point of the model's jitter transfer with both paths, the BBPD linearised at each case's own rms phase error (σ in the blocks table below, for the case of lowest bandwidth). The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 936 to 1056 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (116 runs a corner). The jitter, spur and flow rows are not built yet. At the loop bench's 3 ps step the ss transistor run is not in lock at its step, so it gives no figure after it, and the ff correction ratio misses; the same rows on the cells before the power-down fix crossed their limits as well when only that step moved (see the power-down section below). All of these are listed in signoff/pending.
+Figures in bold miss their limit. Bandwidth is the −3 dB point of the model's jitter transfer with both paths, the BBPD linearised at each case's own rms phase error (σ in the blocks table below, for the case of lowest bandwidth). The model's rows are the worst over 225 to 275 MHz in steps of 0.5 MHz (101 references), every band that the logic's search can pick at each (floor and floor+1 of every count, compared as the logic compares them), every count reading of the trim with an error of one either way, and the oscillator noise from half the budget's share to the whole, 928 to 1048 cases a corner, none of which fails calibration. The lock time is taken at every reference with one start phase and at all four start phases at the references of the sweep's extreme trims (116 runs a corner). The jitter, spur and flow rows are not built yet. At the loop bench's 3 ps step every loop row is met at every corner. With only that step moved to 2.9 or 3.1 ps every ss and ff transistor run is still in lock, but at ss and 2.9 ps the fitted α ratio (0.78) and the model agreement (24.6%) miss, and at ff and 3.1 ps the static error plus drift over α reads 14.90 ps against 15 (runs LOOPBIAS29 and LOOPBIAS31 of commit 88712e7, doc/notes/bias-startup-kick.md). On the cells before the bias start-up was sensed on ogate the ss transistor run was out of lock at all three steps (doc/notes/powerdown-dac-feed.md). signoff/pending lists that spread under static_error_source.
 
-The blocks bench fits the loop model from its own runs. Its figures below come from runs BLOCKSPD-tt, BLOCKSPD-ss and BLOCKSPD-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Those runs shared the machine's eight simulation slots with other benches, so their CPU time is not that of a quiet run.
+The blocks bench fits the loop model from its own runs. Its figures below come from runs BLOCKSBIAS-tt, BLOCKSBIAS-ss and BLOCKSBIAS-ff and are from the schematic, except the σ and the oscillator noise, which are the model's. Those runs shared the machine's eight simulation slots with other benches, so their CPU time is not that of a quiet run.
 | figure | tt | ss | ff |
 |---|---|---|---|
-| target band, lock code | 5, 122.2 | 2, 155.9 | 12, 135.1 |
-| DAC span near the target band (% of frequency) | 50.6 | 40.9 | 52.3 |
-| DAC step near the target band (MHz per LSB) | 8.05 | 6.18 | 8.10 |
+| target band, lock code | 5, 122.2 | 2, 156.7 | 12, 135.1 |
+| DAC span near the target band (% of frequency) | 50.7 | 40.4 | 52.3 |
+| DAC step near the target band (MHz per LSB) | 8.05 | 6.10 | 8.11 |
 | DAC LSB, full scale (µA) | 2.84, 725 | 2.52, 642 | 3.89, 993 |
-| drift of a fixed band and code, 0 to 100 °C (%) | 1.71 | 0.21 | 1.08 |
+| drift of a fixed band and code, 0 to 100 °C (%) | 1.65 | 0.78 | 0.94 |
 | transconductor gain into the tail (mS) | 1.89 | 1.52 | 2.41 |
 | pump current, codes 0 and 7 (µA) | 13.0, 27.7 | 11.9, 23.0 | 16.3, 36.3 |
 | worst pump up/down mismatch over vmid ± 150 mV (%) | 10.1 | 15.4 | 5.9 |
-| α at mid pump code, target band | 0.164 | 0.103 | 0.143 |
-| trim count difference, codes 16 and 240 | 117 | 90 | 119 |
+| α at mid pump code, target band | 0.164 | 0.101 | 0.143 |
+| trim count difference, codes 16 and 240 | 117 | 89 | 119 |
 | BBPD decision point after ref_clk (ps) | 1.23 | 2.23 | −0.28 |
 | PFD reset pulse (ps) | 51.1 | 70.2 | 39.8 |
-| σ of the phase error at which the BBPD is linearised (ps, model) | 3.59 | 2.59 | 3.48 |
-| oscillator noise in the model, budget share (ps per cycle) | 1.34 | 1.08 | 1.26 |
-| CPU time of the bench (s) | 578 | 560 | 613 |
+| σ of the phase error at which the BBPD is linearised (ps, model) | 3.37 | 2.54 | 3.56 |
+| oscillator noise in the model, budget share (ps per cycle) | 1.34 | 1.07 | 1.26 |
+| CPU time of the bench (s) | 993 | 1149 | 943 |
 
-The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.21% over temperature there. The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
+The DAC's cells have no common-gate device, since the slow supply leaves the cells only 66 to 92 mV above the tail at the top codes. Each cell copies a reference path that ends at a node held at the tail, so its current follows ib_dac even out of saturation, and a carry changes only switches (doc/notes/dac-slow-supply-headroom.md). The reach now holds at ss, and a fixed band and code drifts 0.78% over temperature there (run BLOCKSBIAS-ss; 0.21% with the bias start-up before commit 88712e7, whose overshoot left the 100 °C reading fast, by about 0.5% in the trial of doc/notes/bias-startup-kick.md). The DAC's unit follows ib_dac within about 1% between tt and ss, so the gain-tracking row now shows gm·I_cp·R itself falling against the bias at ss (−10.1%), which the old DAC's low unit had hidden.
 
-The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 628 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCHPD-ss (commit c22d067, schematic, bandwidth from the model) gave the figures below on the present cells. The phase buffers' power-down header and footer took the worst spacing from 4.15 ps (run MISMATCH-ss, commit 4fa9da4) to 4.54 ps. The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land. The loop bench's reading of 6 out of balance at ss with them was a misread decision, which the bench no longer makes, but the tail feed takes the ff transistor run out of lock, the trial DAC's transients crawl at ff, the settled bench does not fit 3000 periods, and a trial bias start-up that ends seed 17's limit cycle moved the ss loop rows past their limits (doc/notes/matching-integration.md).
+The mismatch bench (`make mismatch`, benches/mismatch.py) holds the matching rows at ss. signoff does not run mismatch on this kit, so the bench draws a threshold offset of 12 mV sigma for each of the 628 devices of the project's cells from seeds 1 to 20, keyed by seed, cell, instance and device so that one seed is one part in every deck (eldring/mismatch.py). Each sample is released from power-down at its own band and code nearest 4.0 GHz, its eight buffered phases are measured there and at both ends of the DAC, the DAC is swept at DC, and its pump currents and transconductor gain go with its ring and DAC tables into the trim and the model. Run MISMATCHFIX2-ss (commit b430ac8, schematic, bandwidth from the model) gave the figures below on the present cells. The phase buffers' power-down header and footer took the worst spacing from 4.15 ps (run MISMATCH-ss, commit 4fa9da4) to 4.54 ps (run MISMATCHPD-ss, commit c22d067). The bench also releases each part's bias into its loads at the nominal tail voltage and counts the parts whose bias holds a limit cycle: seed 17's did on the cells before the bias start-up was sensed on ogate (run MISMATCHBIAS-ss, commit 21cc4e0), and none does now. Seed 17 now settles at a low operating point, with its pump at 3.6 µA against 17.8 µA nominal and a model bandwidth after trim of 0.59 to 2.07 MHz (doc/notes/bias-startup-kick.md). The ring's single large instances, the buffers' 1-fin first stages, the DAC's shared dump follower and the proportional path's single-instance mirrors each draw one offset, and the rows that miss are on the pending list with the trials that fix them at a cost in simulation time. Matched buffers, ring devices, DAC cells and tail feed, and a bench that reads only settled periods over every band the search can pick, were tried and measured (doc/notes/matching-integration.md and the notes it names). They did not land. The loop bench's reading of 6 out of balance at ss with them was a misread decision, which the bench no longer makes, but the tail feed takes the ff transistor run out of lock, the trial DAC's transients crawl at ff, and the settled bench does not fit 3000 periods (doc/notes/matching-integration.md).
 
 | figure, worst of 20 samples at ss | limit | figure | sample |
 |---|---|---|---|
 | adjacent-phase spacing error (ps) | ≤ 3 | **4.54** | 13 |
-| duty cycle's distance from 50% (%) | ≤ 3 | 2.36 | 13 |
-| smallest DAC step (LSB) | ≥ 0.1 | **−0.91** | 10 |
-| start-up from power-down (ns) | ≤ 100 | 2.92 | 13 |
-| bandwidth after trim (MHz) | 4 to 8 | **not printed**, the trim fails in 9 samples | |
+| duty cycle's distance from 50% (%) | ≤ 3 | 2.30 | 3 |
+| smallest DAC step (LSB) | ≥ 0.1 | **−0.95** | 10 |
+| start-up from power-down (ns) | ≤ 100 | 6.59 | 17 |
+| bandwidth after trim (MHz) | 4 to 8 | **not printed**, the trim fails in 8 samples | |
+| parts whose bias holds a limit cycle | 0 | 0 | |
 | samples | ≥ 20 | 20 | |
-| simulated oscillator periods, CPU time (s) | ≤ 3000 | 2017, 2838 | |
+| simulated oscillator periods, CPU time (s) | ≤ 3000 | 2828, 5067 | |
 
-The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. In power-down the DAC pulls ib_dac to vdd, so all its sources are off, each phase buffer's first stage is parted from its rails by a header and a footer with its output held at vss, and each divider stage's middle node is held low, so div8 and div16 rest at vss (doc/notes/powerdown-dac-feed.md). The figures below are from the power-down bench on commit c22d067 (runs PDL and PDL-cold, `signoff sim` of the power-down rows, schematic), which met every row at the eleven distinct conditions it ran.
+The power-down bench (benches/powerdown.py) releases the whole core at the band nearest 4.0 GHz at code 128 with the reference held at 0 V, enters power-down at 6.5 ns, holds it for 16 ns and releases it again. Over the held window from 4 ns after entry it counts the rising edges of the eight phase outputs, div8 and div16, and reads the farthest any of them strays from a rail, the current into the ring's tail through a 0 V source, the tail voltage and the supply current. signoff runs it at tt, ss and ff, at ss and 0 °C, and at ff and 100 °C at both ends of the supply. In power-down the DAC pulls ib_dac to vdd, so all its sources are off, each phase buffer's first stage is parted from its rails by a header and a footer with its output held at vss, and each divider stage's middle node is held low, so div8 and div16 rest at vss (doc/notes/powerdown-dac-feed.md). The figures below are from the power-down bench on commit 88712e7 (run PDBIAS, `signoff sim signoff/eldring.toml powerdown`, schematic), which met every row at the six conditions of the rows.
 
 | figure, held in power-down | limit | tt | ss | ff | ss, 0 °C | ff, 100 °C, 0.665 V | ff, 100 °C, 0.735 V |
 |---|---|---|---|---|---|---|---|
 | output edges from 4 ns to 16 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | farthest output from a rail (% of supply) | ≤ 10 | 0.001 | 0.013 | 0.0003 | 0.0003 | 0.016 | 0.015 |
-| largest current into the ring's tail (µA) | ≤ 20 | 5.3 | 9.5 | 4.9 | 4.2 | 13.0 | 13.3 |
-| tail voltage (mV) | | 0.47 | 2.84 | 0.33 | 0.40 | 3.11 | 3.09 |
-| supply current, held and running (µA) | | 23, 1802 | 26, 1582 | 30, 2356 | 19, 1298 | 40, 2447 | 42, 2879 |
-| restart after the release (ns) | ≤ 100 | 2.16 | 3.56 | 1.43 | 3.30 | 1.89 | 1.42 |
+| largest current into the ring's tail (µA) | ≤ 20 | 5.3 | 9.5 | 5.0 | 4.3 | 12.9 | 13.3 |
+| tail voltage (mV) | | 0.47 | 2.83 | 0.33 | 0.40 | 3.11 | 3.09 |
+| supply current, held and running (µA) | | 22, 1801 | 26, 1572 | 27, 2353 | 18, 1294 | 39, 2443 | 42, 2868 |
+| restart after the release (ns) | ≤ 100 | 2.16 | 3.37 | 1.29 | 4.37 | 1.64 | 1.53 |
 
-In run mode the power-down devices act only through their junctions and leakage: the ring at ss, band 1, code 128 runs 0.036% faster than without them (runs FREQPD-ss of commit c22d067 and FREQMAIN-ss of commit 6ed1953, schematic). The loop bench's ss and ff rows after the step turn on the draw: with nothing changed but the bench's maximum step, 2.9, 3 and 3.1 ps, the ss transistor run is out of lock in all three draws on the present cells (16.41, 15.36 and 17.24 ps against 15), and was out of lock at 2.9 ps on the cells before the fix too (17.98 ps), in lock at 14.64 and 11.53 ps but with the model 22.5% off at 3.1 ps. The ff correction ratio reads 0.917, 0.628 and 0.770 on the present cells against 0.913, 0.93 and 0.935 before. The transistor run starts at the settling run's static error while its own detectors with the transistor divider decide several ps later, so where the 2^-4 gear's limit cycle stands at the step follows the draw (doc/notes/powerdown-dac-feed.md, signoff/pending).
+In run mode the power-down devices act only through their junctions and leakage: the ring at ss, band 1, code 128 runs 0.036% faster than without them (runs FREQPD-ss of commit c22d067 and FREQMAIN-ss of commit 6ed1953, schematic).
 
 The crossings of the specification's ranges (ss at 0 °C; ff at 100 °C and 0.665 V; ss with the passives low; ff at 0 °C and 0.735 V with the passives high) are run by `make crossings` and tabled in doc/crossings.md. Every bench runs to its end at each. With the passives low at ss the lowest bandwidth, the reach and the drift ramp still miss, and the project row calibration_low_passives holds the trim's calibration there. There the trim's start code lies 24 to 39 codes above the lock code and the top pump code gives α of only 0.041 to 0.073, so in 33 of the 113 model start-ups the BBPD starts on the wrong side of the divided edge. 20 never raise lock and 38 raise it far from the lock code, in a false lock that the lock detector cannot see (model, doc/notes/crossing-low-passives-lock.md).
 

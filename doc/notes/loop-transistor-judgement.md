@@ -22,4 +22,4 @@ A later step lets the run find its own decision point, but the limit cycle then 
 
 The transistor run now takes its step after 8 cycles and is judged over all 8 decisions before it. Over 8 cycles, about 1/α, the mean error still leans on the preset, so the run counts as in lock only while that mean plus the drift over α stays within the 15 ps static limit, and a project row prints that sum. Project rows hold the run's ring periods at 16 in every cycle and the correction over the two cycles after the step at 0.75 to 1.4 of the model's. The model is also compared with the settling run over the 40 cycles after that run's own step, anchored at the code where it settled and deciding at its static error, and the larger of the two differences is the row's figure.
 
-At ss the row is met at 18.7% with the step at cycle 8, and the same bench read 22.3% with the step at cycle 16, so the margin there rests on where the limit cycle stands at the step. That dependence stays open in signoff/pending (eldring:spec:model_agreement); after the power-down fix of commit c22d067 the ss transistor run is out of lock at its step in each of three draws of the solver's step (doc/notes/powerdown-dac-feed.md).
+At ss the row is met at 18.7% with the step at cycle 8, and the same bench read 22.3% with the step at cycle 16, so the margin there rests on where the limit cycle stands at the step. That dependence stays open in signoff/pending (static_error_source). After the power-down fix of commit c22d067 the ss transistor run was out of lock at its step in each of three draws of the solver's step (doc/notes/powerdown-dac-feed.md). With the bias start-up sensed on ogate (commit 88712e7) it is in lock in all three and the row reads 7.6% at the bench's 3 ps step, but 24.6% at 2.9 ps (doc/notes/bias-startup-kick.md).

@@ -52,7 +52,7 @@ The settled bench on the merged cells read the first seven parts at ss with a wo
 
 The loop bench at ff on the merged cells did not get past its settling preset deck in 35 CPU minutes. With the held-pair DAC and KLU the transient crawls (dac-ff-operating-point.md), so the DAC cannot land until the loop's decks run with it at ff. The tail feed alone had already taken the ff transistor run out of lock (15.41 ps against 15, loop-ff-tail-feed.md).
 
-The bias start-up alone, with the loop bench as landed, met every loop row at tt but missed the correction ratio (0.686) and the model agreement (24.1%) at ss (run V1, bias-startup-kick.md), so it did not land either.
+The bias start-up alone, with the loop bench as landed, met every loop row at tt but missed the correction ratio (0.686) and the model agreement (24.1%) at ss (run V1, bias-startup-kick.md), so it did not land either. It landed later on the cells of commit c22d067, where it met every loop row at every corner (commit 88712e7, runs LOOPBIAS in bias-startup-kick.md).
 
 ## What is left
 

@@ -22,4 +22,4 @@ The figures are run SEED17-ss (schematic, ss, seed 17 and nominal devices, band 
 
 ## Fix
 
-None in the bench. The bias must be made stable with its own mismatch, which needs a bias bench row on its settling over seeded parts at ss. Until then seed 17 fails the mismatch bench.
+None in the bench: a part whose bias oscillates gives no steady clock, and the bench fails it as it should. The bias is fixed in its cell. Its start-up is now sensed on ogate, so the kick stays off in a part whose core runs at a quarter of the nominal current (bias-startup-kick.md, commit 88712e7). The mismatch bench also releases each seed's bias into its loads at the nominal tail voltage and counts the parts that hold a limit cycle (row bias_limit_cycles, at most 0 at ss). That row read 1 (seed 17, 23.49 mV over 30 to 40 ns) on the cells before the fix (run MISMATCHBIAS-ss, commit 21cc4e0) and reads 0 with it (run MISMATCHFIX2-ss, commit b430ac8). Seed 17 then settles at a low operating point, with 9.09 µA into the ring's tail source against 18.51 µA nominal, and its matching is a matter for the core's devices.

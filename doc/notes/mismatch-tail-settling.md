@@ -27,4 +27,4 @@ The trials are run TAILSETTLE-ss (schematic, ss, nominal devices, band 2, cells 
 
 A trial bench waited 5.8 ns after the release before its first reading, took that reading at code 128 and judged every reading by its drift (mismatch-settled-bench.md). It is not in the repository, so the mismatch bench of commit 1faaeea still reads its first segment at 2.6 ns. Starting at code 255 alone does not settle the ring sooner, since the bias moves the same way at every code. It also hides the DAC line, which is still moving about 8 ns after the release. The reading at code 255 passes, and the line's remaining error shows in the next reading after a step down (in run MISMATCH2-ss most reruns were the probe's code 128 reading after its code 255 reading, doc/notes/mismatch-bench.md).
 
-The bias's own fix is a shorter kick, which ends before the core reaches its operating point, so that ogate does not overshoot. It was tried as described in bias-startup-kick.md and is not in the repository, so the figures of this note are those of the bias in the cells.
+The bias's own fix is a shorter kick, which ends before the core reaches its operating point, so that ogate does not overshoot. It is in the cells since commit 88712e7 (bias-startup-kick.md), so the figures of this note are those of the bias before it. The ring now approaches its frequency from below, the nominal start-up of band 3 at ss is 4.01 ns against 0.60 ns before, and the mismatch bench's first reading follows its start-up allowance of 1.5 times that start-up (run MISMATCHFIX2-ss).

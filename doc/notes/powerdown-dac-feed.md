@@ -68,7 +68,7 @@ The loop bench was run at maximum steps of 2.9, 3 and 3.1 ps (MAX_STEP in benche
 
 At tt every row is met after the fix at 3 ps (run LOOPPD-tt): static error plus drift over α 6.50 ps, correction ratio 0.848, model 11.93%.
 
-A cell set is worse on a row at a corner only where every one of its three draws is worse than every one of the other's, a run out of lock counting as worse than any in lock and two runs out of lock comparing by the static error plus drift over α. At ss the three draws after the fix are out of lock at 15.36 to 17.24 ps, and one draw before it is out of lock at 17.98 ps. At ff the draw after the fix at 2.9 ps (0.917) lies inside the draws before it (0.913 to 0.935). So neither corner shows the fix worse, and it lands. At 3 ps, the bench's step, the ss rows after the step and the ff correction ratio miss; they are in signoff/pending with both sets' draws, and their limits stay.
+A cell set is worse on a row at a corner only where every one of its three draws is worse than every one of the other's, a run out of lock counting as worse than any in lock and two runs out of lock comparing by the static error plus drift over α. At ss the three draws after the fix are out of lock at 15.36 to 17.24 ps, and one draw before it is out of lock at 17.98 ps. At ff the draw after the fix at 2.9 ps (0.917) lies inside the draws before it (0.913 to 0.935). So neither corner shows the fix worse, and it lands. At 3 ps, the bench's step, the ss rows after the step and the ff correction ratio missed on these cells. With the bias start-up sensed on ogate (commit 88712e7) every one of them is met at 3 ps and every draw is in lock (bias-startup-kick.md).
 
 ## Mismatch
 
