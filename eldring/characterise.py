@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eldring import mismatch, slots, spice
+from eldring import core, mismatch, slots, spice
 
 CODES = 256
 PUMP_CODES = 8
@@ -89,6 +89,13 @@ def dac_instance(reference, pd="vss"):
     return "xdac " + " ".join(f"code{bit}" for bit in range(8)) + f" {pd} {reference} tail vdd vss dac"
 
 
+def pump_at_rest(high="{vdd}"):
+    """Sources that hold the pump's up and down off, its code at 4 and the pump on, high being the level
+    of a logic one."""
+    return ["vup up 0 0", f"vupb upb 0 {high}", "vdn dn 0 0", f"vdnb dnb 0 {high}",
+            "vpump0 pump0 0 0", "vpump1 pump1 0 0", f"vpump2 pump2 0 {high}", f"vcp_on cp_on 0 {high}"]
+
+
 def bias_point(folder, tail_voltage, header=None, prepare=None):
     """Operating points of the bias with the DAC, transconductor and pump as its loads.
 
@@ -101,9 +108,7 @@ def bias_point(folder, tail_voltage, header=None, prepare=None):
              dac_instance("ib_dac_line"),
              "vsense_vtoi ib_vtoi_line ib_vtoi 0", "xloop_filter vctl vmid vdd vss loop_filter",
              "xvtoi vctl vmid ib_vtoi_line tail vdd vss vtoi",
-             "vsense_cp ib_cp_line ib_cp 0",
-             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             "vpump0 pump0 0 0", "vpump1 pump1 0 0", "vpump2 pump2 0 {vdd}", "vcp_on cp_on 0 {vdd}",
+             "vsense_cp ib_cp_line ib_cp 0"] + pump_at_rest() + [
              "vpump_out pump_out vmid 0",
              "xcharge_pump up upb dn dnb pump0 pump1 pump2 cp_on ib_cp_line pump_out vdd vss charge_pump", "",
              ".control", "op"]
@@ -422,8 +427,6 @@ def bias_release_deck(tail_voltage, header=None, code=128, stop=RELEASE_STOP, st
     off. The tail is held at tail_voltage. The supply rises over core.RAMP with power-down held, which is
     released at RELEASE_AT.
     """
-    from eldring import core
-
     cells = ["bias", "dac", "loop_filter", "vtoi", "charge_pump", "ring"]
     lines = ["eldring bias release", header or spice.header(), tail_source_cell(spice.netlist(cells)), ""]
     lines += [f"vsupply vdd 0 {core.HIGH}", "vground vss 0 0", f"vtail tail 0 {tail_voltage:.6g}",
@@ -431,8 +434,7 @@ def bias_release_deck(tail_voltage, header=None, code=128, stop=RELEASE_STOP, st
 
     # loads, each fed through a sense source
     lines += [f"vcode{bit} code{bit} 0 " + (core.HIGH if code >> bit & 1 else "0") for bit in range(8)]
-    lines += ["vup up 0 0", f"vupb upb 0 {core.HIGH}", "vdn dn 0 0", f"vdnb dnb 0 {core.HIGH}",
-              "vpump0 pump0 0 0", "vpump1 pump1 0 0", f"vpump2 pump2 0 {core.HIGH}", f"vcp_on cp_on 0 {core.HIGH}"]
+    lines += pump_at_rest(core.HIGH)
     lines += ["xbias pd bias_tail bias_dac bias_vtoi bias_cp vdd vss bias"]
     lines += [f"vsense_{name} bias_{name} ib_{name} 0" for name in BIAS_OUTPUTS]
     lines += [f"cwire_ib_{name} ib_{name} vss {{cwire}}" for name in BIAS_OUTPUTS]
@@ -445,7 +447,7 @@ def bias_release_deck(tail_voltage, header=None, code=128, stop=RELEASE_STOP, st
     # vmid's 1 pF would otherwise take about 50 ns to charge from 0 V
     lines += [".ic v(vmid)={vdd/2} v(vctl)={vdd/2}"]
     vectors = " ".join(["v(xbias.pgate)", "v(xbias.ogate)", "v(xbias.ngate)"] +
-                       [f"i(vsense_{name})" for name in BIAS_OUTPUTS] + ["i(vtail)"])
+                       [f"i(vsense_{name})" for name in BIAS_OUTPUTS])
     # gear, because trap left the pump line's current alternating by 0.6% from point to point at ff
     lines += [".option method=gear klu", f".tran 1p {stop:.6g} 0 {step:.6g} uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}", ".endc", ".end"]
@@ -472,7 +474,6 @@ class Release:
     swings: tuple
     drift: float
     currents: dict
-    tail_feed: float
 
     @property
     def cycling(self):
@@ -481,12 +482,11 @@ class Release:
         return later > CYCLE_FLOOR and later > CYCLE_DECAY * earlier
 
 
-def release_figures(time, pgate, ogate, currents, feed=None, release=RELEASE_AT, windows=LATE_WINDOWS,
-                    band=SETTLE_BAND):
+def release_figures(time, pgate, ogate, currents, release=RELEASE_AT, windows=LATE_WINDOWS, band=SETTLE_BAND):
     """The release of the bias: ogate's overshoot (V), the outputs' settling time after the release (s), the
     peak to peak of pgate over the late windows (V), pgate's swing about its slow settling in each window (V),
-    the change of pgate's mean from the first window to the last (V), each output's mean current over the
-    late windows (A) and the mean of feed, the current into the held tail, over the same windows (A).
+    the change of pgate's mean from the first window to the last (V) and each output's mean current over the
+    late windows (A).
 
     The final values are the means over the late windows, the last of which must end at the run's end. An
     output settles when it stays within band of its final current from then to the end.
@@ -506,8 +506,7 @@ def release_figures(time, pgate, ogate, currents, feed=None, release=RELEASE_AT,
             settle = max(settle, float(time[min(outside[-1] + 1, time.size - 1)] - release))
     means = [np.mean(pgate[(time >= start) & (time <= stop)]) for start, stop in windows]
     return Release(overshoot, settle, float(np.ptp(pgate[late])),
-                   tuple(late_swing(time, pgate, window) for window in windows), float(means[-1] - means[0]), finals,
-                   float("nan") if feed is None else float(np.mean(feed[late])))
+                   tuple(late_swing(time, pgate, window) for window in windows), float(means[-1] - means[0]), finals)
 
 
 def bias_release(folder, tail_voltage, header=None, prepare=None, code=128):
@@ -518,6 +517,4 @@ def bias_release(folder, tail_voltage, header=None, prepare=None, code=128):
     _run(bias_release_deck(tail_voltage, header, code), Path(folder) / "bias_release", "bias_release", prepare)
     waves = spice.read_table(Path(folder) / "bias_release" / "waves.txt")
     currents = {name: waves[f"i(vsense_{name})"] for name in BIAS_OUTPUTS}
-    # current into the tail enters the held tail's source at its positive node
-    return release_figures(waves["time"], waves["v(xbias.pgate)"], waves["v(xbias.ogate)"], currents,
-                           waves["i(vtail)"])
+    return release_figures(waves["time"], waves["v(xbias.pgate)"], waves["v(xbias.ogate)"], currents)

@@ -19,14 +19,13 @@ def waves(overshoot=0.02, tau=0.5 * NS, ripple=0.0, ripple_tau=None, drift=0.0, 
 
 
 def test_overshoot_settling_and_ripple_of_a_known_decay():
-    release = characterise.release_figures(*waves(0.02, 0.5 * NS, 0.004), feed=np.full(8001, 6e-4))
+    release = characterise.release_figures(*waves(0.02, 0.5 * NS, 0.004))
 
     # the current is within 0.1% once 0.02 exp(-t/tau) falls below 1e-3
     assert release.overshoot == pytest.approx(0.02, rel=1e-2)
     assert release.settle == pytest.approx(0.5 * NS * np.log(20), abs=10e-12)
     assert release.ripple == pytest.approx(0.004, rel=1e-3)
     assert release.currents["tail"] == pytest.approx(20e-6, rel=1e-9)
-    assert release.tail_feed == pytest.approx(6e-4)
 
 
 def test_a_settled_run_reads_zero_and_holds_no_cycle():
@@ -112,4 +111,4 @@ def test_the_release_deck_holds_the_core_instances_and_releases_power_down(monke
                  "vtail tail 0 0.475"):
         assert line in deck.splitlines()
     assert f".tran 1p {characterise.RELEASE_STOP:g} 0 {characterise.RELEASE_STEP:g} uic" in deck
-    assert "i(vtail)" in deck
+    assert deck.count("vcp_on cp_on 0 ") == 1
