@@ -143,4 +143,4 @@ On the cells of commit c22d067 the same draws were out of lock in all three at s
 
 The old mismatch bench on the trial of commit 1faaeea (run V1-mismatch-ss) gave a worst spacing error of 4.15 ps (seed 13), a worst duty error of 2.38%, a smallest DAC step of −0.95 LSB and a start-up of up to 7.06 ns (seed 17, whose core sits at a quarter of the nominal current), with 8 samples whose trim fails in some case.
 
-With the fix the ring approaches its frequency from below, and the nominal start-up of band 3 at ss, from which the mismatch bench sizes each sample's start-up allowance, rose from 0.60 ns to 4.01 ns. With the allowance at twice that start-up the bench on commit 88712e7 took 3099 oscillator periods (run MISMATCHFIX-ss) against the 3000 of mismatch_periods, where the cells before took 2017 (run MISMATCHBIAS-ss). Every part started within 1.5 times the nominal start-up and the settling that follows it (2.49 to 4.29 ns, seed 17 in 7.14 ns), so the allowance is now 1.5 times that start-up (commit b430ac8), and a part that starts later is still run again with the allowance doubled. Run MISMATCHFIX2-ss on that commit took 2828 periods (5067 CPU s beside other benches). Its figures are in the README and signoff/pending: worst spacing 4.54 ps (seed 13, 4.54 ps before), duty 2.30%, smallest DAC step −0.95 LSB (seed 10, −0.91 LSB before), start-up up to 6.59 ns (seed 17) and the trim failing in some case in 8 of 20 samples (9 before). Seed 17, at its low operating point, gives a pump current of 3.6 µA against 17.8 µA nominal and a transconductor gain of 0.68 mS against 1.52 mS, and its model bandwidth after trim is 0.59 to 2.07 MHz. On the cells before, the same DC decks gave it 7.1 µA and 1.06 mS (run MISMATCHBIAS-ss), with the kick still on at its operating point and drawing current from pgate (mismatch-seed17.md). Its matching is not reworked here.
+With the fix the ring approaches its frequency from below, and the nominal start-up of band 3 at ss, from which the mismatch bench sizes each sample's start-up allowance, rose from 0.60 ns to 4.01 ns. With the allowance at twice that start-up the bench on commit 88712e7 took 3099 oscillator periods (run MISMATCHFIX-ss) against the 3000 of mismatch_periods, where the cells before took 2017 (run MISMATCHBIAS-ss). Every part started within 1.5 times the nominal start-up and the settling that follows it (2.49 to 4.29 ns, seed 17 in 7.14 ns), so the allowance is now 1.5 times that start-up (commit b430ac8, mismatch-startup-allowance.md), and a part that starts later is still run again with the allowance doubled. Run MISMATCHFIX2-ss on that commit took 2828 periods (5067 CPU s beside other benches). Its figures are in the README and signoff/pending: worst spacing 4.54 ps (seed 13, 4.54 ps before), duty 2.30%, smallest DAC step −0.95 LSB (seed 10, −0.91 LSB before), start-up up to 6.59 ns (seed 17) and the trim failing in some case in 8 of 20 samples (9 before). Seed 17, at its low operating point, gives a pump current of 3.6 µA against 17.8 µA nominal and a transconductor gain of 0.68 mS against 1.52 mS, and its model bandwidth after trim is 0.59 to 2.07 MHz. On the cells before, the same DC decks gave it 7.1 µA and 1.06 mS (run MISMATCHBIAS-ss), with the kick still on at its operating point and drawing current from pgate (mismatch-seed17.md). Its matching is not reworked here.
